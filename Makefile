@@ -1,0 +1,40 @@
+# lucid-gmc: `make` runs the flow and sign-off on the default design, `make test` the tests
+
+DESIGN ?= ref_ota
+SIZES  := design/$(DESIGN).sizes.tcl
+CELLS  := gmc_ota gmc_bias ref_ota
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+.PHONY: all setup cells netlist layout signoff test clean
+
+all: signoff
+
+setup: build/.setup
+
+build/.setup: scripts/setup.sh
+	bash scripts/setup.sh
+	mkdir -p build && touch $@
+
+# rebuilt netlists, which signoff compares with the committed cells/
+cells: build/.setup
+	./lucid-gmc netlist $(SIZES) build/cells
+
+# renew the committed netlists after a change of sizes
+netlist: build/.setup
+	./lucid-gmc netlist $(SIZES) cells
+
+layout: build/.setup
+	mkdir -p build/gds build/runs/magic
+	cd build/runs/magic && $(MAGIC) $(CURDIR)/layout/build.tcl
+
+signoff: cells layout
+	signoff run signoff/$(DESIGN).toml
+
+test: cells layout
+	bash tests/run
+
+clean:
+	rm -rf build

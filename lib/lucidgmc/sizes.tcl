@@ -1,0 +1,82 @@
+# Sizes file reader
+
+namespace eval lucidgmc::sizes {
+    variable fields {
+        mos {device w l nf}
+        res {device w l n}
+    }
+}
+
+# Read a sizes file in a safe interpreter, so it can only set variables.
+proc lucidgmc::sizes::read {path} {
+    if {![file readable $path]} {
+        error "sizes: cannot read $path"
+    }
+    set channel [open $path]
+    set script [::read $channel]
+    close $channel
+
+    set sandbox [interp create -safe]
+    try {
+        $sandbox eval $script
+        if {![$sandbox eval {info exists sizes}]} {
+            error "sizes: $path sets no variable 'sizes'"
+        }
+        set sizes [$sandbox eval {set sizes}]
+    } on error {message} {
+        error "sizes: $path: $message"
+    } finally {
+        interp delete $sandbox
+    }
+    if {[catch {dict size $sizes}]} {
+        error "sizes: $path: 'sizes' is not a dict"
+    }
+    dict for {cell groups} $sizes {
+        dict for {group entry} $groups {
+            check $path $cell $group $entry
+        }
+    }
+    return $sizes
+}
+
+proc lucidgmc::sizes::kind {device} {
+    switch -glob -- $device {
+        nfet_01v8 - nfet_01v8_lvt - pfet_01v8 { return mos }
+        res_high_po { return res }
+        default { error "sizes: unknown device '$device'" }
+    }
+}
+
+proc lucidgmc::sizes::check {path cell group entry} {
+    variable fields
+    if {[catch {dict get $entry device} device]} {
+        error "sizes: $path: $cell $group has no device"
+    }
+    if {[catch {kind $device} kind]} {
+        error "sizes: $path: $cell $group: $kind"
+    }
+    foreach field [dict get $fields $kind] {
+        if {![dict exists $entry $field]} {
+            error "sizes: $path: $cell $group has no $field"
+        }
+        if {$field eq "device"} continue
+        set value [dict get $entry $field]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizes: $path: $cell $group $field is not a positive number: '$value'"
+        }
+    }
+    if {$kind eq "mos"} {
+        if {![string is integer -strict [dict get $entry nf]]} {
+            error "sizes: $path: $cell $group nf must be a whole number"
+        }
+    } elseif {![string is integer -strict [dict get $entry n]]} {
+        error "sizes: $path: $cell $group n must be a whole number"
+    }
+}
+
+proc lucidgmc::sizes::get {sizes cell group} {
+    if {![dict exists $sizes $cell $group]} {
+        error "sizes: no entry for $cell $group"
+    }
+    return [dict get $sizes $cell $group]
+}

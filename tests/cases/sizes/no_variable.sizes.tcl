@@ -1,0 +1,1 @@
+set widths {in 5.0}

@@ -1,0 +1,182 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib lucidgmc sizes.tcl]
+source [file join $root lib lucidgmc netlist.tcl]
+
+set scratch [file join $root build tests netlist]
+file mkdir $scratch
+::tcltest::temporaryDirectory $scratch
+
+set design design/ref_ota.sizes.tcl
+set cases [file join $root tests cases sizes]
+set sizes [lucidgmc::sizes::read [file join $root $design]]
+
+proc with_entry {cell group field value} {
+    set copy $::sizes
+    dict set copy $cell $group $field $value
+    return $copy
+}
+
+proc write_sizes {name text} {
+    return [::tcltest::makeFile $text $name]
+}
+
+# lines of one instance from a generated cell
+proc instance {text name} {
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $name} { return $line }
+    }
+    error "no instance $name"
+}
+
+proc parameter {line key} {
+    foreach word $line {
+        if {[string match -nocase "$key=*" $word]} {
+            return [lindex [split $word =] 1]
+        }
+    }
+    error "no $key in: $line"
+}
+
+# reader
+test sizes-missing-file {a missing sizes file fails} -body {
+    lucidgmc::sizes::read [file join $cases absent.sizes.tcl]
+} -returnCodes error -match glob -result {sizes: cannot read *}
+
+test sizes-garbled {unbalanced braces fail} -body {
+    lucidgmc::sizes::read [file join $cases garbled.sizes.tcl]
+} -returnCodes error -match glob -result {sizes: *}
+
+test sizes-no-variable {a file that sets no sizes fails} -body {
+    lucidgmc::sizes::read [file join $cases no_variable.sizes.tcl]
+} -returnCodes error -match glob -result {*sets no variable 'sizes'}
+
+test sizes-not-dict {a value that is no dict fails} -body {
+    lucidgmc::sizes::read [file join $cases not_dict.sizes.tcl]
+} -returnCodes error -match glob -result {*not a dict}
+
+test sizes-unsafe {a sizes file cannot run commands} -body {
+    lucidgmc::sizes::read [file join $cases unsafe.sizes.tcl]
+} -returnCodes error -match glob -result {*invalid command name "exec"*}
+
+test sizes-missing-field {an entry without nf fails} -body {
+    set path [write_sizes missing_nf.tcl {set sizes {gmc_ota {in {device nfet_01v8_lvt w 5 l 0.5}}}}]
+    lucidgmc::sizes::read $path
+} -returnCodes error -match glob -result {*gmc_ota in has no nf}
+
+test sizes-zero-width {a width of zero fails} -body {
+    set path [write_sizes zero_w.tcl {set sizes {gmc_ota {in {device nfet_01v8_lvt w 0 l 0.5 nf 2}}}}]
+    lucidgmc::sizes::read $path
+} -returnCodes error -match glob -result {*w is not a positive number*}
+
+test sizes-fraction-fingers {a fractional finger count fails} -body {
+    set path [write_sizes half_nf.tcl {set sizes {gmc_ota {in {device nfet_01v8_lvt w 5 l 0.5 nf 2.5}}}}]
+    lucidgmc::sizes::read $path
+} -returnCodes error -match glob -result {*nf must be a whole number}
+
+test sizes-unknown-device {a device outside the kit's list fails} -body {
+    set path [write_sizes nokit.tcl {set sizes {gmc_ota {in {device nokit_nfet w 5 l 0.5 nf 2}}}}]
+    lucidgmc::sizes::read $path
+} -returnCodes error -match glob -result {*unknown device 'nokit_nfet'}
+
+test sizes-design {the design's own sizes file reads} -body {
+    dict keys $sizes
+} -result {gmc_ota gmc_bias ref_ota}
+
+# netlist
+test netlist-width {a device's W is its finger width times its fingers} -body {
+    set line [instance [lucidgmc::netlist::gmc_ota $sizes] XMIN1]
+    set entry [dict get $sizes gmc_ota in]
+    expr {abs([parameter $line W] - [dict get $entry w] * [dict get $entry nf]) < 1e-9
+          && [parameter $line nf] == [dict get $entry nf]}
+} -result 1
+
+test netlist-follows-sizes {doubling one group's fingers doubles only its width} -body {
+    set changed [with_entry gmc_ota in nf [expr {2 * [dict get $sizes gmc_ota in nf]}]]
+    set before [lucidgmc::netlist::gmc_ota $sizes]
+    set after [lucidgmc::netlist::gmc_ota $changed]
+    list [expr {[parameter [instance $after XMIN1] W] / [parameter [instance $before XMIN1] W]}] \
+        [expr {[parameter [instance $after XMT] W] == [parameter [instance $before XMT] W]}]
+} -result {2 1}
+
+test netlist-bulk {NMOS bodies go to VSS and PMOS bodies to VDD} -body {
+    set wrong {}
+    foreach cell {gmc_ota gmc_bias} {
+        foreach line [split [lucidgmc::netlist::$cell $sizes] \n] {
+            if {[string match X* $line] && [string match *fet* $line]} {
+                set bulk [lindex $line 4]
+                set expected [expr {[string match *pfet* $line] ? "VDD" : "VSS"}]
+                if {$bulk ne $expected} { lappend wrong [lindex $line 0] }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test netlist-no-multiplier {no instance carries m= or mult=} -body {
+    set found {}
+    foreach cell {gmc_ota gmc_bias ref_ota} {
+        foreach line [split [lucidgmc::netlist::$cell $sizes] \n] {
+            if {[regexp -nocase {\s(m|mult)=} $line]} { lappend found [lindex $line 0] }
+        }
+    }
+    set found
+} -result {}
+
+test netlist-divider {ref_ota's divider is two units to the input and one to VCM per side} -body {
+    set text [lucidgmc::netlist::ref_ota $sizes]
+    set pairs {}
+    foreach name {XRA1_1 XRA2_1 XRA3_1 XRA4_1 XRA5_1 XRA6_1} {
+        set line [instance $text $name]
+        lappend pairs [lrange $line 1 2]
+    }
+    set pairs
+} -result {{INP ap} {ap gp} {gp VCM} {INN an} {an gn} {gn VCM}}
+
+test netlist-divider-units {a divider entry of more than one unit fails} -body {
+    lucidgmc::netlist::ref_ota [with_entry ref_ota divider n 2]
+} -returnCodes error -match glob -result {*single segments*}
+
+test netlist-resistor-width {a res_high_po width with no model fails} -body {
+    lucidgmc::netlist::gmc_bias [with_entry gmc_bias res w 1.0]
+} -returnCodes error -match glob -result {*no model of width 1*}
+
+test netlist-series {a resistor of n units is n segments in series} -body {
+    set text [lucidgmc::netlist::gmc_bias $sizes]
+    set units [dict get $sizes gmc_bias res n]
+    set chain {}
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend chain [lrange [instance $text XRB_$unit] 1 2]
+    }
+    list [lindex $chain 0 0] [lindex $chain end 1] [llength $chain]
+} -result [list rs VSS [dict get $sizes gmc_bias res n]]
+
+test netlist-same-core {ref_ota uses the gmc_ota cell and the gmc_bias cell} -body {
+    set text [lucidgmc::netlist::ref_ota $sizes]
+    list [lindex [instance $text X1] end] [lindex [instance $text X2] end]
+} -result {gmc_ota gmc_bias}
+
+test netlist-committed {the committed netlists equal freshly written ones} -body {
+    set folder [::tcltest::makeDirectory cells]
+    set here [pwd]
+    cd $root
+    try {
+        lucidgmc::netlist::write $design $folder
+    } finally {
+        cd $here
+    }
+    set differ {}
+    foreach cell {gmc_ota gmc_bias ref_ota} {
+        set fresh [open [file join $folder $cell.spice]]
+        set committed [open [file join $root cells $cell.spice]]
+        if {[read $fresh] ne [read $committed]} { lappend differ $cell }
+        close $fresh
+        close $committed
+    }
+    file delete -force $folder
+    set differ
+} -result {}
+
+cleanupTests

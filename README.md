@@ -1,0 +1,45 @@
+# lucid-gmc
+
+lucid-gmc sizes linearized transconductors on SKY130 1.8 V devices. It is a Tcl tool that takes a
+block's device sizes, writes its SPICE netlists, draws its layout with Magic and hands both to
+sign-off, where every row of the specification is simulated on the extracted netlist at each
+process corner. The circuit is the attenuation-predistortion OTA of "Linearization and Efficiency
+Enhancement Techniques for RF and Baseband Analog Circuits" (Chapter II), built from two matched
+folded-cascode OTAs and res_high_po attenuators, and later a second-order Gm-C lowpass.
+
+The first block is `ref_ota`: one folded-cascode OTA with its CMFB error amplifier and a
+constant-gm bias, behind a 1/3 res_high_po input divider. It is the baseline of the linearized
+OTA's improvement row. Its design and measured figures are in doc/ref_ota.md.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of the chip kind (Debian packages are installed
+when missing, so run them as root there):
+
+    make          # netlists, layout and sign-off of the default design (ref_ota)
+    make test     # unit tests, then the whole sign-off, the open items and a pass/fail count
+
+`make netlist` rewrites the committed netlists in cells/ after a change of design/*.sizes.tcl, and
+`make layout` writes build/gds/*.gds. Nothing under build/ is committed.
+
+## Tools
+
+The flow needs ngspice, Magic, netgen, KLayout, tclsh with tcllib, the sky130A kit under
+$PDK_ROOT, and `signoff`, the sign-off command of this machine kind. `signoff run
+signoff/ref_ota.toml` runs DRC, LVS, extraction, every specification row at the five process
+corners and the rebuilt-view comparison. Only a run whose last line is SIGNOFF PASS is signed off.
+A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending with
+its reason, and `make test` prints that list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| design/ | sizes files, one Tcl dict per design |
+| cells/ | SPICE netlists written by `lucid-gmc netlist` (committed, rebuilt in CI) |
+| layout/ | Magic Tcl generators, one per cell |
+| benches/ | ngspice testbenches |
+| lib/lucidgmc/ | the tool's code |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | tcltest tests, test decks in tests/cases/ |
+| doc/ | design notes and the review table |
