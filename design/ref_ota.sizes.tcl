@@ -5,13 +5,13 @@ set sizes {
         in      {device nfet_01v8_lvt w 5.0  l 0.5 nf 12}
         tail    {device nfet_01v8     w 5.0  l 1.0 nf 12}
         src_p   {device pfet_01v8     w 6.0  l 1.0 nf 12}
-        src_c   {device pfet_01v8     w 5.0  l 1.0 nf 3}
+        src_c   {device pfet_01v8     w 5.0  l 0.5 nf 3}
         casc_p  {device pfet_01v8     w 5.0  l 0.5 nf 8}
         casc_n  {device nfet_01v8     w 5.0  l 0.5 nf 3}
         sink    {device nfet_01v8     w 2.5  l 1.0 nf 6}
-        cm_in   {device nfet_01v8_lvt w 2.0  l 0.5 nf 1}
+        cm_in   {device nfet_01v8_lvt w 2.0  l 0.5 nf 2}
         cm_tail {device nfet_01v8     w 2.5  l 1.0 nf 3}
-        cm_load {device pfet_01v8     w 2.5  l 1.0 nf 2}
+        cm_load {device pfet_01v8     w 2.5  l 0.5 nf 2}
         cm_sense {device res_high_po  w 1.41 l 20.0 n 2}
     }
     gmc_bias {
@@ -21,7 +21,7 @@ set sizes {
         res      {device res_high_po   w 1.41 l 5.0 n 4}
         out_p    {device pfet_01v8     w 5.0 l 1.0 nf 1}
         diode_n  {device nfet_01v8     w 2.5 l 1.0 nf 1}
-        casc_pd  {device pfet_01v8     w 1.0 l 2.0 nf 1}
+        casc_pd  {device pfet_01v8     w 1.0 l 1.0 nf 1}
         casc_nd  {device nfet_01v8     w 1.0 l 2.0 nf 1}
         start_pu {device pfet_01v8     w 0.42 l 20.0 nf 1}
         start_dn {device nfet_01v8     w 1.0 l 1.0 nf 1}
