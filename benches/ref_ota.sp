@@ -29,36 +29,18 @@ let idd_ma = 1000 * (-i(vdd) + abs(i(vcm)))
 print idd_ma
 print v(outp) v(outn) v(cmfb_o)
 
-* CMFB loop gain, voltage then current injection
-alter vprb acmag=1
-ac dec 40 10k 10G
-set voltage_run = $curplot
-alter vprb acmag=0
-alter iprb acmag=1
-ac dec 40 10k 10G
-alter iprb acmag=0
-let vx1 = {$voltage_run}.v(cmfb_o)
-let ix1 = {$voltage_run}.i(vprb)
-let vx2 = v(cmfb_o)
-let ix2 = i(vprb)
-let loop = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
-let loop_db = db(loop)
-let loop_deg = 180 * cph(loop) / pi
-meas ac loop_dc_db find loop_db at=10k
-meas ac f_unity when loop_db=0 fall=1
-meas ac phase_unity find loop_deg when loop_db=0 fall=1
-let pm_deg = 180 + phase_unity
-print pm_deg
+* CMFB loop gain through the probe
+set loopgain_node = cmfb_o
+source $ROOT/benches/loopgain.ctl
+echo pm_deg = $loopgain_pm_deg
+echo cmfb_unity_hz = $loopgain_unity_hz
+echo cmfb_dc_db = $loopgain_dc_db
 
-* two-tone
-tran 976.5625p 1.4990234375u 0.5u
-linearize v(outp) v(outn)
-set specwindow=none
-let vod = v(outp) - v(outn)
-fft vod
-let mag = mag(vod)
-let im3_dbc = db(max(mag[9], mag[12]) / min(mag[10], mag[11]))
-print im3_dbc
+* two-tone, 1024 samples over 1 us after 0.5 us
+tran 0.9765625n 1.4990234375u 0.5u 0.244140625n
+source $ROOT/benches/twotone.ctl
+echo im3_dbc = $twotone_im3_dbc
+echo im3_floor_dbc = $twotone_floor_dbc
 
 * input-referred noise at 10 MHz
 noise v(outp, outn) vt2 lin 1 10Meg 10Meg
