@@ -14,8 +14,8 @@ set op_plot = $curplot
 
 * ramp from all nodes at zero
 tran 10n 40u uic
-meas tran bias_end_ua avg i(vdd) from=35u to=40u
-let bias_ua = -1e6 * bias_end_ua
+meas tran supply_end_a avg i(vdd) from=35u to=40u
+let bias_ua = -1e6 * supply_end_a
 let start_ratio = bias_ua / {$op_plot}.bias_op_ua
 print bias_ua start_ratio
 .endc
