@@ -4,14 +4,15 @@ namespace eval spice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Run tests/cases/NAME.sp with $ROOT set to the project; returns status and output.
-proc spice::run {name} {
+# Run tests/cases/NAME.sp with $ROOT written in as signoff writes it, and INIT as extra
+# .spiceinit lines; returns the exit status and the log.
+proc spice::run {name {init {}}} {
     variable root
     set source [file join $root tests cases $name.sp]
     if {![file readable $source]} {
         error "spice: no deck $source"
     }
-    set folder [file join $root build runs tests $name]
+    set folder [file join $root build runs tests $name[expr {$init eq {} ? {} : {_init}}]]
     file delete -force $folder
     file mkdir $folder
     set channel [open $source]
@@ -22,19 +23,23 @@ proc spice::run {name} {
     close $channel
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
+    foreach line $init { puts $channel $line }
     close $channel
 
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b run.sp 2>@1} output options]
+    set code [catch {exec timeout 300 ngspice -b run.sp >& run.log} message options]
     cd $here
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code ne "CHILDSTATUS"} {
-            error "spice: ngspice did not run: $output"
-        }
+    if {$code == 0} {
+        set status 0
+    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
         set status [lindex [dict get $options -errorcode] 2]
+    } else {
+        error "spice: ngspice did not run for $name: $message"
     }
+    set channel [open [file join $folder run.log]]
+    set output [read $channel]
+    close $channel
     return [dict create status $status output $output]
 }
 

@@ -1,0 +1,105 @@
+*ng_script
+* Run `tran 0.9765625n 1.4990234375u 0.5u` with nodes outp and outn first, then source this file.
+* It sets $twotone_im3_dbc (larger IM3 product over the smaller tone) and returns to the caller's plot, or quits with status 1.
+
+* inputs present
+let twotone_have = 0
+let twotone_have = length(time) gt 1 and length(v(outp)) eq length(time) and length(v(outn)) eq length(time)
+if twotone_have eq 0
+  echo twotone error: the current plot holds no transient of v(outp) and v(outn)
+  quit 1
+end
+unlet twotone_have
+set twotone_caller = $curplot
+
+* uniform window
+linearize v(outp) v(outn)
+set twotone_linear = $curplot
+let twotone_samples = length(time)
+let twotone_step = time[1] - time[0]
+
+* Linearize extends an aborted run to tstop from its last point, so we check that the raw run
+* reaches the end of the window.
+let twotone_covered = 0
+let twotone_covered = {$twotone_caller}.time[length({$twotone_caller}.time) - 1] gt time[length(time) - 1] - 1e-3 * twotone_step
+if twotone_covered eq 0
+  echo twotone error: the transient stops before the end of the sampling window
+  quit 1
+end
+
+if twotone_samples ne 1024
+  echo twotone error: the window holds $&twotone_samples samples where fft needs 1024 to run unpadded
+  quit 1
+end
+
+* bin k of the 1024-point transform lies at k / (1024 * step), within 1 ppm of k MHz
+foreach twotone_bin 9 10 11 12
+  let twotone_on_bin = 0
+  let twotone_on_bin = abs($twotone_bin / (1024 * twotone_step) - $twotone_bin * 1e6) lt 1e-6 * $twotone_bin * 1e6
+  if twotone_on_bin eq 0
+    let twotone_bin_mhz = $twotone_bin / (1024 * twotone_step) / 1e6
+    echo twotone error: bin $twotone_bin lies at $&twotone_bin_mhz MHz instead of $twotone_bin MHz
+    quit 1
+  end
+end
+
+* spectrum
+let twotone_diff = v(outp) - v(outn)
+set specwindow = none
+fft twotone_diff
+set twotone_spectrum = $curplot
+let twotone_bins = length(twotone_diff)
+if twotone_bins ne 513
+  echo twotone error: the transform has $&twotone_bins bins where 1024 samples give 513
+  quit 1
+end
+let twotone_mag = mag(twotone_diff)
+
+* tones and products
+let twotone_tone10 = twotone_mag[10]
+let twotone_tone11 = twotone_mag[11]
+let twotone_lower = twotone_mag[9]
+let twotone_upper = twotone_mag[12]
+
+let twotone_tone = twotone_tone10
+if twotone_tone11 lt twotone_tone10
+  let twotone_tone = twotone_tone11
+end
+let twotone_product = twotone_lower
+if twotone_upper gt twotone_lower
+  let twotone_product = twotone_upper
+end
+
+* leakage floor
+* No two-tone product below ninth order lands on 5, 6, 15 or 16 MHz, so these bins hold only leakage
+* and settling. Leakage falls as 1/distance, and the product bins one bin from a tone pick up about
+* 14 dB more than these. A floor 100 dB under the tone keeps a -58 dBc product within 0.4 dB.
+let twotone_floor = twotone_mag[5]
+foreach twotone_bin 6 15 16
+  if twotone_mag[$twotone_bin] gt twotone_floor
+    let twotone_floor = twotone_mag[$twotone_bin]
+  end
+end
+let twotone_clean = 0
+let twotone_clean = twotone_floor lt 1e-5 * twotone_tone
+if twotone_clean eq 0
+  echo twotone error: leakage of $&twotone_floor V in an empty bin is not 100 dB below the $&twotone_tone V tone
+  quit 1
+end
+
+* results
+* db() fails on an exact zero, which an ideal circuit can leave in a bin, so 1e-20 (-400 dB) is added.
+let twotone_im3 = db(twotone_product / twotone_tone + 1e-20)
+let twotone_lower_db = db(twotone_lower / twotone_tone + 1e-20)
+let twotone_upper_db = db(twotone_upper / twotone_tone + 1e-20)
+let twotone_floor_db = db(twotone_floor / twotone_tone + 1e-20)
+set twotone_im3_dbc = "$&twotone_im3"
+set twotone_lower_dbc = "$&twotone_lower_db"
+set twotone_upper_dbc = "$&twotone_upper_db"
+set twotone_floor_dbc = "$&twotone_floor_db"
+set twotone_tone10_v = "$&twotone_tone10"
+set twotone_tone11_v = "$&twotone_tone11"
+
+* back to the caller
+setplot $twotone_caller
+destroy $twotone_linear $twotone_spectrum

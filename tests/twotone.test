@@ -1,0 +1,281 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests spice.tcl]
+set cases [file join $root tests cases]
+
+# known misses
+set known_misses [dict create]
+set misses_file [file join $root tests twotone_known_misses.txt]
+set channel [open $misses_file]
+foreach line [split [read $channel] \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} { continue }
+    dict set known_misses [lindex $line 0] [lrange $line 1 end]
+}
+close $channel
+testConstraint knownMiss 0
+
+# A listed test is still run and its outcome printed, but it is counted as skipped. Once it
+# passes it fails instead, so that the list is kept short.
+proc check {name description body result} {
+    if {![dict exists $::known_misses $name]} {
+        uplevel 1 [list test $name $description -body $body -result $result]
+        return
+    }
+    set code [catch {uplevel #0 $body} outcome]
+    if {$code == 0 && $outcome eq $result} {
+        uplevel 1 [list test $name $description -body {
+            return "passes now, remove it from tests/twotone_known_misses.txt"
+        } -result {}]
+        return
+    }
+    puts "known miss: $name ([dict get $::known_misses $name]) gave: $outcome"
+    uplevel 1 [list test $name $description -constraints knownMiss -body $body -result $result]
+}
+
+# one case deck in its own folder, as {status log}
+proc run_case {name {init {}}} {
+    set run [spice::run twotone_$name $init]
+    return [list [dict get $run status] [dict get $run output]]
+}
+
+# every "name = value" line of a log
+proc figures {log} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+    return $found
+}
+
+# the one value of a figure in a good run, or an error
+proc figure {run name} {
+    lassign $run status log
+    if {$status != 0} { error "ngspice exited $status" }
+    if {[regexp -line {^twotone error:.*$} $log line]} { error $line }
+    set found [figures $log]
+    if {![dict exists $found $name]} { error "no $name in the log" }
+    set values [dict get $found $name]
+    if {[llength $values] != 1} { error "$name printed [llength $values] times" }
+    set value [lindex $values 0]
+    if {![string is double -strict $value]} { error "$name is not a number: '$value'" }
+    return $value
+}
+
+proc db {ratio} { expr {20.0 * log10($ratio)} }
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} { return ok }
+    return [format "%.4f is not within %g of %.4f" $value $tolerance $expected]
+}
+
+# a refused run exits 1 with the error line and prints no IM3
+proc refused {run reason} {
+    lassign $run status log
+    set problems {}
+    if {$status != 1} { lappend problems "exit status $status" }
+    if {![regexp -line {^twotone error: (.*)$} $log -> message]} {
+        lappend problems "no twotone error line"
+    } elseif {![string match *$reason* $message]} {
+        lappend problems "error '$message' does not mention '$reason'"
+    }
+    if {[regexp -line {^im3_dbc\s*=} $log]} { lappend problems "im3_dbc printed" }
+    if {$problems eq {}} { return refused }
+    return [join $problems "; "]
+}
+
+# .param values of a case, plain numbers only
+proc params {name} {
+    set channel [open [file join $::cases twotone_$name.sp]]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![string match -nocase .param* $line]} { continue }
+        foreach {-> key value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)(?:\s|$)} $line] {
+            dict set found $key $value
+        }
+    }
+    return $found
+}
+
+# Cubic i = a1*v + a3*v*v*v with two tones of amplitude A. Each tone comes out at
+# (a1 + 9/4*a3*A^2)*A and each product at 3/4*a3*A^3, both times the differential load.
+proc cubic {name} {
+    set p [params $name]
+    dict with p {
+        set load [expr {2.0 * $rload}]
+        set tone [expr {($a1 + 2.25 * $a3 * $amp * $amp) * $amp}]
+        set product [expr {0.75 * $a3 * $amp * $amp * $amp}]
+    }
+    return [dict create tone $tone product $product load $load params $p]
+}
+
+# measurement
+set base [run_case base]
+set base_model [cubic base]
+
+check twotone-1.1 {IM3 of the cubic matches its closed form within 0.1 dB} {
+    near [figure $base im3_dbc] \
+        [db [expr {[dict get $base_model product] / [dict get $base_model tone]}]] 0.1
+} ok
+
+check twotone-1.2 {tones and products match a1*A*load and 3/4*a3*A^3*load within 0.1 dB} {
+    set load [dict get $base_model load]
+    set tone [expr {[dict get $base_model tone] * $load}]
+    set product [expr {[dict get $base_model product] * $load}]
+    set results {}
+    foreach name {tone10_v tone11_v} {
+        lappend results [near [db [figure $base $name]] [db $tone] 0.1]
+    }
+    set reference [expr {min([figure $base tone10_v], [figure $base tone11_v])}]
+    foreach name {lower_dbc upper_dbc} {
+        set measured [expr {$reference * pow(10.0, [figure $base $name] / 20.0)}]
+        lappend results [near [db $measured] [db $product] 0.1]
+    }
+    set results
+} {ok ok ok ok}
+
+# signoff judges every figure printed and voids a run on any ngspice error
+check twotone-1.3 {the fragment prints no figure and no error of its own} {
+    list [lsort [dict keys [figures [lindex $base 1]]]] \
+        [regexp -nocase {error|warning} [lindex $base 1]]
+} {{floor_dbc im3_dbc lower_dbc tone10_v tone11_v upper_dbc} 0}
+
+# Doubling a3 raises IM3 by 20*log10(2) less the change in the tones' own expansion (9/4*a3*A^2),
+# which is 0.077 dB at this level.
+check twotone-1.4 {a3 doubled raises IM3 by 6.02 dB within 0.05 dB} {
+    set p [dict get $base_model params]
+    set x [expr {2.25 * [dict get $p a3] * [dict get $p amp] ** 2 / [dict get $p a1]}]
+    set rise [expr {[db 2.0] - [db [expr {(1.0 + 2.0 * $x) / (1.0 + $x)}]]}]
+    near [expr {[figure [run_case double] im3_dbc] - [figure $base im3_dbc]}] $rise 0.05
+} ok
+
+check twotone-1.5 {signoff's compatibility mode gives the same IM3} {
+    near [figure [run_case base {{set ngbehavior=hsa}}] im3_dbc] [figure $base im3_dbc] 0.001
+} ok
+
+check twotone-1.6 {two calls in one deck give per-code figures and leave the caller's plot} {
+    set loop [run_case loop]
+    list [near [figure $loop im3_code_1] [figure $base im3_dbc] 0.001] \
+        [near [figure $loop im3_code_2] [figure [run_case double] im3_dbc] 0.001] \
+        [expr {[figure $loop caller_points_1] > 1024}] \
+        [expr {[figure $loop caller_points_2] > 1024}]
+} {ok ok 1 1}
+
+check twotone-1.7 {a linear transconductor gives no IM3 and no ngspice error} {
+    set run [run_case linear]
+    list [expr {[figure $run im3_dbc] < -150.0}] [regexp -nocase {error|warning} [lindex $run 1]]
+} {1 0}
+
+# picks
+# Each case adds a current at one bin, in phase with what the cubic puts there.
+proc with_spur {name bin} {
+    set cubic [cubic $name]
+    set spur [dict get $cubic params spur]
+    dict set cubic $bin [expr {[dict get $cubic $bin] + $spur}]
+    return $cubic
+}
+
+check twotone-2.1 {a larger 9 MHz product is the one picked} {
+    set run [run_case lower_larger]
+    set model [with_spur lower_larger product]
+    list [near [figure $run im3_dbc] \
+              [db [expr {[dict get $model product] / [dict get $model tone]}]] 0.1] \
+        [near [figure $run im3_dbc] [figure $run lower_dbc] 0.0] \
+        [expr {[figure $run lower_dbc] - [figure $run upper_dbc] > 3.0}]
+} {ok ok 1}
+
+check twotone-2.2 {a larger 12 MHz product is the one picked} {
+    set run [run_case upper_larger]
+    set model [with_spur upper_larger product]
+    list [near [figure $run im3_dbc] \
+              [db [expr {[dict get $model product] / [dict get $model tone]}]] 0.1] \
+        [near [figure $run im3_dbc] [figure $run upper_dbc] 0.0] \
+        [expr {[figure $run upper_dbc] - [figure $run lower_dbc] > 3.0}]
+} {ok ok 1}
+
+check twotone-2.3 {a smaller 10 MHz tone is the reference} {
+    set run [run_case tone10_smaller]
+    set model [with_spur tone10_smaller tone]
+    list [near [figure $run im3_dbc] \
+              [db [expr {[dict get $model product] / [dict get $model tone]}]] 0.1] \
+        [expr {[figure $run tone10_v] < 0.95 * [figure $run tone11_v]}]
+} {ok 1}
+
+check twotone-2.4 {a smaller 11 MHz tone is the reference} {
+    set run [run_case tone11_smaller]
+    set model [with_spur tone11_smaller tone]
+    list [near [figure $run im3_dbc] \
+              [db [expr {[dict get $model product] / [dict get $model tone]}]] 0.1] \
+        [expr {[figure $run tone11_v] < 0.95 * [figure $run tone10_v]}]
+} {ok 1}
+
+# refusals
+check twotone-3.1 {2048 samples are refused} {
+    refused [run_case samples_2048] samples
+} refused
+
+check twotone-3.2 {1000 samples are refused} {
+    refused [run_case samples_1000] samples
+} refused
+
+check twotone-3.3 {a window one sample too long, which fft pads, is refused} {
+    refused [run_case samples_1025] samples
+} refused
+
+check twotone-3.4 {tones off their bins are refused} {
+    refused [run_case offbin] leakage
+} refused
+
+check twotone-3.5 {1024 samples over 1.2 us are refused} {
+    refused [run_case window_long] "bin 9 lies at"
+} refused
+
+check twotone-3.6 {a window 1.5 ppm long is refused} {
+    refused [run_case window_ppm_past] "bin 9 lies at"
+} refused
+
+check twotone-3.7 {a window 0.5 ppm long passes} {
+    near [figure [run_case window_ppm_inside] im3_dbc] [figure $base im3_dbc] 0.02
+} ok
+
+check twotone-3.8 {leakage 0.2 dB inside the limit passes} {
+    set run [run_case leak_inside]
+    list [near [figure $run floor_dbc] [dict get [params leak_inside] leak5_db] 0.02] \
+        [near [figure $run im3_dbc] [figure $base im3_dbc] 0.001]
+} {ok ok}
+
+check twotone-3.9 {leakage at 5 MHz 0.2 dB past the limit is refused} {
+    refused [run_case leak_past5] leakage
+} refused
+
+check twotone-3.10 {leakage at 16 MHz 0.2 dB past the limit is refused} {
+    refused [run_case leak_past16] leakage
+} refused
+
+check twotone-3.11 {a deck without a transient is refused} {
+    refused [run_case no_tran] "no transient"
+} refused
+
+check twotone-3.12 {a deck without outp and outn is refused} {
+    refused [run_case no_node] "no transient"
+} refused
+
+check twotone-3.13 {a transient that aborts inside the window is refused} {
+    refused [run_case aborted] "stops before"
+} refused
+
+check twotone-3.14 {a transient that aborts a tenth of a sample before the end is refused} {
+    refused [run_case aborted_late] "stops before"
+} refused
+
+check twotone-3.15 {a flat output is refused} {
+    refused [run_case no_signal] leakage
+} refused
+
+cleanupTests
