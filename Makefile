@@ -26,9 +26,13 @@ cells: build/.setup
 netlist: build/.setup
 	./lucid-gmc netlist $(SIZES) cells
 
+# Each cell gets its own Magic session, because Magic 8.3 drops the resistor implant (86/20) from
+# a resistor cell that it already wrote to GDS earlier in the same session.
 layout: build/.setup
 	mkdir -p build/gds build/runs/magic
-	cd build/runs/magic && $(MAGIC) $(CURDIR)/layout/build.tcl
+	cd build/runs/magic && for cell in $(CELLS); do \
+		$(MAGIC) $(CURDIR)/layout/$$cell.tcl </dev/null || exit 1; \
+	done
 
 signoff: cells layout
 	signoff run signoff/$(DESIGN).toml

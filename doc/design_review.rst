@@ -1,0 +1,420 @@
+Design review
+=============
+
+We review a change to the architecture before it is built. One reviewer who has not worked on
+the change is given the requirements and the plan, and reports only faults that come with a
+failing case, that is a circuit, a corner or a count at which the plan as written misses a row or
+a requirement. The tables below record every finding with its severity, the fix or the reason
+for none, and what covers it. A finding is covered by a test or run in this repository, or else by
+the step of the plan's "Order of work" that will build the cover, together with its key in
+``signoff/pending``. Where the cover is not built yet, the row says so.
+
+First review
+------------
+
+The twelve findings of "Design review of the plan" keep their numbers here. They were raised
+against the first plan, and "lucid-gmc architecture" (the plan) now carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 29 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With Gm = 1.5 mS, R = 2 kΩ, R1 = 1 kΩ, R2 + Rc = 2 kΩ and k2 = 1/3, ideal cubic OTAs gave
+       Geff = 0.75 mS instead of 0.50 mS and IM3 4.9 dB worse than the reference. The summing
+       network loads the aux output and feeds the input through to it.
+     - serious
+     - The tool solves the whole network by nodal analysis, and a tcltest case holds it against
+       the ideal-cubic network in ngspice.
+     - Not built yet. Step 5, ``lucidgmc:model``. The two-tone measurement it will use exists
+       and is held against a cubic of known a3 in ``tests/twotone.test``.
+   * - 2
+     - In an AC sweep of the first plan's network, Rc from 1 Ω to 1.13 kΩ at the shared gate node
+       left the aux path's phase at −2.27° (10.5 MHz) and moved only its magnitude (−17 %).
+     - serious
+     - Rc sits on the direct path only, in a branch with no low-frequency current. The tool
+       prints each code's phase and balance shift.
+     - Not built yet. Step 4 builds the ladder (``lin_ota:cell:rc_ladder``) and step 5 the
+       per-code print (``lucidgmc:tune``).
+   * - 3
+     - The Rc search re-cancelled the planted faults. With k2 off by 20 % it reached −68.5 dBc,
+       and the half-width aux pair gave a 25 dB improvement.
+     - serious
+     - The ladder has no balance reach, and its range comes from the spread of the best code over
+       corners and mismatch with a stated margin. The model predicts each fault at the best
+       reachable code, and a fault predicted to survive is listed as a miss.
+     - Not built yet. Steps 4 and 5, ``lin_ota:faults:aux_half_width``,
+       ``lin_ota:faults:k2_ratio`` and ``lucidgmc:fault_prediction``.
+   * - 4
+     - The requirements name an opened aux-to-main output join that must fail LVS, and the first
+       plan had two faults.
+     - serious
+     - A ``[[fault]]`` with ``fails = "lvs"`` whose patch removes the join in the layout
+       generator and whose build regenerates the GDS.
+     - Not built yet. Step 7, ``lin_ota:faults:aux_output_open``.
+   * - 5
+     - A patch to the sizes file without a rebuild does not reach the extracted netlist, and with
+       one shared cell "aux at half width" had no place to be written.
+     - serious
+     - The sizes file sizes the main and aux pairs apart, the generators draw what it says, and
+       every fault's build regenerates netlists and GDS.
+     - For ``ref_ota``, ``tests/netlist.test`` (netlist-follows-sizes, netlist-committed) and
+       the ``[[rebuilt]]`` check of ``signoff/ref_ota.toml``. The separate pairs and the fault
+       builds are not built yet (step 4, ``lin_ota:faults:aux_half_width``).
+   * - 6
+     - At 0.65 mA per core and 0.2 mA of bias the reference drew 0.85 mA against 0.8 mA, and the
+       constant-gm bias puts ``lin_ota`` near 1.84 mA at the low-resistor corner.
+     - serious
+     - Budgets at tt of 1.25 mA (``lin_ota``), 0.62 mA (``ref_ota``), 0.52 mA per core and
+       0.10 mA of bias, with the supply current run at the low-resistor crossing. A fixed bias
+       was rejected because Gm·R would then move by ±14 %.
+     - For ``ref_ota``, the supply row of ``benches/ref_ota.sp`` at the five corners of
+       ``signoff/ref_ota.toml``, and the crossings of ``signoff/ref_ota_crossings.toml``, whose
+       results are not yet recorded (``ref_ota:crossings``). For ``lin_ota``, not built yet
+       (step 4, ``lin_ota:spec:idd`` and ``lin_ota:crossings``).
+   * - 7
+     - Two test OTAs at 0.53 mA each gave 50.0 nV/√Hz at 10 MHz (40.8 from the transistors, 32.8
+       from the resistors), and flicker noise still showed at 10 MHz.
+     - serious
+     - A noise split in the budgets (28 and 25 nV/√Hz, 37.5 in all at tt), sizing for noise
+       first, k1 and k2 chosen by the tool, and the noise simulated at the crossings before
+       layout.
+     - For ``ref_ota``, the noise row of ``benches/ref_ota.sp`` in ``signoff/ref_ota.toml``.
+       For ``lin_ota``, not built yet (step 3 ``lucidgmc:size``, step 4 ``lin_ota:spec:noise``
+       and ``lin_ota:crossings``).
+   * - 8
+     - A noise deck in its own run folder cannot learn the code that the two-tone search found,
+       and printing ``im3_dbc`` at every searched code judges the worst code.
+     - serious
+     - One deck per block measures every row at the code its own search found and prints each
+       figure once. Per-code results carry their own names.
+     - ``benches/ref_ota.sp`` measures every ``ref_ota`` row in one deck, and
+       ``tests/twotone.test`` (twotone-1.6) holds the per-code names. The ``lin_ota`` deck and
+       its search are not built yet (step 4, ``lin_ota:spec:im3``).
+   * - 9
+     - The first plan allowed 90 minutes of CI against the required 60, for 415 to 520 extracted
+       transients, with the extracted slowdown unmeasured.
+     - serious
+     - 60 minutes, 50 deck runs, at most 6 transients per search, the slowdown measured on the
+       first block, and a narrower mismatch search if needed.
+     - ``.ci/run`` prints the CI time. Not built yet: the slowdown of the extracted ``ref_ota``
+       over its schematic is not recorded, and the 50 ``lin_ota`` runs are timed once their deck
+       exists (steps 4 and 6, ``lucidgmc:ci_time``).
+   * - 10
+     - The crossings of passives against transistors were missing, so the worst supply case
+       (ss with low resistors, +27 %) was never run.
+     - serious
+     - The five process corners run in CI, and the crossings run once outside CI with
+       ``signoff sim``. A crossing that fails is mended and kept as a corner, or listed.
+     - ``signoff/ref_ota.toml`` (five corners) and ``signoff/ref_ota_crossings.toml``, with its
+       results not yet recorded (``ref_ota:crossings``). For ``lin_ota``, not built yet
+       (``lin_ota:crossings``).
+   * - 11
+     - The summing network and a k2 divider give ``lin_ota`` about 1.5 kΩ of differential input
+       resistance. An integrator node driving two inputs then has a DC gain of 0.4 and a Q of at
+       most 0.53.
+     - serious (later work)
+     - The tool reports the input resistance, and the biquad compensates it within its own
+       budget. Case 2 of the second review narrows this to input buffers.
+     - Not built yet. Step 5 reports the resistance (``lucidgmc:report``) and step 8 builds the
+       biquad (``biquad:input_buffers``).
+   * - 12
+     - Release 3, the review table, ``tests/cases/``, ``tests/fixtures/`` and the ban on ``m=``
+       in our own subcircuits were missing from the first plan.
+     - not rated
+     - All are in the plan now.
+     - This document, the two test folders, and ``tests/netlist.test`` (netlist-no-multiplier).
+       Release 3 is not built yet (step 8, ``lucidgmc:release3``).
+
+Second review
+-------------
+
+Two cases were filed against the plan from reading alone. We checked each with the shortest
+simulation that shows it, at one corner, in the ideal network described below. Both hold. Both
+fixes change the biquad's architecture, and each goes through the review described at the top
+before the biquad is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 9 27 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Bias tuning cannot raise the biquad's cutoff. At the resistors-high crossing the cutoff
+       falls to 17.5 MHz, and a 14 % bias increase lowers it to 17.2 MHz while the IM3 rises from
+       −65.3 to −51.3 dBc. Holds.
+     - serious (later work)
+     - Tune with switched cap_mim_m3_1 segments and keep the constant-Gm·R bias. This is an
+       architecture change.
+     - Not built yet. Step 8, ``biquad:tuning`` and ``biquad:spec:fc``. The case is
+       ``tests/cases/review_bias_tuning.sp`` and ``review_passive_spread.sp``.
+   * - 2
+     - A third of the aux OTA's third-order current flows back out of the ``lin_ota`` inputs,
+       −54.5 dBc of Geff·v into an ideal source. On an integrator node with a negative
+       conductance it gives −46.8 dBc, over the biquad's −55 dBc. Holds.
+     - serious (later work)
+     - ``lin_ota`` allows at most 125 Ω per side of source impedance. The biquad buffers each
+       ``lin_ota`` input and drops the negative-conductance option. This is an architecture
+       change.
+     - Not built yet. Step 4 repeats the sweep on the schematic (``lin_ota:source_impedance``),
+       step 8 builds the buffers (``biquad:input_buffers`` and ``biquad:spec:im3``). The case is
+       ``tests/cases/review_source_impedance.sp`` and ``review_integrator_node.sp``.
+
+The ideal-cubic network
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every deck uses the plan's point with real resistor values. Per side R1 = R2 = R = 1.5 kΩ and
+the aux divider is 1 kΩ over 0.5 kΩ (k2 = 1/3). With a half-circuit Gm of 2 mS this gives
+k1 = (R2 + R)/(R1 + R2 + R) = 2/3, u = (1 − k1)·Gm·R = 1 and Geff = Gm·(k1 − u·k2) = 0.667 mS.
+The ``lin_ota`` input conductance is then 1.11 mS per side (900 Ω).
+
+Each OTA is a B-source i = Gm·v + a3·v·v·v on its half-circuit input voltage. The cube is written
+as a product because ngspice 45 returns +|v|³ for ``v^3``, ``pow(v,3)`` and ``v**3`` at negative
+v. We set a3/Gm = −108 V⁻² so that the reference OTA behind its 1/3 divider gives −45 dBc. It
+measures −44.85 dBc, because the cubic also compresses the tones by 0.15 dB. The two-tone run is
+the plan's (10 and 11 MHz, 50 mV peak differential each, 1024 samples over 1 µs after 0.5 µs, no
+window), and IM3 is the larger of bins 9 and 12 over the smaller of bins 10 and 11. With a3 = 0
+every product is below −160 dBc.
+
+Note that the balanced network does not cancel completely. It leaves −65.3 dBc, which is fifth
+order (the main OTA's cubic acting on its predistorted gate voltage), since it falls to
+−89.6 dBc when both tones are halved. This is right at the −65 dBc stretch row. In the ideal
+model the term grows with the square of a3, and the cancellation model of step 5 must carry it.
+
+Case 1. Bias tuning of the biquad
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's biquad sets its cutoff by tuning the bias. At the resistors-high crossing R is 14 %
+up. The constant-gm bias holds Gm·R, and Gm, Geff and the cutoff fall to 1/1.14 of nominal,
+which is 17.5 MHz against the row's 18 to 22 MHz. Raising the bias by a gain g at fixed R raises
+u to g as well. Geff = Gm·(k1 − u·k2) then scales as g·(2 − g), which has its maximum at g = 1,
+and the cancellation, which depends on u alone, is lost.
+
+``review_bias_tuning.sp`` raises every resistor by 14 % and sets Gm = g·2 mS/1.14, with a3
+following Gm. The cutoff is 20 MHz times Geff over its nominal 0.667 mS, because with equal
+integrators the cutoff is Geff/C. Geff comes from a small-signal run at 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - g
+     - Geff (mS)
+     - cutoff (MHz)
+     - third-order current over the reference's, ideal model
+     - same, ngspice
+     - IM3 (dBc)
+   * - 1.00
+     - 0.585
+     - 17.54
+     - 0
+     - 0.096
+     - −65.3
+   * - 1.07
+     - 0.582
+     - 17.46
+     - 0.266
+     - 0.176
+     - −59.5
+   * - 1.14
+     - 0.573
+     - 17.20
+     - 0.504
+     - 0.422
+     - −51.3
+
+The ideal model is the plan's a3·[(k1 − u·k2)³ − u·k2³]. Geff agrees with it to the last digit.
+The third-order ratio is lower in ngspice because, for g above 1, the fifth-order residual has
+the opposite sign to the third-order one. At nominal resistors the same gains give 20.0, 19.9 and
+19.6 MHz with the same IM3.
+
+The capacitors move with the resistors. ``review_passive_spread.sp`` reads a res_high_po unit of
+1.41 by 8 µm and a cap_mim_m3_1 of 10 by 10 µm from the PDK at typical passives and at both
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - passives
+     - res_high_po (Ω)
+     - cap_mim_m3_1 (fF)
+     - cutoff at constant Gm·R (MHz)
+   * - typical
+     - 2120
+     - 206.0
+     - 20.0
+   * - high
+     - 2411
+     - 234.1
+     - 15.5
+   * - low
+     - 1812
+     - 180.0
+     - 26.8
+
+The case holds. At the plan's point no bias setting raises the cutoff, and g = 1.14 takes the IM3
+to −51.3 dBc, which fails the ``lin_ota`` IM3 row, leaves 6.4 dB of the 10 dB improvement row
+and misses the biquad's −55 dBc. A design point with u below 1 gains a few percent at most (5 %
+at u = 0.5 in the ideal model) and loses the cancellation in the same way. With the capacitors
+included the high crossing starts from 15.5 MHz, not 17.5 MHz.
+
+The rule for the biquad:
+
+   The biquad tunes its cutoff with switched cap_mim_m3_1 segments at the integrator nodes, and
+   every ``lin_ota`` keeps its constant-Gm·R bias, because a change of Gm at fixed R moves u and
+   loses the cancellation. Before margin the capacitance must reach 0.77 to 1.34 times its
+   nominal value to cover both passive crossings. The cutoff and IM3 rows are measured at the
+   same capacitor code, at every corner and at the passive crossings.
+
+The switches' resistance and off-state capacitance are left to the review of this change. The fc
+row keeps its limit, but its description in the locked limits still names bias tuning, so that
+review must also settle whether the requirement admits capacitor tuning.
+
+Case 2. Distortion flowing back into the source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The aux OTA's third-order current splits at its output, and R/(R + R1 + R2) = 1/3 of it flows
+through R2 and R1 and out of the opposite input pin. The ``lin_ota`` rows are measured from an
+ideal source, which absorbs this current, and none of them can see it. A real source turns it
+into a third-order voltage at the pins, which ``lin_ota`` then passes on like any signal.
+
+``review_source_impedance.sp`` drives the network through Zs per side and raises the source
+amplitude by the input loading, so the pins always see 25 mV per tone and side. The back-flow
+column is the third-order current into the source over the output signal current Geff·v, in the
+balanced network. Besides the balanced network we detuned the aux Gm to put the ideal-source IM3
+at −58 dBc with each sign of residual (+10.3 % and −4.1 %), and at −65 dBc with the sign that
+adds to the back-flow term (+6.3 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zs per side (Ω)
+     - back-flow (dBc)
+     - IM3, balanced (dBc)
+     - IM3, −58 adding (dBc)
+     - IM3, −58 opposing (dBc)
+     - IM3, −65 adding (dBc)
+   * - 0
+     - −54.5
+     - −65.3
+     - −58.0
+     - −58.0
+     - −65.1
+   * - 50
+     - −55.0
+     - −66.3
+     - −57.6
+     - −58.4
+     - −64.2
+   * - 75
+     - −55.2
+     - −66.8
+     - −57.5
+     - −58.6
+     - −63.9
+   * - 100
+     - −55.4
+     - −67.3
+     - −57.3
+     - −58.8
+     - −63.5
+   * - 125
+     - −55.6
+     - −67.8
+     - −57.1
+     - −59.0
+     - −63.2
+   * - 150
+     - −55.9
+     - −68.3
+     - −57.0
+     - −59.2
+     - −62.9
+   * - 500
+     - −58.3
+     - −76.9
+     - −55.6
+     - −61.3
+     - −60.4
+   * - 1000
+     - −61.0
+     - −86.4
+     - −54.7
+     - −63.5
+     - −58.8
+   * - 2000
+     - −64.6
+     - −72.6
+     - −53.8
+     - −66.3
+     - −57.5
+
+Into an ideal source the back-flow is −54.5 dBc, as the case says. It falls as Zs grows because
+more of it circulates in the ``lin_ota`` input network, but the voltage it leaves at the pins
+grows. Whether that term adds to the rest of the IM3 or takes from it depends on the sign of the
+residual. Only the adding columns set a limit. With the residual at −58 dBc the output stays
+within 1 dB of its ideal-source value up to 125 Ω (+0.9 dB, and +1.1 dB at 150 Ω). With the
+residual at −65 dBc the same 1 dB allows 50 Ω (+0.9 dB, and +1.3 dB at 75 Ω).
+
+``review_integrator_node.sp`` reads the balanced network from a 20 MHz integrator node instead,
+5.3 pF per side fed by a current source, again with 25 mV per tone and side at the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - node IM3 (dBc)
+     - ``lin_ota`` output IM3 (dBc)
+   * - capacitance with an ideal negative conductance that cancels the input conductance
+     - −46.8
+     - −47.2
+   * - capacitance loaded by the ``lin_ota`` input
+     - −59.2
+     - −64.6
+   * - capacitance, then a unity buffer with 125 Ω output
+     - −97.5
+     - −67.7
+
+With the negative conductance the node keeps only its capacitance, whose impedance at 9 MHz is
+2.2/Geff, and the returned current gives −46.8 dBc there. That is worse than the case's estimate
+and comes before the negative-conductance circuit adds any distortion of its own. The bare node
+stays at −59.2 dBc, but with the DC gain and Q of finding 11. Behind a 125 Ω buffer the node is
+clean and the output matches the 125 Ω row above.
+
+The case holds. An ideal source hides the returned current, and on a compensated integrator
+node it breaks the biquad's −55 dBc row.
+
+The rule for ``lin_ota``:
+
+   ``lin_ota`` allows a source impedance of at most 125 Ω per side in magnitude (250 Ω
+   differential) from 9 to 12 MHz. At 125 Ω the IM3 of the ideal-cubic network stays within 1 dB of its ideal-source
+   value of −58 dBc when the residual and the returned current add. Where ``lin_ota`` reaches
+   −65 dBc the same 1 dB allows only 50 Ω. The ``lin_ota`` deck repeats this sweep on the
+   schematic, and its figure replaces these.
+
+The rule for the biquad:
+
+   Each ``lin_ota`` input in the biquad is driven by a buffer whose output impedance is within
+   the source impedance that ``lin_ota`` allows, and the buffers' own distortion is part of the
+   biquad's IM3 budget. No negative-conductance OTA is placed at an integrator node, because it
+   cancels the input conductance but not the current that flows back, and it adds uncancelled
+   distortion of its own.
+
+Running the cases
+-----------------
+
+Each deck runs on its own in a scratch folder and prints one line per setting, for example::
+
+   mkdir -p build/runs/review && cd build/runs/review
+   ngspice -b ../../../tests/cases/review_bias_tuning.sp | grep '^rscale'
+
+``review_passive_spread.sp`` changes into the PDK's model folder to load each corner, because
+``circbyline`` lowercases the path to sky130A.
