@@ -104,7 +104,7 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
        first block, and a narrower mismatch search if needed.
      - ``.ci/run`` prints the CI time. Not built yet: the slowdown of the extracted ``ref_ota``
        over its schematic is not recorded, and the 50 ``lin_ota`` runs are timed once their deck
-       exists (steps 4 and 6, ``lucidgmc:ci_time``).
+       exists (steps 4 and 6, ``lin_ota:ci_time``).
    * - 10
      - The crossings of passives against transistors were missing, so the worst supply case
        (ss with low resistors, +27 %) was never run.

@@ -155,6 +155,10 @@ check twotone-1.4 {a3 doubled raises IM3 by 6.02 dB within 0.05 dB} {
     near [expr {[figure [run_case double] im3_dbc] - [figure $base im3_dbc]}] $rise 0.05
 } ok
 
+check twotone-1.4b {at 10 mV per tone, where compression is negligible, a3 doubled gives +6.02 dB} {
+    near [expr {[figure [run_case small_double] im3_dbc] - [figure [run_case small] im3_dbc]}] 6.02 0.05
+} ok
+
 check twotone-1.5 {signoff's compatibility mode gives the same IM3} {
     near [figure [run_case base {{set ngbehavior=hsa}}] im3_dbc] [figure $base im3_dbc] 0.001
 } ok
