@@ -27,7 +27,8 @@ set num_threads=1
 op
 let idd_ma = 1000 * (-i(vdd) + abs(i(vcm)))
 print idd_ma
-print v(outp) v(outn) v(cmfb_o)
+let vocm_err_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+print vocm_err_mv
 
 * CMFB loop gain through the probe
 set loopgain_node = cmfb_o
