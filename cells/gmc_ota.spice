@@ -17,8 +17,8 @@ XRS1_1 OUTP RS1_1 VSS sky130_fd_pr__res_high_po_1p41 L=20
 XRS1_2 RS1_1 cms VSS sky130_fd_pr__res_high_po_1p41 L=20
 XRS2_1 OUTN RS2_1 VSS sky130_fd_pr__res_high_po_1p41 L=20
 XRS2_2 RS2_1 cms VSS sky130_fd_pr__res_high_po_1p41 L=20
-XME1 e1 cms etail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=2
-XME2 cmfb_o VCM etail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=2
+XME1 e1 cms etail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=3
+XME2 cmfb_o VCM etail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=3
 XMET etail vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=7.5 nf=3
 XML1 e1 e1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=2
 XML2 cmfb_o cmfb_o VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=2

@@ -9,7 +9,7 @@ set sizes {
         casc_p  {device pfet_01v8     w 5.0  l 0.5 nf 8}
         casc_n  {device nfet_01v8     w 5.0  l 0.5 nf 3}
         sink    {device nfet_01v8     w 2.5  l 1.0 nf 6}
-        cm_in   {device nfet_01v8_lvt w 2.0  l 0.5 nf 2}
+        cm_in   {device nfet_01v8_lvt w 2.0  l 0.5 nf 3}
         cm_tail {device nfet_01v8     w 2.5  l 1.0 nf 3}
         cm_load {device pfet_01v8     w 2.5  l 0.5 nf 2}
         cm_sense {device res_high_po  w 1.41 l 20.0 n 2}
