@@ -75,7 +75,7 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
        was rejected because Gm·R would then move by ±14 %.
      - For ``ref_ota``, the supply row of ``benches/ref_ota.sp`` at the five corners of
        ``signoff/ref_ota.toml``, and the crossings of ``signoff/ref_ota_crossings.toml``, whose
-       results are not yet recorded (``ref_ota:crossings``). For ``lin_ota``, not built yet
+       results are not yet recorded (``lucidgmc:ref_ota_crossings``). For ``lin_ota``, not built yet
        (step 4, ``lin_ota:spec:idd`` and ``lin_ota:crossings``).
    * - 7
      - Two test OTAs at 0.53 mA each gave 50.0 nV/√Hz at 10 MHz (40.8 from the transistors, 32.8
@@ -112,7 +112,7 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - The five process corners run in CI, and the crossings run once outside CI with
        ``signoff sim``. A crossing that fails is mended and kept as a corner, or listed.
      - ``signoff/ref_ota.toml`` (five corners) and ``signoff/ref_ota_crossings.toml``, with its
-       results not yet recorded (``ref_ota:crossings``). For ``lin_ota``, not built yet
+       results not yet recorded (``lucidgmc:ref_ota_crossings``). For ``lin_ota``, not built yet
        (``lin_ota:crossings``).
    * - 11
      - The summing network and a k2 divider give ``lin_ota`` about 1.5 kΩ of differential input
