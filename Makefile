@@ -1,7 +1,7 @@
 # lucid-gmc: `make` runs the flow and sign-off on the default design, `make test` the tests
 
 DESIGN ?= ref_ota
-SIZES  := design/$(DESIGN).sizes.tcl
+export SIZES := design/$(DESIGN).sizes.tcl
 CELLS  := gmc_ota gmc_bias ref_ota
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
