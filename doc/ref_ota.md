@@ -43,43 +43,122 @@ schematic (`signoff sim signoff/ref_ota.toml ota --schematic --corner tt`).
 | bias reference current Ib | set by RB = 4 units, about 5.7 kΩ | 14.1 µA |
 | tail, 24 Ib by width | 338 µA | 323 µA (Vds = 0.27 V) |
 | input pair, each | 162 µA, gm/ID = 16 | 161.6 µA, gm1 = 2.61 mS |
-| PMOS source, fixed and CMFB part | 193 µA + 46 µA | 192.9 µA + 46.5 µA |
+| PMOS source, fixed and CMFB part | 190 µA + 50 µA | 190.5 µA + 49.0 µA |
 | cascode branch, each | 78 µA | 77.8 µA |
-| `gmc_ota` from VDD (budget 0.52 mA) | 0.51 mA | 0.514 mA |
-| `ref_ota` from VDD (budget 0.62 mA) | 0.58 mA | 0.586 mA |
+| `gmc_ota` from VDD (budget 0.52 mA) | 0.52 mA | 0.517 mA |
+| `ref_ota` from VDD (budget 0.62 mA) | 0.59 mA | 0.587 mA |
 
 Noise at 10 MHz, referred to the differential input. A res_high_po unit of 1.41 µm by 8 µm is
 325 Ω/□ × 8.25/1.41 plus a 221 Ω head, 2.12 kΩ. Each gate node sees two units against one, a
 Thevenin resistance of 1.41 kΩ, and the divider multiplies everything at the gates by 3. The
 divider alone gives 3·√2·√(4kT·1.41 kΩ) = 20.5 nV/√Hz. The transistors give
-3·√(2·4kTγ·(gm1 + gmMP + gmMC + gmMN))/gm1 = 14.7 nV/√Hz with γ = 1, from gm1 = 2.61 mS and
-1.33, 0.30 and 0.68 mS for the sources and sinks. Together that is 25.2 nV/√Hz. The simulation
+3·√(2·4kTγ·(gm1 + gmMP + gmMC + gmMN))/gm1 = 14.8 nV/√Hz with γ = 1, from gm1 = 2.61 mS and
+1.30, 0.41 and 0.68 mS for the sources and sinks. Together that is 25.3 nV/√Hz. The simulation
 gives 29.1 nV/√Hz, of which 19.1 nV/√Hz comes from the transistors (13.8 from the input pair,
 9.8 from the sinks, 7.8 from the fixed sources), so the short devices show γ near 1.7, and the
 sinks still carry 5.5 nV/√Hz of flicker noise at 10 MHz.
 
 The CMFB loop's unity frequency follows from the error amplifier's half-circuit. A change Δv of the
-output common mode moves gmE·Δv/2 through ML2, and three times that through each of MC1 and MC2,
-into 1 pF of load per side plus about 0.1 pF of wiring and devices. With gmE = 0.175 mS this gives
-1.5·0.175 mS/(2π·1.1 pF) = 38 MHz, against 41.7 MHz from the probe. The next pole is at `cmfb_o`,
-where ML2's gm drives the gates of ML2, MC1 and MC2, and both are 0.5 µm long so it stays well above
-the unity frequency.
+output common mode moves gmE·Δv/2 through ML2, and gmMC/gmML2 times that through each of MC1 and
+MC2, into 1 pF of load per side plus about 0.15 pF of wiring and devices. With gmE = 0.287 mS and
+gmMC/gmML2 = 0.407/0.154 this gives 0.38 mS/(2π·1.15 pF) = 52 MHz, against 49.2 MHz from the
+probe. The next pole is at `cmfb_o`, where ML2's gm drives the gates of ML2, MC1 and MC2. Both are
+0.5 µm long, so it stays well above the unity frequency. The static common-mode error is the
+correction the loop must make divided by the same 0.38 mS, so a 10 µA imbalance between the PMOS
+sources and the NMOS sinks leaves about 26 mV. The imbalance moves with the PMOS-against-NMOS
+corners, which is why sf and fs give the largest errors.
 
 IM3. Each tone is 50 mV peak at the input and 16.7 mV at the gates. A square-law pair with
 ID/gm = 62 mV (Veff = 0.124 V) gives IM3 = (3/32)(A/Veff)² = -55.4 dBc. The simulation gives
 -49.3 dBc, because at gm/ID = 16 the pair is in moderate inversion, where the square law
 underestimates gm3. The gm3 charts are meant to close this gap.
 
+## Layout
+
+The three cells are drawn by the Magic Tcl scripts in layout/ from the same sizes file, with the
+PDK's device generators. Each device group sits in its own guard ring (p-tap on VSS around NMOS
+groups, n-tap in n-well on VDD around PMOS groups). The PMOS row faces up and the NMOS row faces
+down onto one shared routing channel, and the two halves of every differential group are mirrored
+about the cell axis, so f1/f2, OUTP/OUTN and gp/gn carry equal wiring (within 2.5 %). Each group
+has a metal4 plate on its supply, and metal5 trunks carry the plates to a VDD band along the bottom
+and a VSS band along the top of each cell. The divider's six unit segments and two dummies (both
+heads on VSS) sit side by side above the OTA's inputs.
+
+| cell | area (µm²) | wiring (fF, R and C extraction) |
+|---|---|---|
+| `gmc_ota` | 4291 | 399 |
+| `gmc_bias` | 1243 | 121 |
+| `ref_ota` | 9480 (limit 30000) | 598 |
+
+The first layout routed the supplies like signals, on minimum-width tracks, and after extraction
+the NMOS current sources saw 24 mV of VSS drop. The tail then carried 272 µA instead of 323 µA and
+the output common mode sat 40 mV high. With the supply plates the worst static drop from a port to
+a source strap is 0.06 mV, and every current-source group is within 1.3 % of its schematic current
+at tt. What is left is inside the devices: Magic puts about 200 Ω on the single source column of
+an nf = 1 device, so the bias reference MB4 sits 2.9 mV below VDD against 1.2 mV for MP1 and MP2,
+MP comes out 1.25 % high, and the CMFB takes that out of MC1 and MC2 (8 % low).
+
 ## Results
 
-Schematic, all five process corners (`signoff sim signoff/ref_ota.toml ota --schematic` and
-`startup`), typical passives:
+Schematic, five process corners at typical passives (`signoff sim signoff/ref_ota.toml ota
+--schematic`, and `startup`):
 
-| corner | idd (mA) | PM (°) | CMFB unity (MHz) | IM3 (dBc) | noise (nV/√Hz) | bias after ramp (µA) |
+| corner | idd (mA) | output CM error (mV) | PM (°) | CMFB unity (MHz) | IM3 (dBc) | noise (nV/√Hz) |
 |---|---|---|---|---|---|---|
-| tt | 0.586 | 72.9 | 41.7 | -49.3 | 29.1 | 69.7 |
-| ss | 0.623 | 74.3 | 40.0 | -50.0 | 28.8 | 72.8 |
-| ff | 0.549 | 72.3 | 41.7 | -48.5 | 29.4 | 66.6 |
-| sf | 0.553 | 71.7 | 41.3 | -48.8 | 29.4 | 66.5 |
-| fs | 0.617 | 75.4 | 38.2 | -49.8 | 28.8 | 72.9 |
-| limit | ≤ 0.8 | ≥ 50 | | ≤ -45 (stretch) | ≤ 40 | 40 to 100 |
+| tt | 0.587 | -4.4 | 69.1 | 49.2 | -49.3 | 29.1 |
+| ss | 0.624 | -8.9 | 69.8 | 49.1 | -50.0 | 28.8 |
+| ff | 0.550 | 0.7 | 68.9 | 48.2 | -48.5 | 29.4 |
+| sf | 0.553 | 14.8 | 68.3 | 47.7 | -48.8 | 29.4 |
+| fs | 0.619 | -23.1 | 70.9 | 47.7 | -49.8 | 28.8 |
+
+Extracted (R and C) netlist, the sign-off run (`signoff run signoff/ref_ota.toml`, SIGNOFF PASS,
+values from build/signoff/ref_ota/spec/values.csv):
+
+| corner | idd (mA) | output CM error (mV) | PM (°) | CMFB unity (MHz) | IM3 (dBc) | noise (nV/√Hz) | bias after ramp at -40/27/85 °C (µA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.583 | 5.7 | 63.8 | 44.5 | -49.8 | 29.9 | 57.6 / 69.6 / 78.4 |
+| ss | 0.599 | 5.3 | 64.3 | 43.8 | -50.3 | 29.8 | 58.6 / 70.8 / 79.8 |
+| ff | 0.567 | 7.1 | 63.8 | 44.5 | -49.3 | 30.0 | 56.7 / 68.3 / 77.1 |
+| sf | 0.582 | 11.0 | 63.4 | 45.0 | -49.6 | 29.9 | 57.1 / 68.9 / 77.6 |
+| fs | 0.583 | 1.2 | 65.0 | 42.7 | -49.9 | 29.9 | 58.0 / 70.1 / 79.1 |
+| limit | ≤ 0.8 | ±50 (own row) | ≥ 50 | | ≤ -45 (stretch) | ≤ 40 | 40 to 100 (own row) |
+
+The start-up ratio (current 25 µs after a 10 µs ramp from zero over its operating-point value) is 1
+within 1e-7 in all 15 runs. The planted fault that leaves out MS3 is caught at -40 °C, where the
+bias is still at 6e-6 of its current at the end of the run. At 27 °C leakage alone starts the core
+within that time, so the cold runs are the ones that guard the start-up circuit.
+
+### Crossings and temperature
+
+The crossings of passives against transistors and the two temperatures run outside CI with
+`signoff sim signoff/ref_ota_crossings.toml ota --corner NAME` (and `startup`), on the extracted
+netlist:
+
+| corner | idd (mA) | output CM error (mV) | PM (°) | IM3 (dBc) | noise (nV/√Hz) |
+|---|---|---|---|---|---|
+| ss, R and C low | 0.743 | 18.7 | 65.2 | -51.7 | 27.8 |
+| ss, R and C high | 0.502 | -2.8 | 64.2 | -49.1 | 31.7 |
+| ff, R and C low | 0.706 | 16.1 | 63.8 | -50.7 | 27.9 |
+| ff, R and C high | 0.477 | 1.0 | 64.3 | -48.2 | 32.0 |
+| sf, R and C low | 0.725 | 17.3 | 64.1 | -50.8 | 27.9 |
+| sf, R and C high | 0.487 | 5.9 | 63.4 | -48.5 | 31.9 |
+| fs, R and C low | 0.722 | 17.6 | 65.2 | -51.6 | 27.9 |
+| fs, R and C high | 0.491 | -8.0 | 65.3 | -48.7 | 31.8 |
+| tt, -40 °C | 0.474 | -0.6 | 63.8 | -45.9 | 26.0 |
+| tt, 85 °C | 0.667 | 7.9 | 64.6 | -52.4 | 33.3 |
+
+Every binding row holds at every crossing. The worst supply current is 0.743 mA at ss with low
+resistors, 7 % under the row. The bias after the ramp stays between 48.0 µA (ff, high resistors,
+-40 °C) and 98.5 µA (ss, low resistors, 85 °C), so the bias's own 100 µA bound has 1.5 % left at
+that one crossing. The first start-up pull-down failed the -40 °C run on the schematic (3.4 µA, see
+Circuit), and its replacement is the case kept in the cold start-up rows.
+
+### Simulation time
+
+One two-tone transient (1.5 µs, tmax of a quarter sample) takes 0.36 s on the schematic and
+10.0 s on the extracted netlist with R and C (5344 resistors), on one core of this machine, the
+best of three runs after subtracting the operating point. The ratio is 28. The whole sign-off run
+takes about 45 s on 8 cores. For `lin_ota`, 50 deck runs of up to 6 such transients on a netlist
+about twice as large would take about 100 minutes of one core at this ratio, so the search limits
+of the plan (tt code ± 2 in the mismatch samples) will be needed, and the extraction of `lin_ota`
+must be checked for resistor count before its CI budget is set.
