@@ -54,9 +54,10 @@ Thevenin resistance of 1.41 kΩ, and the divider multiplies everything at the ga
 divider alone gives 3·√2·√(4kT·1.41 kΩ) = 20.5 nV/√Hz. The transistors give
 3·√(2·4kTγ·(gm1 + gmMP + gmMC + gmMN))/gm1 = 14.8 nV/√Hz with γ = 1, from gm1 = 2.61 mS and
 1.30, 0.41 and 0.68 mS for the sources and sinks. Together that is 25.3 nV/√Hz. The simulation
-gives 29.1 nV/√Hz, of which 19.1 nV/√Hz comes from the transistors (13.8 from the input pair,
-9.8 from the sinks, 7.8 from the fixed sources), so the short devices show γ near 1.7, and the
-sinks still carry 5.5 nV/√Hz of flicker noise at 10 MHz.
+gives 29.1 nV/√Hz, of which 19.2 nV/√Hz comes from the transistors (13.8 from the input pair,
+10.0 from the sinks, 7.7 from the fixed sources, 4.3 from the CMFB sources), so the short devices
+show γ near 1.7, and the sinks still carry 5.6 nV/√Hz of flicker noise at 10 MHz. The split comes
+from ngspice's per-device noise vectors (`noise ... 1` with one point per summary) at tt.
 
 The CMFB loop's unity frequency follows from the error amplifier's half-circuit. A change Δv of the
 output common mode moves gmE·Δv/2 through ML2, and gmMC/gmML2 times that through each of MC1 and
