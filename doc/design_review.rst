@@ -74,8 +74,9 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
        0.10 mA of bias, with the supply current run at the low-resistor crossing. A fixed bias
        was rejected because Gm·R would then move by ±14 %.
      - For ``ref_ota``, the supply row of ``benches/ref_ota.sp`` at the five corners of
-       ``signoff/ref_ota.toml``, and the crossings of ``signoff/ref_ota_crossings.toml``, whose
-       results are not yet recorded (``lucidgmc:ref_ota_crossings``). For ``lin_ota``, not built yet
+       ``signoff/ref_ota.toml``, and the crossings of ``signoff/ref_ota_crossings.toml``, run once
+       on the extracted netlist (worst 0.743 mA at ss with low resistors, "ref_ota: the reference
+       OTA", Crossings and temperature). For ``lin_ota``, not built yet
        (step 4, ``lin_ota:spec:idd`` and ``lin_ota:crossings``).
    * - 7
      - Two test OTAs at 0.53 mA each gave 50.0 nV/√Hz at 10 MHz (40.8 from the transistors, 32.8
@@ -102,17 +103,19 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - serious
      - 60 minutes, 50 deck runs, at most 6 transients per search, the slowdown measured on the
        first block, and a narrower mismatch search if needed.
-     - ``.ci/run`` prints the CI time. Not built yet: the slowdown of the extracted ``ref_ota``
-       over its schematic is not recorded, and the 50 ``lin_ota`` runs are timed once their deck
-       exists (steps 4 and 6, ``lin_ota:ci_time``).
+     - ``.ci/run`` prints the CI time. The extracted ``ref_ota`` (R and C) runs a two-tone
+       transient 28 times slower than its schematic, 10.0 s against 0.36 s ("ref_ota: the
+       reference OTA", Simulation time). Not built yet: the 50 ``lin_ota`` runs are timed once
+       their deck exists (steps 4 and 6, ``lin_ota:ci_time``).
    * - 10
      - The crossings of passives against transistors were missing, so the worst supply case
        (ss with low resistors, +27 %) was never run.
      - serious
      - The five process corners run in CI, and the crossings run once outside CI with
        ``signoff sim``. A crossing that fails is mended and kept as a corner, or listed.
-     - ``signoff/ref_ota.toml`` (five corners) and ``signoff/ref_ota_crossings.toml``, with its
-       results not yet recorded (``lucidgmc:ref_ota_crossings``). For ``lin_ota``, not built yet
+     - ``signoff/ref_ota.toml`` (five corners) and ``signoff/ref_ota_crossings.toml``, whose run
+       on the extracted netlist met every binding row ("ref_ota: the reference OTA", Crossings
+       and temperature). For ``lin_ota``, not built yet
        (``lin_ota:crossings``).
    * - 11
      - The summing network and a k2 divider give ``lin_ota`` about 1.5 kΩ of differential input
@@ -418,3 +421,33 @@ Each deck runs on its own in a scratch folder and prints one line per setting, f
 
 ``review_passive_spread.sp`` changes into the PDK's model folder to load each corner, because
 ``circbyline`` lowercases the path to sky130A.
+
+Findings while building ``ref_ota``
+-----------------------------------
+
+These were found by our own runs, not by a review of the plan, and are kept here with their cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 31 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At tt and -40 °C the standalone bias rested at 3.4 µA instead of 58 µA, in a state that
+       its own start-up device sustained, because the nfet_01v8 pull-down stayed below threshold.
+     - serious
+     - The pull-down MS2 is an nfet_01v8_lvt at the bias diode's length.
+     - The start-up rows ``bias_startup`` and ``bias_current`` of ``signoff/ref_ota.toml`` at
+       -40, 27 and 85 °C on every corner, and the planted fault ``no_startup``, which is caught
+       only at -40 °C because leakage starts the core at 27 °C.
+   * - The first layout routed VDD and VSS on minimum-width tracks. After extraction the NMOS
+       current sources saw 24 mV of VSS drop, the tail carried 272 µA instead of 323 µA and the
+       output common mode sat 40 mV high.
+     - serious
+     - Metal4 supply plates per device group and metal5 trunks to supply bands. The worst
+       static drop is 0.06 mV.
+     - The output common-mode row ``output_cm`` (±50 mV) and the supply row on the extracted
+       netlist at every corner.
+
