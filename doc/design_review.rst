@@ -448,6 +448,7 @@ These were found by our own runs, not by a review of the plan, and are kept here
      - serious
      - Metal4 supply plates per device group and metal5 trunks to supply bands. The worst
        static drop is 0.06 mV.
-     - The output common-mode row ``output_cm`` (±50 mV) and the supply row on the extracted
-       netlist at every corner.
+     - The comparison of extracted and schematic operating points in "ref_ota: the reference
+       OTA", Layout. No row gates it: the first layout passed every row (0.51 mA, +40 mV of
+       common-mode error against ±50 mV), so the gate is listed as ``lucidgmc:drop_check``.
 
