@@ -104,8 +104,9 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - 60 minutes, 50 deck runs, at most 6 transients per search, the slowdown measured on the
        first block, and a narrower mismatch search if needed.
      - ``.ci/run`` prints the CI time. The extracted ``ref_ota`` (R and C) runs a two-tone
-       transient 28 times slower than its schematic, 10.0 s against 0.36 s ("ref_ota: the
-       reference OTA", Simulation time). Not built yet: the 50 ``lin_ota`` runs are timed once
+       transient 100 times slower than its schematic with the stock ngspice that CI runs, 126 s
+       against 1.27 s ("ref_ota: the reference OTA", Simulation time), so the plan's 50
+       ``lin_ota`` deck runs do not fit as planned. Not built yet: the 50 ``lin_ota`` runs are timed once
        their deck exists (steps 4 and 6, ``lin_ota:ci_time``).
    * - 10
      - The crossings of passives against transistors were missing, so the worst supply case

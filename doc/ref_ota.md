@@ -156,10 +156,25 @@ Circuit), and its replacement is the case kept in the cold start-up rows.
 
 ### Simulation time
 
-One two-tone transient (1.5 µs, tmax of a quarter sample) takes 0.36 s on the schematic and
-10.0 s on the extracted netlist with R and C (5344 resistors), on one core of this machine, the
-best of three runs after subtracting the operating point. The ratio is 28. The whole sign-off run
-takes about 45 s on 8 cores. For `lin_ota`, 50 deck runs of up to 6 such transients on a netlist
-about twice as large would take about 100 minutes of one core at this ratio, so the search limits
-of the plan (tt code ± 2 in the mismatch samples) will be needed, and the extraction of `lin_ota`
-must be checked for resistor count before its CI budget is set.
+Sessions here run a faster build of ngspice 45, and CI runs the stock build (the `ngspice` wrapper
+picks the session build only when FARM_NGSPICE=1). The CI figures are the ones that count. One
+two-tone transient (1.5 µs, tmax of a quarter sample) at tt, timed on one core as the best of two
+runs after subtracting the operating point:
+
+| netlist | stock build (CI) | session build |
+|---|---|---|
+| schematic | 1.27 s | 0.49 s |
+| extracted, R and C (5344 resistors) | 126 s | 7.9 s |
+| ratio | 100 | 16 |
+
+A whole deck run of `benches/ref_ota.sp` on the extracted netlist takes 167 s with the stock build,
+and the clean-clone `.ci/run` took 8.5 minutes on two cores (`taskset -c 0,1`, stock build, empty
+HOME), 7.5 minutes of it in the spec rows. With `.options klu` the stock build runs the transient
+in half the time and gives the same figures, but ngspice 45 refuses `.noise` under KLU, so the
+deck keeps the default solver.
+
+For `lin_ota`, the plan's 50 deck runs of up to 6 transients on a netlist about twice as large
+would take about 70 hours of one core at this ratio. The budget cannot be met by narrowing the
+mismatch search alone. The `lin_ota` extraction has to carry far fewer resistor nodes (wiring
+resistance only where it matters, or `parasitics = "c"` with a recorded comparison against "rc"),
+and its CI count has to be set from a measured deck run before that block is built.
