@@ -174,7 +174,7 @@ in half the time and gives the same figures, but ngspice 45 refuses `.noise` und
 deck keeps the default solver.
 
 For `lin_ota`, the plan's 50 deck runs of up to 6 transients on a netlist about twice as large
-would take about 70 hours of one core at this ratio. The budget cannot be met by narrowing the
+would take about 21 hours of one core at this ratio (300 transients of 126 s, doubled). The budget cannot be met by narrowing the
 mismatch search alone. The `lin_ota` extraction has to carry far fewer resistor nodes (wiring
 resistance only where it matters, or `parasitics = "c"` with a recorded comparison against "rc"),
 and its CI count has to be set from a measured deck run before that block is built.
