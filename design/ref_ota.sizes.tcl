@@ -1,4 +1,4 @@
-# ref_ota device sizes, um, from the hand calculation in doc/ref_ota.md until `lucid-gmc size` writes this file
+# ref_ota device sizes, um, from the hand calculation of "ref_ota: the reference OTA" until `lucid-gmc size` writes this file
 # Each entry: kit device, finger width w, length l, fingers nf (one instance each).
 set sizes {
     gmc_ota {

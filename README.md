@@ -9,7 +9,7 @@ folded-cascode OTAs and res_high_po attenuators, and later a second-order Gm-C l
 
 The first block is `ref_ota`: one folded-cascode OTA with its CMFB error amplifier and a
 constant-gm bias, behind a 1/3 res_high_po input divider. It is the baseline of the linearized
-OTA's improvement row. Its design and measured figures are in doc/ref_ota.md.
+OTA's improvement row. Its design and measured figures are in the design note "ref_ota: the reference OTA".
 
 ## Use
 
