@@ -168,8 +168,8 @@ runs after subtracting the operating point:
 | ratio | 100 | 16 |
 
 A whole deck run of `benches/ref_ota.sp` on the extracted netlist takes 167 s with the stock build,
-and the clean-clone `.ci/run` took 8.5 minutes on two cores (`taskset -c 0,1`, stock build, empty
-HOME), 7.5 minutes of it in the spec rows. With `.options klu` the stock build runs the transient
+and the clean-clone `.ci/run` took 8.8 minutes on two cores (`taskset -c 0,1`, stock build, empty
+HOME), 8.4 minutes of it in the spec rows. With `.options klu` the stock build runs the transient
 in half the time and gives the same figures, but ngspice 45 refuses `.noise` under KLU, so the
 deck keeps the default solver.
 
