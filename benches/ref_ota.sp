@@ -30,6 +30,10 @@ print idd_ma
 let vocm_err_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 print vocm_err_mv
 
+* operating point for the supply-drop check run after the deck
+set filetype=ascii
+write supply_op.raw
+
 * CMFB loop gain through the probe
 set loopgain_node = cmfb_o
 source $ROOT/benches/loopgain.ctl

@@ -449,7 +449,8 @@ These were found by our own runs, not by a review of the plan, and are kept here
      - serious
      - Metal4 supply plates per device group and metal5 trunks to supply bands. The worst
        static drop is 0.06 mV.
-     - The comparison of extracted and schematic operating points in "ref_ota: the reference
-       OTA", Layout. No row gates it: the first layout passed every row (0.51 mA, +40 mV of
-       common-mode error against ±50 mV), so the gate is listed as ``lucidgmc:drop_check``.
+     - The rows ``vss_drop`` and ``vdd_drop`` (every supply piece within 5 mV of its port),
+       measured by ``benches/supply_drop.tcl`` after each run of the bench. The first layout
+       passed every other row (0.51 mA, +40 mV of common-mode error against ±50 mV) and gives
+       25.4 and 19.0 mV here, which ``tests/supply_drop.test`` keeps as a case.
 

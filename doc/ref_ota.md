@@ -99,6 +99,13 @@ at tt. What is left is inside the devices: Magic puts about 200 Ω on the single
 an nf = 1 device, so the bias reference MB4 sits 2.9 mV below VDD against 1.2 mV for MP1 and MP2,
 MP comes out 1.25 % high, and the CMFB takes that out of MC1 and MC2 (8 % low).
 
+Two rows of our own hold the supply wiring. After each run of the bench, `benches/supply_drop.tcl`
+reads the operating point that the deck wrote and reports the worst piece of VSS above its port
+and the worst piece of VDD below its port. Both must stay under 5 mV, which keeps a mirror within
+about 2 % of its reference at these overdrives. The current layout gives 2.4 to 2.6 mV on VSS and
+3.0 to 3.2 mV on VDD over the five corners, most of it inside the devices. The first layout gives
+25.4 and 19.0 mV at tt.
+
 ## Results
 
 Schematic, five process corners at typical passives (`signoff sim signoff/ref_ota.toml ota
