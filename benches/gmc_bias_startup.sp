@@ -5,7 +5,6 @@ Vss VSS 0 0
 Xdut VDD VSS vbn vbp vbpc vbnc gmc_bias
 
 .control
-set num_threads=1
 
 * operating point at full supply
 op

@@ -21,7 +21,6 @@ Cp OUTP 0 1p
 Cn OUTN 0 1p
 
 .control
-set num_threads=1
 
 * supply current, every source but ground
 op

@@ -1,6 +1,7 @@
 # Test decks under tests/cases run by ngspice in folders of their own
 
 namespace eval spice {
+    namespace export near
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -43,22 +44,31 @@ proc spice::run {name {init {}}} {
     return [dict create status $status output $output]
 }
 
-# The value printed as `NAME = number`; a missing or unparsed figure is an error.
-proc spice::figure {run name} {
-    set found {}
-    foreach line [split [dict get $run output] \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
-            lappend found $value
+# every "name = value" line of a log, as a dict of name and the values printed under it
+proc spice::figures {log} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            dict lappend found $name $value
         }
     }
-    if {[llength $found] != 1} {
-        error "spice: $name printed [llength $found] times"
-    }
-    set value [lindex $found 0]
-    if {![string is double -strict $value]} {
-        error "spice: $name is not a number: $value"
-    }
+    return $found
+}
+
+# The value printed once as `NAME = number`; a missing, repeated or unparsed figure is an error.
+proc spice::figure {run name} {
+    set found [figures [dict get $run output]]
+    if {![dict exists $found $name]} { error "spice: no $name in the log" }
+    set values [dict get $found $name]
+    if {[llength $values] != 1} { error "spice: $name printed [llength $values] times" }
+    set value [lindex $values 0]
+    if {![string is double -strict $value]} { error "spice: $name is not a number: '$value'" }
     return $value
+}
+
+proc spice::near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} { return ok }
+    return [format "%.4f is not within %g of %.4f" $value $tolerance $expected]
 }
 
 proc spice::error_line {run prefix} {

@@ -45,9 +45,7 @@ proc drops_of {name pairs} {
     drops [read_raw [file join [folder_with $name [raw_text $pairs]] supply_op.raw]]
 }
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance ? "ok" : "$value, not $expected"}
-}
+namespace import spice::near
 
 # against a hand calculation
 test supply-known {pieces of 2, 3, 4 and 5.1 mV at 1 mA give 3 and 5.1 mV} -body {

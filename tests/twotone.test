@@ -41,37 +41,17 @@ proc run_case {name {init {}}} {
     return [list [dict get $run status] [dict get $run output]]
 }
 
-# every "name = value" line of a log
-proc figures {log} {
-    set found [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
-            dict lappend found $name $value
-        }
-    }
-    return $found
-}
-
 # the one value of a figure in a good run, or an error
 proc figure {run name} {
     lassign $run status log
     if {$status != 0} { error "ngspice exited $status" }
     if {[regexp -line {^twotone error:.*$} $log line]} { error $line }
-    set found [figures $log]
-    if {![dict exists $found $name]} { error "no $name in the log" }
-    set values [dict get $found $name]
-    if {[llength $values] != 1} { error "$name printed [llength $values] times" }
-    set value [lindex $values 0]
-    if {![string is double -strict $value]} { error "$name is not a number: '$value'" }
-    return $value
+    return [spice::figure [dict create output $log] $name]
 }
 
 proc db {ratio} { expr {20.0 * log10($ratio)} }
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} { return ok }
-    return [format "%.4f is not within %g of %.4f" $value $tolerance $expected]
-}
+namespace import spice::near
 
 # a refused run exits 1 with the error line and prints no IM3
 proc refused {run reason} {
@@ -142,7 +122,7 @@ check twotone-1.2 {tones and products match a1*A*load and 3/4*a3*A^3*load within
 
 # signoff judges every figure printed and voids a run on any ngspice error
 check twotone-1.3 {the fragment prints no figure and no error of its own} {
-    list [lsort [dict keys [figures [lindex $base 1]]]] \
+    list [lsort [dict keys [spice::figures [lindex $base 1]]]] \
         [regexp -nocase {error|warning} [lindex $base 1]]
 } {{floor_dbc im3_dbc lower_dbc tone10_v tone11_v upper_dbc} 0}
 
