@@ -1,6 +1,7 @@
 *ng_script
 * Run `tran 0.9765625n 1.4990234375u 0.5u` with nodes outp and outn first, then source this file.
-* It sets $twotone_im3_dbc (larger IM3 product over the smaller tone) and returns to the caller's plot, or quits with status 1.
+* It sets $twotone_im3_dbc (larger IM3 product over the smaller tone), $twotone_im3_sign (the
+* product's sign against the tones) and returns to the caller's plot, or quits with status 1.
 
 * inputs present
 let twotone_have = 0
@@ -87,6 +88,22 @@ if twotone_clean eq 0
   quit 1
 end
 
+* sign of the picked product against the tones
+* For a memoryless path X9*X11/X10^2 and X12*X10/X11^2 are real, with the sign of a3/a1 whatever
+* the path's delay and polarity. The angle off the real axis tells how far memory blurs the sign.
+let twotone_ratio = twotone_diff[9] * twotone_diff[11] / (twotone_diff[10] * twotone_diff[10])
+if twotone_upper gt twotone_lower
+  let twotone_ratio = twotone_diff[12] * twotone_diff[10] / (twotone_diff[11] * twotone_diff[11])
+end
+let twotone_sign = 1
+if real(twotone_ratio) lt 0
+  let twotone_sign = -1
+end
+let twotone_angle = abs(ph(twotone_ratio)) * 180 / pi
+if twotone_angle gt 90
+  let twotone_angle = 180 - twotone_angle
+end
+
 * results
 * db() fails on an exact zero, which an ideal circuit can leave in a bin, so 1e-20 (-400 dB) is added.
 let twotone_im3 = db(twotone_product / twotone_tone + 1e-20)
@@ -99,6 +116,8 @@ set twotone_upper_dbc = "$&twotone_upper_db"
 set twotone_floor_dbc = "$&twotone_floor_db"
 set twotone_tone10_v = "$&twotone_tone10"
 set twotone_tone11_v = "$&twotone_tone11"
+set twotone_im3_sign = "$&twotone_sign"
+set twotone_im3_angle_deg = "$&twotone_angle"
 
 * back to the caller
 setplot $twotone_caller

@@ -124,7 +124,7 @@ check twotone-1.2 {tones and products match a1*A*load and 3/4*a3*A^3*load within
 check twotone-1.3 {the fragment prints no figure and no error of its own} {
     list [lsort [dict keys [spice::figures [lindex $base 1]]]] \
         [regexp -nocase {error|warning} [lindex $base 1]]
-} {{floor_dbc im3_dbc lower_dbc tone10_v tone11_v upper_dbc} 0}
+} {{floor_dbc im3_angle_deg im3_dbc im3_sign lower_dbc tone10_v tone11_v upper_dbc} 0}
 
 # Doubling a3 raises IM3 by 20*log10(2) less the change in the tones' own expansion (9/4*a3*A^2),
 # which is 0.077 dB at this level.
@@ -261,5 +261,32 @@ check twotone-3.14 {a transient that aborts a tenth of a sample before the end i
 check twotone-3.15 {a flat output is refused} {
     refused [run_case no_signal] leakage
 } refused
+
+# sign of the picked product
+check twotone-4.1 {a3 of the sign of a1 gives +1, on the real axis} {
+    list [figure $base im3_sign] [expr {[figure $base im3_angle_deg] < 0.01}]
+} {1 1}
+
+check twotone-4.2 {a3 of the opposite sign gives -1 and the same closed-form IM3} {
+    set run [run_case negative]
+    set p [params negative]
+    set a1 [dict get $p a1]
+    set a3 [dict get $p a3]
+    set amp [dict get $p amp]
+    set expected [db [expr {abs(0.75 * $a3 * $amp ** 2 / ($a1 + 2.25 * $a3 * $amp ** 2))}]]
+    list [figure $run im3_sign] [expr {[figure $run im3_angle_deg] < 0.01}] \
+        [near [figure $run im3_dbc] $expected 0.1]
+} {-1 1 ok}
+
+# Each case inverts one product past the other, so a sign always read from one bin fails once.
+check twotone-4.3 {an inverted 12 MHz product that is picked gives -1} {
+    set run [run_case upper_inverted]
+    list [figure $run im3_sign] [near [figure $run im3_dbc] [figure $run upper_dbc] 0.0]
+} {-1 ok}
+
+check twotone-4.4 {an inverted 9 MHz product that is picked gives -1} {
+    set run [run_case lower_inverted]
+    list [figure $run im3_sign] [near [figure $run im3_dbc] [figure $run lower_dbc] 0.0]
+} {-1 ok}
 
 cleanupTests

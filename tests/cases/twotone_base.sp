@@ -11,5 +11,7 @@ echo upper_dbc = $twotone_upper_dbc
 echo tone10_v = $twotone_tone10_v
 echo tone11_v = $twotone_tone11_v
 echo floor_dbc = $twotone_floor_dbc
+echo im3_sign = $twotone_im3_sign
+echo im3_angle_deg = $twotone_im3_angle_deg
 .endc
 .end
