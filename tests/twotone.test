@@ -5,35 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests spice.tcl]
 set cases [file join $root tests cases]
 
-# known misses
-set known_misses [dict create]
-set misses_file [file join $root tests twotone_known_misses.txt]
-set channel [open $misses_file]
-foreach line [split [read $channel] \n] {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} { continue }
-    dict set known_misses [lindex $line 0] [lrange $line 1 end]
-}
-close $channel
-testConstraint knownMiss 0
-
-# A listed test is still run and its outcome printed, but it is counted as skipped. Once it
-# passes it fails instead, so that the list is kept short.
-proc check {name description body result} {
-    if {![dict exists $::known_misses $name]} {
-        uplevel 1 [list test $name $description -body $body -result $result]
-        return
-    }
-    set code [catch {uplevel #0 $body} outcome]
-    if {$code == 0 && $outcome eq $result} {
-        uplevel 1 [list test $name $description -body {
-            return "passes now, remove it from tests/twotone_known_misses.txt"
-        } -result {}]
-        return
-    }
-    puts "known miss: $name ([dict get $::known_misses $name]) gave: $outcome"
-    uplevel 1 [list test $name $description -constraints knownMiss -body $body -result $result]
-}
+source [file join $root tests known_misses.tcl]
 
 # one case deck in its own folder, as {status log}
 proc run_case {name {init {}}} {

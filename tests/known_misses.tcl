@@ -1,0 +1,33 @@
+# Tests that fail today, listed in tests/known_misses.txt with their reasons
+
+namespace eval misses {
+    variable listed [dict create]
+    variable path [file join [file dirname [file normalize [info script]]] known_misses.txt]
+}
+
+set channel [open $misses::path]
+foreach line [split [read $channel] \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} { continue }
+    dict set misses::listed [lindex $line 0] [lrange $line 1 end]
+}
+close $channel
+::tcltest::testConstraint knownMiss 0
+
+# A listed test is still run and its outcome printed, but it is counted as skipped. Once it
+# passes it fails instead, so that the list is kept short.
+proc check {name description body result} {
+    if {![dict exists $misses::listed $name]} {
+        uplevel 1 [list test $name $description -body $body -result $result]
+        return
+    }
+    set code [catch {uplevel #0 $body} outcome]
+    if {$code == 0 && $outcome eq $result} {
+        uplevel 1 [list test $name $description -body {
+            return "passes now, remove it from tests/known_misses.txt"
+        } -result {}]
+        return
+    }
+    puts "known miss: $name ([dict get $misses::listed $name]) gave: $outcome"
+    uplevel 1 [list test $name $description -constraints knownMiss -body $body -result $result]
+}
