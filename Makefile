@@ -8,7 +8,7 @@ MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sk
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all setup cells netlist layout signoff test clean
+.PHONY: all setup cells netlist layout charts chart-check im3check signoff test clean
 
 all: signoff
 
@@ -34,10 +34,23 @@ layout: build/.setup
 		$(MAGIC) $(CURDIR)/layout/$$cell.tcl </dev/null || exit 1; \
 	done
 
-signoff: cells layout
+# Every chart table and its plot, outside CI: 15 runs of about 10 s each on the cores there are
+charts: build/.setup
+	./lucid-gmc charts specs/charts.tcl charts
+	./lucid-gmc plots specs/charts.tcl charts doc/charts
+
+# one table rebuilt from the plan, which signoff compares with the committed one
+chart-check: build/.setup
+	./lucid-gmc charts specs/charts.tcl build/charts --only nfet_01v8_lvt:tt
+
+# the two-tone checks of the committed tables
+im3check: build/.setup
+	./lucid-gmc im3check specs/im3_checks.tcl charts
+
+signoff: cells layout chart-check
 	signoff run signoff/$(DESIGN).toml
 
-test: cells layout
+test: cells layout chart-check
 	bash tests/run
 
 clean:

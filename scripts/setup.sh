@@ -2,7 +2,7 @@
 # Installs what the flow needs on a Debian machine of the chip kind.
 set -euo pipefail
 
-packages=(tcl tcllib make patch rsync)
+packages=(tcl tcllib make patch rsync gnuplot-nox)
 
 missing=()
 for package in "${packages[@]}"; do
@@ -19,7 +19,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Tools of the machine image, which no registry serves
-for tool in ngspice magic netgen klayout signoff tclsh; do
+for tool in ngspice magic netgen klayout signoff tclsh gnuplot; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not on PATH" >&2
         exit 1

@@ -22,9 +22,15 @@ when missing, so run them as root there):
 `make netlist` rewrites the committed netlists in cells/ after a change of design/*.sizes.tcl, and
 `make layout` writes build/gds/*.gds. Nothing under build/ is committed.
 
+`make charts` rebuilds every gm/ID, gm2 and gm3 table in charts/ from specs/charts.tcl (three
+devices at five corners, about half a minute on eight cores) and draws doc/charts/*.png. CI
+rebuilds one of the tables and signoff compares it with the committed one. `make im3check` holds
+the tables against two-tone simulations of single devices and pairs. The method and the results
+are in the design note "Charts: gm/ID, gm2 and gm3 over corners".
+
 ## Tools
 
-The flow needs ngspice, Magic, netgen, KLayout, tclsh with tcllib, the sky130A kit under
+The flow needs ngspice, Magic, netgen, KLayout, tclsh with tcllib, gnuplot, the sky130A kit under
 $PDK_ROOT, and `signoff`, the sign-off command of this machine kind. `signoff run
 signoff/ref_ota.toml` runs DRC, LVS, extraction, every specification row at the five process
 corners and the rebuilt-view comparison. Only a run whose last line is SIGNOFF PASS is signed off.
@@ -35,6 +41,8 @@ its reason, and `make test` prints that list.
 
 | folder | contents |
 |---|---|
+| specs/ | chart plan and the two-tone checks of the charts |
+| charts/ | gm/ID, gm2 and gm3 tables written by `lucid-gmc charts` (committed) |
 | design/ | sizes files, one Tcl dict per design |
 | cells/ | SPICE netlists written by `lucid-gmc netlist` (committed, rebuilt in CI) |
 | layout/ | Magic Tcl generators, one per cell |
@@ -42,4 +50,4 @@ its reason, and `make test` prints that list.
 | lib/lucidgmc/ | the tool's code |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | tcltest tests, test decks in tests/cases/ |
-| doc/ | design notes and the review table |
+| doc/ | design notes, chart plots and the review table |
