@@ -91,7 +91,7 @@ test charts-plan-2 {every transistor length of every sizes file has a chart} -bo
 
 test charts-plan-3 {a missing plan fails} -body {
     lucidgmc::charts::read_plan specs/absent.tcl
-} -returnCodes error -result {charts: cannot read the plan specs/absent.tcl}
+} -returnCodes error -result {charts: cannot read specs/absent.tcl}
 
 test charts-plan-4 {a plan without vsb fails} -body {
     lucidgmc::charts::read_plan [plan_with no_vsb "vsb        {0 0.3}" ""]

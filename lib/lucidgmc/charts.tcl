@@ -39,24 +39,7 @@ proc lucidgmc::charts::steps {path what value step} {
 proc lucidgmc::charts::read_plan {path} {
     variable plan_keys
     variable corners
-    if {![file readable $path]} {
-        error "charts: cannot read the plan $path"
-    }
-    set channel [open $path]
-    set script [read $channel]
-    close $channel
-    set sandbox [interp create -safe]
-    try {
-        $sandbox eval $script
-        if {![$sandbox eval {info exists charts}]} {
-            error "sets no variable 'charts'"
-        }
-        set plan [$sandbox eval {set charts}]
-    } on error {message} {
-        error "charts: $path: $message"
-    } finally {
-        interp delete $sandbox
-    }
+    set plan [lindex [lucidgmc::read_settings charts $path charts] 0]
     if {[catch {dict size $plan}]} {
         error "charts: $path: 'charts' is not a dict"
     }

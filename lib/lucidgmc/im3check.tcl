@@ -12,28 +12,7 @@ namespace eval lucidgmc::im3check {
 proc lucidgmc::im3check::read_checks {path} {
     variable check_keys
     variable circuits
-    if {![file readable $path]} {
-        error "im3check: cannot read $path"
-    }
-    set channel [open $path]
-    set script [read $channel]
-    close $channel
-    set sandbox [interp create -safe]
-    try {
-        $sandbox eval $script
-        if {![$sandbox eval {info exists checks}]} {
-            error "sets no variable 'checks'"
-        }
-        set checks [$sandbox eval {set checks}]
-        if {![$sandbox eval {info exists kit}]} {
-            error "sets no variable 'kit'"
-        }
-        set kit [$sandbox eval {set kit}]
-    } on error {message} {
-        error "im3check: $path: $message"
-    } finally {
-        interp delete $sandbox
-    }
+    lassign [lucidgmc::read_settings im3check $path {kit checks}] kit checks
     if {[catch {llength $checks}] || [llength $checks] == 0} {
         error "im3check: $path: 'checks' holds no check"
     }

@@ -7,27 +7,36 @@ namespace eval lucidgmc::sizes {
     }
 }
 
-# Read a sizes file in a safe interpreter, so it can only set variables.
-proc lucidgmc::sizes::read {path} {
+# Values of VARIABLES set by the Tcl file PATH, run in a safe interpreter so that it can only set
+# variables. Errors begin with PREFIX.
+proc lucidgmc::read_settings {prefix path variables} {
     if {![file readable $path]} {
-        error "sizes: cannot read $path"
+        error "$prefix: cannot read $path"
     }
     set channel [open $path]
     set script [::read $channel]
     close $channel
 
     set sandbox [interp create -safe]
+    set values {}
     try {
         $sandbox eval $script
-        if {![$sandbox eval {info exists sizes}]} {
-            error "sizes: $path sets no variable 'sizes'"
+        foreach name $variables {
+            if {![$sandbox eval [list info exists $name]]} {
+                error "sets no variable '$name'"
+            }
+            lappend values [$sandbox eval [list set $name]]
         }
-        set sizes [$sandbox eval {set sizes}]
     } on error {message} {
-        error "sizes: $path: $message"
+        error "$prefix: $path: $message"
     } finally {
         interp delete $sandbox
     }
+    return $values
+}
+
+proc lucidgmc::sizes::read {path} {
+    set sizes [lindex [lucidgmc::read_settings sizes $path sizes] 0]
     if {[catch {dict size $sizes}]} {
         error "sizes: $path: 'sizes' is not a dict"
     }
