@@ -77,8 +77,8 @@ proc lay::sizes {} {
     if {![info exists sizes_cache]} {
         set path [file join $root design ref_ota.sizes.tcl]
         if {[info exists ::env(SIZES)]} { set path [file join $root $::env(SIZES)] }
-        source [file join $root lib lucidgmc sizes.tcl]
-        if {[catch {lucidgmc::sizes::read $path} sizes_cache]} { fail $sizes_cache }
+        uplevel #0 [list source [file join $root lib lucidgmc sizes.tcl]]
+        if {[catch {::lucidgmc::sizes::read $path} sizes_cache]} { fail $sizes_cache }
     }
     return $sizes_cache
 }
