@@ -1,12 +1,13 @@
 # lucid-gmc: `make` runs the flow and sign-off on the default design, `make test` the tests
 
+# The kit's defaults come first, because MAGIC below expands them at once.
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
 DESIGN ?= ref_ota
 export SIZES := design/$(DESIGN).sizes.tcl
 CELLS  := gmc_ota gmc_bias ref_ota
-MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-export PDK_ROOT ?= /opt/pdk
-export PDK ?= sky130A
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all setup cells netlist layout charts chart-check im3check signoff test clean
 
