@@ -8,7 +8,7 @@ set charts {
     vgs_step   0.001
     vgs_max    1.8
     table_step 0.01
-    vds        {0.3 0.9}
+    vds        {0.2 0.3 0.9}
     vsb        {0 0.3}
     devices {
         nfet_01v8_lvt {{l 0.5 w 5} {l 1 w 5}}

@@ -636,3 +636,109 @@ proc lucidgmc::charts::row {curve vgs} {
     }
     error "charts: the curve at l [dict get $curve l] has no row at vgs $vgs"
 }
+
+# lookups
+
+namespace eval lucidgmc::charts {
+    variable cache [dict create]
+    variable logarithmic {id_w ic}
+}
+
+# The curves of a device and corner, read once.
+proc lucidgmc::charts::cached {folder device corner} {
+    variable cache
+    set key [list $folder $device $corner]
+    if {![dict exists $cache $key]} {
+        dict set cache $key [load $folder $device $corner]
+    }
+    return [dict get $cache $key]
+}
+
+# The row of a curve where COLUMN reaches VALUE, between the two table rows around it. The search
+# starts at the gm/ID peak, so the leakage floor below it is passed over. Drain current and IC are
+# interpolated on a log scale, the other columns linearly.
+proc lucidgmc::charts::at {curve column value} {
+    variable logarithmic
+    set columns [dict get $curve columns]
+    if {![dict exists $columns $column]} {
+        error "charts: no column $column"
+    }
+    set values [dict get $columns $column]
+    set log [expr {$column in $logarithmic}]
+    if {$log && $value <= 0} {
+        error "charts: $column $value is not positive"
+    }
+    for {set i [peak [dict get $columns gm_id]]} {$i < [llength $values] - 1} {incr i} {
+        set low [lindex $values $i]
+        set high [lindex $values [expr {$i + 1}]]
+        if {($low - $value) * ($high - $value) > 0 || $low == $high} continue
+        if {$log} {
+            set fraction [expr {log($value / $low) / log($high / $low)}]
+        } else {
+            set fraction [expr {($value - $low) / double($high - $low)}]
+        }
+        set row [dict create]
+        dict for {name list} $columns {
+            set a [lindex $list $i]
+            set b [lindex $list [expr {$i + 1}]]
+            if {$name in $logarithmic && $a > 0 && $b > 0} {
+                dict set row $name [expr {$a * pow($b / $a, $fraction)}]
+            } else {
+                dict set row $name [expr {$a + $fraction * ($b - $a)}]
+            }
+        }
+        return $row
+    }
+    error [format "charts: the curve at l %g, vds %g, vsb %g never reaches %s = %g above its gm/ID peak" \
+        [dict get $curve l] [dict get $curve vds] [dict get $curve vsb] $column $value]
+}
+
+# The two grid values around X and the weight of the upper one; X on the grid gives itself twice.
+proc lucidgmc::charts::bracket {grid x what} {
+    set grid [lsort -real -unique $grid]
+    foreach value $grid {
+        if {abs($value - $x) < 1e-9} { return [list $value $value 0.0] }
+    }
+    for {set i 0} {$i < [llength $grid] - 1} {incr i} {
+        set low [lindex $grid $i]
+        set high [lindex $grid [expr {$i + 1}]]
+        if {$x > $low && $x < $high} {
+            return [list $low $high [expr {($x - $low) / ($high - $low)}]]
+        }
+    }
+    error "charts: $what $x lies outside the charts' [lindex $grid 0] to [lindex $grid end] V"
+}
+
+# The operating point of DEVICE at CORNER, length L (um), VDS and VSB where COLUMN is VALUE:
+# bilinear between the charted biases around VDS and VSB.
+proc lucidgmc::charts::point {folder device corner l vds vsb column value} {
+    set curves [cached $folder $device $corner]
+    set length [expr {$l * 1e-6}]
+    set grid_vds {}
+    set grid_vsb {}
+    foreach curve $curves {
+        if {[same [dict get $curve l] $length]} {
+            lappend grid_vds [dict get $curve vds]
+            lappend grid_vsb [dict get $curve vsb]
+        }
+    }
+    if {$grid_vds eq {}} {
+        error "charts: [curves_path $folder $device $corner] has no curve at L = $l um"
+    }
+    lassign [bracket $grid_vds $vds VDS] vds_low vds_high vds_weight
+    lassign [bracket $grid_vsb $vsb VSB] vsb_low vsb_high vsb_weight
+    set result [dict create]
+    foreach {x wx} [list $vds_low [expr {1.0 - $vds_weight}] $vds_high $vds_weight] {
+        foreach {y wy} [list $vsb_low [expr {1.0 - $vsb_weight}] $vsb_high $vsb_weight] {
+            set weight [expr {$wx * $wy}]
+            if {$weight == 0} continue
+            set row [at [find_curve $curves $length $x $y] $column $value]
+            dict for {name number} $row {
+                if {$name in {l vds vsb}} continue
+                if {![dict exists $result $name]} { dict set result $name 0.0 }
+                dict set result $name [expr {[dict get $result $name] + $weight * $number}]
+            }
+        }
+    }
+    return $result
+}
