@@ -1381,6 +1381,7 @@ proc lay::draw_supply {rows bases cell_top} {
 
     rect metal5 $left 0 $right $band
     rect metal5 $left [expr {$cell_top - $band}] $right $cell_top
+    set trunks {}
 
     foreach row $rows base $bases {
         foreach plan [dict get $row plans] {
@@ -1423,6 +1424,25 @@ proc lay::draw_supply {rows bases cell_top} {
             }
             rect metal5 $t0 $from $t1 $to
             rect via4 $u0 $v0 $u1 $v1
+            lappend trunks [list $t0 $t1 $from $to $net]
+        }
+    }
+
+    # Trunks of one net closer than metal5's 1.6 um spacing are joined across the gap; trunks of
+    # two nets that close are a placement fault.
+    set trunks [lsort -integer -index 0 $trunks]
+    for {set i 0} {$i < [llength $trunks]} {incr i} {
+        lassign [lindex $trunks $i] a0 a1 ay0 ay1 anet
+        for {set j [expr {$i + 1}]} {$j < [llength $trunks]} {incr j} {
+            lassign [lindex $trunks $j] b0 b1 by0 by1 bnet
+            set gap [expr {$b0 - $a1}]
+            set low [expr {max($ay0, $by0)}]
+            set high [expr {min($ay1, $by1)}]
+            if {$gap <= 0 || $gap >= 320 || $high <= $low} continue
+            if {$anet ne $bnet} {
+                fail "metal5 trunks of $anet and $bnet lie [expr {$gap * 0.005}] um apart"
+            }
+            rect metal5 $a1 $low $b0 $high
         }
     }
 
