@@ -9,7 +9,7 @@ export SIZES := design/$(DESIGN).sizes.tcl
 CELLS  := gmc_ota gmc_bias ref_ota
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all setup cells netlist layout charts chart-check im3check signoff test clean
+.PHONY: all setup cells netlist layout charts chart-check im3check sizes sizes-check signoff test clean
 
 all: signoff
 
@@ -48,10 +48,21 @@ chart-check: build/.setup
 im3check: build/.setup
 	./lucid-gmc im3check specs/im3_checks.tcl charts
 
-signoff: cells layout chart-check
+# renew the committed sizes files from the specs and the charts
+sizes: build/.setup
+	./lucid-gmc size specs/ref_ota.tcl design/ref_ota.sizes.tcl
+	./lucid-gmc size specs/lin_ota.tcl design/lin_ota.sizes.tcl
+
+# both sizes files rebuilt, which signoff compares with the committed ones
+sizes-check: build/.setup
+	mkdir -p build/design
+	./lucid-gmc size specs/ref_ota.tcl build/design/ref_ota.sizes.tcl > build/design/ref_ota.size.txt
+	./lucid-gmc size specs/lin_ota.tcl build/design/lin_ota.sizes.tcl > build/design/lin_ota.size.txt
+
+signoff: cells layout chart-check sizes-check
 	signoff run signoff/$(DESIGN).toml
 
-test: cells layout chart-check
+test: cells layout chart-check sizes-check
 	bash tests/run
 
 clean:

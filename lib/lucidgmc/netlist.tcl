@@ -21,18 +21,22 @@ proc lucidgmc::netlist::mos {sizes cell group name drain gate source} {
         L=[number [dict get $entry l]] W=$width nf=$nf"
 }
 
+proc lucidgmc::netlist::resistor_model {width} {
+    variable resistor_widths
+    set width [number $width]
+    if {![dict exists $resistor_widths $width]} {
+        error "netlist: res_high_po has no model of width $width"
+    }
+    return sky130_fd_pr__res_high_po_[dict get $resistor_widths $width]
+}
+
 # A resistor of n units in series; inner nodes are NAME_1 ... NAME_(n-1).
 proc lucidgmc::netlist::resistor {sizes cell group name from to} {
-    variable resistor_widths
     set entry [lucidgmc::sizes::get $sizes $cell $group]
     if {[dict get $entry device] ne "res_high_po"} {
         error "netlist: $cell $group is not a res_high_po"
     }
-    set width [number [dict get $entry w]]
-    if {![dict exists $resistor_widths $width]} {
-        error "netlist: res_high_po has no model of width $width"
-    }
-    set model sky130_fd_pr__res_high_po_[dict get $resistor_widths $width]
+    set model [resistor_model [dict get $entry w]]
     set units [dict get $entry n]
     set lines {}
     set node $from

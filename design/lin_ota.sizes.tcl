@@ -1,0 +1,43 @@
+# written by lucid-gmc size from specs/lin_ota.tcl and the charts in charts; do not edit
+# Each entry: kit device, finger width w and length l in um, fingers nf or resistor units n.
+set sizes {
+    gmc_ota {
+        in       {device nfet_01v8_lvt w 5 l 0.5 nf 11}
+        tail     {device nfet_01v8 w 5 l 1 nf 24}
+        src_p    {device pfet_01v8 w 6 l 1 nf 12}
+        src_c    {device pfet_01v8 w 5 l 0.5 nf 3}
+        casc_p   {device pfet_01v8 w 5 l 0.5 nf 8}
+        casc_n   {device nfet_01v8 w 5 l 0.5 nf 3}
+        sink     {device nfet_01v8 w 2.5 l 1 nf 12}
+        cm_in    {device nfet_01v8_lvt w 2 l 0.5 nf 3}
+        cm_tail  {device nfet_01v8 w 2.5 l 1 nf 6}
+        cm_load  {device pfet_01v8 w 2.5 l 0.5 nf 2}
+        cm_sense {device res_high_po w 1.41 l 20 n 2}
+    }
+    gmc_bias {
+        core_n   {device nfet_01v8_lvt w 2 l 0.5 nf 1}
+        core_nk  {device nfet_01v8_lvt w 2 l 0.5 nf 4}
+        core_p   {device pfet_01v8 w 5 l 1 nf 1}
+        res      {device res_high_po w 1.41 l 5.1 n 4}
+        out_p    {device pfet_01v8 w 5 l 1 nf 1}
+        diode_n  {device nfet_01v8 w 2.5 l 1 nf 2}
+        casc_pd  {device pfet_01v8 w 1.2 l 1 nf 1}
+        casc_nd  {device nfet_01v8 w 1 l 2 nf 1}
+        start_pu {device pfet_01v8 w 0.42 l 20 nf 1}
+        start_dn {device nfet_01v8_lvt w 2 l 0.5 nf 2}
+        start_in {device nfet_01v8 w 1 l 1 nf 1}
+    }
+    lin_ota {
+        in_main   {device nfet_01v8_lvt w 5 l 0.5 nf 11}
+        in_aux    {device nfet_01v8_lvt w 5 l 0.5 nf 11}
+        r1        {device res_high_po w 2.85 l 6 n 1}
+        r2        {device res_high_po w 2.85 l 6 n 1}
+        r_aux     {device res_high_po w 2.85 l 6 n 2}
+        k2_top    {device res_high_po w 2.85 l 6 n 5}
+        k2_bottom {device res_high_po w 2.85 l 6 n 3}
+    }
+}
+
+# the network as the sizing stage saw it: Geff over the pair's gm (alpha), k1 and u of the
+# loaded network, k2 as built
+set network {alpha 0.3719 k1 0.7305 u 0.9562 k2 0.3750 geff_ms 0.9332 rin_ohm 2195 cmfb_peak_db -10.00}
