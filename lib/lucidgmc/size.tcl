@@ -353,13 +353,18 @@ proc lucidgmc::size::design {spec charts units {factors {}}} {
 
 # operating points
 
+# Saturation voltage at inversion coefficient IC, from the EKV model at 27 C.
+proc lucidgmc::size::vdsat {ic} {
+    set ut [lucidgmc::charts::thermal_voltage 27]
+    return [expr {2.0 * $ut * sqrt($ic + 0.25) + 3.0 * $ut}]
+}
+
 # The operating point of every transistor role at CORNER, with the currents scaled by the bias
 # current that the beta multiplier gives there.
 proc lucidgmc::size::operating_points {spec charts design corner} {
     set sizes [dict get $design sizes]
     set ib [beta_current $spec $charts $corner $sizes [dict get $design resistance]]
     set scale [expr {$ib / [dict get $design ib]}]
-    set ut [lucidgmc::charts::thermal_voltage 27]
     set points [dict create]
     dict for {name current} [dict get $design currents] {
         set entry [role $spec $name]
@@ -370,7 +375,7 @@ proc lucidgmc::size::operating_points {spec charts design corner} {
         set ic [dict get $row ic]
         dict set row id $current
         dict set row gm [expr {[dict get $row gm_id] * $current}]
-        dict set row vdsat [expr {2.0 * $ut * sqrt($ic + 0.25) + 3.0 * $ut}]
+        dict set row vdsat [vdsat $ic]
         dict set points $name $row
     }
     return [dict create ib $ib points $points]
@@ -601,16 +606,15 @@ proc lucidgmc::size::reference_im3 {row amp divider} {
 
 # The pair at each gm/ID of the trade, at the pair's current: size, VDSsat, the tail's margin, and
 # the reference's predicted noise and IM3.
-proc lucidgmc::size::trade {spec charts design points noise_of} {
+proc lucidgmc::size::trade {spec charts design points} {
     set entry [role $spec gmc_ota.in]
     set current [dict get $design currents gmc_ota.in]
-    set ut [lucidgmc::charts::thermal_voltage 27]
     set rows {}
     foreach gm_id [dict get $spec trade gm_id] {
         set row [lucidgmc::charts::point $charts [dict get $entry device] tt [dict get $entry l] \
             [dict get $entry vds] [dict get $entry vsb] gm_id $gm_id]
         set width [expr {$current / [dict get $row id_w]}]
-        set vdsat [expr {2.0 * $ut * sqrt([dict get $row ic] + 0.25) + 3.0 * $ut}]
+        set vdsat [vdsat [dict get $row ic]]
         set tail_margin [expr {[dict get $spec vcm] - [dict get $row vgs]
             - [dict get $points gmc_ota.tail vdsat]}]
         lappend rows [dict create gm_id $gm_id ic [dict get $row ic] vgs [dict get $row vgs] \
@@ -742,7 +746,7 @@ proc lucidgmc::size::core {spec_path} {
     # noise
     set items [noise_items $spec $design $points]
     set pair [role $spec gmc_ota.in]
-    set trade_rows [trade $spec $charts $design $points {}]
+    set trade_rows [trade $spec $charts $design $points]
     set index 0
     foreach row $trade_rows {
         incr index

@@ -1,0 +1,322 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {sizes netlist runs charts im3check limits size network} {
+    source [file join $root lib lucidgmc $part.tcl]
+}
+source [file join $root tests known_misses.tcl]
+cd $root
+
+set scratch [file join $root build tests size]
+file delete -force $scratch
+file mkdir $scratch
+
+proc text_of {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc edited {source name from to} {
+    set text [text_of $source]
+    if {[string first $from $text] < 0} { error "no '$from' in $source" }
+    return [write_text [file join $::scratch $name] [string map [list $from $to] $text]]
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} { return ok }
+    return [format "%.6g is not within %g of %.6g" $value $tolerance $expected]
+}
+
+# limits files
+
+test size-limits-1 {the reference's limits give its corners and rows} -body {
+    set limits [lucidgmc::limits::read signoff/ref_ota.limits.toml]
+    list [dict keys [lucidgmc::limits::corners $limits]] [lucidgmc::limits::bound $limits ref_idd max] \
+        [lucidgmc::limits::bound $limits ref_cmfb_pm min]
+} -result {{tt ss ff sf fs} 0.8 50}
+
+test size-limits-2 {the linearized OTA's limits give its supply and noise rows} -body {
+    set limits [lucidgmc::limits::read signoff/lin_ota.limits.toml]
+    list [lucidgmc::limits::bound $limits idd max] [lucidgmc::limits::bound $limits noise max]
+} -result {1.6 40}
+
+test size-limits-3 {a missing limits file fails} -body {
+    lucidgmc::limits::read signoff/absent.limits.toml
+} -returnCodes error -result {limits: cannot read signoff/absent.limits.toml}
+
+test size-limits-4 {a line that is no key, value or table fails with its number} -body {
+    lucidgmc::limits::read [edited signoff/ref_ota.limits.toml garbled.toml {kind = "analog"} {kind "analog"}]
+} -returnCodes error -match glob -result {limits: *garbled.toml:5: cannot read 'kind "analog"'}
+
+test size-limits-5 {an unknown table fails} -body {
+    lucidgmc::limits::read [edited signoff/ref_ota.limits.toml table.toml {[[spec]]} {[[specs]]}]
+} -returnCodes error -match glob -result {*unknown table \[\[specs\]\]}
+
+test size-limits-6 {a value that is no string, number or boolean fails} -body {
+    lucidgmc::limits::read [edited signoff/ref_ota.limits.toml value.toml {max = 0.8} {max = 0.8mA}]
+} -returnCodes error -match glob -result {*cannot read the value '0.8mA'}
+
+test size-limits-7 {a row or bound that is not there fails} -body {
+    set limits [lucidgmc::limits::read signoff/ref_ota.limits.toml]
+    list [catch {lucidgmc::limits::bound $limits ref_gain max} one] $one \
+        [catch {lucidgmc::limits::bound $limits ref_idd min} two] $two
+} -result {1 {limits: signoff/ref_ota.limits.toml has no spec row ref_gain} 1 {limits: signoff/ref_ota.limits.toml: spec row ref_idd has no min}}
+
+# specs
+
+test size-spec-1 {the committed specs read} -body {
+    list [dict get [lucidgmc::size::read_spec specs/ref_ota.tcl] design] \
+        [dict get [lucidgmc::network::read_spec specs/lin_ota.tcl] design]
+} -result {ref_ota lin_ota}
+
+test size-spec-2 {a spec without its bias fails} -body {
+    lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_bias.tcl "bias         {ib_ua 14 k 4}" ""]
+} -returnCodes error -match glob -result {size: *no_bias.tcl: no bias}
+
+test size-spec-3 {a charted role without its gm/ID fails} -body {
+    lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_gm_id.tcl "gm_id 10.6 " ""]
+} -returnCodes error -match glob -result {*gmc_ota.casc_p has no gm_id}
+
+test size-spec-4 {unbalanced braces fail} -body {
+    lucidgmc::size::read_spec [edited specs/ref_ota.tcl braces.tcl "gmc_ota \{" "gmc_ota \{\{"]
+} -returnCodes error -match glob -result {size: *braces.tcl: *}
+
+test size-spec-5 {a lin_ota spec without its noise budget fails} -body {
+    lucidgmc::network::read_spec [edited specs/lin_ota.tcl no_noise.tcl "transistors_nv 27 " ""]
+} -returnCodes error -match glob -result {*budgets has no transistors_nv}
+
+test size-spec-6 {an unknown design fails} -body {
+    lucidgmc::size::run [edited specs/ref_ota.tcl other.tcl "design       ref_ota" "design       biquad"] \
+        [file join $scratch other.sizes.tcl]
+} -returnCodes error -match glob -result {size: *other.tcl: unknown design 'biquad'}
+
+test size-spec-7 {the kit nokit fails, naming the file it looked for} -body {
+    lucidgmc::size::core [edited specs/ref_ota.tcl nokit.tcl "kit          sky130A" "kit          nokit"]
+} -returnCodes error -match glob -result {charts: no kit 'nokit' under * (no */nokit/libs.tech/combined/sky130.lib.spice)}
+
+# charts that the sizing stage cannot use
+
+proc charts_copy {name edit} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file copy charts $folder
+    {*}$edit [file join $folder nfet_01v8_lvt_tt.csv]
+    return $folder
+}
+
+proc spec_with_charts {folder} {
+    return [edited specs/ref_ota.tcl [file tail $folder].tcl "charts       charts" "charts       $folder"]
+}
+
+test size-charts-1 {a missing chart fails, naming the file} -body {
+    lucidgmc::size::core [spec_with_charts [charts_copy missing {file delete}]]
+} -returnCodes error -match glob -result {charts: no table */missing/nfet_01v8_lvt_tt.csv}
+
+proc truncate {path} {
+    set lines [split [string trimright [text_of $path] \n] \n]
+    write_text $path "[join [lrange $lines 0 end-40] \n]\n"
+}
+
+test size-charts-2 {a truncated chart fails, naming the file} -body {
+    lucidgmc::size::core [spec_with_charts [charts_copy truncated truncate]]
+} -returnCodes error -match glob -result {charts: */truncated/nfet_01v8_lvt_tt.csv: no end line, so the table is truncated}
+
+proc garble {path} {
+    write_text $path [string map {"5e-07,0.9,0,0.5," "5e-07,0.9,0,x,"} [text_of $path]]
+}
+
+test size-charts-3 {a garbled chart fails, naming the file} -body {
+    lucidgmc::size::core [spec_with_charts [charts_copy garbled garble]]
+} -returnCodes error -match glob -result {charts: */garbled/nfet_01v8_lvt_tt.csv: * is not a number}
+
+test size-charts-4 {a length without a chart fails, naming the file} -body {
+    lucidgmc::size::core [edited specs/ref_ota.tcl length.tcl \
+        "in       \{device nfet_01v8_lvt l 0.5" "in       \{device nfet_01v8_lvt l 0.35"]
+} -returnCodes error -match glob -result {charts: charts/nfet_01v8_lvt_tt_curves.csv has no curve at L = 0.35 um}
+
+# lookups, on a column that rises and one that falls
+
+set curve [lucidgmc::charts::find_curve [lucidgmc::charts::load charts nfet_01v8_lvt tt] 5e-7 0.9 0]
+
+test size-lookup-1 {a falling gm/ID between two rows comes back between them} -body {
+    set columns [dict get $curve columns]
+    set i [lsearch -real [dict get $columns vgs] 0.6]
+    set high [lindex [dict get $columns gm_id] $i]
+    set low [lindex [dict get $columns gm_id] [expr {$i + 1}]]
+    set row [lucidgmc::charts::at $curve gm_id [expr {0.25 * $high + 0.75 * $low}]]
+    near [dict get $row vgs] 0.6075 1e-9
+} -result ok
+
+test size-lookup-2 {a rising density between two rows comes back between them, on a log scale} -body {
+    set columns [dict get $curve columns]
+    set i [lsearch -real [dict get $columns vgs] 0.4]
+    set low [lindex [dict get $columns id_w] $i]
+    set high [lindex [dict get $columns id_w] [expr {$i + 1}]]
+    set row [lucidgmc::charts::at $curve id_w [expr {sqrt($low * $high)}]]
+    near [dict get $row vgs] 0.405 1e-9
+} -result ok
+
+test size-lookup-3 {a bias between charted biases is weighted, and one past them fails} -body {
+    list [lucidgmc::charts::bracket {0.2 0.3 0.9} 0.45 VDS] [lucidgmc::charts::bracket {0.2 0.3 0.9} 0.3 VDS] \
+        [catch {lucidgmc::charts::bracket {0 0.3} 0.35 VSB} message] $message
+} -result {{0.3 0.9 0.25} {0.3 0.3 0.0} 1 {charts: VSB 0.35 lies outside the charts' 0 to 0.3 V}}
+
+test size-vdsat-1 {VDSsat at IC = 1 is 2 UT sqrt(1.25) + 3 UT} -body {
+    near [lucidgmc::size::vdsat 1.0] [expr {(2.0 * sqrt(1.25) + 3.0) * 0.0258650}] 1e-6
+} -result ok
+
+# budgets, each at its limit and just past
+
+proc budgets_for {gmc_ota bias total} {
+    set spec {budgets {gmc_ota_ma 0.52 bias_ma 0.10 total_ma 0.62 low_r_rise 1.25}}
+    return [lucidgmc::size::budget_checks $spec [dict create gmc_ota $gmc_ota bias $bias total $total] 0.8]
+}
+
+proc passes {checks} {
+    set result {}
+    dict for {name check} $checks { lappend result $name [lindex $check 2] }
+    return $result
+}
+
+test size-budget-1 {every supply budget passes at its limit} -body {
+    passes [budgets_for 0.52 0.10 0.62]
+} -result {gmc_ota 1 bias 1 total 1 low_r 1}
+
+test size-budget-2 {each supply budget fails just past its limit} -body {
+    list [passes [budgets_for 0.5201 0.05 0.55]] [passes [budgets_for 0.40 0.1001 0.55]] \
+        [passes [budgets_for 0.40 0.05 0.6201]]
+} -result {{gmc_ota 0 bias 1 total 1 low_r 1} {gmc_ota 1 bias 0 total 1 low_r 1} {gmc_ota 1 bias 1 total 0 low_r 1}}
+
+test size-budget-3 {the low-resistor rise is held to the specification's 0.8 mA} -body {
+    list [passes [budgets_for 0.40 0.05 0.64]] [passes [budgets_for 0.40 0.05 0.6401]]
+} -result {{gmc_ota 1 bias 1 total 0 low_r 1} {gmc_ota 1 bias 1 total 0 low_r 0}}
+
+# headroom
+
+proc corner_margins {corner tail} {
+    dict create corner $corner margins [dict create tail $tail stack 0.5]
+}
+
+test size-worst-1 {the least margin and its corner, whichever comes first} -body {
+    list [lucidgmc::size::worst [list [corner_margins tt 0.09] [corner_margins fs 0.03]]] \
+        [lucidgmc::size::worst [list [corner_margins fs 0.03] [corner_margins tt 0.09]]]
+} -result {{tail {0.03 fs} stack {0.5 tt}} {tail {0.03 fs} stack {0.5 fs}}}
+
+proc result_with_margin {margin} {
+    dict create spec {headroom_min 0.05} budgets {gmc_ota {0.5 0.52 1}} \
+        worst [dict create tail [list $margin fs] stack {0.7 ss}]
+}
+
+test size-headroom-1 {a margin at the least allowed passes and one just under fails} -body {
+    list [lucidgmc::size::shortfalls [result_with_margin 0.05]] \
+        [lucidgmc::size::shortfalls [result_with_margin 0.0499]]
+} -result {{} {{tail margin 0.050 V at fs under 0.050 V}}}
+
+test size-headroom-2 {a budget over its limit is a shortfall} -body {
+    lucidgmc::size::shortfalls [dict replace [result_with_margin 0.1] budgets {gmc_ota {0.53 0.52 0}}]
+} -result {{gmc_ota current 0.530 mA over its 0.520 mA}}
+
+# The sized core against ngspice: one run of the committed cells at tt, with the probe of the
+# reference bench, for the supply current, the pair's source node, the CMFB loop and the noise.
+set core [lucidgmc::size::core specs/ref_ota.tcl]
+
+proc reference_deck {} {
+    set lines [list "* size test: ref_ota at tt" ".lib \"[lucidgmc::charts::library sky130A]\" tt" ".temp 27"]
+    foreach cell {gmc_ota gmc_bias ref_ota} {
+        lappend lines ".include [file join $::root cells $cell.spice]"
+    }
+    lappend lines "Vdd VDD 0 1.8" "Vss VSS 0 0" "Vcm VCM 0 0.9" "Vsig sig 0 dc 0 ac 1"
+    lappend lines "Ep INP VCM sig 0 0.5" "En INN VCM sig 0 -0.5"
+    lappend lines "Vprb cmfb_o cmfb_i dc 0 ac 0" "Iprb 0 cmfb_o dc 0 ac 0"
+    lappend lines "Xdut VDD VSS INP INN OUTP OUTN VCM cmfb_o cmfb_i ref_ota"
+    lappend lines "Rload OUTP OUTN 2k" "Cp OUTP 0 1p" "Cn OUTN 0 1p"
+    lappend lines ".control" "op" "let idd_ma = -1000 * i(vdd)" "print idd_ma"
+    lappend lines "let tail_v = v(xdut.x1.tail)" "print tail_v"
+    lappend lines "let pair_id = @m.xdut.x1.xmin1.msky130_fd_pr__nfet_01v8_lvt\[id\]" "print pair_id"
+    lappend lines "let pair_gm = @m.xdut.x1.xmin1.msky130_fd_pr__nfet_01v8_lvt\[gm\]" "print pair_gm"
+    lappend lines "set loopgain_node = cmfb_o" "source [file join $::root benches loopgain.ctl]"
+    lappend lines {echo unity_hz = $loopgain_unity_hz}
+    lappend lines "noise v(outp, outn) vsig lin 1 10Meg 10Meg" "let vn_nv = 1e9 * inoise_spectrum" "print vn_nv"
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc reference_run {folder} {
+    set channel [open [file join $folder run.log]]
+    set log [read $channel]
+    close $channel
+    set result [dict create]
+    foreach name {idd_ma tail_v pair_id pair_gm unity_hz vn_nv} {
+        if {![regexp -line "^$name = (\\S+)" $log -> value]} { error "no $name in $folder" }
+        dict set result $name $value
+    }
+    return $result
+}
+
+set reference [lindex [lucidgmc::runs::batches test [list [dict create name reference \
+    deck [reference_deck] collect reference_run]] [file join build runs tests size] 1] 0]
+
+test size-core-1 {the committed sizes are the ones the tool writes} -body {
+    expr {[lucidgmc::size::sizes_text specs/ref_ota.tcl [dict get $core spec] charts [dict get $core design]]
+        eq [text_of design/ref_ota.sizes.tcl]}
+} -result 1
+
+test size-core-2 {the pair's predicted current and gm are within 2 % of ngspice's operating point} -body {
+    set point [dict get $core points gmc_ota.in]
+    list [near [expr {[dict get $reference pair_id] / [dict get $point id]}] 1.0 0.02] \
+        [near [expr {[dict get $reference pair_gm] / [dict get $point gm]}] 1.0 0.02]
+} -result {ok ok}
+
+test size-core-3 {the reference's predicted supply current is within 2 % of ngspice's} -body {
+    near [expr {[dict get $reference idd_ma] / [dict get $core currents total]}] 1.0 0.02
+} -result ok
+
+test size-core-4 {the pair's predicted VGS, against the tail node, within 10 mV} -body {
+    near [expr {0.9 - [dict get $reference tail_v]}] [dict get $core points gmc_ota.in vgs] 0.010
+} -result ok
+
+# The noise prediction holds the fold-node devices' drain noise from ngspice, flicker included,
+# so the flicker share is named in the report.
+test size-core-5 {the reference's predicted noise is within 15 % of its .noise, with a flicker share} -body {
+    set predicted [dict get $core reference_noise]
+    list [near [expr {[dict get $reference vn_nv] / [dict get $predicted total]}] 1.0 0.15] \
+        [expr {[dict get $predicted flicker] > 0 && [dict get $predicted flicker] < [dict get $predicted transistors]}] \
+        [string match "*of which flicker*" [dict get $core text]]
+} -result {ok 1 1}
+
+# With 1 pF and 0.15 pF of wiring and devices on each output, as in "ref_ota: the reference OTA"
+test size-core-6 {the CMFB transconductance gives the loop's unity frequency within 15 %} -body {
+    set predicted [expr {[dict get $core g_cmfb] / (2.0 * acos(-1) * 1.15e-12)}]
+    near [expr {[dict get $reference unity_hz] / $predicted}] 1.0 0.15
+} -result ok
+
+test size-core-7 {the pair's trade covers at least five inversion levels, noise falling and IM3 rising} -body {
+    set trade [dict get $core trade]
+    set noise {}
+    set im3 {}
+    foreach row $trade {
+        lappend noise [dict get $row noise_nv]
+        lappend im3 [dict get $row im3_dbc]
+    }
+    list [expr {[llength $trade] >= 5}] [expr {$noise eq [lsort -real -decreasing $noise]}] \
+        [expr {$im3 eq [lsort -real -increasing $im3]}]
+} -result {1 1 1}
+
+test size-core-8 {the beta multiplier's resistor is whole units of its segment} -body {
+    set res [dict get $core design sizes gmc_bias.res]
+    list [string is integer -strict [dict get $res n]] \
+        [near [dict get $res ohm] [expr {[dict get $res n] * [dict get $core unit_ohm {1.41 5.1}]}] 1e-6]
+} -result {1 ok}
+
+cleanupTests
