@@ -21,7 +21,7 @@ set spec {
         tail     {device nfet_01v8 l 1 w 5 ratio 24 vds 0.27 vsb 0}
         src_p    {device pfet_01v8 l 1 w 6 ratio 14.4 vds 0.355 vsb 0}
         src_c    {device pfet_01v8 l 0.5 w 5 ratio 3 vds 0.355 vsb 0}
-        casc_p   {device pfet_01v8 l 0.5 w 5 gm_id 10.6 vds 0.55 vsb 0.3}
+        casc_p   {device pfet_01v8 l 0.5 w 5 gm_id 10.6 vds 0.55 vsb 0.355}
         casc_n   {device nfet_01v8 l 0.5 w 5 gm_id 12.5 vds 0.6 vsb 0.27}
         sink     {device nfet_01v8 l 1 w 2.5 ratio 6 vds 0.27 vsb 0}
         cm_in    {device nfet_01v8_lvt l 0.5 w 2 gm_id 15 vds 0.38 vsb 0.24}

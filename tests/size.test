@@ -167,10 +167,16 @@ test size-lookup-2 {a rising density between two rows comes back between them, o
     near [dict get $row vgs] 0.405 1e-9
 } -result ok
 
-test size-lookup-3 {a bias between charted biases is weighted, and one past them fails} -body {
+test size-lookup-3 {a bias between charted biases is weighted, and one just past them extended} -body {
+    set past [lucidgmc::charts::bracket {0 0.3} 0.36 VSB]
     list [lucidgmc::charts::bracket {0.2 0.3 0.9} 0.45 VDS] [lucidgmc::charts::bracket {0.2 0.3 0.9} 0.3 VDS] \
-        [catch {lucidgmc::charts::bracket {0 0.3} 0.35 VSB} message] $message
-} -result {{0.3 0.9 0.25} {0.3 0.3 0.0} 1 {charts: VSB 0.35 lies outside the charts' 0 to 0.3 V}}
+        [lrange $past 0 1] [format %.4f [lindex $past 2]] [lrange [lucidgmc::charts::bracket {0.2 0.3 0.9} 0.15 VDS] 0 1]
+} -result {{0.3 0.9 0.25} {0.3 0.3 0.0} {0 0.3} 1.2000 {0.2 0.3}}
+
+test size-lookup-4 {a bias more than 0.1 V past the charts fails, on either side} -body {
+    list [catch {lucidgmc::charts::bracket {0 0.3} 0.41 VSB} high] $high \
+        [catch {lucidgmc::charts::bracket {0.2 0.3 0.9} 0.09 VDS} low] $low
+} -result {1 {charts: VSB 0.41 lies more than 0.1 V outside the charts' 0 to 0.3 V} 1 {charts: VDS 0.09 lies more than 0.1 V outside the charts' 0.2 to 0.9 V}}
 
 test size-vdsat-1 {VDSsat at IC = 1 is 2 UT sqrt(1.25) + 3 UT} -body {
     near [lucidgmc::size::vdsat 1.0] [expr {(2.0 * sqrt(1.25) + 3.0) * 0.0258650}] 1e-6

@@ -694,6 +694,8 @@ proc lucidgmc::charts::at {curve column value} {
 }
 
 # The two grid values around X and the weight of the upper one; X on the grid gives itself twice.
+# Up to 0.1 V past either end the two end values are extended straight, which is how a
+# cascode's VSB of 0.36 V is read from charts that stop at 0.3 V.
 proc lucidgmc::charts::bracket {grid x what} {
     set grid [lsort -real -unique $grid]
     foreach value $grid {
@@ -706,7 +708,17 @@ proc lucidgmc::charts::bracket {grid x what} {
             return [list $low $high [expr {($x - $low) / ($high - $low)}]]
         }
     }
-    error "charts: $what $x lies outside the charts' [lindex $grid 0] to [lindex $grid end] V"
+    set first [lindex $grid 0]
+    set last [lindex $grid end]
+    if {[llength $grid] >= 2 && $x > $last && $x <= $last + 0.1 + 1e-9} {
+        set low [lindex $grid end-1]
+        return [list $low $last [expr {($x - $low) / ($last - $low)}]]
+    }
+    if {[llength $grid] >= 2 && $x < $first && $x >= $first - 0.1 - 1e-9} {
+        set high [lindex $grid 1]
+        return [list $first $high [expr {($x - $first) / ($high - $first)}]]
+    }
+    error "charts: $what $x lies more than 0.1 V outside the charts' $first to $last V"
 }
 
 # The operating point of DEVICE at CORNER, length L (um), VDS and VSB where COLUMN is VALUE:

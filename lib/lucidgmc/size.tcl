@@ -324,17 +324,16 @@ proc lucidgmc::size::design {spec charts units {factors {}}} {
     mirror_width $spec $factors sizes gmc_ota.src_c gmc_ota.cm_load
 
     # Cascode bias diodes, each at the VGS that leaves its branch the VDS asked for, with its width
-    # scaled by its factor. The cascodes' VSB is the VDS below them; the charts stop at 0.3 V,
-    # which is used beyond it.
+    # scaled by its factor. The cascodes' VSB is the VDS below them.
     set sink_vds [dict get [role $spec gmc_bias.casc_nd] sink_vds]
     set source_vds [dict get [role $spec gmc_bias.casc_pd] source_vds]
     set cascode_n [role $spec gmc_ota.casc_n]
     set cascode_p [role $spec gmc_ota.casc_p]
     set vgs_n [dict get [lucidgmc::charts::point $charts [dict get $cascode_n device] tt \
-        [dict get $cascode_n l] [dict get $cascode_n vds] [clamp $sink_vds 0 0.3] id_w \
+        [dict get $cascode_n l] [dict get $cascode_n vds] $sink_vds id_w \
         [expr {$sink / [effective $sizes gmc_ota.casc_n]}]] vgs]
     set vgs_p [dict get [lucidgmc::charts::point $charts [dict get $cascode_p device] tt \
-        [dict get $cascode_p l] [dict get $cascode_p vds] [clamp $source_vds 0 0.3] id_w \
+        [dict get $cascode_p l] [dict get $cascode_p vds] $source_vds id_w \
         [expr {$sink / [effective $sizes gmc_ota.casc_p]}]] vgs]
     foreach {name gate} [list gmc_bias.casc_nd [expr {$vgs_n + $sink_vds}] \
             gmc_bias.casc_pd [expr {$vgs_p + $source_vds}]] {
@@ -408,10 +407,10 @@ proc lucidgmc::size::headroom {spec charts design corner} {
     for {set step 0} {$step < 10} {incr step} {
         set sink_vds [expr {$vbnc - [dict get [lucidgmc::charts::point $charts \
             [dict get $cascode_n device] $corner [dict get $cascode_n l] [dict get $cascode_n vds] \
-            [clamp $sink_vds 0 0.3] id_w [expr {$sink_current / [effective $sizes gmc_ota.casc_n]}]] vgs]}]
+            [clamp $sink_vds 0 0.4] id_w [expr {$sink_current / [effective $sizes gmc_ota.casc_n]}]] vgs]}]
         set source_vds [expr {$vsg_bias - [dict get [lucidgmc::charts::point $charts \
             [dict get $cascode_p device] $corner [dict get $cascode_p l] [dict get $cascode_p vds] \
-            [clamp $source_vds 0 0.3] id_w [expr {$sink_current / [effective $sizes gmc_ota.casc_p]}]] vgs]}]
+            [clamp $source_vds 0 0.4] id_w [expr {$sink_current / [effective $sizes gmc_ota.casc_p]}]] vgs]}]
     }
 
     set vdsat [dict create]
