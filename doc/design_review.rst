@@ -76,8 +76,12 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - For ``ref_ota``, the supply row of ``benches/ref_ota.sp`` at the five corners of
        ``signoff/ref_ota.toml``, and the crossings of ``signoff/ref_ota_crossings.toml``, run once
        on the extracted netlist (worst 0.743 mA at ss with low resistors, "ref_ota: the reference
-       OTA", Crossings and temperature). For ``lin_ota``, not built yet
-       (step 4, ``lin_ota:spec:idd`` and ``lin_ota:crossings``).
+       OTA", Crossings and temperature). The sizing stage holds its predicted currents to the
+       budgets of ``specs/ref_ota.tcl`` and ``specs/lin_ota.tcl`` and the 1.25 rise to the supply
+       rows, and refuses a design that breaks one (``tests/size.test`` size-budget-1 to 3,
+       size-core-3). Predicted 0.577 mA for ``ref_ota`` and 1.085 mA for ``lin_ota`` at tt ("Sizing",
+       Sizes at tt). The ``lin_ota`` row itself is not built yet (step 4, ``lin_ota:spec:idd`` and
+       ``lin_ota:crossings``).
    * - 7
      - Two test OTAs at 0.53 mA each gave 50.0 nV/√Hz at 10 MHz (40.8 from the transistors, 32.8
        from the resistors), and flicker noise still showed at 10 MHz.
@@ -85,9 +89,14 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - A noise split in the budgets (28 and 25 nV/√Hz, 37.5 in all at tt), sizing for noise
        first, k1 and k2 chosen by the tool, and the noise simulated at the crossings before
        layout.
-     - For ``ref_ota``, the noise row of ``benches/ref_ota.sp`` in ``signoff/ref_ota.toml``.
-       For ``lin_ota``, not built yet (step 3 ``lucidgmc:size``, step 4 ``lin_ota:spec:noise``
-       and ``lin_ota:crossings``).
+     - For ``ref_ota``, the noise row of ``benches/ref_ota.sp`` in ``signoff/ref_ota.toml``. The
+       split is now 27, 24 and 36.5 nV/√Hz (finding 16). The sizing stage predicts the noise from
+       each fold-node device's simulated drain noise, flicker included, and holds it within 15 %
+       of ``.noise`` (size-core-5: 29.6 against 29.9 nV/√Hz). It sizes the pair from its trade of
+       noise against IM3 and picks k1 and k2 under the split (``tests/network.test``
+       network-budget-1 to 3; the first network predicts 24.8, 22.1 and 33.8 nV/√Hz). The
+       ``lin_ota`` row itself is not built yet (step 4, ``lin_ota:spec:noise`` and
+       ``lin_ota:crossings``).
    * - 8
      - A noise deck in its own run folder cannot learn the code that the two-tone search found,
        and printing ``im3_dbc`` at every searched code judges the worst code.
@@ -422,6 +431,70 @@ Each deck runs on its own in a scratch folder and prints one line per setting, f
 
 ``review_passive_spread.sp`` changes into the PDK's model folder to load each corner, because
 ``circbyline`` lowercases the path to sky130A.
+
+Review of the plan's changes after the first block
+--------------------------------------------------
+
+Findings 13 to 17 of "Design review of the plan", raised by one reviewer against the plan's
+changes after ``ref_ota`` was signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 29 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - 45 extracted ``lin_ota`` deck runs of 6 transients, at 35 s each and about 41 s outside
+       the transients, take 79 minutes on 2 cores before ``ref_ota``'s 10.
+     - serious
+     - CI runs the short form of the benches and the full form runs outside CI. The count is
+       redone from one timed extracted ``lin_ota`` deck run.
+     - Not built yet (step 4 and step 7, ``lin_ota:ci_time``).
+   * - 14
+     - With R from each aux output to VCM and R2 + R1 back to the input, the aux OTA's CMFB loop
+       gain is −9.4 to −9.7 dB and never reaches unity, so the loop-gain script printed no
+       ``pm_deg``.
+     - serious
+     - R goes to VCM, the network sets the aux output common mode, the loop-gain script gets a
+       defined result for such a loop (its peak gain) and a row of our own holds it at or below
+       −6 dB.
+     - The sizing stage predicts the aux loop's peak gain for every candidate network, from the
+       CMFB transconductance (0.382 mS, held against the reference loop's unity frequency in
+       size-core-6) into R in parallel with R1 + R2, and takes none above −6 dB
+       (network-budget-4). The first network predicts −10.0 dB. The loop-gain script's result and
+       the row are not built yet (step 4, ``lin_ota:spec:cmfb_pm``).
+   * - 15
+     - ``option klu`` is lost at every ``reset``, so 5 of 6 transients of a search ran on the
+       default solver without a message.
+     - minor
+     - The deck gives ``option klu`` again after every ``reset``, and a test counts the "Using
+       KLU" lines against the transients.
+     - Not built yet (step 4, with the ``lin_ota`` deck, ``lin_ota:spec:im3``).
+   * - 16
+     - The budget of 37.5 nV/√Hz times √1.14 is 40.04 at the high-resistor crossing, and the
+       transistor share at the dissertation's point was 27.2 on the schematic against 28.
+     - minor
+     - At tt on the extracted netlist the total is at most 36.5 nV/√Hz, 27 from transistors and
+       24 from resistors, and the sizing stage sizes to that.
+     - ``specs/lin_ota.tcl`` holds the split, and the sizing stage refuses a network over it
+       (network-budget-1 to 3), keeping 8 nV/√Hz of the resistor share for the Rc network. At the
+       dissertation's point as built it predicts 26.2, 31.6 and 41.6 nV/√Hz, which the chosen
+       network (24.8, 22.1, 33.8) avoids ("Sizing", The first lin_ota network). The extracted row
+       is not built yet (step 7, ``lin_ota:spec:noise``).
+   * - 17
+     - The aux common-mode imbalance flows into VCM through R (2.2 to 11.6 µA over the corners),
+       and a first network that leaves out the aux cell's sense resistors has u 9.3 % low.
+     - minor
+     - The port table says VCM carries that current, the biquad budgets it, and u counts the
+       aux cell's own sense resistors.
+     - The network solution puts the aux cell's 9.77 kΩ sense resistor from each aux output to
+       VCM, so u counts it, and ``tests/network.test`` holds that solution against the same
+       network in ngspice (network-sim-1 to 3). The VCM current row is not built yet (step 4,
+       ``lin_ota:cell:lin_ota``).
 
 Findings while building ``ref_ota``
 -----------------------------------

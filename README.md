@@ -1,15 +1,17 @@
 # lucid-gmc
 
-lucid-gmc sizes linearized transconductors on SKY130 1.8 V devices. It is a Tcl tool that takes a
-block's device sizes, writes its SPICE netlists, draws its layout with Magic and hands both to
-sign-off, where every row of the specification is simulated on the extracted netlist at each
-process corner. The circuit is the attenuation-predistortion OTA of "Linearization and Efficiency
+lucid-gmc sizes linearized transconductors on SKY130 1.8 V devices. It is a Tcl tool that charts
+the kit's devices by gm/ID, gm2 and gm3, sizes a block from those charts, writes its SPICE
+netlists, draws its layout with Magic and hands both to sign-off, where every row of the
+specification is simulated on the extracted netlist at each process corner. The circuit is the attenuation-predistortion OTA of "Linearization and Efficiency
 Enhancement Techniques for RF and Baseband Analog Circuits" (Chapter II), built from two matched
 folded-cascode OTAs and res_high_po attenuators, and later a second-order Gm-C lowpass.
 
 The first block is `ref_ota`: one folded-cascode OTA with its CMFB error amplifier and a
 constant-gm bias, behind a 1/3 res_high_po input divider. It is the baseline of the linearized
-OTA's improvement row. Its design and measured figures are in the design note "ref_ota: the reference OTA".
+OTA's improvement row. Its design and measured figures are in the design note "ref_ota: the
+reference OTA", and its present sizes, which the sizing stage writes, in "Sizing: the core, bias
+and reference from the charts, and the first lin_ota network".
 
 ## Use
 
@@ -23,7 +25,11 @@ when missing, so run them as root there):
 `make layout` writes build/gds/*.gds. Nothing under build/ is committed.
 
 `make charts` rebuilds every gm/ID, gm2 and gm3 table in charts/ from specs/charts.tcl (three
-devices at five corners, about half a minute on eight cores) and draws doc/charts/*.png. CI
+devices at five corners, under a minute on eight cores) and draws doc/charts/*.png. `make sizes`
+rewrites design/ref_ota.sizes.tcl and design/lin_ota.sizes.tcl from specs/ref_ota.tcl and
+specs/lin_ota.tcl and the charts, and prints each size table; run `make netlist` after it. The
+method and the figures are in the design note "Sizing: the core, bias and reference from the
+charts, and the first lin_ota network". CI
 rebuilds one of the tables and signoff compares it with the committed one. `make im3check` holds
 the tables against two-tone simulations of single devices and pairs. The method and the results
 are in the design note "Charts: gm/ID, gm2 and gm3 over corners".
@@ -41,9 +47,9 @@ its reason, and `make test` prints that list.
 
 | folder | contents |
 |---|---|
-| specs/ | chart plan and the two-tone checks of the charts |
+| specs/ | chart plan, the two-tone checks of the charts, and each design's targets for the sizing stage |
 | charts/ | gm/ID, gm2 and gm3 tables written by `lucid-gmc charts` (committed) |
-| design/ | sizes files, one Tcl dict per design |
+| design/ | sizes files written by `lucid-gmc size` (committed) |
 | cells/ | SPICE netlists written by `lucid-gmc netlist` (committed, rebuilt in CI) |
 | layout/ | Magic Tcl generators, one per cell |
 | benches/ | ngspice testbenches |

@@ -35,7 +35,7 @@ BSIM4's parameter check finds a negative PCLM (−0.00102) in it.
 |---|---|
 | devices and sizes (W/L, µm) | nfet_01v8_lvt 5/0.5, 5/1; nfet_01v8 5/1, 5/0.5, 5/2; pfet_01v8 5/1, 5/0.5, 0.42/20 |
 | corners | tt, ss, ff, sf, fs |
-| VDS | 0.3 V, 0.9 V |
+| VDS | 0.2 V, 0.3 V, 0.9 V |
 | VSB | 0 V, 0.3 V |
 | sweep step, table step | 1 mV, 10 mV (rows from 0.01 to 1.79 V) |
 
@@ -93,9 +93,11 @@ they recover within 0.1 to 0.2 % and 1 mV.
 ## Results
 
 The full build (`make charts`, run on this 8-core machine) made 15 ngspice runs, one per device and
-corner, with 60 DC sweeps and 118,800 AC points in all, and took 29.0 s of wall time on 8 workers.
-One run takes about 10 s on one core, so CI rebuilds one table (nfet_01v8_lvt at tt) and signoff's
-rebuilt check compares it with the committed one. The build is repeatable to the byte.
+corner, with 90 DC sweeps and 178,200 AC points in all, and took 43.1 s of wall time on 8 workers.
+One run takes 10 to 15 s on one core, so CI rebuilds one table (nfet_01v8_lvt at tt) and signoff's
+rebuilt check compares it with the committed one. The build is repeatable to the byte. The 0.2 V
+curves were added for the sizing stage, whose mirrors and tail sit at 0.24 to 0.27 V; the other
+curves did not change.
 
 The gm3 zero crossing at tt, VGS with IC in parentheses (from charts/*_tt_curves.csv):
 

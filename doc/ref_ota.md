@@ -35,8 +35,12 @@ the core conducts.
 
 ## Hand calculation
 
-Sizes are in design/ref_ota.sizes.tcl. The figures below are the operating point at tt from the
-schematic (`signoff sim signoff/ref_ota.toml ota --schematic --corner tt`).
+This section and the results below are for the hand sizes with which `ref_ota` was first signed
+off. The sizing stage has since written design/ref_ota.sizes.tcl from the charts. The design note
+"Sizing: the core, bias and reference from the charts, and the first lin_ota network" gives those
+sizes, where they differ from these and why, and the same rows at the five corners beside these.
+The figures below are the operating point at tt from the schematic
+(`signoff sim signoff/ref_ota.toml ota --schematic --corner tt`).
 
 | quantity | hand | simulated |
 |---|---|---|
