@@ -39,15 +39,7 @@ proc lucidgmc::charts::steps {path what value step} {
 proc lucidgmc::charts::read_plan {path} {
     variable plan_keys
     variable corners
-    set plan [lindex [lucidgmc::read_settings charts $path charts] 0]
-    if {[catch {dict size $plan}]} {
-        error "charts: $path: 'charts' is not a dict"
-    }
-    foreach key $plan_keys {
-        if {![dict exists $plan $key]} {
-            error "charts: $path: no $key"
-        }
-    }
+    set plan [lucidgmc::read_dict charts $path charts $plan_keys]
     foreach key [dict keys $plan] {
         if {$key ni $plan_keys} {
             error "charts: $path: unknown key $key"

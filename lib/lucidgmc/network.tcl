@@ -164,25 +164,7 @@ proc lucidgmc::network::meets {candidate budgets} {
 proc lucidgmc::network::read_spec {path} {
     variable top_keys
     variable budget_keys
-    set spec [lindex [lucidgmc::read_settings size $path spec] 0]
-    if {[catch {dict size $spec}]} {
-        error "size: $path: 'spec' is not a dict"
-    }
-    foreach key $top_keys {
-        if {![dict exists $spec $key]} {
-            error "size: $path: no $key"
-        }
-    }
-    foreach key $budget_keys {
-        if {![dict exists $spec budgets $key]} {
-            error "size: $path: budgets has no $key"
-        }
-    }
-    foreach key {w l} {
-        if {![dict exists $spec unit $key]} {
-            error "size: $path: unit has no $key"
-        }
-    }
+    set spec [lucidgmc::read_dict size $path spec $top_keys [list budgets $budget_keys unit {w l}]]
     foreach key {most most_divider} {
         if {![dict exists $spec search $key] || ![string is integer -strict [dict get $spec search $key]]} {
             error "size: $path: search needs a whole number $key"

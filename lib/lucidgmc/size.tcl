@@ -34,25 +34,7 @@ proc lucidgmc::size::read_spec {path} {
     variable mirrors
     variable charted
     variable fixed
-    set spec [lindex [lucidgmc::read_settings size $path spec] 0]
-    if {[catch {dict size $spec}]} {
-        error "size: $path: 'spec' is not a dict"
-    }
-    foreach key $top_keys {
-        if {![dict exists $spec $key]} {
-            error "size: $path: no $key"
-        }
-    }
-    foreach key $budget_keys {
-        if {![dict exists $spec budgets $key]} {
-            error "size: $path: budgets has no $key"
-        }
-    }
-    foreach key {ib_ua k} {
-        if {![dict exists $spec bias $key]} {
-            error "size: $path: bias has no $key"
-        }
-    }
+    set spec [lucidgmc::read_dict size $path spec $top_keys [list budgets $budget_keys bias {ib_ua k}]]
     foreach {role reference} $mirrors {
         need $path $spec $role {device l w ratio vds vsb}
     }

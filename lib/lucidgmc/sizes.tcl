@@ -35,6 +35,28 @@ proc lucidgmc::read_settings {prefix path variables} {
     return $values
 }
 
+# The dict that a settings file sets under NAME, with every one of KEYS, where each item of
+# WITHIN is a part and the keys it must hold. Errors begin with PREFIX.
+proc lucidgmc::read_dict {prefix path name keys {within {}}} {
+    set value [lindex [read_settings $prefix $path $name] 0]
+    if {[catch {dict size $value}]} {
+        error "$prefix: $path: '$name' is not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            error "$prefix: $path: no $key"
+        }
+    }
+    foreach {part part_keys} $within {
+        foreach key $part_keys {
+            if {![dict exists $value $part $key]} {
+                error "$prefix: $path: $part has no $key"
+            }
+        }
+    }
+    return $value
+}
+
 proc lucidgmc::sizes::read {path} {
     set sizes [lindex [lucidgmc::read_settings sizes $path sizes] 0]
     if {[catch {dict size $sizes}]} {
