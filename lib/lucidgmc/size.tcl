@@ -22,7 +22,7 @@ namespace eval lucidgmc::size {
     }
     variable fixed {gmc_bias.start_pu gmc_bias.start_dn gmc_bias.start_in gmc_ota.cm_sense
         ref_ota.divider}
-    # transistors whose drain noise reaches the fold nodes, by the share of it that does
+    # transistors whose drain noise reaches the fold nodes
     variable noisy {gmc_ota.in gmc_ota.src_p gmc_ota.src_c gmc_ota.sink}
 }
 
@@ -685,11 +685,17 @@ proc lucidgmc::size::table_text {spec design points noise share} {
 
 # Size the core, bias and reference of SPEC_PATH from the charts. Returns a dict of the figures.
 proc lucidgmc::size::core {spec_path} {
+    variable noisy
     set spec [read_spec $spec_path]
     set charts [dict get $spec charts]
     set limits [lucidgmc::limits::read [dict get $spec limits]]
     set corners [lucidgmc::limits::corners $limits]
     set vdd [dict get [lindex [dict values $corners] 0] vdd]
+    dict for {name corner} $corners {
+        if {[dict get $corner vdd] != $vdd || [dict get $corner temp] != 27} {
+            error "size: [dict get $spec limits]: corner $name is not at $vdd V and 27 C, where the charts are"
+        }
+    }
     dict set spec vdd $vdd
     lucidgmc::charts::library [dict get $spec kit]
 
@@ -739,7 +745,7 @@ proc lucidgmc::size::core {spec_path} {
     }
     set noise [device_noise $items [dict get $spec kit]]
     set fold [dict create]
-    foreach name {gmc_ota.in gmc_ota.src_p gmc_ota.src_c gmc_ota.sink} {
+    foreach name $noisy {
         dict set fold $name [dict get $noise $name]
     }
     set gm [dict get $points gmc_ota.in gm]
