@@ -11,7 +11,7 @@ XMB4 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1
 XMB5 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1
 XMB6 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=2
 XMB7 vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=2
-XMB8 vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1.15 nf=1
+XMB8 vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1
 XMB9 vbnc vbp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1
 XMB10 vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 XMS1 su VSS VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1

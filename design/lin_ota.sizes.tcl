@@ -21,7 +21,7 @@ set sizes {
         res      {device res_high_po w 1.41 l 5.1 n 4}
         out_p    {device pfet_01v8 w 5 l 1 nf 1}
         diode_n  {device nfet_01v8 w 2.5 l 1 nf 2}
-        casc_pd  {device pfet_01v8 w 1.15 l 1 nf 1}
+        casc_pd  {device pfet_01v8 w 1 l 1 nf 1}
         casc_nd  {device nfet_01v8 w 1 l 2 nf 1}
         start_pu {device pfet_01v8 w 0.42 l 20 nf 1}
         start_dn {device nfet_01v8_lvt w 2 l 0.5 nf 2}
@@ -40,4 +40,4 @@ set sizes {
 
 # the network as the sizing stage saw it: Geff over the pair's gm (alpha), k1 and u of the
 # loaded network, k2 as built
-set network {alpha 0.3719 k1 0.7305 u 0.9562 k2 0.3750 geff_ms 0.9332 rin_ohm 2195 cmfb_peak_db -10.00}
+set network {alpha 0.3719 k1 0.7305 u 0.9562 k2 0.3750 geff_ms 0.9332 rin_ohm 2195 cmfb_peak_db -9.99}

@@ -21,7 +21,7 @@ set sizes {
         res      {device res_high_po w 1.41 l 5.1 n 4}
         out_p    {device pfet_01v8 w 5 l 1 nf 1}
         diode_n  {device nfet_01v8 w 2.5 l 1 nf 2}
-        casc_pd  {device pfet_01v8 w 1.15 l 1 nf 1}
+        casc_pd  {device pfet_01v8 w 1 l 1 nf 1}
         casc_nd  {device nfet_01v8 w 1 l 2 nf 1}
         start_pu {device pfet_01v8 w 0.42 l 20 nf 1}
         start_dn {device nfet_01v8_lvt w 2 l 0.5 nf 2}

@@ -36,7 +36,7 @@ set spec {
         res      {device res_high_po w 1.41 l 5.1}
         out_p    {device pfet_01v8 l 1 w 5 ratio 1 vds 0.9 vsb 0}
         diode_n  {device nfet_01v8 l 1 w 2.5 gm_id 12 vds 0.8 vsb 0}
-        casc_pd  {device pfet_01v8 l 1 nf 1 vds 0.9 source_vds 0.355}
+        casc_pd  {device pfet_01v8 l 1 nf 1 vds 0.9 source_vds 0.38}
         casc_nd  {device nfet_01v8 l 2 nf 1 vds 0.9 sink_vds 0.27}
         start_pu {device pfet_01v8 w 0.42 l 20 nf 1}
         start_dn {device nfet_01v8_lvt w 2 l 0.5 nf 2}

@@ -249,6 +249,8 @@ proc reference_deck {} {
     lappend lines "Rload OUTP OUTN 2k" "Cp OUTP 0 1p" "Cn OUTN 0 1p"
     lappend lines ".control" "op" "let idd_ma = -1000 * i(vdd)" "print idd_ma"
     lappend lines "let tail_v = v(xdut.x1.tail)" "print tail_v"
+    lappend lines "let sink_vds = v(xdut.x1.n1)" "print sink_vds"
+    lappend lines "let source_vds = 1.8 - v(xdut.x1.f1)" "print source_vds"
     lappend lines "let pair_id = @m.xdut.x1.xmin1.msky130_fd_pr__nfet_01v8_lvt\[id\]" "print pair_id"
     lappend lines "let pair_gm = @m.xdut.x1.xmin1.msky130_fd_pr__nfet_01v8_lvt\[gm\]" "print pair_gm"
     lappend lines "set loopgain_node = cmfb_o" "source [file join $::root benches loopgain.ctl]"
@@ -263,7 +265,7 @@ proc reference_run {folder} {
     set log [read $channel]
     close $channel
     set result [dict create]
-    foreach name {idd_ma tail_v pair_id pair_gm unity_hz vn_nv} {
+    foreach name {idd_ma tail_v sink_vds source_vds pair_id pair_gm unity_hz vn_nv} {
         if {![regexp -line "^$name = (\\S+)" $log -> value]} { error "no $name in $folder" }
         dict set result $name $value
     }
@@ -306,6 +308,14 @@ test size-core-6 {the CMFB transconductance gives the loop's unity frequency wit
     set predicted [expr {[dict get $core g_cmfb] / (2.0 * acos(-1) * 1.15e-12)}]
     near [expr {[dict get $reference unity_hz] / $predicted}] 1.0 0.15
 } -result ok
+
+# The PMOS bias diode's finger factor comes from the first pass's width, so the sources' VDS is
+# held more loosely than the sinks'.
+test size-core-9 {the predicted VDS of the sinks within 20 mV and of the PMOS sources within 40 mV} -body {
+    set tt [lindex [dict get $core headrooms] 0]
+    list [dict get $tt corner] [near [dict get $reference sink_vds] [dict get $tt sink_vds] 0.020] \
+        [near [dict get $reference source_vds] [dict get $tt source_vds] 0.040]
+} -result {tt ok ok}
 
 test size-core-7 {the pair's trade covers at least five inversion levels, noise falling and IM3 rising} -body {
     set trade [dict get $core trade]

@@ -178,9 +178,14 @@ proc lucidgmc::size::finger_width {total nf} {
     return $width
 }
 
-# The width that the charts see for a role: its drawn width.
+# The width that the charts see for a role: its drawn width, times the finger factor for a role
+# whose width was set with one.
 proc lucidgmc::size::effective {sizes name} {
-    return [dict get $sizes $name width]
+    set size [dict get $sizes $name]
+    if {[dict exists $size factor]} {
+        return [expr {[dict get $size width] * [dict get $size factor]}]
+    }
+    return [dict get $size width]
 }
 
 proc lucidgmc::size::factor_of {factors name} {
@@ -322,10 +327,10 @@ proc lucidgmc::size::design {spec charts units {factors {}}} {
         set entry [role $spec $name]
         set row [lucidgmc::charts::point $charts [dict get $entry device] tt [dict get $entry l] \
             [dict get $entry vds] 0 vgs $gate]
-        set w [finger_width [expr {$ib / [dict get $row id_w] / [factor_of $factors $name]}] \
-            [dict get $entry nf]]
+        set factor [factor_of $factors $name]
+        set w [finger_width [expr {$ib / [dict get $row id_w] / $factor}] [dict get $entry nf]]
         dict set sizes $name [dict create w $w nf [dict get $entry nf] \
-            width [expr {$w * [dict get $entry nf] * 1e-6}] vgs_target $gate]
+            width [expr {$w * [dict get $entry nf] * 1e-6}] factor $factor vgs_target $gate]
     }
 
     return [dict create sizes $sizes currents $currents ib $ib ib_target $target \
@@ -705,17 +710,30 @@ proc lucidgmc::size::core {spec_path} {
         [list [dict get $spec ref_ota divider w] [dict get $spec ref_ota divider l]]]
     set unit_ohm [unit_resistances [lsort -unique $units] [dict get $spec kit]]
 
-    # A first pass from the charts alone, then ngspice at the charts' gate voltages gives each
-    # role's current against the charts' for its own fingers, and the second pass scales each
-    # mirror's current by its ratio to the reference's.
-    set first [design $spec $charts $unit_ohm]
-    set first_points [dict get [operating_points $spec $charts $first tt] points]
-    set check [device_noise [noise_items $spec $first $first_points] [dict get $spec kit]]
+    # A first pass from the charts alone. Then ngspice at the charts' gate voltages gives each
+    # role's current against the charts' for its own fingers, and the next pass scales each
+    # mirror's current by its ratio to the reference's and sets the cascode bias diodes with it.
+    # A factor depends on the width it was taken at, so the passes go on until the sizes hold.
+    set design [design $spec $charts $unit_ohm]
     set factors [dict create]
-    dict for {name point} $first_points {
-        dict set factors $name [expr {[dict get $check $name id] / [dict get $point id]}]
+    for {set pass 2} {$pass <= 5} {incr pass} {
+        set points [dict get [operating_points $spec $charts $design tt] points]
+        set check [device_noise [noise_items $spec $design $points] [dict get $spec kit]]
+        dict for {name point} $points {
+            set factor [expr {[dict get $check $name id] / [dict get $point id]}]
+            if {[dict exists $design sizes $name factor]} {
+                set factor [expr {$factor * [dict get $design sizes $name factor]}]
+            }
+            dict set factors $name $factor
+        }
+        set next [design $spec $charts $unit_ohm $factors]
+        set settled [expr {[sizes_text $spec_path $spec $charts $next] eq [sizes_text $spec_path $spec $charts $design]}]
+        set design $next
+        if {$settled} break
     }
-    set design [design $spec $charts $unit_ohm $factors]
+    if {!$settled} {
+        error "size: $spec_path: the sizes still moved after five passes"
+    }
     set tt [operating_points $spec $charts $design tt]
     set points [dict get $tt points]
 
