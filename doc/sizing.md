@@ -24,15 +24,17 @@ circuit sets its currents.
 4. The pair, the cascodes and the CMFB amplifier are sized from their gm/ID at the currents that
    step 3 gives, and the CMFB part of the PMOS sources is a mirror of the error amplifier's load.
 5. The cascode bias diodes are sized for the VGS that leaves the sinks and the PMOS sources the
-   VDS the spec asks for (0.27 V and 0.355 V).
+   VDS the spec asks for, 0.27 V and 0.38 V. The stage reads the PMOS sources about 25 mV high,
+   so 0.38 V gives them the 0.355 V of the hand design.
 
 The charts hold 5 µm fingers. At the same VGS, ngspice gives narrower fingers up to 14 % less
-current (the 2 µm fingers of the bias core) or more (the 1.2 µm PMOS diode). So the stage runs
-twice. After the first pass ngspice simulates every role at its chart VGS, and the ratio of its
-current to the charts' (the finger factor) scales each mirror's current by its ratio to the
-diode's and sets the width of the two cascode bias diodes. The beta multiplier is left alone,
-because its two devices share the same finger width and its current depends only on their VGS
-difference.
+current (the 2 µm fingers of the bias core) or up to 18 % more (the 1 µm PMOS diode). So the
+stage runs in passes. After each pass ngspice simulates every role at its chart VGS, and the
+ratio of its current to the charts' (the finger factor) scales each mirror's current by its ratio
+to the diode's and sets the width of the two cascode bias diodes. A factor depends on the width
+it was taken at, so the passes go on until the sizes file no longer changes (three passes here,
+at most five). The beta multiplier is left alone, because its two devices share the same finger
+width and its current depends only on their VGS difference.
 
 For each of the five corners the stage solves the bias current again, reads every role at that
 current, and checks the headroom of the folded cascode with VDSsat = 2·UT·√(IC + 1/4) + 3·UT. This
@@ -56,12 +58,12 @@ From `make sizes` (`lucid-gmc size specs/ref_ota.tcl`):
 | gmc_bias.core_nk | nfet_01v8_lvt | 13.74 | 17.80 | 0.89 | 8/0.5 | 4 | 0.245 | 0.133 | |
 | gmc_bias.core_p | pfet_01v8 | 13.74 | 6.83 | 15.6 | 5/1 | 1 | 0.094 | 0.283 | |
 | gmc_bias.diode_n | nfet_01v8 | 13.74 | 12.22 | 2.66 | 5/1 | 2 | 0.168 | 0.166 | |
-| gmc_bias.casc_pd | pfet_01v8 | 13.74 | 3.07 | 67.7 | 1.15/1 | 1 | 0.042 | 0.504 | |
-| gmc_bias.casc_nd | nfet_01v8 | 13.74 | 3.79 | 21.4 | 1/2 | 1 | 0.052 | 0.318 | |
-| gmc_ota.in | nfet_01v8_lvt | 158.75 | 15.81 | 1.54 | 55/0.5 | 11 | 2.509 | 0.147 | 50.2 % |
-| gmc_ota.tail | nfet_01v8 | 317.50 | 12.14 | 2.69 | 120/1 | 24 | 3.854 | 0.166 | |
-| gmc_ota.src_p | pfet_01v8 | 186.04 | 6.64 | 16.2 | 72/1 | 12 | 1.236 | 0.287 | 15.6 % |
-| gmc_ota.src_c | pfet_01v8 | 49.10 | 8.16 | 11.7 | 15/0.5 | 3 | 0.401 | 0.256 | 5.0 % |
+| gmc_bias.casc_pd | pfet_01v8 | 13.74 | 3.11 | 66.3 | 1/1 | 1 | 0.043 | 0.500 | |
+| gmc_bias.casc_nd | nfet_01v8 | 13.74 | 3.51 | 24.5 | 1/2 | 1 | 0.048 | 0.335 | |
+| gmc_ota.in | nfet_01v8_lvt | 158.74 | 15.81 | 1.54 | 55/0.5 | 11 | 2.509 | 0.147 | 50.2 % |
+| gmc_ota.tail | nfet_01v8 | 317.48 | 12.14 | 2.69 | 120/1 | 24 | 3.854 | 0.166 | |
+| gmc_ota.src_p | pfet_01v8 | 185.93 | 6.64 | 16.2 | 72/1 | 12 | 1.235 | 0.287 | 15.6 % |
+| gmc_ota.src_c | pfet_01v8 | 49.21 | 8.15 | 11.7 | 15/0.5 | 3 | 0.401 | 0.257 | 5.0 % |
 | gmc_ota.casc_p | pfet_01v8 | 76.39 | 10.54 | 6.62 | 40/0.5 | 8 | 0.805 | 0.213 | |
 | gmc_ota.casc_n | nfet_01v8 | 76.39 | 12.42 | 2.75 | 15/0.5 | 3 | 0.949 | 0.167 | |
 | gmc_ota.sink | nfet_01v8 | 76.39 | 12.33 | 2.59 | 30/1 | 12 | 0.942 | 0.165 | 29.3 % |
@@ -70,8 +72,8 @@ From `make sizes` (`lucid-gmc size specs/ref_ota.tcl`):
 | gmc_ota.cm_load | pfet_01v8 | 18.90 | 7.97 | 12.0 | 5/0.5 | 2 | 0.151 | 0.259 | |
 
 The bias resistor is 4 segments of 1.41 × 5.1 µm, 5810 Ω against 5738 Ω ideal, for 13.74 µA. The
-CMFB part needs 49.1 µA and the error amplifier balanced gives 56.7 µA, so the loop settles with
-the output common mode about 20 mV low (measured −0.4 to −30.1 mV on the schematic).
+CMFB part needs 49.2 µA and the error amplifier balanced gives 56.7 µA, so the loop settles with
+the output common mode about 20 mV low (measured 3.3 to −25.8 mV on the schematic).
 
 | budget (plan) | predicted | budget | specification |
 |---|---|---|---|
@@ -84,11 +86,11 @@ Headroom (V), from the same run:
 
 | corner | stack | tail | sink | source | output low | output high |
 |---|---|---|---|---|---|---|
-| tt | 0.768 | 0.095 | 0.072 | 0.100 | 0.396 | 0.199 |
-| ss | 0.756 | 0.066 | 0.075 | 0.101 | 0.390 | 0.192 |
-| ff | 0.778 | 0.123 | 0.070 | 0.101 | 0.401 | 0.206 |
-| sf | 0.766 | 0.130 | 0.074 | 0.096 | 0.394 | 0.202 |
-| fs | 0.768 | 0.059 | 0.071 | 0.105 | 0.397 | 0.196 |
+| tt | 0.768 | 0.095 | 0.104 | 0.095 | 0.365 | 0.204 |
+| ss | 0.756 | 0.066 | 0.107 | 0.095 | 0.358 | 0.197 |
+| ff | 0.778 | 0.123 | 0.101 | 0.095 | 0.371 | 0.211 |
+| sf | 0.766 | 0.130 | 0.105 | 0.091 | 0.363 | 0.207 |
+| fs | 0.768 | 0.059 | 0.102 | 0.099 | 0.365 | 0.201 |
 
 The stack margin is 1.8 V less the four saturation voltages of an output branch and twice the
 0.1 V output swing. The tail margin is VCM less the pair's VGS and the tail's VDSsat. The sink and
@@ -125,7 +127,6 @@ input resistance would fall to 2.0 kΩ.
 | `diode_n`, `tail`, `sink`, `cm_tail` | 1, 12, 6 and 3 fingers (gm/ID 9) | 2, 24, 12 and 6 fingers (gm/ID 12) | At gm/ID 9 the tail kept 28 mV at fs and the sinks 39 mV against the 50 mV the stage asks for. At gm/ID 12 they keep 59 and 70 mV. |
 | `res` | 4 × 1.41/5 µm | 4 × 1.41/5.1 µm | The NMOS mirrors at lower density carry a little more for their ratio, and the core came to 0.521 mA against 0.52. The longer segment lowers the reference current by 2.4 % to 13.74 µA, and the core to 0.508 mA. |
 | `in` | 12 fingers | 11 fingers | The pair's current fell with the reference, and gm/ID 16 then needs 57 µm. |
-| `casc_pd` | W = 1 µm | W = 1.15 µm | Sized for 0.355 V on the PMOS sources with its finger factor. |
 | every other role | | same | |
 
 The layout follows the sizes: `gmc_ota` grew from 4291 to 5606 µm² and `ref_ota` from 9480 to
@@ -140,51 +141,52 @@ tool's:
 
 | corner | supply (mA) | noise (nV/√Hz) | CMFB PM (°) | IM3 (dBc) | output CM (mV) |
 |---|---|---|---|---|---|
-| tt | 0.587 / 0.582 | 29.05 / 29.89 | 69.1 / 69.0 | −49.25 / −49.49 | −4.4 / −15.2 |
-| ss | 0.624 / 0.619 | 28.78 / 29.61 | 69.8 / 69.1 | −50.00 / −50.21 | −8.9 / −17.7 |
-| ff | 0.550 / 0.547 | 29.38 / 30.21 | 68.9 / 69.2 | −48.54 / −48.81 | 0.7 / −12.5 |
-| sf | 0.553 / 0.552 | 29.36 / 30.17 | 68.3 / 68.3 | −48.76 / −49.09 | 14.8 / −0.4 |
-| fs | 0.619 / 0.611 | 28.82 / 29.66 | 70.9 / 70.4 | −49.76 / −49.90 | −23.1 / −30.1 |
+| tt | 0.587 / 0.582 | 29.05 / 29.83 | 69.1 / 69.1 | −49.25 / −49.76 | −4.4 / −11.3 |
+| ss | 0.624 / 0.618 | 28.78 / 29.55 | 69.8 / 69.2 | −50.00 / −50.51 | −8.9 / −13.5 |
+| ff | 0.550 / 0.546 | 29.38 / 30.15 | 68.9 / 69.3 | −48.54 / −49.04 | 0.7 / −8.9 |
+| sf | 0.553 / 0.551 | 29.36 / 30.11 | 68.3 / 68.4 | −48.76 / −49.34 | 14.8 / 3.3 |
+| fs | 0.619 / 0.611 | 28.82 / 29.60 | 70.9 / 70.3 | −49.76 / −50.19 | −23.1 / −25.8 |
 
 Extracted, R and C (`signoff run signoff/ref_ota.toml`, SIGNOFF PASS with both), hand against
 tool:
 
 | corner | supply (mA) | noise (nV/√Hz) | CMFB PM (°) | IM3 (dBc) | output CM (mV) |
 |---|---|---|---|---|---|
-| tt | 0.583 / 0.579 | 29.92 / 30.75 | 63.8 / 65.5 | −49.77 / −49.96 | 5.7 / −7.4 |
-| ss | 0.599 / 0.598 | 29.83 / 30.60 | 64.3 / 65.6 | −50.27 / −50.47 | 5.3 / −10.5 |
-| ff | 0.567 / 0.562 | 30.04 / 30.92 | 63.8 / 65.6 | −49.29 / −49.50 | 7.1 / −4.0 |
-| sf | 0.582 / 0.575 | 29.94 / 30.84 | 63.4 / 64.9 | −49.58 / −49.83 | 11.0 / 1.5 |
-| fs | 0.583 / 0.583 | 29.95 / 30.69 | 65.0 / 66.7 | −49.95 / −50.11 | 1.2 / −16.3 |
+| tt | 0.583 / 0.579 | 29.92 / 30.68 | 63.8 / 65.2 | −49.77 / −50.26 | 5.7 / −3.3 |
+| ss | 0.599 / 0.597 | 29.83 / 30.53 | 64.3 / 65.3 | −50.27 / −50.80 | 5.3 / −6.1 |
+| ff | 0.567 / 0.562 | 30.04 / 30.85 | 63.8 / 65.3 | −49.29 / −49.76 | 7.1 / −0.2 |
+| sf | 0.582 / 0.575 | 29.94 / 30.77 | 63.4 / 64.6 | −49.58 / −50.12 | 11.0 / 5.5 |
+| fs | 0.583 / 0.583 | 29.95 / 30.63 | 65.0 / 66.3 | −49.95 / −50.41 | 1.2 / −12.1 |
 
 The area is 9480 against 11796 µm² (limit 30000), and the worst supply drop 2.6 / 1.4 mV on VSS
-and 3.2 / 3.4 mV on VDD. The noise rises by 0.9 nV/√Hz because the sinks now run at gm/ID 12, as
-the stage predicts (transistors 19.0 to 20.0 nV/√Hz).
+and 3.2 / 3.3 mV on VDD. The noise rises by 0.8 nV/√Hz because the sinks now run at gm/ID 12, as
+the stage predicts (transistors 19.0 to 20.0 nV/√Hz). The IM3 comes out 0.5 dB lower at every
+corner.
 
 ### Prediction against simulation
 
 The sizing stage's figures at tt against one ngspice run of the committed schematic
-(tests/size.test, size-core-2 to size-core-6):
+(tests/size.test, size-core-2 to size-core-6 and size-core-9):
 
 | figure | predicted | ngspice | held to |
 |---|---|---|---|
 | supply current | 0.577 mA | 0.582 mA | 2 % |
-| pair current | 158.75 µA | 160.34 µA | 2 % |
+| pair current | 158.74 µA | 160.33 µA | 2 % |
 | pair gm | 2.509 mS | 2.538 mS | 2 % |
 | pair VGS | 0.639 V | 0.636 V | 10 mV |
 | noise at 10 MHz | 29.6 nV/√Hz | 29.9 nV/√Hz | 15 % |
-| CMFB unity frequency (0.382 mS into 1.15 pF) | 52.9 MHz | 47.7 MHz | 15 % |
-| sinks' VDS | 0.270 V | 0.265 V | not held |
-| PMOS sources' VDS | 0.355 V | 0.327 V | not held |
-| IM3 | −50.56 dBc | −49.49 dBc | not held |
+| CMFB unity frequency (0.382 mS into 1.15 pF) | 52.9 MHz | 49.3 MHz | 15 % |
+| sinks' VDS | 0.268 V | 0.266 V | 20 mV |
+| PMOS sources' VDS | 0.382 V | 0.357 V | 40 mV |
+| IM3 | −50.56 dBc | −49.76 dBc | not held |
 
 Of the predicted noise, 20.0 nV/√Hz comes from the transistors and 5.5 nV/√Hz of that is flicker
 noise, almost all of it from the sinks, whose drain noise at 10 MHz is a quarter flicker. The
 divider gives 20.5, the load 6.9 and the sense resistors 2.2 nV/√Hz. The IM3 prediction is the
-pair alone, and the folding nodes, cascodes and tail add the remaining 1.1 dB. The PMOS sources
-sit 28 mV under the VDS asked for, because the PMOS bias diode runs at IC = 68 with a 1.15 µm
-finger, where its finger factor from the first pass (taken at 1.39 µm) is least exact. By BSIM's
-`vdsat` of 0.254 V they keep 73 mV.
+pair alone, and the folding nodes, cascodes and tail add the remaining 0.8 dB. The PMOS sources
+sit 24 mV under the VDS asked for. Their cascode's body bias (0.355 V) lies past the charts'
+0.3 V, where the stage extends the charts straight, and the PMOS bias diode runs at IC = 66 on one
+1 µm finger, whose finger factor is 1.18. By BSIM's `vdsat` of 0.254 V they keep 100 mV.
 
 ## The first lin_ota network
 
@@ -238,6 +240,7 @@ of step 4 searches around the solved k2.
 
 ## Run time
 
-One `lucid-gmc size` of the reference takes about 13 s on this machine: three ngspice runs (the
-resistor segments and two passes of the device runs) and the chart lookups. The lin_ota sizing
-sizes the core again and searches 1728 networks, about 25 s.
+One `lucid-gmc size` of the reference takes about 18 s on this machine: four ngspice runs (the
+resistor segments, two passes of the device runs and the final noise run) and the chart lookups.
+The lin_ota sizing sizes the core again, measures its own segment and searches 1728 networks,
+about 21 s.
