@@ -270,7 +270,7 @@ proc lucidgmc::network::by_band {all edges} {
     return $result
 }
 
-proc lucidgmc::network::row_text {label candidate unit_ohm} {
+proc lucidgmc::network::row_text {label candidate} {
     lassign [dict get $candidate counts] n1 n2 nr top bottom
     set figures [dict get $candidate figures]
     set noise [dict get $candidate noise]
@@ -337,13 +337,17 @@ proc lucidgmc::network::linearized {spec_path out_path} {
         [dict get $spec unit w] [dict get $spec unit l] $unit_ohm $rs [expr {1e3 * $gm}] [expr {1e3 * $g_cmfb}]]]
     lappend lines "" [format "%-22s %2s %2s %2s %2s %2s  %5s %5s %5s %5s %6s %6s  %5s %5s %5s %5s %5s %5s  %5s %6s %3s" \
         network n1 n2 nR nt nb k1 u k2 alpha Geff_mS resid% main aux trans resis load total Rin_k cmfb_dB ok]
-    lappend lines [row_text "dissertation point" [dissertation $all] $unit_ohm]
+    lappend lines [row_text "dissertation point" [dissertation $all]]
     foreach item [by_band $all [dict get $spec candidates]] {
-        lappend lines [row_text [lindex $item 0] [lindex $item 1] $unit_ohm]
+        lappend lines [row_text [lindex $item 0] [lindex $item 1]]
     }
-    lappend lines [row_text "chosen" $chosen $unit_ohm]
-    set ideal [ideal [expr {double([lindex [dict get $chosen counts] 1]) / ([lindex [dict get $chosen counts] 0] + [lindex [dict get $chosen counts] 1])}] \
-        [expr {double([lindex [dict get $chosen counts] 0]) / ([lindex [dict get $chosen counts] 0] + [lindex [dict get $chosen counts] 1]) * $gm / (1.0 / ([lindex [dict get $chosen counts] 2] * $unit_ohm) + 1.0 / $rs)}]]
+    lappend lines [row_text "chosen" $chosen]
+
+    # the ideal relation on the chosen resistors: k1 from R1 and R2, u from R and the sense resistor
+    lassign [dict get $chosen counts] n1 n2 nr
+    set k1_ideal [expr {double($n2) / ($n1 + $n2)}]
+    set load [expr {1.0 / (1.0 / ($nr * $unit_ohm) + 1.0 / $rs)}]
+    set ideal [ideal $k1_ideal [expr {(1.0 - $k1_ideal) * $gm * $load}]]
     lappend lines "" [format "chosen: k2 %.4f built, %.4f from the loaded network, %.4f from the ideal relation (k1 %.4f, u %.4f)" \
         [dict get $chosen k2_built] [dict get $chosen figures k2_cancel] [dict get $ideal k2] \
         [dict get $ideal k1] [dict get $ideal u]]
