@@ -163,6 +163,28 @@ and 3.2 / 3.3 mV on VDD. The noise rises by 0.8 nV/√Hz because the sinks now r
 the stage predicts (transistors 19.0 to 20.0 nV/√Hz). The IM3 comes out 0.5 dB lower at every
 corner.
 
+The crossings of passives against transistors and the two temperatures, on the extracted netlist
+with the tool's sizes (`signoff sim signoff/ref_ota_crossings.toml ota --corner NAME`, and
+`startup`):
+
+| corner | supply (mA) | output CM (mV) | CMFB PM (°) | IM3 (dBc) | noise (nV/√Hz) |
+|---|---|---|---|---|---|
+| ss, R and C low | 0.748 | 2.1 | 65.7 | −52.4 | 28.5 |
+| ss, R and C high | 0.499 | −11.9 | 65.7 | −49.5 | 32.4 |
+| ff, R and C low | 0.701 | 6.8 | 64.9 | −51.3 | 28.7 |
+| ff, R and C high | 0.471 | −5.0 | 65.9 | −48.6 | 32.8 |
+| sf, R and C low | 0.720 | 10.5 | 65.1 | −51.6 | 28.6 |
+| sf, R and C high | 0.481 | 1.3 | 65.0 | −49.0 | 32.7 |
+| fs, R and C low | 0.727 | −1.7 | 66.0 | −52.1 | 28.5 |
+| fs, R and C high | 0.489 | −18.6 | 66.9 | −49.2 | 32.5 |
+| tt, −40 °C | 0.471 | −9.7 | 65.7 | −46.3 | 26.6 |
+| tt, 85 °C | 0.666 | −3.7 | 65.4 | −53.0 | 34.2 |
+
+Every binding row holds at every crossing, as with the hand sizes. The worst supply current is
+0.748 mA at ss with low resistors, 6.5 % under the row. The bias after the ramp stays between
+47.0 µA (ff, high resistors, −40 °C) and 97.3 µA (ss, low resistors, 85 °C), and the start-up
+ratio is 1 in all 30 runs.
+
 ### Prediction against simulation
 
 The sizing stage's figures at tt against one ngspice run of the committed schematic
