@@ -124,8 +124,9 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - The five process corners run in CI, and the crossings run once outside CI with
        ``signoff sim``. A crossing that fails is mended and kept as a corner, or listed.
      - ``signoff/ref_ota.toml`` (five corners) and ``signoff/ref_ota_crossings.toml``, whose run
-       on the extracted netlist met every binding row ("ref_ota: the reference OTA", Crossings
-       and temperature). For ``lin_ota``, not built yet
+       on the extracted netlist met every binding row with the hand sizes ("ref_ota: the
+       reference OTA", Crossings and temperature) and again with the sizing stage's ("Sizing",
+       ref_ota with the tool's sizes; worst supply 0.748 mA at ss with low resistors). For ``lin_ota``, not built yet
        (``lin_ota:crossings``).
    * - 11
      - The summing network and a k2 divider give ``lin_ota`` about 1.5 kΩ of differential input
