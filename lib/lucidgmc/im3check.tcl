@@ -132,12 +132,9 @@ proc lucidgmc::im3check::deck {check row kit} {
 # The figures of a finished run: each printed once, as a number.
 proc lucidgmc::im3check::collect {folder} {
     set path [file join $folder run.log]
-    if {![file readable $path]} {
-        error "im3check: no log in $folder"
+    if {[catch {lucidgmc::runs::log $folder} log]} {
+        error "im3check: $log"
     }
-    set channel [open $path]
-    set log [read $channel]
-    close $channel
     if {[regexp -line {^twotone error:.*$} $log line]} {
         error "im3check: $line"
     }

@@ -66,15 +66,23 @@ proc lucidgmc::runs::output {key channel} {
     }
 }
 
+# The text of a run's log, or an error where there is none.
+proc lucidgmc::runs::log {folder} {
+    set path [file join $folder run.log]
+    if {![file readable $path]} {
+        error "no log in $folder"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # The problem with a finished run, or "" for a clean one.
 proc lucidgmc::runs::problem {folder exit_status} {
-    set log_path [file join $folder run.log]
-    if {![file readable $log_path]} {
+    if {[catch {log $folder} log]} {
         return "no log"
     }
-    set channel [open $log_path]
-    set log [read $channel]
-    close $channel
     if {[regexp -line {could not find a valid modelname} $log]} {
         set which "a size in the deck"
         # hsa mode writes the length as "x2.l= x2.  1.0e+00"

@@ -105,9 +105,7 @@ proc lucidgmc::size::unit_resistances {units kit} {
 
 # The COUNT values printed as PREFIX_1 ... PREFIX_COUNT, each once.
 proc lucidgmc::size::read_printed {count prefix folder} {
-    set channel [open [file join $folder run.log]]
-    set log [read $channel]
-    close $channel
+    set log [lucidgmc::runs::log $folder]
     set values {}
     for {set i 1} {$i <= $count} {incr i} {
         set found [regexp -all -line -inline "^${prefix}_$i = (\\S+)\\s*$" $log]
