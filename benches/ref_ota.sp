@@ -33,9 +33,13 @@ print vocm_err_mv
 set filetype=ascii
 write supply_op.raw
 
-* CMFB loop gain through the probe
+* CMFB loop gain through the probe, which must cross unity to give pm_deg
 set loopgain_node = cmfb_o
 source $ROOT/benches/loopgain.ctl
+if $loopgain_crosses eq 0
+  echo loopgain error: the CMFB loop gain peaks at $loopgain_peak_db dB and has no unity crossing for pm_deg
+  quit 1
+end
 echo pm_deg = $loopgain_pm_deg
 echo cmfb_unity_hz = $loopgain_unity_hz
 echo cmfb_dc_db = $loopgain_dc_db

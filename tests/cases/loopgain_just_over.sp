@@ -7,5 +7,7 @@ source $ROOT/benches/loopgain.ctl
 echo pm_deg = $loopgain_pm_deg
 echo unity_hz = $loopgain_unity_hz
 echo dc_db = $loopgain_dc_db
+echo peak_db = $loopgain_peak_db
+echo crosses = $loopgain_crosses
 .endc
 .end

@@ -4,8 +4,14 @@
 .control
 set loopgain_node = a
 source $ROOT/benches/loopgain.ctl
+if $loopgain_crosses eq 0
+  echo loopgain error: the loop gain peaks at $loopgain_peak_db dB and has no unity crossing for pm_deg
+  quit 1
+end
 echo pm_deg = $loopgain_pm_deg
 echo unity_hz = $loopgain_unity_hz
 echo dc_db = $loopgain_dc_db
+echo peak_db = $loopgain_peak_db
+echo crosses = $loopgain_crosses
 .endc
 .end
