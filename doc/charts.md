@@ -33,7 +33,7 @@ BSIM4's parameter check finds a negative PCLM (−0.00102) in it.
 
 | setting in specs/charts.tcl | value |
 |---|---|
-| devices and sizes (W/L, µm) | nfet_01v8_lvt 5/0.5, 5/1; nfet_01v8 5/1, 5/0.5, 5/2; pfet_01v8 5/1, 5/0.5, 0.42/20 |
+| devices and sizes (W/L, µm) | nfet_01v8_lvt 5/0.5, 5/1, 5/0.35; nfet_01v8 5/1, 5/0.5, 5/2, 5/0.15; pfet_01v8 5/1, 5/0.5, 0.42/20, 5/0.15 (the short lengths are the trim switches and inverters of lin_ota) |
 | corners | tt, ss, ff, sf, fs |
 | VDS | 0.2 V, 0.3 V, 0.9 V |
 | VSB | 0 V, 0.3 V |
@@ -93,7 +93,8 @@ they recover within 0.1 to 0.2 % and 1 mV.
 ## Results
 
 The full build (`make charts`, run on this 8-core machine) made 15 ngspice runs, one per device and
-corner, with 90 DC sweeps and 178,200 AC points in all, and took 43.1 s of wall time on 8 workers.
+corner, with 90 DC sweeps in all, and took 42.8 s of wall time on 8 workers. Before the short
+lengths of lin_ota's trim switches were added it took 43.1 s with 178,200 AC points.
 One run takes 10 to 15 s on one core, so CI rebuilds one table (nfet_01v8_lvt at tt) and signoff's
 rebuilt check compares it with the committed one. The build is repeatable to the byte. The 0.2 V
 curves were added for the sizing stage, whose mirrors and tail sit at 0.24 to 0.27 V; the other
