@@ -5,11 +5,11 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
 DESIGN ?= ref_ota
-export SIZES := design/$(DESIGN).sizes.tcl
+SIZES  := design/ref_ota.sizes.tcl design/lin_ota.sizes.tcl
 CELLS  := gmc_ota gmc_bias ref_ota
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all setup cells netlist layout charts chart-check im3check sizes sizes-check signoff test clean
+.PHONY: all setup cells netlist layout charts chart-check im3check sizes sizes-check signoff lin-full test clean
 
 all: signoff
 
@@ -61,6 +61,11 @@ sizes-check: build/.setup
 
 signoff: cells layout chart-check sizes-check
 	signoff run signoff/$(DESIGN).toml
+
+# lin_ota's full code search at the five corners on the schematic, outside CI (about seven minutes,
+# most of it the sweep of every code at tt); its best codes go into design/lin_ota.trims.csv
+lin-full: cells
+	LIN_OTA_FORM=full signoff sim signoff/lin_ota.toml ota --schematic --samples 0
 
 test: cells layout chart-check sizes-check
 	bash tests/run

@@ -28,16 +28,27 @@ set sizes {
         start_in {device nfet_01v8 w 1 l 1 nf 1}
     }
     lin_ota {
-        in_main   {device nfet_01v8_lvt w 5 l 0.5 nf 11}
-        in_aux    {device nfet_01v8_lvt w 5 l 0.5 nf 11}
-        r1        {device res_high_po w 2.85 l 6 n 1}
-        r2        {device res_high_po w 2.85 l 6 n 1}
-        r_aux     {device res_high_po w 2.85 l 6 n 2}
-        k2_top    {device res_high_po w 2.85 l 6 n 5}
-        k2_bottom {device res_high_po w 2.85 l 6 n 3}
+        in_main    {device nfet_01v8_lvt w 5 l 0.5 nf 11}
+        in_aux     {device nfet_01v8_lvt w 5 l 0.5 nf 11}
+        r1         {device res_high_po w 2.85 l 6 n 1}
+        r2         {device res_high_po w 2.85 l 6 n 1}
+        r_aux      {device res_high_po w 2.85 l 6 n 2}
+        k2_top     {device res_high_po w 2.85 l 6 n 5}
+        k2_bottom  {device res_high_po w 2.85 l 6 n 3}
+        rc_cap     {device cap_mim_m3_1 w 20 l 22 n 4}
+        rc_segment {device res_high_po w 5.73 l 1.07 n 1}
+        rc_switch  {device nfet_01v8 w 2 l 0.15 nf 1}
+        bal_unit   {device res_high_po w 0.35 l 60.67 n 1}
+        bal_switch {device nfet_01v8_lvt w 5 l 0.35 nf 1}
+        bal_inv_p  {device pfet_01v8 w 1 l 0.15 nf 1}
+        bal_inv_n  {device nfet_01v8 w 0.5 l 0.15 nf 1}
+        bal_fixed  {device res_high_po w 0.35 l 60.67 n 4}
     }
 }
 
 # the network as the sizing stage saw it: Geff over the pair's gm (alpha), k1 and u of the
 # loaded network, k2 as built
 set network {alpha 0.3719 k1 0.7305 u 0.9562 k2 0.3750 geff_ms 0.9332 rin_ohm 2195 cmfb_peak_db -9.99}
+
+# the trims: Rc code nearest x = 1 and its Rc, k2 at the first and last balance codes
+set trims {rc_bits 6 rc_middle 32 rc_nominal_ohm 4454 bal_bits 4 bal_fixed input bal_k2_first 0.3619 bal_k2_last 0.4068}

@@ -10,4 +10,11 @@ set spec {
     unit       {w 2.85 l 6}
     search     {most 12 most_divider 24 alpha_spread 0.05}
     candidates {0.2 0.4 0.6 0.8 1.0 1.4}
+    trims {
+        rc      {bits 6 lsb 0.03 cap_pf 3.5 frequency 10e6 segment_w 5.73 cap {w 20 l 22}
+                 switch {device nfet_01v8 w 2 l 0.15}}
+        balance {bits 4 high 0.084 low -0.036 step_most 0.01 branch_w 0.35
+                 switch {device nfet_01v8_lvt w 5 l 0.35}
+                 inverter {p {device pfet_01v8 w 1 l 0.15} n {device nfet_01v8 w 0.5 l 0.15}}}
+    }
 }

@@ -12,6 +12,9 @@ file mkdir $scratch
 set design design/ref_ota.sizes.tcl
 set cases [file join $root tests cases sizes]
 set sizes [lucidgmc::sizes::read [file join $root $design]]
+set lin_design design/lin_ota.sizes.tcl
+set lin_sizes [lucidgmc::sizes::read [file join $root $lin_design]]
+set lin_trims [lindex [lucidgmc::read_settings sizes [file join $root $lin_design] trims] 0]
 
 proc with_entry {cell group field value} {
     set copy $::sizes
@@ -81,9 +84,9 @@ test sizes-unknown-device {a device outside the kit's list fails} -body {
     lucidgmc::sizes::read $path
 } -returnCodes error -match glob -result {*unknown device 'nokit_nfet'}
 
-test sizes-design {the design's own sizes file reads} -body {
-    dict keys $sizes
-} -result {gmc_ota gmc_bias ref_ota}
+test sizes-design {the design's own sizes files read} -body {
+    list [dict keys $sizes] [dict keys $lin_sizes]
+} -result {{gmc_ota gmc_bias ref_ota} {gmc_ota gmc_bias lin_ota}}
 
 # netlist
 test netlist-width {a device's W is its finger width times its fingers} -body {
@@ -122,8 +125,83 @@ test netlist-no-multiplier {no instance carries m= or mult=} -body {
             if {[regexp -nocase {\s(m|mult)=} $line]} { lappend found [lindex $line 0] }
         }
     }
+    foreach cell {rc_ladder bal_ladder lin_ota} {
+        foreach line [split [lucidgmc::netlist::$cell $lin_sizes $lin_trims] \n] {
+            if {[regexp -nocase {\s(m|mult)=} $line]} { lappend found [lindex $line 0] }
+        }
+    }
     set found
 } -result {}
+
+test netlist-lin-bulk {the ladders' and lin_ota's NMOS bodies go to VSS and PMOS bodies to VDD} -body {
+    set wrong {}
+    foreach cell {rc_ladder bal_ladder lin_ota} {
+        foreach line [split [lucidgmc::netlist::$cell $lin_sizes $lin_trims] \n] {
+            if {[string match X* $line] && [string match *fet* $line]} {
+                set bulk [lindex $line 4]
+                set expected [expr {[string match *pfet* $line] ? "VDD" : "VSS"}]
+                if {$bulk ne $expected} { lappend wrong [lindex $line 0] }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test netlist-lin-ports {lin_ota has the ports of the plan's table, in order} -body {
+    lrange [lindex [split [lucidgmc::netlist::lin_ota $lin_sizes $lin_trims] \n] 0] 1 end
+} -result {lin_ota VDD VSS INP INN OUTP OUTN VCM cmfb_mo cmfb_mi cmfb_ao cmfb_ai rc0 rc1 rc2 rc3 rc4 rc5 bal0 bal1 bal2 bal3}
+
+test netlist-lin-same-ota {main and aux OTAs are the gmc_ota cell of ref_ota, on one bias} -body {
+    set text [lucidgmc::netlist::lin_ota $lin_sizes $lin_trims]
+    list [lindex [instance $text XM] end] [lindex [instance $text XA] end] [lindex [instance $text XB] end] \
+        [expr {[dict get $lin_sizes gmc_ota] eq [dict get $sizes gmc_ota]}]
+} -result {gmc_ota gmc_ota gmc_bias 1}
+
+test netlist-lin-aux-differs {an aux pair unlike the main one gets a cell of its own, with only that pair changed} -body {
+    set half [dict replace [dict get $lin_sizes lin_ota in_aux] nf 5]
+    set copy $lin_sizes
+    dict set copy lin_ota in_aux $half
+    set text [lucidgmc::netlist::lin_ota $copy $lin_trims]
+    set aux [lindex [split $text \n] 0]
+    list $aux [lindex [instance $text XA] end] [lindex [instance $text XM] end] \
+        [parameter [instance $text XMIN1] W] [parameter [instance [lucidgmc::netlist::gmc_ota $copy] XMIN1] W]
+} -result {{.subckt gmc_ota_aux VDD VSS INP INN OUTP OUTN VCM cmfb_o cmfb_i vbn vbp vbpc vbnc} gmc_ota_aux gmc_ota 25 55}
+
+test netlist-lin-main-differs {a main pair unlike gmc_ota's fails} -body {
+    set copy $lin_sizes
+    dict set copy lin_ota in_main [dict replace [dict get $lin_sizes lin_ota in_main] nf 10]
+    lucidgmc::netlist::lin_ota $copy $lin_trims
+} -returnCodes error -match glob -result {*in_main differs from gmc_ota in*}
+
+test netlist-shared-cell {a cell that two sizes files give differently fails} -body {
+    set path [makeFile "[::tcltest::viewFile [file join $root $lin_design]]\ndict set sizes gmc_ota tail nf 20\n" lin_other.sizes.tcl]
+    lucidgmc::netlist::write [list [file join $root $design] $path] [::tcltest::makeDirectory shared]
+} -returnCodes error -match glob -result {netlist: gmc_ota from * differs from gmc_ota from *}
+
+test netlist-rc-binary {Rc bit k is 2^k segments under a switch of 2^(5-k) fingers, the MSB at the top} -body {
+    set text [lucidgmc::netlist::rc_ladder $lin_sizes $lin_trims]
+    set counts {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set segments [llength [lsearch -all -regexp [split $text \n] "^XRS${bit}_\\d+ "]]
+        lappend counts $segments [parameter [instance $text XM$bit] nf]
+    }
+    list $counts [lrange [instance $text XM5] 1 3] [lrange [instance $text XM0] 1 3]
+} -result {{1 32 2 16 4 8 8 4 16 2 32 1} {top rc5 b5} {b1 rc0 VSS}}
+
+test netlist-bal-binary {balance bit k is 2^(3-k) unit pieces, switched to the input or VCM by 2^k fingers} -body {
+    set text [lucidgmc::netlist::bal_ladder $lin_sizes $lin_trims]
+    set counts {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set pieces [llength [lsearch -all -regexp [split $text \n] "^XRB${bit}_\\d+ "]]
+        lappend counts $pieces [parameter [instance $text XMI$bit] nf] [parameter [instance $text XMV$bit] nf]
+    }
+    list $counts [lrange [instance $text XMI0] 1 3] [lrange [instance $text XMV0] 1 3] [lrange [instance $text XMP0] 1 3]
+} -result {{8 1 1 4 2 2 2 4 4 1 8 8} {s0 bal0 IN} {s0 nbal0 VCM} {nbal0 bal0 VDD}}
+
+test netlist-r1-tap {R1 is two strings of two units joined at the tap, so the tap sees half of R1} -body {
+    set text [lucidgmc::netlist::lin_ota $lin_sizes $lin_trims]
+    lmap name {XR1AP_1 XR1APG_1 XR1BP_1 XR1BPG_1} { lrange [instance $text $name] 1 2 }
+} -result {{INP tp} {tp mp} {INP tp} {tp mp}}
 
 test netlist-divider {ref_ota's divider is two units to the input and one to VCM per side} -body {
     set text [lucidgmc::netlist::ref_ota $sizes]
@@ -163,12 +241,12 @@ test netlist-committed {the committed netlists equal freshly written ones} -body
     set here [pwd]
     cd $root
     try {
-        lucidgmc::netlist::write $design $folder
+        lucidgmc::netlist::write [list $design $lin_design] $folder
     } finally {
         cd $here
     }
     set differ {}
-    foreach cell {gmc_ota gmc_bias ref_ota} {
+    foreach cell {gmc_ota gmc_bias ref_ota rc_ladder bal_ladder lin_ota} {
         set fresh [open [file join $folder $cell.spice]]
         set committed [open [file join $root cells $cell.spice]]
         if {[read $fresh] ne [read $committed]} { lappend differ $cell }

@@ -134,16 +134,179 @@ proc lucidgmc::netlist::ref_ota {sizes} {
     return [join $lines \n]
 }
 
-# Write every cell of a design into a folder, one file per cell.
-proc lucidgmc::netlist::write {sizes_path folder} {
-    set sizes [lucidgmc::sizes::read $sizes_path]
+proc lucidgmc::netlist::capacitors {sizes cell group name from to} {
+    set entry [lucidgmc::sizes::get $sizes $cell $group]
+    if {[dict get $entry device] ne "cap_mim_m3_1"} {
+        error "netlist: $cell $group is not a cap_mim_m3_1"
+    }
+    set lines {}
+    for {set unit 1} {$unit <= [dict get $entry n]} {incr unit} {
+        lappend lines "X${name}_$unit $from $to sky130_fd_pr__cap_mim_m3_1\
+            W=[number [dict get $entry w]] L=[number [dict get $entry l]]"
+    }
+    return [join $lines \n]
+}
+
+# Bit k: 2^k segments in series, shorted by a switch of 2^(bits-1-k) fingers when rc<k> is high.
+# The MSB sits at the top, the LSB with its wide switch at VSS.
+proc lucidgmc::netlist::rc_ladder {sizes trims} {
+    set c lin_ota
+    set bits [dict get $trims rc_bits]
+    set gates {}
+    for {set bit 0} {$bit < $bits} {incr bit} { lappend gates rc$bit }
+    set lines [list ".subckt rc_ladder top VSS $gates"]
+    set switch [lucidgmc::sizes::get $sizes $c rc_switch]
+    set node top
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set next [expr {$bit == 0 ? "VSS" : "b$bit"}]
+        set segments [dict replace [lucidgmc::sizes::get $sizes $c rc_segment] n [expr {1 << $bit}]]
+        lappend lines [resistor [dict create $c [dict create segment $segments]] $c segment RS$bit $node $next]
+        set fingers [dict replace $switch nf [expr {(1 << ($bits - 1 - $bit)) * [dict get $switch nf]}]]
+        lappend lines [mos [dict create $c [dict create switch $fingers]] $c switch M$bit $node rc$bit $next]
+        set node $next
+    }
+    lappend lines ".ends rc_ladder"
+    return [join $lines \n]
+}
+
+# Bit k: a branch of 2^(bits-1-k) unit pieces from the aux gate a to s<k>, which a switch of 2^k
+# fingers joins to the input when bal<k> is high and another to VCM when it is low, through an
+# inverter of its own. The branch conductances step in binary and the gate sees them all at every
+# code.
+proc lucidgmc::netlist::bal_ladder {sizes trims} {
+    set c lin_ota
+    set bits [dict get $trims bal_bits]
+    set gates {}
+    for {set bit 0} {$bit < $bits} {incr bit} { lappend gates bal$bit }
+    set lines [list ".subckt bal_ladder a IN VCM VDD VSS $gates"]
+    set switch [lucidgmc::sizes::get $sizes $c bal_switch]
+    set unit [lucidgmc::sizes::get $sizes $c bal_unit]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set pieces [dict replace $unit n [expr {(1 << ($bits - 1 - $bit)) * [dict get $unit n]}]]
+        set fingers [dict create $c [dict create switch [dict replace $switch nf [expr {(1 << $bit) * [dict get $switch nf]}]]]]
+        lappend lines [resistor [dict create $c [dict create unit $pieces]] $c unit RB$bit a s$bit]
+        lappend lines [mos $fingers $c switch MI$bit s$bit bal$bit IN]
+        lappend lines [mos $fingers $c switch MV$bit s$bit nbal$bit VCM]
+        lappend lines [mos $sizes $c bal_inv_p MP$bit nbal$bit bal$bit VDD]
+        lappend lines [mos $sizes $c bal_inv_n MN$bit nbal$bit bal$bit VSS]
+    }
+    lappend lines ".ends bal_ladder"
+    return [join $lines \n]
+}
+
+# gmc_ota with the aux pair of lin_ota, written only when the two pairs differ
+proc lucidgmc::netlist::gmc_ota_aux {sizes} {
+    set aux [dict replace $sizes gmc_ota [dict replace [dict get $sizes gmc_ota] in \
+        [lucidgmc::sizes::get $sizes lin_ota in_aux]]]
+    return [string map {".subckt gmc_ota " ".subckt gmc_ota_aux " ".ends gmc_ota" ".ends gmc_ota_aux"} \
+        [gmc_ota $aux]]
+}
+
+proc lucidgmc::netlist::lin_ota {sizes trims} {
+    set c lin_ota
+    set rc_gates {}
+    for {set bit 0} {$bit < [dict get $trims rc_bits]} {incr bit} { lappend rc_gates rc$bit }
+    set bal_gates {}
+    for {set bit 0} {$bit < [dict get $trims bal_bits]} {incr bit} { lappend bal_gates bal$bit }
+
+    # the main OTA is the gmc_ota cell itself
+    set pair [lucidgmc::sizes::get $sizes gmc_ota in]
+    if {[lucidgmc::sizes::get $sizes $c in_main] ne $pair} {
+        error "netlist: lin_ota in_main differs from gmc_ota in, so the main OTA would not be gmc_ota"
+    }
+    set aux_cell [expr {[lucidgmc::sizes::get $sizes $c in_aux] eq $pair ? "gmc_ota" : "gmc_ota_aux"}]
+
+    set lines {}
+    if {$aux_cell ne "gmc_ota"} {
+        lappend lines [gmc_ota_aux $sizes]
+    }
+    lappend lines ".subckt lin_ota VDD VSS INP INN OUTP OUTN VCM cmfb_mo cmfb_mi cmfb_ao cmfb_ai $rc_gates $bal_gates"
+
+    set r1 [lucidgmc::sizes::get $sizes $c r1]
+    set half [dict create $c [dict create half $r1]]
+    foreach side {P N} opposite {N P} {
+        set s [string tolower $side]
+        set o [string tolower $opposite]
+
+        # direct path, R1 as two strings joined at their middle
+        lappend lines "* side $side"
+        foreach string {A B} {
+            lappend lines [resistor $half $c half R1${string}$side IN$side t$s]
+            lappend lines [resistor $half $c half R1${string}${side}G t$s m$s]
+        }
+
+        # Rc phase network from the tap
+        lappend lines [capacitors $sizes $c rc_cap CR$side t$s c$s]
+        lappend lines "XRC$side c$s VSS $rc_gates rc_ladder"
+
+        # summing and aux load
+        lappend lines [resistor $sizes $c r2 R2$side m$s x$o]
+        lappend lines [resistor $sizes $c r_aux RX$side x$s VCM]
+
+        # aux divider and its balance trim
+        lappend lines [resistor $sizes $c k2_top RT$side IN$side a$s]
+        lappend lines [resistor $sizes $c k2_bottom RB$side a$s VCM]
+        if {[dict get $trims bal_fixed] eq "input"} {
+            lappend lines [resistor $sizes $c bal_fixed RF$side IN$side a$s]
+        } elseif {[dict get $trims bal_fixed] eq "vcm"} {
+            lappend lines [resistor $sizes $c bal_fixed RF$side a$s VCM]
+        }
+        lappend lines "XBL$side a$s IN$side VCM VDD VSS $bal_gates bal_ladder"
+    }
+
+    lappend lines "* OTAs and bias"
+    lappend lines "XM VDD VSS mp mn OUTP OUTN VCM cmfb_mo cmfb_mi vbn vbp vbpc vbnc gmc_ota"
+    lappend lines "XA VDD VSS ap an xp xn VCM cmfb_ao cmfb_ai vbn vbp vbpc vbnc $aux_cell"
+    lappend lines "XB VDD VSS vbn vbp vbpc vbnc gmc_bias"
+    lappend lines ".ends lin_ota"
+    return [join $lines \n]
+}
+
+# The cells each sizes file gives, in the order they are written
+proc lucidgmc::netlist::cells_of {sizes} {
+    set cells {gmc_ota gmc_bias}
+    if {[dict exists $sizes ref_ota]} { lappend cells ref_ota }
+    if {[dict exists $sizes lin_ota]} { lappend cells rc_ladder bal_ladder lin_ota }
+    return $cells
+}
+
+# Write every cell of one or more designs into a folder, one file per cell. A cell that two sizes
+# files both give must come out the same from each, so ref_ota and lin_ota share one gmc_ota.
+proc lucidgmc::netlist::write {sizes_paths folder} {
+    set texts [dict create]
+    set sources [dict create]
+    foreach sizes_path $sizes_paths {
+        set sizes [lucidgmc::sizes::read $sizes_path]
+        set trims {}
+        if {[dict exists $sizes lin_ota]} {
+            set trims [lindex [lucidgmc::read_settings sizes $sizes_path trims] 0]
+            foreach key {rc_bits bal_bits} {
+                if {![dict exists $trims $key] || ![string is integer -strict [dict get $trims $key]]} {
+                    error "sizes: $sizes_path: trims has no whole number $key"
+                }
+            }
+            if {![dict exists $trims bal_fixed] || [dict get $trims bal_fixed] ni {none input vcm}} {
+                error "sizes: $sizes_path: trims bal_fixed must be none, input or vcm"
+            }
+        }
+        foreach cell [cells_of $sizes] {
+            set text [expr {$cell in {rc_ladder bal_ladder lin_ota} ? [$cell $sizes $trims] : [$cell $sizes]}]
+            if {[dict exists $texts $cell] && [dict get $texts $cell] ne $text} {
+                error "netlist: $cell from $sizes_path differs from $cell from [dict get $sources $cell]"
+            }
+            if {![dict exists $texts $cell]} {
+                dict set texts $cell $text
+                dict set sources $cell $sizes_path
+            }
+        }
+    }
+
     file mkdir $folder
     set written {}
-    foreach cell {gmc_ota gmc_bias ref_ota} {
-        set text [$cell $sizes]
+    dict for {cell text} $texts {
         set path [file join $folder $cell.spice]
         set channel [open $path w]
-        puts $channel "* $cell, written by lucid-gmc netlist from $sizes_path"
+        puts $channel "* $cell, written by lucid-gmc netlist from [dict get $sources $cell]"
         puts $channel $text
         close $channel
         lappend written $path

@@ -3,7 +3,7 @@
 
 namespace eval lucidgmc::network {
     variable boltzmann 1.380649e-23
-    variable top_keys {design kit core limits budgets unit search candidates}
+    variable top_keys {design kit core limits budgets unit search candidates trims}
     variable budget_keys {lin_ota_ma low_r_rise transistors_nv resistors_nv rc_reserve_nv total_nv
         extracted_rise cmfb_peak_db k2_error}
 }
@@ -173,6 +173,7 @@ proc lucidgmc::network::read_spec {path} {
     if {![dict exists $spec search alpha_spread] || ![string is double -strict [dict get $spec search alpha_spread]]} {
         error "size: $path: search needs alpha_spread"
     }
+    lucidgmc::ladders::check_spec $path [dict get $spec trims]
     return $spec
 }
 
@@ -360,17 +361,26 @@ proc lucidgmc::network::linearized {spec_path out_path} {
         [dict get $chosen noise resistors] [resistor_room $budgets] [dict get $budgets resistors_nv] \
         [dict get $budgets rc_reserve_nv] [dict get $chosen noise total] [dict get $budgets total_nv]]
 
-    # sizes file
+    # trims
     lassign [dict get $chosen counts] n1 n2 nr top bottom
+    set vdd [dict get [lucidgmc::limits::corners $limits] tt vdd]
+    set ladders [lucidgmc::ladders::design [dict get $spec trims] [dict get $spec kit] \
+        $vdd [dict get $core_spec vcm] [expr {$top * $unit_ohm}] [expr {$bottom * $unit_ohm}]]
+    lappend lines "" {*}[dict get $ladders lines]
+
+    # sizes file
     set pair [dict get $core_spec gmc_ota in]
     set pair_size [dict get $core design sizes gmc_ota.in]
     set pair_entry [lucidgmc::size::entry_text [dict create device [dict get $pair device] \
         w [dict get $pair_size w] l [dict get $pair l] nf [dict get $pair_size nf]]]
     set more [list "    lin_ota \{" \
-        [format "        %-10s%s" in_main $pair_entry] [format "        %-10s%s" in_aux $pair_entry]]
+        [format "        %-11s%s" in_main $pair_entry] [format "        %-11s%s" in_aux $pair_entry]]
     foreach {group count} [list r1 $n1 r2 $n2 r_aux $nr k2_top $top k2_bottom $bottom] {
-        lappend more [format "        %-10s%s" $group [lucidgmc::size::entry_text [dict create \
+        lappend more [format "        %-11s%s" $group [lucidgmc::size::entry_text [dict create \
             device res_high_po w [dict get $spec unit w] l [dict get $spec unit l] n $count]]]
+    }
+    dict for {group entry} [dict get $ladders entries] {
+        lappend more [format "        %-11s%s" $group [lucidgmc::size::entry_text $entry]]
     }
     lappend more "    \}"
     set figures [dict get $chosen figures]
@@ -378,9 +388,11 @@ proc lucidgmc::network::linearized {spec_path out_path} {
         "# loaded network, k2 as built" \
         [format "set network {alpha %.4f k1 %.4f u %.4f k2 %.4f geff_ms %.4f rin_ohm %.0f cmfb_peak_db %.2f}" \
             [dict get $figures alpha] [dict get $figures k1] [dict get $figures u] [dict get $chosen k2_built] \
-            [expr {1e3 * [dict get $chosen geff]}] [dict get $chosen rin] [dict get $chosen cmfb_db]]]
+            [expr {1e3 * [dict get $chosen geff]}] [dict get $chosen rin] [dict get $chosen cmfb_db]] \
+        "" "# the trims: Rc code nearest x = 1 and its Rc, k2 at the first and last balance codes" \
+        [dict get $ladders trims_line]]
     lucidgmc::size::write_file $out_path [lucidgmc::size::sizes_text $spec_path $core_spec \
         [dict get $core_spec charts] [dict get $core design] {gmc_ota gmc_bias} $more $after]
-    return [dict create core $core chosen $chosen all $all checks $checks unit_ohm $unit_ohm \
+    return [dict create core $core chosen $chosen all $all checks $checks unit_ohm $unit_ohm ladders $ladders \
         text "[dict get $core text]\n\n[join $lines \n]"]
 }

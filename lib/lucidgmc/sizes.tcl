@@ -4,6 +4,7 @@ namespace eval lucidgmc::sizes {
     variable fields {
         mos {device w l nf}
         res {device w l n}
+        cap {device w l n}
     }
 }
 
@@ -74,6 +75,7 @@ proc lucidgmc::sizes::kind {device} {
     switch -glob -- $device {
         nfet_01v8 - nfet_01v8_lvt - pfet_01v8 { return mos }
         res_high_po { return res }
+        cap_mim_m3_1 { return cap }
         default { error "sizes: unknown device '$device'" }
     }
 }
