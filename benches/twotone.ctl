@@ -2,19 +2,34 @@
 * Run `tran 0.9765625n 1.4990234375u 0.5u` with nodes outp and outn first, then source this file.
 * It sets $twotone_im3_dbc (larger IM3 product over the smaller tone), $twotone_im3_sign (the
 * product's sign against the tones) and returns to the caller's plot, or quits with status 1.
+* Another output pair is measured by setting twotone_p and twotone_n, which are unset on return.
+
+* output nodes
+if $?twotone_p
+  set twotone_pos = $twotone_p
+  unset twotone_p
+else
+  set twotone_pos = outp
+end
+if $?twotone_n
+  set twotone_neg = $twotone_n
+  unset twotone_n
+else
+  set twotone_neg = outn
+end
 
 * inputs present
 let twotone_have = 0
-let twotone_have = length(time) gt 1 and length(v(outp)) eq length(time) and length(v(outn)) eq length(time)
+let twotone_have = length(time) gt 1 and length(v($twotone_pos)) eq length(time) and length(v($twotone_neg)) eq length(time)
 if twotone_have eq 0
-  echo twotone error: the current plot holds no transient of v(outp) and v(outn)
+  echo twotone error: the current plot holds no transient of v($twotone_pos) and v($twotone_neg)
   quit 1
 end
 unlet twotone_have
 set twotone_caller = $curplot
 
 * uniform window
-linearize v(outp) v(outn)
+linearize v($twotone_pos) v($twotone_neg)
 set twotone_linear = $curplot
 let twotone_samples = length(time)
 let twotone_step = time[1] - time[0]
@@ -45,7 +60,7 @@ foreach twotone_bin 9 10 11 12
 end
 
 * spectrum
-let twotone_diff = v(outp) - v(outn)
+let twotone_diff = v($twotone_pos) - v($twotone_neg)
 set specwindow = none
 fft twotone_diff
 set twotone_spectrum = $curplot
@@ -91,9 +106,11 @@ end
 * sign of the picked product against the tones
 * For a memoryless path X9*X11/X10^2 and X12*X10/X11^2 are real, with the sign of a3/a1 whatever
 * the path's delay and polarity. The angle off the real axis tells how far memory blurs the sign.
-let twotone_ratio = twotone_diff[9] * twotone_diff[11] / (twotone_diff[10] * twotone_diff[10])
+let twotone_ratio_lower = twotone_diff[9] * twotone_diff[11] / (twotone_diff[10] * twotone_diff[10])
+let twotone_ratio_upper = twotone_diff[12] * twotone_diff[10] / (twotone_diff[11] * twotone_diff[11])
+let twotone_ratio = twotone_ratio_lower
 if twotone_upper gt twotone_lower
-  let twotone_ratio = twotone_diff[12] * twotone_diff[10] / (twotone_diff[11] * twotone_diff[11])
+  let twotone_ratio = twotone_ratio_upper
 end
 let twotone_sign = 1
 if real(twotone_ratio) lt 0
@@ -118,6 +135,16 @@ set twotone_tone10_v = "$&twotone_tone10"
 set twotone_tone11_v = "$&twotone_tone11"
 set twotone_im3_sign = "$&twotone_sign"
 set twotone_im3_angle_deg = "$&twotone_angle"
+
+* both products as phasors against the tones, for a search that steps toward the null
+let twotone_parts = real(twotone_ratio_lower)
+set twotone_lower_re = "$&twotone_parts"
+let twotone_parts = imag(twotone_ratio_lower)
+set twotone_lower_im = "$&twotone_parts"
+let twotone_parts = real(twotone_ratio_upper)
+set twotone_upper_re = "$&twotone_parts"
+let twotone_parts = imag(twotone_ratio_upper)
+set twotone_upper_im = "$&twotone_parts"
 
 * back to the caller
 setplot $twotone_caller

@@ -39,8 +39,11 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - serious
      - Rc sits on the direct path only, in a branch with no low-frequency current. The tool
        prints each code's phase and balance shift.
-     - Not built yet. Step 4 builds the ladder (``lin_ota:cell:rc_ladder``) and step 5 the
-       per-code print (``lucidgmc:tune``).
+     - ``rc_ladder`` hangs a series Rc and C from the tap of R1 to ground. At tt every Rc code
+       moves the tap's phase at 10 MHz (−0.64° at code 0 to −4.06° at code 63) and the main
+       gate's weight at 1 kHz by under 1e-6 % (``tests/lin_ota.test`` bench-codes-ac, "lin_ota:
+       the linearized OTA", What each code does). The tool's own per-code print is step 5
+       (``lucidgmc:tune``).
    * - 3
      - The Rc search re-cancelled the planted faults. With k2 off by 20 % it reached −68.5 dBc,
        and the half-width aux pair gave a 25 dB improvement.
@@ -48,15 +51,18 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - The ladder has no balance reach, and its range comes from the spread of the best code over
        corners and mismatch with a stated margin. The model predicts each fault at the best
        reachable code, and a fault predicted to survive is listed as a miss.
-     - Not built yet. Steps 4 and 5, ``lin_ota:faults:aux_half_width``,
-       ``lin_ota:faults:k2_ratio`` and ``lucidgmc:fault_prediction``.
+     - The Rc code has no balance reach (bench-codes-ac). The balance trim's range comes from the
+       best codes of the full search at the five corners (4 to 11 of 0 to 15) and leaves 3.2 % of
+       k2 beyond each end ("lin_ota", Balance ladder). The planted faults are the next issue and
+       the prediction step 5 (``lin_ota_plan:fault_aux_half_width``, ``lin_ota_plan:fault_k2_high``,
+       ``lin_ota_plan:fault_k2_low``, ``lucidgmc:fault_prediction``).
    * - 4
      - The requirements name an opened aux-to-main output join that must fail LVS, and the first
        plan had two faults.
      - serious
      - A ``[[fault]]`` with ``fails = "lvs"`` whose patch removes the join in the layout
        generator and whose build regenerates the GDS.
-     - Not built yet. Step 7, ``lin_ota:faults:aux_output_open``.
+     - Not built yet. Step 7, ``lin_ota_plan:fault_aux_output_open``.
    * - 5
      - A patch to the sizes file without a rebuild does not reach the extracted netlist, and with
        one shared cell "aux at half width" had no place to be written.
@@ -64,8 +70,10 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - The sizes file sizes the main and aux pairs apart, the generators draw what it says, and
        every fault's build regenerates netlists and GDS.
      - For ``ref_ota``, ``tests/netlist.test`` (netlist-follows-sizes, netlist-committed) and
-       the ``[[rebuilt]]`` check of ``signoff/ref_ota.toml``. The separate pairs and the fault
-       builds are not built yet (step 4, ``lin_ota:faults:aux_half_width``).
+       the ``[[rebuilt]]`` check of ``signoff/ref_ota.toml``. The sizes file sizes ``in_main`` and
+       ``in_aux`` apart, and an aux pair unlike the main one gets a cell of its own
+       (netlist-lin-aux-differs). The fault builds are the next issue
+       (``lin_ota_plan:fault_aux_half_width``).
    * - 6
      - At 0.65 mA per core and 0.2 mA of bias the reference drew 0.85 mA against 0.8 mA, and the
        constant-gm bias puts ``lin_ota`` near 1.84 mA at the low-resistor corner.
@@ -80,8 +88,9 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
        budgets of ``specs/ref_ota.tcl`` and ``specs/lin_ota.tcl`` and the 1.25 rise to the supply
        rows, and refuses a design that breaks one (``tests/size.test`` size-budget-1 to 3,
        size-core-3). Predicted 0.577 mA for ``ref_ota`` and 1.085 mA for ``lin_ota`` at tt ("Sizing",
-       Sizes at tt). The ``lin_ota`` row itself is not built yet (step 4, ``lin_ota:spec:idd`` and
-       ``lin_ota:crossings``).
+       Sizes at tt). ``signoff/lin_ota.toml`` holds the ``lin_ota`` row on the schematic at the five
+       corners (1.03 to 1.17 mA). The extracted row and the crossings are open
+       (``lin_ota:spec:idd``, ``lin_ota_plan:crossings``).
    * - 7
      - Two test OTAs at 0.53 mA each gave 50.0 nV/√Hz at 10 MHz (40.8 from the transistors, 32.8
        from the resistors), and flicker noise still showed at 10 MHz.
@@ -94,9 +103,11 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
        each fold-node device's simulated drain noise, flicker included, and holds it within 15 %
        of ``.noise`` (size-core-5: 29.6 against 29.9 nV/√Hz). It sizes the pair from its trade of
        noise against IM3 and picks k1 and k2 under the split (``tests/network.test``
-       network-budget-1 to 3; the first network predicts 24.8, 22.1 and 33.8 nV/√Hz). The
-       ``lin_ota`` row itself is not built yet (step 4, ``lin_ota:spec:noise`` and
-       ``lin_ota:crossings``).
+       network-budget-1 to 3; the first network predicts 24.8, 22.1 and 33.8 nV/√Hz). On the
+       schematic ``lin_ota`` gives 32.7 to 34.0 nV/√Hz at the five corners, and
+       ``benches/lin_ota_noise.tcl`` splits it into 24.9, 21.1 and 33.3 nV/√Hz at tt ("lin_ota",
+       Noise split). The extracted row and the crossings are open (``lin_ota:spec:noise``,
+       ``lin_ota_plan:crossings``).
    * - 8
      - A noise deck in its own run folder cannot learn the code that the two-tone search found,
        and printing ``im3_dbc`` at every searched code judges the worst code.
@@ -104,8 +115,10 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - One deck per block measures every row at the code its own search found and prints each
        figure once. Per-code results carry their own names.
      - ``benches/ref_ota.sp`` measures every ``ref_ota`` row in one deck, and
-       ``tests/twotone.test`` (twotone-1.6) holds the per-code names. The ``lin_ota`` deck and
-       its search are not built yet (step 4, ``lin_ota:spec:im3``).
+       ``tests/twotone.test`` (twotone-1.6) holds the per-code names. ``benches/lin_ota.sp``
+       measures every ``lin_ota`` row in one run at the pair its search finds, prints each pair as
+       ``im3_bB_rR`` once, and its runner fails a figure printed twice (``tests/lin_ota.test``
+       figures-twice).
    * - 9
      - The first plan allowed 90 minutes of CI against the required 60, for 415 to 520 extracted
        transients, with the extracted slowdown unmeasured.
@@ -115,8 +128,10 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - ``.ci/run`` prints the CI time. The extracted ``ref_ota`` (R and C) runs a two-tone
        transient 100 times slower than its schematic with the stock ngspice that CI runs, 126 s
        against 1.27 s ("ref_ota: the reference OTA", Simulation time), so the plan's 50
-       ``lin_ota`` deck runs do not fit as planned. Not built yet: the 50 ``lin_ota`` runs are timed once
-       their deck exists (steps 4 and 6, ``lin_ota:ci_time``).
+       ``lin_ota`` deck runs do not fit as planned. On the schematic the ``lin_ota`` sign-off runs
+       its 5 corners and 30 samples in under a minute. The extracted count is projected in
+       "lin_ota: the linearized OTA" (CI time on the extracted netlist) and is open
+       (``lin_ota_plan:ci_time``).
    * - 10
      - The crossings of passives against transistors were missing, so the worst supply case
        (ss with low resistors, +27 %) was never run.
@@ -127,7 +142,7 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
        on the extracted netlist met every binding row with the hand sizes ("ref_ota: the
        reference OTA", Crossings and temperature) and again with the sizing stage's ("Sizing",
        ref_ota with the tool's sizes; worst supply 0.748 mA at ss with low resistors). For ``lin_ota``, not built yet
-       (``lin_ota:crossings``).
+       (``lin_ota_plan:crossings``).
    * - 11
      - The summing network and a k2 divider give ``lin_ota`` about 1.5 kΩ of differential input
        resistance. An integrator node driving two inputs then has a DC gain of 0.4 and a Q of at
@@ -454,7 +469,11 @@ changes after ``ref_ota`` was signed off.
      - serious
      - CI runs the short form of the benches and the full form runs outside CI. The count is
        redone from one timed extracted ``lin_ota`` deck run.
-     - Not built yet (step 4 and step 7, ``lin_ota:ci_time``).
+     - The short form runs in CI from the codes in ``design/lin_ota.trims.csv`` (3 transients per
+       corner, 1 per sample) and the full form outside CI (``make lin-full``). Projected from the
+       schematic at the ``ref_ota`` ratio under KLU, a pass of 90 to 170 extracted transients
+       takes about three times the 7,200 core-seconds ("lin_ota", CI time on the extracted
+       netlist), so the count is open until one extracted run is timed (``lin_ota_plan:ci_time``).
    * - 14
      - With R from each aux output to VCM and R2 + R1 back to the input, the aux OTA's CMFB loop
        gain is −9.4 to −9.7 dB and never reaches unity, so the loop-gain script printed no
@@ -466,15 +485,21 @@ changes after ``ref_ota`` was signed off.
      - The sizing stage predicts the aux loop's peak gain for every candidate network, from the
        CMFB transconductance (0.382 mS, held against the reference loop's unity frequency in
        size-core-6) into R in parallel with R1 + R2, and takes none above −6 dB
-       (network-budget-4). The first network predicts −10.0 dB. The loop-gain script's result and
-       the row are not built yet (step 4, ``lin_ota:spec:cmfb_pm``).
+       (network-budget-4). The first network predicts −10.0 dB. ``benches/loopgain.ctl`` reports
+       a loop that never reaches unity by its peak gain (``tests/loopgain.test``, cases just
+       above and just below 0 dB and either side of −6 dB), and the row ``aux_cmfb_peak`` of
+       ``signoff/lin_ota.toml`` holds it: −10.7 to −11.1 dB on the schematic, while the main loop
+       has 70.4° to 72.0°.
    * - 15
      - ``option klu`` is lost at every ``reset``, so 5 of 6 transients of a search ran on the
        default solver without a message.
      - minor
      - The deck gives ``option klu`` again after every ``reset``, and a test counts the "Using
        KLU" lines against the transients.
-     - Not built yet (step 4, with the ``lin_ota`` deck, ``lin_ota:spec:im3``).
+     - The search alters the code sources and never resets, ``option klu`` is given in the deck
+       before it, and the runner fails a run unless every transient logged "Using KLU"
+       (klu-count, bench-short-tt). KLU and the default solver agree within 0.05 dB on one
+       transient at tt (bench-solvers). See also the two ngspice traps below.
    * - 16
      - The budget of 37.5 nV/√Hz times √1.14 is 40.04 at the high-resistor crossing, and the
        transistor share at the dissertation's point was 27.2 on the schematic against 28.
@@ -494,8 +519,88 @@ changes after ``ref_ota`` was signed off.
        aux cell's own sense resistors.
      - The network solution puts the aux cell's 9.77 kΩ sense resistor from each aux output to
        VCM, so u counts it, and ``tests/network.test`` holds that solution against the same
-       network in ngspice (network-sim-1 to 3). The VCM current row is not built yet (step 4,
-       ``lin_ota:cell:lin_ota``).
+       network in ngspice (network-sim-1 to 3). The bench prints ``ivcm_ua``, recorded by the
+       stretch row ``ivcm`` against the port table's 12 µA: −0.9 to 6.9 µA on the schematic.
+
+Review of the balance trim
+--------------------------
+
+Findings 18 to 20 of "Design review of the plan", raised by one reviewer against the balance trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 29 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A 20 % error in one divider resistor moves k2 by 11 to 14 %, and with the trim at the end
+       of its ±6 % reach the fault was caught only at ss and fs, by 3 to 4 dB.
+     - serious
+     - The fault is one named resistor with a sign, planted with both signs as two faults, and
+       the tool records which corners catch each. The design is not weakened.
+     - The trim as built reaches −3.5 % to +8.5 % of the units' k2 ("lin_ota", Balance ladder).
+       The two faults are the next issue (``lin_ota_plan:fault_k2_high``,
+       ``lin_ota_plan:fault_k2_low``).
+   * - 19
+     - A trim on R cannot reach the null at ff and sf (+9 to 12 % of R) and lifts the aux CMFB
+       loop above −6 dB.
+     - serious
+     - The trim is on the aux input divider only.
+     - ``bal_ladder`` switches binary branches of the aux divider between the input and VCM. Every
+       balance code moves the aux gate's weight (12 % over the range) and its phase by 0.066° at
+       most (bench-codes-ac). The aux loop peaks at −10.7 to −11.1 dB at every corner.
+   * - 20
+     - A search that extends one code at a time while the minimum is at an end walked every fault
+       run to the range's end, 170 transients in a CI pass.
+     - serious
+     - At an end the search bisects toward the falling side, at most 4 more transients, ending
+       at the range's end code if need be, and never stops short of it.
+     - ``benches/lin_ota_balance.ctl``. ``tests/lin_ota.test`` holds the least one code down and
+       one code up (search-lower, search-upper), at the range's end (search-end, which also
+       checks the report), at a recorded end code (search-start-at-end) and far away
+       (search-far, 7 transients).
+
+Findings while building ``lin_ota``
+-----------------------------------
+
+These were found by our own runs on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 31 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``option klu`` inside a script sourced from the deck did not reach the circuit, so every
+       transient of the search ran on the default solver, without a message.
+     - minor
+     - ``option klu`` is given in the deck itself before the search.
+     - The runner's KLU count (klu-count, bench-short-tt), which failed the first full run at tt
+       with none of its 82 transients on KLU.
+   * - ``unset klu`` before ``.noise`` printed "it's a US_SIMVAR!" and ngspice 45 crashed with
+       signal 11 in a later analysis, because it frees the option twice.
+     - serious
+     - No simulator option is unset. ``option sparse`` switches back before ``.noise``.
+     - bench-short-tt runs the deck through noise at tt.
+   * - With the LSB of the Rc ladder next to the capacitor, its 32-finger switch's channel
+       capacitance made bit 0 move the phase as much as bit 1, so the code was not monotonic.
+     - minor
+     - The bits run from the MSB at the capacitor to the LSB at VSS.
+     - bench-codes-ac: all 63 steps move the phase, and ``tests/netlist.test`` netlist-rc-binary
+       holds the order.
+   * - A first balance ladder added conductance across the bottom resistor only. It changed the
+       divider's source resistance with the code and moved the aux gate's phase by 0.30°, over
+       the 0.1° that finding 19 allows.
+     - serious
+     - Every branch is always at the aux gate and switched between the input and VCM, so the
+       source resistance is the same at every code.
+     - bench-codes-ac (0.066°) and netlist-bal-binary.
 
 Findings while building ``ref_ota``
 -----------------------------------

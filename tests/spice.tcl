@@ -5,7 +5,7 @@ namespace eval spice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Run tests/cases/NAME.sp with $ROOT written in as signoff writes it, and INIT as extra
+# Run tests/cases/NAME.sp with $ROOT written in as signoff writes it ($PDK_ROOT too), and INIT as extra
 # .spiceinit lines; returns the exit status and the log.
 proc spice::run {name {init {}}} {
     variable root
@@ -17,7 +17,8 @@ proc spice::run {name {init {}}} {
     file delete -force $folder
     file mkdir $folder
     set channel [open $source]
-    set deck [string map [list {$ROOT} $root] [read $channel]]
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set deck [string map [list {$ROOT} $root {$PDK_ROOT} $pdk_root] [read $channel]]
     close $channel
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $deck

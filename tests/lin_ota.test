@@ -1,0 +1,331 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests spice.tcl]
+foreach part {sizes netlist runs charts ladders} {
+    source [file join $root lib lucidgmc $part.tcl]
+}
+source [file join $root benches lin_ota.tcl]
+source [file join $root benches lin_ota_noise.tcl]
+
+set scratch [file join $root build tests lin_ota]
+file mkdir $scratch
+::tcltest::temporaryDirectory $scratch
+
+set kit_init {"set ngbehavior=hsa" "set ng_nomodcheck"}
+
+proc search {name} {
+    set run [spice::run lin_search_$name]
+    set figures [spice::figures [dict get $run output]]
+    set codes {}
+    dict for {key value} $figures {
+        if {[regexp {^im3_b(\d+)_r(\d+)$} $key -> bal rc]} { lappend codes $bal/$rc }
+    }
+    return [dict create status [dict get $run status] figures $figures codes $codes run $run]
+}
+
+proc result {found args} {
+    set values {}
+    foreach name $args { lappend values [spice::figure [dict get $found run] $name] }
+    return $values
+}
+
+# code search on a stand-in for the transient
+
+test search-interior {a least at the recorded code takes three transients} -body {
+    set found [search interior]
+    list [dict get $found status] [result $found bal_best rc_best transients bal_at_end] [dict get $found codes]
+} -result {0 {7 32 3 0} {7/32 6/32 8/32}}
+
+test search-lower {a least one code down is picked, after the range's lower end and bisections} -body {
+    set found [search lower]
+    list [result $found bal_best transients bal_at_end] [dict get $found codes]
+} -result {{6 6 0} {7/32 6/32 8/32 0/32 3/32 5/32}}
+
+test search-upper {a least one code up is picked the same way toward the upper end} -body {
+    set found [search upper]
+    list [result $found bal_best transients bal_at_end] [dict get $found codes]
+} -result {{8 6 0} {7/32 6/32 8/32 15/32 11/32 9/32}}
+
+test search-end {a least at the range's end is reported as the end code, and the run says so} -body {
+    set found [search falling]
+    list [result $found bal_best bal_at_end] [lindex [dict get $found codes] 3] \
+        [string match "*best balance code 0 is the end of its range*" [dict get $found run output]]
+} -result {{0 1} 0/32 1}
+
+test search-start-at-end {a recorded code at the range's end has one neighbour} -body {
+    set found [search start_end]
+    list [result $found bal_best transients bal_at_end] [dict get $found codes]
+} -result {{0 2 1} {0/32 1/32}}
+
+test search-far {a least far from the recorded code is reached within four more transients} -body {
+    set found [search far]
+    list [result $found bal_best transients] [lindex [dict get $found codes] 3]
+} -result {{2 7} 0/32}
+
+test search-tie {on equal values the earlier code stays, so the recorded code wins} -body {
+    set found [search flat]
+    result $found bal_best transients
+} -result {7 3}
+
+test search-full {the full form steps to the null of the phasors within eight transients} -body {
+    set found [search newton]
+    result $found bal_best rc_best search_transients
+} -result {5 40 8}
+
+test search-full-end {a null beyond the range sends the full form to the end code} -body {
+    set found [search newton_end]
+    list [result $found bal_best bal_at_end] [expr {[result $found transients] <= 8}]
+} -result {{0 1} 1}
+
+test search-fixed {a mismatch sample of the short form runs the recorded pair alone} -body {
+    set found [search fixed]
+    result $found bal_best rc_best transients
+} -result {7 32 1}
+
+test search-sweep {the sweep runs every balance code and every Rc code through the search's pair} -body {
+    set found [search sweep]
+    set lines [lmap code [dict get $found codes] { lassign [split $code /] bal rc; expr {$bal == 5 || $rc == 40} }]
+    list [result $found transients] [llength [lsearch -all $lines 1]]
+} -result {82 79}
+
+test search-outside {start codes outside the ranges fail} -body {
+    set found [search outside]
+    list [dict get $found status] [string match "*start codes 16 and 32 lie outside*" [dict get $found run output]]
+} -result {1 1}
+
+# the runner's own checks
+
+test trims-read {the recorded codes read by corner} -body {
+    set path [makeFile "# codes\ncorner,bal,rc\ntt,7,37\nss,10,36\n" trims_ok.csv]
+    lin_ota_bench::read_trims $path 16 64
+} -result {tt {7 37} ss {10 36}}
+
+test trims-missing {a missing trims file fails} -body {
+    lin_ota_bench::read_trims [file join $scratch none.csv] 16 64
+} -returnCodes error -match glob -result {cannot read *}
+
+test trims-garbled {a row that is not corner, bal, rc fails} -body {
+    lin_ota_bench::read_trims [makeFile "corner,bal,rc\ntt,seven,37\n" trims_garbled.csv] 16 64
+} -returnCodes error -match glob -result {*garbled row 'tt,seven,37'}
+
+test trims-past-range {a code just past the range fails, the last one reads} -body {
+    set last [lin_ota_bench::read_trims [makeFile "corner,bal,rc\ntt,15,63\n" trims_last.csv] 16 64]
+    set past [catch {lin_ota_bench::read_trims [makeFile "corner,bal,rc\ntt,16,63\n" trims_past.csv] 16 64} message]
+    list $last $past [string match *garbled* $message]
+} -result {{tt {15 63}} 1 1}
+
+test trims-twice {a corner recorded twice fails} -body {
+    lin_ota_bench::read_trims [makeFile "corner,bal,rc\ntt,7,37\ntt,8,37\n" trims_twice.csv] 16 64
+} -returnCodes error -match glob -result {*tt is recorded twice}
+
+test trims-no-header {a file without its header row fails} -body {
+    lin_ota_bench::read_trims [makeFile "tt,7,37\n" trims_header.csv] 16 64
+} -returnCodes error -match glob -result {*must name corner, bal and rc}
+
+test start-codes {the corner's codes, then its process's, then the middle for the full form only} -body {
+    set recorded {tt {7 37} ss {10 36}}
+    list [lin_ota_bench::start_codes $recorded ss ss short 16 32] \
+        [lin_ota_bench::start_codes $recorded ss_rlow ss short 16 32] \
+        [lin_ota_bench::start_codes $recorded ff ff full 16 32] \
+        [catch {lin_ota_bench::start_codes $recorded ff ff short 16 32}]
+} -result {{10 36} {10 36} {8 32} 1}
+
+set required_log ""
+foreach name $lin_ota_bench::required { append required_log "$name = 1\n" }
+
+test figures-read {every required figure read once} -body {
+    dict get [lin_ota_bench::figures "$required_log\nim3_b7_r37 = -91.2\n"] im3_b7_r37
+} -result -91.2
+
+test figures-missing {a run without one of the required figures fails} -body {
+    lin_ota_bench::figures [string map {"vn_10meg_nv = 1\n" ""} $required_log]
+} -returnCodes error -result {the run printed no vn_10meg_nv}
+
+test figures-twice {a figure printed twice fails} -body {
+    lin_ota_bench::figures "${required_log}im3_dbc = -80\n"
+} -returnCodes error -result {figure im3_dbc is printed twice}
+
+test figures-garbled {a figure that is no number fails} -body {
+    lin_ota_bench::figures "${required_log}pm_deg2 = nan(x)\n"
+} -returnCodes error -match glob -result {figure pm_deg2 is not a number*}
+
+test klu-count {every transient must have run on KLU} -body {
+    set line "Using KLU as Direct Linear Solver\n"
+    set sparse "Using SPARSE 1.3 as Direct Linear Solver\n"
+    list [lin_ota_bench::klu_transients "$sparse$line$line$line" {transients 3}] \
+        [catch {lin_ota_bench::klu_transients "$sparse$line$sparse$line" {transients 3}} message] $message
+} -result {3 1 {3 transients ran but 2 of them on KLU}}
+
+# ladders, against hand calculations on made-up kit figures
+
+set kit_figures {farad_per_um2 2e-15 rc_switch_ohm 400 balance_switch_ohm 1200
+    rc {slope 56 end 72} balance {slope 1000 end 960}}
+set trims {
+    rc      {bits 6 lsb 0.03 cap_pf 3.5 frequency 10e6 segment_w 5.73 cap {w 20 l 22} switch {device nfet_01v8 w 2 l 0.15}}
+    balance {bits 4 high 0.08 low -0.04 step_most 0.01 branch_w 0.35 switch {device nfet_01v8_lvt w 5 l 0.35}
+             inverter {p {device pfet_01v8 w 1 l 0.15} n {device nfet_01v8 w 0.5 l 0.15}}}
+}
+
+test ladder-rc-hand {C, the nominal Rc and the LSB segment follow by hand} -body {
+    set rc [lucidgmc::ladders::rc_design $trims $kit_figures]
+    set farad [expr {4 * 2e-15 * 440}]
+    set nominal [expr {1.0 / (2 * acos(-1) * 10e6 * $farad)}]
+    list [dict get $rc caps] [spice::near [dict get $rc nominal] $nominal 0.5] \
+        [spice::near [dict get $rc segment] [expr {0.03 * $nominal}] 0.6] \
+        [spice::near [lindex [dict get $rc values] 0] [expr {63 * [dict get $rc segment]}] 0.01]
+} -result {4 ok ok ok}
+
+test ladder-rc-falls {Rc falls with every code step} -body {
+    set values [dict get [lucidgmc::ladders::rc_design $trims $kit_figures] values]
+    set rises {}
+    for {set code 1} {$code < 64} {incr code} {
+        if {[lindex $values $code] >= [lindex $values $code-1]} { lappend rises $code }
+    }
+    set rises
+} -result {}
+
+test ladder-balance-hand {with no fixed branch k2 runs from the top units over all, to the top and branches over all} -body {
+    set even [dict replace $trims balance [dict replace [dict get $trims balance] high 0.0667 low -0.04]]
+    set balance [lucidgmc::ladders::balance_design $even $kit_figures [expr {5 * 826.6}] [expr {3 * 826.6}]]
+    set values [dict get $balance values]
+    list [dict get $balance fixed_side] [spice::near [lindex $values 0] [expr {0.375 * 0.96}] 2e-4] \
+        [spice::near [lindex $values end] [expr {0.375 * 1.0667}] 3e-4] \
+        [spice::near [dict get $balance source_ohm] [expr {1.0 / (1.0 / 4133 + 1.0 / 2479.8 + 15.0 / (8 * [dict get $balance unit_ohm] * 1.0024))}] 1]
+} -result {none ok ok ok}
+
+test ladder-balance-fixed {a range above the units' share gets a fixed branch to the input} -body {
+    set high [dict replace $trims balance [dict replace [dict get $trims balance] high 0.084 low -0.036]]
+    set balance [lucidgmc::ladders::balance_design $high $kit_figures [expr {5 * 826.6}] [expr {3 * 826.6}]]
+    set values [dict get $balance values]
+    list [dict get $balance fixed_side] [expr {[lindex $values 0] < 0.375 && [lindex $values end] > 0.375 * 1.08}]
+} -result {input 1}
+
+test ladder-balance-rises {k2 rises with every balance code} -body {
+    set values [dict get [lucidgmc::ladders::balance_design $trims $kit_figures [expr {5 * 826.6}] [expr {3 * 826.6}]] values]
+    set falls {}
+    for {set code 1} {$code < 16} {incr code} {
+        if {[lindex $values $code] <= [lindex $values $code-1]} { lappend falls $code }
+    }
+    set falls
+} -result {}
+
+test ladder-balance-step {a step just over the most allowed fails, one just under passes} -body {
+    set balance [lucidgmc::ladders::balance_design $trims $kit_figures [expr {5 * 826.6}] [expr {3 * 826.6}]]
+    set largest [dict get $balance largest_step]
+    set over [dict replace $trims balance [dict replace [dict get $trims balance] step_most [expr {$largest * 0.999}]]]
+    set under [dict replace $trims balance [dict replace [dict get $trims balance] step_most [expr {$largest * 1.001}]]]
+    list [catch {lucidgmc::ladders::balance_design $over $kit_figures [expr {5 * 826.6}] [expr {3 * 826.6}]} message] \
+        [string match "*more bits are needed" $message] \
+        [catch {lucidgmc::ladders::balance_design $under $kit_figures [expr {5 * 826.6}] [expr {3 * 826.6}]}]
+} -result {1 1 0}
+
+test ladder-balance-one-sided {a range that does not reach both sides of the divider's k2 fails} -body {
+    set low [dict replace $trims balance [dict replace [dict get $trims balance] high 0 low -0.1]]
+    lucidgmc::ladders::balance_design $low $kit_figures [expr {5 * 826.6}] [expr {3 * 826.6}]
+} -returnCodes error -match glob -result {*from below the divider's own k2 to above it}
+
+test ladder-spec-missing {a trims spec without a key fails} -body {
+    lucidgmc::ladders::check_spec spec.tcl [dict replace $trims rc [dict remove [dict get $trims rc] lsb]]
+} -returnCodes error -result {size: spec.tcl: trims rc has no lsb}
+
+test ladder-short-piece {a piece under 1 um fails} -body {
+    lucidgmc::ladders::length_for {slope 56 end 72} 100
+} -returnCodes error -match glob -result {*would be 0.50 um long, under 1 um}
+
+# the bench on the schematic at tt
+
+proc schematic_run {name form} {
+    global root
+    set folder [file join $root build runs tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".lib \"[lucidgmc::charts::library sky130A]\" tt\n.temp 27\n.param vdd=1.8"
+    close $channel
+    set netlist [file join $folder cells.spice]
+    set channel [open $netlist w]
+    foreach cell {gmc_ota gmc_bias rc_ladder bal_ladder lin_ota} {
+        set source [open [file join $root build cells $cell.spice]]
+        puts $channel [read $source]
+        close $source
+    }
+    close $channel
+    set environment [list SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=$folder \
+        SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt LIN_OTA_FORM=$form SPICE_USERINIT_DIR=]
+    set status [catch {exec env {*}$environment tclsh [file join $root benches lin_ota.tcl] 2>@1} output]
+    return [dict create status $status output $output]
+}
+
+test bench-short-tt {the short form at tt measures every row, each transient on KLU} -body {
+    set run [schematic_run lin_ota_short short]
+    set figures [spice::figures [dict get $run output]]
+    list [dict get $run status] [spice::figure $run transients] [spice::figure $run klu_transients] \
+        [expr {[spice::figure $run im3_dbc] <= -58}] [expr {[spice::figure $run im3_improvement_db] >= 10}] \
+        [expr {[spice::figure $run vn_10meg_nv] <= 40}] [expr {[spice::figure $run aux_cmfb_peak_db] <= -6}]
+} -result {0 3 3 1 1 1 1}
+
+test bench-solvers {KLU and the default solver give the same IM3 within 0.05 dB} -body {
+    set run [spice::run lin_ota_solvers $kit_init]
+    list [dict get $run status] [spice::near [spice::figure $run im3_klu_dbc] [spice::figure $run im3_sparse_dbc] 0.05] \
+        [regexp -all -line {^Using KLU} [dict get $run output]] [regexp -all -line {^Using SPARSE} [dict get $run output]]
+} -result {0 ok 1 1}
+
+test bench-codes-ac {every Rc code moves the direct path's phase but not its weight, every balance code the aux weight but not its phase} -body {
+    set run [spice::run lin_ota_codes_ac $kit_init]
+    list [dict get $run status] [regexp -line {^Error} [dict get $run output]] \
+        [spice::figure $run rc_phase_steps_moved] [spice::figure $run bal_weight_steps_moved]
+} -result {0 0 63 15}
+
+test bench-codes-ac-limits {the Rc code's weight change is under 0.5 % and the balance code's phase spread under 0.1 degree} -body {
+    set run [spice::run lin_ota_codes_ac $kit_init]
+    list [expr {[spice::figure $run rc_weight_most_pct] < 0.5}] [expr {[spice::figure $run bal_phase_spread_deg] < 0.1}] \
+        [expr {[spice::figure $run rc_phase_span_deg] > 1}] [expr {[spice::figure $run bal_weight_span_pct] > 8}]
+} -result {1 1 1 1}
+
+# noise split
+
+test noise-groups {every source path falls in its group, an unknown one fails} -body {
+    list [lin_ota_noise::group_of m.xdut.xm.xmin1.msky130_fd_pr__nfet_01v8_lvt] \
+        [lin_ota_noise::group_of xdut.xm.xrs1_1] [lin_ota_noise::group_of xdut.xrbp_1] \
+        [lin_ota_noise::group_of xdut.xrcp.xrs3_2] [lin_ota_noise::group_of load] \
+        [catch {lin_ota_noise::group_of xdut.nokit_1}]
+} -result {{main OTA transistors} {main OTA sense resistors} {aux divider} {Rc network} load 1}
+
+test noise-sum {sources that do not sum to the total fail} -body {
+    set log "gain_10meg = 0.5\nonoise_spectrum = 5e-9\nonoise_rload = 3e-9\nonoise.m.xdut.xm.xmin1.msky130_fd_pr__nfet_01v8_lvt = 3e-9\n"
+    lin_ota_noise::shares $log
+} -returnCodes error -match glob -result {the sources sum to *}
+
+test noise-refer {each group is referred to the input through the gain} -body {
+    set log "gain_10meg = 0.5\nonoise_spectrum = 5e-9\nonoise_rload = 3e-9\nonoise_rload_thermal = 3e-9\nonoise.m.xdut.xm.xmin1.msky130_fd_pr__nfet_01v8_lvt = 4e-9\nonoise.m.xdut.xm.xmin1.msky130_fd_pr__nfet_01v8_lvt.id = 4e-9\n"
+    set shares [lin_ota_noise::shares $log]
+    lmap name {total load {main OTA transistors}} { format %.3g [expr {1e9 * [dict get $shares $name]}] }
+} -result {10 6 8}
+
+test noise-garbled {a missing gain or total, or a garbled source, fails} -body {
+    list [catch {lin_ota_noise::shares "onoise_spectrum = 5e-9\n"} one] \
+        [catch {lin_ota_noise::shares "gain_10meg = 0.5\n"} two] \
+        [catch {lin_ota_noise::shares "gain_10meg = 0.5\nonoise_spectrum = 5e-9\nonoise_rload = x\n"} three] \
+        $one $two $three
+} -result {1 1 1 {the run printed no gain} {the run printed no total output noise} {noise source onoise_rload is not a number: 'x'}}
+
+test noise-load-hand {the load's share at tt agrees with 4kT/R through the output's own resistance} -body {
+    set folder [file join $root build runs tests lin_ota_noise]
+    set job [dict create name noise deck [lin_ota_noise::deck tt 8 32] collect {apply {{folder} {
+        lucidgmc::runs::log $folder
+    }}}]
+    set log [lindex [lucidgmc::runs::batches noise [list $job] $folder 1] 0]
+    regexp -line {^gain_10meg = (\S+)} $log -> gain
+    set output [expr {[dict get [lin_ota_noise::shares $log] load] * $gain}]
+
+    # 2 kOhm across the outputs, the two 9.76 kOhm sense strings in series across them, 0.5 pF
+    set conductance [expr {1.0 / 2000 + 1.0 / (2 * 9756)}]
+    set susceptance [expr {2 * acos(-1) * 10e6 * 0.5e-12}]
+    set hand [expr {sqrt(4 * 1.380649e-23 * 300.15 / 2000) / hypot($conductance, $susceptance)}]
+    spice::near [expr {$output / $hand}] 1.0 0.03
+} -result ok
+
+cleanupTests

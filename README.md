@@ -13,16 +13,25 @@ OTA's improvement row. Its design and measured figures are in the design note "r
 reference OTA", and its present sizes, which the sizing stage writes, in "Sizing: the core, bias
 and reference from the charts, and the first lin_ota network".
 
+The second block is `lin_ota`, the linearized OTA itself: a main and an aux `gmc_ota` in the
+attenuation-predistortion network, with a 6-bit Rc phase ladder on the direct path and a 4-bit
+balance ladder on the aux divider. Its testbench searches both codes on the two-tone transient and
+measures every row at the pair it finds. It is built and signed off on the schematic so far, and
+its layout is a later step. The design note "lin_ota: the linearized OTA" gives the circuit, the
+trims and the results at five corners.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine of the chip kind (Debian packages are installed
 when missing, so run them as root there):
 
     make          # netlists, layout and sign-off of the default design (ref_ota)
-    make test     # unit tests, then the whole sign-off, the open items and a pass/fail count
+    make test     # unit tests, then the sign-off of ref_ota and lin_ota, the open items and a pass/fail count
 
 `make netlist` rewrites the committed netlists in cells/ after a change of design/*.sizes.tcl, and
-`make layout` writes build/gds/*.gds. Nothing under build/ is committed.
+`make layout` writes build/gds/*.gds. Nothing under build/ is committed. `make lin-full` runs the
+full code search of `lin_ota` at the five corners outside CI (about seven minutes), whose best codes
+go into design/lin_ota.trims.csv, from which CI's short search starts.
 
 `make charts` rebuilds every gm/ID, gm2 and gm3 table in charts/ from specs/charts.tcl (three
 devices at five corners, under a minute on eight cores) and draws doc/charts/*.png. `make sizes`
@@ -39,7 +48,8 @@ are in the design note "Charts: gm/ID, gm2 and gm3 over corners".
 The flow needs ngspice, Magic, netgen, KLayout, tclsh with tcllib, gnuplot, the sky130A kit under
 $PDK_ROOT, and `signoff`, the sign-off command of this machine kind. `signoff run
 signoff/ref_ota.toml` runs DRC, LVS, extraction, every specification row at the five process
-corners and the rebuilt-view comparison. Only a run whose last line is SIGNOFF PASS is signed off.
+corners and the rebuilt-view comparison, and `signoff run signoff/lin_ota.toml` does the same for
+`lin_ota`, whose rows are held on the schematic until its layout exists. Only a run whose last line is SIGNOFF PASS is signed off.
 A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending with
 its reason, and `make test` prints that list.
 

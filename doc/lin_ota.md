@@ -1,0 +1,269 @@
+# lin_ota: the linearized OTA
+
+`lin_ota` is the attenuation-predistortion transconductor of Chapter II of "Linearization and
+Efficiency Enhancement Techniques for RF and Baseband Analog Circuits". A main `gmc_ota` sees the
+input through the attenuation k1, an identical aux `gmc_ota` sees it through k2, and the aux
+output, turned into a voltage by R, is summed into the main OTA's gates so that the main OTA's own
+third-order current cancels. Both OTAs are the `gmc_ota` cell of `ref_ota` on one `gmc_bias`, and
+every resistor of the network is a res_high_po unit, so the balance of the two paths holds to first
+order over process. Two trims take up what does not: the Rc phase ladder on the direct path and the
+balance ladder on the aux divider. Every figure below is from the schematic. The layout is step 7
+of the plan.
+
+## Circuit
+
+Per side, R1 runs from the input to the main gate, R2 from the main gate to the opposite aux output,
+R from each aux output to VCM, and the aux divider from the input to the aux gate and on to VCM. The
+sizing stage chose the network from its noise split and the aux CMFB row ("Sizing: the core, bias
+and reference from the charts, and the first lin_ota network", The first lin_ota network), and the
+netlist stage writes every cell from design/lin_ota.sizes.tcl.
+
+| part | units of 2.85 by 6 µm (826.6 Ω) | note |
+|---|---|---|
+| R1 | 1 | two strings of two units in parallel, joined halfway at the tap `tp`/`tn` |
+| R2 | 1 | main gate to the opposite aux output |
+| R | 2 | aux output to VCM |
+| aux divider | 5 over 3 | k2 = 0.375 from the units, moved by the balance ladder |
+
+| figure (sizing stage) | value |
+|---|---|
+| Geff over the pair's gm (alpha) | 0.372 |
+| k1, u of the loaded network | 0.731, 0.956 |
+| Geff | 0.933 mS (single-ended gm basis), a gain of 0.78 into the 2 kΩ load at 10 MHz |
+| differential input resistance | 2.2 kΩ |
+
+| cell | contents |
+|---|---|
+| `rc_ladder` | six binary res_high_po bits between `top` and VSS, each shorted by an nfet_01v8 switch (gates `rc0` to `rc5`) |
+| `bal_ladder` | four binary res_high_po branches from the aux gate, each switched to the input or to VCM by two nfet_01v8_lvt switches, with an inverter per bit (gates `bal0` to `bal3`) |
+| `lin_ota` | `gmc_ota` twice (XM main, XA aux), `gmc_bias`, the network above, per side the Rc capacitor and `rc_ladder` from the tap, and the balance branches |
+
+| port | use |
+|---|---|
+| VDD, VSS | supplies |
+| INP, INN, OUTP, OUTN | signal |
+| VCM | gate and aux output common mode; takes the aux common-mode imbalance current (−0.9 to 6.9 µA over the corners) |
+| cmfb_mo, cmfb_mi | main OTA's CMFB loop, joined by the user |
+| cmfb_ao, cmfb_ai | aux OTA's CMFB loop, joined by the user |
+| rc0 to rc5 | Rc code, 0 or VDD; a high bit shortens Rc |
+| bal0 to bal3 | balance code, 0 or VDD; a high bit raises k2 |
+
+The sizes file gives the main and aux pairs apart (`in_main`, `in_aux`), equal in the design. The
+main pair must equal `gmc_ota`'s, and an aux pair that differs gets a cell of its own,
+`gmc_ota_aux`, written inside lin_ota.spice, so that a fault patch can halve it.
+
+### Rc phase ladder
+
+The aux path has poles of its own (the aux divider into the aux gate, the aux OTA and R into the
+aux output), so near 10 MHz it lags the direct path. A series Rc and C from the tap of R1 to ground
+adds a matching lag to the direct path only, and because C blocks DC it leaves every low-frequency
+weight alone. With x = 2πf·Rc·C the tap sees an admittance jωC/(1 + jx). Around x = 1 its
+derivative against Rc is purely imaginary, so a step of Rc moves the phase and not the magnitude,
+and the capacitor is sized to put x = 1 in the middle of the code range.
+
+| figure | value |
+|---|---|
+| C per side | 3.57 pF (4 cap_mim_m3_1 units of 20 by 22 µm) |
+| Rc at x = 1 for 10 MHz | 4454 Ω, code 32 |
+| segment | 133.4 Ω (res_high_po 5.73 by 1.07 µm), a step of 2.7 % of the nominal Rc |
+| Rc range | 8402 Ω (code 0) to 704 Ω (code 63), x from 1.89 to 0.16 |
+| switch | nfet_01v8 2/0.15 µm per finger, 390 Ω, 0.091 of each bit's segments |
+
+Bit k is 2^k segments under a switch of 2^(5−k) fingers, so every switch is the same share of its
+bit and the steps stay binary at every corner. The first netlist put the LSB next to the capacitor,
+and the widest switch's channel capacitance then made bit 0 move the phase as much as bit 1. The
+bits now run from the MSB at the capacitor to the LSB at VSS, and the ladder's nodes sit at 0 V, so
+the switches have the full supply on their gates.
+
+The phase study `tests/cases/study_lin_ota_phase.sp` set C. It puts an ideal capacitor from the
+tap to ground and an ideal balance resistor at each aux gate, at tt. At the best balance it gave
+−71.6 dBc with no capacitor, −77.6 with 1 pF, −87.7 with 2 pF, −76.7 with 3 pF and −71.2 dBc with
+4 pF. At x = 1 the ladder gives the phase of 1.8 pF, and its range spans 0.8 to 3.5 pF of such a
+capacitor.
+
+### Balance ladder
+
+The null's k2 moves over process, as the plan's study found with ideal resistors. A trim on the aux
+divider moves k2 and nothing else. Each of the four binary branches runs from the aux gate to the
+input when its bit is high and to VCM when it is low, so the divider's source resistance (1471 Ω)
+and with it the aux gate's pole stay the same at every code. A first version added conductance
+across the bottom resistor only. It moved the aux gate's phase by 0.30° over the codes, three times
+the 0.1° that finding 19 allows, and left floating branch ends behind its off switches. The
+switched version moves it by 0.066° at tt.
+
+| figure | value |
+|---|---|
+| unit piece | 61.3 kΩ (res_high_po 0.35 by 60.67 µm); bit k is 2^(3−k) pieces |
+| fixed branch | 4 pieces from the input to the aux gate, always on |
+| k2 range | 0.3619 (code 0, −3.5 %) to 0.4068 (code 15, +8.5 %) |
+| step | 0.83 % of k2 at most |
+| switches | nfet_01v8_lvt 5/0.35 µm per finger, 2^k fingers, 0.24 % of each branch |
+
+The range was set from the full search at the five corners. A first range of −4 % to +6.7 % put
+the best codes at 5 to 13, two codes from its top, so it was centred on them. The best codes now
+run from 4 to 11,
+k2 from 0.374 to 0.395 (−0.3 % to +5.3 % of the units' 0.375), and the range leaves four codes,
+about 3.2 % of k2, beyond each end. The plan's planted k2 faults move k2 by 11 to 14 %, well past
+either end.
+
+### What each code does
+
+`tests/cases/lin_ota_codes_ac.sp` runs an AC analysis at 1 kHz and 10 MHz at every code of each
+ladder at tt. Every Rc code moves the tap's phase at 10 MHz, from −0.64° at code 0 to −4.06° at
+code 63, in 63 steps that all move it, while the main gate's weight at 1 kHz changes by less than
+1e-6 %. Every balance code moves the aux gate's weight at 1 kHz, from 0.362 to 0.407 (12.4 %) in 15
+steps, while its phase at 10 MHz stays within 0.066°. The test `bench-codes-ac` in `tests/lin_ota.test` holds
+both.
+
+## Testbench
+
+`benches/lin_ota.sp` is signoff's bench `ota`. signoff runs it through `benches/lin_ota.tcl`, a
+command bench, because a deck cannot learn which corner it runs at and the short form starts from
+that corner's recorded codes. The runner writes the deck around signoff's header and the lin_ota
+netlist, adds the rebuilt `ref_ota` netlist, writes the start codes beside it and runs ngspice once.
+One run measures every row at the codes its own search finds and prints each figure once.
+
+| figure | meaning |
+|---|---|
+| `idd_ma` | VDD current plus the currents of VCM, both inputs and every code pin, at the start codes |
+| `ivcm_ua` | DC current the VCM source drives into the pin |
+| `pm_deg` | phase margin of the worse CMFB loop that crosses unity (the main loop) |
+| `aux_cmfb_peak_db` | peak gain of the aux CMFB loop, which stays below unity |
+| `im3_bB_rR` | IM3 at balance code B and Rc code R, once per pair run |
+| `bal_best`, `rc_best`, `im3_dbc` | the best pair and its IM3 |
+| `ref_im3_dbc`, `im3_improvement_db` | a `ref_ota` driven alike in the same transient, and the difference |
+| `vn_10meg_nv` | input-referred noise at 10 MHz at the best pair |
+| `transients`, `klu_transients` | transients run, and those that ran on KLU, which must be all |
+
+The loop gains use Tian's probe in each loop (`Vprbm`/`Iprbm`, `Vprba`/`Iprba`). The aux loop sees
+R in parallel with R2 and R1 and never reaches unity, so `benches/loopgain.ctl` reports its peak
+gain, and our own row holds it at or below −6 dB (finding 14).
+
+The transients run on KLU and `.noise` on the default solver. `option klu` is given in the deck
+before the search and `option sparse` before `.noise`. The search steps the codes by altering the
+code sources, so it never resets the circuit, and the runner fails the run unless every transient
+logged "Using KLU". Two ngspice 45 traps showed up here: `option` inside a sourced script does not
+reach the circuit, and unsetting a simulator option such as `klu` frees memory twice and crashes a
+later analysis.
+
+### The search
+
+The short form runs in CI. It starts from the corner's codes in design/lin_ota.trims.csv, runs the
+balance code and its two neighbours at the recorded Rc code, and stops when the centre is best.
+When a neighbour is best it runs the range's end code on that side and then bisects the bracket
+around the best code, at most four transients more, so it never stops short of the end code. A
+best code at the end is reported as `bal_at_end = 1` with a line saying so. A mismatch sample runs
+the recorded pair alone, and a later code must be strictly better to replace an earlier one.
+
+The full form runs outside CI (`make lin-full`). Near the null both IM3 products, taken as phasors
+against the tones, move linearly with the codes, so from the start pair it runs one balance step
+and one Rc step of four codes, solves the least-squares step to the null of all four real parts,
+takes it twice from the best pair so far and spends what is left of its eight transients on the
+best pair's neighbours. At tt it then runs every balance code at the best Rc code and every Rc code
+at the best balance code. Its best pairs are recorded in design/lin_ota.trims.csv.
+
+## Results
+
+Every row at the five corners on the schematic, from `signoff run signoff/lin_ota.toml` with the
+short form (SIGNOFF OPEN, every failing item being the missing layout). "IM3 at tt codes" is the
+same bench with both codes held at tt's pair (`LIN_OTA_FORM=fixed` and a trims file with (7, 40) at
+every corner, through `signoff sim ... --schematic --samples 0`), which is the design without its
+trims.
+
+| corner | bal, rc | IM3 (dBc) | ref_ota IM3 (dBc) | improvement (dB) | IM3 at tt codes (dBc) | supply (mA) | noise (nV/√Hz) | CMFB PM (°) | aux loop peak (dB) | VCM current (µA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7, 40 | −88.6 | −49.8 | 38.9 | −88.6 | 1.095 | 33.3 | 71.0 | −10.9 | 3.0 |
+| ss | 4, 38 | −90.1 | −50.5 | 39.6 | −66.0 | 1.165 | 33.8 | 70.8 | −10.7 | 3.7 |
+| ff | 10, 37 | −90.4 | −49.0 | 41.4 | −64.9 | 1.028 | 32.8 | 71.2 | −11.1 | 2.3 |
+| sf | 11, 46 | −86.1 | −49.3 | 36.8 | −63.7 | 1.041 | 32.7 | 70.4 | −11.1 | −0.9 |
+| fs | 4, 32 | −80.8 | −50.2 | 30.6 | −64.1 | 1.151 | 34.0 | 72.0 | −10.8 | 6.9 |
+| limit | | ≤ −58 (−65 stretch) | | ≥ 10 | | ≤ 1.6 | ≤ 40 | ≥ 50 | ≤ −6 | recorded |
+
+Without its trims the design misses the −65 dBc stretch row at three corners and keeps 13.9 dB of
+improvement at fs, so the binding rows would hold by 5.7 dB and 3.9 dB. With them the worst corner
+is fs, where the null falls between balance codes 3 and 4 (−80.4 and −80.8 dBc).
+
+At tt the full form's eight transients found (7, 39) at −87.9 dBc, and the sweep of both lines found
+(7, 40) at −88.6 dBc, one Rc code away. The sweep:
+
+| balance code at Rc 39 | 0 | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| IM3 (dBc) | −58.6 | −61.5 | −66.0 | −69.6 | −76.1 | −87.9 | −73.4 | −68.0 | −64.7 | −60.3 | −56.1 |
+
+| Rc code at balance 7 | 0 | 8 | 16 | 24 | 32 | 36 | 38 | 40 | 42 | 44 | 48 | 56 | 63 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| IM3 (dBc) | −73.7 | −75.2 | −77.0 | −79.0 | −82.4 | −84.9 | −86.7 | −88.6 | −87.3 | −85.7 | −81.5 | −73.0 | −66.9 |
+
+One balance step is worth 10 to 12 dB next to the null, so the null is set by the balance code and
+the Rc code trims the last 5 to 15 dB.
+
+The short form's best agrees with the full form's at every corner, because it starts from the pairs
+the full form recorded and the centre is the best of the three it runs.
+
+### Noise split
+
+`benches/lin_ota_noise.tcl` runs `.noise` with ngspice's per-device contributions at the best pair
+and sums them by group, referred to the input through the run's own gain. The groups sum to the
+total within 0.1 %, which the script checks, and the load's share agrees with 4kT/R through the
+output's resistance within 3 % (`noise-load-hand`).
+
+| group | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| main OTA transistors | 18.6 | 18.5 | 18.7 | 18.7 | 18.6 |
+| aux OTA transistors | 16.5 | 17.0 | 16.0 | 16.0 | 17.0 |
+| aux divider and fixed branch | 16.7 | 17.3 | 16.1 | 16.0 | 17.5 |
+| R1 | 10.4 | 10.4 | 10.3 | 10.3 | 10.5 |
+| R to VCM | 4.6 | 4.7 | 4.6 | 4.6 | 4.7 |
+| R2 | 3.8 | 3.9 | 3.8 | 3.8 | 3.9 |
+| balance ladder | 3.6 | 3.8 | 3.4 | 3.5 | 3.8 |
+| OTA sense resistors (main, aux) | 2.1, 1.9 | 2.1, 1.9 | 2.2, 1.9 | 2.2, 1.9 | 2.1, 1.9 |
+| Rc network | 1.5 | 1.5 | 1.5 | 1.4 | 1.5 |
+| bias | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| load (2 kΩ of the bench) | 6.7 | 6.5 | 6.9 | 6.9 | 6.6 |
+| transistors | 24.9 | 25.1 | 24.6 | 24.6 | 25.2 |
+| resistors of lin_ota | 21.1 | 21.6 | 20.8 | 20.7 | 21.8 |
+| total | 33.3 | 33.8 | 32.8 | 32.7 | 34.0 |
+
+All in nV/√Hz at 10 MHz. The budget is 27 for the transistors, 24 for the resistors and 36.5 in all,
+the last on the extracted netlist, and the schematic meets all three. The sizing stage predicted
+24.8, 22.1 and 33.8. The bias cancels because it reaches both sides alike, and the Rc network costs
+1.5 nV/√Hz of the 8 that the sizing stage kept for it.
+
+### Run time
+
+On the schematic, five corners at once on eight cores of this machine:
+
+| form | transients per corner | time per corner (s) |
+|---|---|---|
+| short (CI) | 3 | 17.6 to 26.0 |
+| recorded pair alone | 1 | 7.5 to 10.3 |
+| full | 8 | 41.6 to 44.0 |
+| full at tt with both sweeps | 82 | 411 |
+
+From the first two rows a transient of `lin_ota` with its `ref_ota` costs about 5 s on the
+schematic, and the rest of a run (operating point, four AC sweeps, noise and reading the models)
+about 3 to 5 s.
+
+### CI time on the extracted netlist
+
+The CI pass runs 5 corners, 30 samples and the three simulated faults at 5 corners, 50 deck runs.
+The short form needs 3 transients per corner or fault and at most 4 more, and a sample needs 1, so
+a pass holds 90 to 170 transients. The extracted `ref_ota` ran its transient 46 times slower than
+its schematic under KLU (58 s against 1.27 s, "ref_ota: the reference OTA", Simulation time). At
+that ratio a `lin_ota` transient with its reference takes about 230 s, and 90 transients take about
+20,700 core-seconds, besides about 41 s outside the transients per run (2,050 core-seconds). That
+is about three times the 7,200 core-seconds of a 60-minute CI on 2 cores, before the `ref_ota`
+sign-off. With the supply pieces joined, the bound measured on `ref_ota` (13.9 times its
+schematic), the same pass still takes about 8,300 core-seconds. So the count does not fit as the
+schematic stands, and the plan's cuts in its order (fewer supply extraction nodes in the layout, a
+shorter settling time, our own extraction) are needed. The figure must come from one timed
+extracted run of the `lin_ota` deck once the layout exists (`lin_ota_plan:ci_time` in
+signoff/pending).
+
+## Open items
+
+Every row is held on the schematic only until the layout exists (step 7), so each stays in
+signoff/pending. The planted faults, the crossings and the source-impedance sweep are the next
+issue. The reference in the bench is the schematic `ref_ota`, because signoff hands a command bench
+the netlist of its own cell only, and it must become the extracted one with the layout
+(`lin_ota_plan:reference_view`).
