@@ -168,7 +168,7 @@ set trims {
              inverter {p {device pfet_01v8 w 1 l 0.15} n {device nfet_01v8 w 0.5 l 0.15}}}
 }
 
-test ladder-rc-hand {C, the nominal Rc and the LSB segment follow by hand} -body {
+test ladder-rc-hand {C, the nominal Rc and the LSB segment agree with the hand calculation} -body {
     set rc [lucidgmc::ladders::rc_design $trims $kit_figures]
     set farad [expr {4 * 2e-15 * 440}]
     set nominal [expr {1.0 / (2 * acos(-1) * 10e6 * $farad)}]

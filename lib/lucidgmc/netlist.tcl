@@ -9,10 +9,14 @@ proc lucidgmc::netlist::number {value} {
 }
 
 proc lucidgmc::netlist::mos {sizes cell group name drain gate source} {
-    set entry [lucidgmc::sizes::get $sizes $cell $group]
+    return [mos_of [lucidgmc::sizes::get $sizes $cell $group] "$cell $group" $name $drain $gate $source]
+}
+
+# One transistor of ENTRY, which LABEL names in errors
+proc lucidgmc::netlist::mos_of {entry label name drain gate source} {
     set device [dict get $entry device]
     if {[lucidgmc::sizes::kind $device] ne "mos"} {
-        error "netlist: $cell $group is not a transistor"
+        error "netlist: $label is not a transistor"
     }
     set bulk [expr {[string match p* $device] ? "VDD" : "VSS"}]
     set nf [dict get $entry nf]
@@ -32,9 +36,12 @@ proc lucidgmc::netlist::resistor_model {width} {
 
 # A resistor of n units in series; inner nodes are NAME_1 ... NAME_(n-1).
 proc lucidgmc::netlist::resistor {sizes cell group name from to} {
-    set entry [lucidgmc::sizes::get $sizes $cell $group]
+    return [resistor_of [lucidgmc::sizes::get $sizes $cell $group] "$cell $group" $name $from $to]
+}
+
+proc lucidgmc::netlist::resistor_of {entry label name from to} {
     if {[dict get $entry device] ne "res_high_po"} {
-        error "netlist: $cell $group is not a res_high_po"
+        error "netlist: $label is not a res_high_po"
     }
     set model [resistor_model [dict get $entry w]]
     set units [dict get $entry n]
@@ -147,22 +154,32 @@ proc lucidgmc::netlist::capacitors {sizes cell group name from to} {
     return [join $lines \n]
 }
 
+# PREFIX0 ... PREFIX(count-1)
+proc lucidgmc::netlist::pins {prefix count} {
+    set names {}
+    for {set bit 0} {$bit < $count} {incr bit} { lappend names $prefix$bit }
+    return $names
+}
+
+# ENTRY with FIELD (n or nf) multiplied by FACTOR
+proc lucidgmc::netlist::times {entry field factor} {
+    return [dict replace $entry $field [expr {$factor * [dict get $entry $field]}]]
+}
+
 # Bit k: 2^k segments in series, shorted by a switch of 2^(bits-1-k) fingers when rc<k> is high.
 # The MSB sits at the top, the LSB with its wide switch at VSS.
 proc lucidgmc::netlist::rc_ladder {sizes trims} {
-    set c lin_ota
     set bits [dict get $trims rc_bits]
-    set gates {}
-    for {set bit 0} {$bit < $bits} {incr bit} { lappend gates rc$bit }
-    set lines [list ".subckt rc_ladder top VSS $gates"]
-    set switch [lucidgmc::sizes::get $sizes $c rc_switch]
+    set lines [list ".subckt rc_ladder top VSS [pins rc $bits]"]
+    set segment [lucidgmc::sizes::get $sizes lin_ota rc_segment]
+    set switch [lucidgmc::sizes::get $sizes lin_ota rc_switch]
     set node top
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         set next [expr {$bit == 0 ? "VSS" : "b$bit"}]
-        set segments [dict replace [lucidgmc::sizes::get $sizes $c rc_segment] n [expr {1 << $bit}]]
-        lappend lines [resistor [dict create $c [dict create segment $segments]] $c segment RS$bit $node $next]
-        set fingers [dict replace $switch nf [expr {(1 << ($bits - 1 - $bit)) * [dict get $switch nf]}]]
-        lappend lines [mos [dict create $c [dict create switch $fingers]] $c switch M$bit $node rc$bit $next]
+        lappend lines [resistor_of [times $segment n [expr {1 << $bit}]] "lin_ota rc_segment" \
+            RS$bit $node $next]
+        lappend lines [mos_of [times $switch nf [expr {1 << ($bits - 1 - $bit)}]] "lin_ota rc_switch" \
+            M$bit $node rc$bit $next]
         set node $next
     }
     lappend lines ".ends rc_ladder"
@@ -176,17 +193,14 @@ proc lucidgmc::netlist::rc_ladder {sizes trims} {
 proc lucidgmc::netlist::bal_ladder {sizes trims} {
     set c lin_ota
     set bits [dict get $trims bal_bits]
-    set gates {}
-    for {set bit 0} {$bit < $bits} {incr bit} { lappend gates bal$bit }
-    set lines [list ".subckt bal_ladder a IN VCM VDD VSS $gates"]
-    set switch [lucidgmc::sizes::get $sizes $c bal_switch]
+    set lines [list ".subckt bal_ladder a IN VCM VDD VSS [pins bal $bits]"]
     set unit [lucidgmc::sizes::get $sizes $c bal_unit]
+    set switch [lucidgmc::sizes::get $sizes $c bal_switch]
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set pieces [dict replace $unit n [expr {(1 << ($bits - 1 - $bit)) * [dict get $unit n]}]]
-        set fingers [dict create $c [dict create switch [dict replace $switch nf [expr {(1 << $bit) * [dict get $switch nf]}]]]]
-        lappend lines [resistor [dict create $c [dict create unit $pieces]] $c unit RB$bit a s$bit]
-        lappend lines [mos $fingers $c switch MI$bit s$bit bal$bit IN]
-        lappend lines [mos $fingers $c switch MV$bit s$bit nbal$bit VCM]
+        set fingers [times $switch nf [expr {1 << $bit}]]
+        lappend lines [resistor_of [times $unit n [expr {1 << ($bits - 1 - $bit)}]] "$c bal_unit" RB$bit a s$bit]
+        lappend lines [mos_of $fingers "$c bal_switch" MI$bit s$bit bal$bit IN]
+        lappend lines [mos_of $fingers "$c bal_switch" MV$bit s$bit nbal$bit VCM]
         lappend lines [mos $sizes $c bal_inv_p MP$bit nbal$bit bal$bit VDD]
         lappend lines [mos $sizes $c bal_inv_n MN$bit nbal$bit bal$bit VSS]
     }
@@ -204,10 +218,8 @@ proc lucidgmc::netlist::gmc_ota_aux {sizes} {
 
 proc lucidgmc::netlist::lin_ota {sizes trims} {
     set c lin_ota
-    set rc_gates {}
-    for {set bit 0} {$bit < [dict get $trims rc_bits]} {incr bit} { lappend rc_gates rc$bit }
-    set bal_gates {}
-    for {set bit 0} {$bit < [dict get $trims bal_bits]} {incr bit} { lappend bal_gates bal$bit }
+    set rc_gates [pins rc [dict get $trims rc_bits]]
+    set bal_gates [pins bal [dict get $trims bal_bits]]
 
     # the main OTA is the gmc_ota cell itself
     set pair [lucidgmc::sizes::get $sizes gmc_ota in]
@@ -223,7 +235,6 @@ proc lucidgmc::netlist::lin_ota {sizes trims} {
     lappend lines ".subckt lin_ota VDD VSS INP INN OUTP OUTN VCM cmfb_mo cmfb_mi cmfb_ao cmfb_ai $rc_gates $bal_gates"
 
     set r1 [lucidgmc::sizes::get $sizes $c r1]
-    set half [dict create $c [dict create half $r1]]
     foreach side {P N} opposite {N P} {
         set s [string tolower $side]
         set o [string tolower $opposite]
@@ -231,8 +242,8 @@ proc lucidgmc::netlist::lin_ota {sizes trims} {
         # direct path, R1 as two strings joined at their middle
         lappend lines "* side $side"
         foreach string {A B} {
-            lappend lines [resistor $half $c half R1${string}$side IN$side t$s]
-            lappend lines [resistor $half $c half R1${string}${side}G t$s m$s]
+            lappend lines [resistor_of $r1 "$c r1" R1${string}$side IN$side t$s]
+            lappend lines [resistor_of $r1 "$c r1" R1${string}${side}G t$s m$s]
         }
 
         # Rc phase network from the tap
