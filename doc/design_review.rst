@@ -584,7 +584,7 @@ These were found by our own runs on the schematic.
      - The runner's KLU count (klu-count, bench-short-tt), which failed the first full run at tt
        with none of its 82 transients on KLU.
    * - ``unset klu`` before ``.noise`` printed "it's a US_SIMVAR!" and ngspice 45 crashed with
-       signal 11 in a later analysis, because it frees the option twice.
+       signal 11 in a later analysis.
      - serious
      - No simulator option is unset. ``option sparse`` switches back before ``.noise``.
      - bench-short-tt runs the deck through noise at tt.

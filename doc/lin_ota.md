@@ -143,8 +143,8 @@ The transients run on KLU and `.noise` on the default solver. `option klu` is gi
 before the search and `option sparse` before `.noise`. The search steps the codes by altering the
 code sources, so it never resets the circuit, and the runner fails the run unless every transient
 logged "Using KLU". Two ngspice 45 traps showed up here: `option` inside a sourced script does not
-reach the circuit, and unsetting a simulator option such as `klu` frees memory twice and crashes a
-later analysis.
+reach the circuit, and unsetting a simulator option such as `klu` prints "it's a US_SIMVAR!" and
+ngspice dies with signal 11 in a later analysis.
 
 ### The search
 
