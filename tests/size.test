@@ -142,8 +142,8 @@ test size-charts-3 {a garbled chart fails, naming the file} -body {
 
 test size-charts-4 {a length without a chart fails, naming the file} -body {
     lucidgmc::size::core [edited specs/ref_ota.tcl length.tcl \
-        "in       \{device nfet_01v8_lvt l 0.5" "in       \{device nfet_01v8_lvt l 0.35"]
-} -returnCodes error -match glob -result {charts: charts/nfet_01v8_lvt_tt_curves.csv has no curve at L = 0.35 um}
+        "in       \{device nfet_01v8_lvt l 0.5" "in       \{device nfet_01v8_lvt l 0.45"]
+} -returnCodes error -match glob -result {charts: charts/nfet_01v8_lvt_tt_curves.csv has no curve at L = 0.45 um}
 
 # lookups, on a column that rises and one that falls
 
