@@ -30,7 +30,7 @@ netlist stage writes every cell from design/lin_ota.sizes.tcl.
 | Geff over the pair's gm (alpha) | 0.372 |
 | k1, u of the loaded network | 0.731, 0.956 |
 | Geff | 0.933 mS (single-ended gm basis), a gain of 0.78 into the 2 kΩ load at 10 MHz |
-| differential input resistance | 2.2 kΩ |
+| differential input resistance | 2.2 kΩ (the sizing stage's figure, before the trims' branches) |
 
 | cell | contents |
 |---|---|
@@ -236,13 +236,14 @@ On the schematic, five corners at once on eight cores of this machine:
 | form | transients per corner | time per corner (s) |
 |---|---|---|
 | short (CI) | 3 | 17.6 to 26.0 |
-| recorded pair alone | 1 | 7.5 to 10.3 |
+| recorded pair alone | 1 | 6.5 to 7.8 |
 | full | 8 | 41.6 to 44.0 |
 | full at tt with both sweeps | 82 | 411 |
 
-From the first two rows a transient of `lin_ota` with its `ref_ota` costs about 5 s on the
+From the first two rows a transient of `lin_ota` with its `ref_ota` costs 5 to 10 s on the
 schematic, and the rest of a run (operating point, four AC sweeps, noise and reading the models)
-about 3 to 5 s.
+2 to 3 s. In `signoff run signoff/lin_ota.toml`, with the 30 mismatch samples beside the corners, a
+corner took 16.6 to 17.1 s and a sample 6.5 to 10.6 s.
 
 ### CI time on the extracted netlist
 
