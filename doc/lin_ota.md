@@ -42,11 +42,11 @@ netlist stage writes every cell from design/lin_ota.sizes.tcl.
 |---|---|
 | VDD, VSS | supplies |
 | INP, INN, OUTP, OUTN | signal |
-| VCM | gate and aux output common mode; takes the aux common-mode imbalance current (−0.9 to 6.9 µA over the corners) |
+| VCM | common mode of the gates and the aux outputs, which also takes the aux common-mode imbalance current (−0.9 to 6.9 µA over the corners) |
 | cmfb_mo, cmfb_mi | main OTA's CMFB loop, joined by the user |
 | cmfb_ao, cmfb_ai | aux OTA's CMFB loop, joined by the user |
-| rc0 to rc5 | Rc code, 0 or VDD; a high bit shortens Rc |
-| bal0 to bal3 | balance code, 0 or VDD; a high bit raises k2 |
+| rc0 to rc5 | Rc code at 0 or VDD, where a high bit shortens Rc |
+| bal0 to bal3 | balance code at 0 or VDD, where a high bit raises k2 |
 
 The sizes file gives the main and aux pairs apart (`in_main`, `in_aux`), equal in the design. The
 main pair must equal `gmc_ota`'s, and an aux pair that differs gets a cell of its own,
