@@ -58,9 +58,9 @@ source $ROOT/benches/lin_ota_codes.ctl
 op
 
 * supply and every pin current, and the DC current into VCM
-let lin_codes_ua = abs(i(vrc0)) + abs(i(vrc1)) + abs(i(vrc2)) + abs(i(vrc3)) + abs(i(vrc4)) + abs(i(vrc5))
-let lin_codes_ua = lin_codes_ua + abs(i(vbal0)) + abs(i(vbal1)) + abs(i(vbal2)) + abs(i(vbal3))
-let idd_ma = 1000 * (-i(vdd) + abs(i(vcm)) + abs(i(ep)) + abs(i(en)) + lin_codes_ua)
+let lin_codes_a = abs(i(vrc0)) + abs(i(vrc1)) + abs(i(vrc2)) + abs(i(vrc3)) + abs(i(vrc4)) + abs(i(vrc5))
+let lin_codes_a = lin_codes_a + abs(i(vbal0)) + abs(i(vbal1)) + abs(i(vbal2)) + abs(i(vbal3))
+let idd_ma = 1000 * (-i(vdd) + abs(i(vcm)) + abs(i(ep)) + abs(i(en)) + lin_codes_a)
 print idd_ma
 let ivcm_ua = -1e6 * i(vcm)
 print ivcm_ua
@@ -75,7 +75,6 @@ set loopgain_vsource = vprbm
 set loopgain_isource = iprbm
 source $ROOT/benches/loopgain.ctl
 set lin_main_crosses = $loopgain_crosses
-set lin_main_peak = "$loopgain_peak_db"
 if $loopgain_crosses eq 1
   set lin_main_pm = "$loopgain_pm_deg"
   echo cmfb_main_unity_hz = $loopgain_unity_hz

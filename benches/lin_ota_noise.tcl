@@ -88,7 +88,7 @@ proc lin_ota_noise::deck {corner bal rc} {
     foreach cell {gmc_ota gmc_bias rc_ladder bal_ladder lin_ota} {
         lappend lines ".include \"[file join $root build cells $cell.spice]\""
     }
-    lappend lines ".include \"[file join $root tests cases lin_ota_dut.inc]\""
+    lappend lines ".include \"[file join $root benches lin_ota_dut.inc]\""
     lappend lines ".control" "set lin_rc_bits = 6" "set lin_bal_bits = 4" "let lin_bal = $bal" "let lin_rc = $rc"
     lappend lines "source [file join $root benches lin_ota_codes.ctl]"
     lappend lines "noise v(outp, outn) vt2 lin 1 10Meg 10Meg 1" "setplot noise1" "print all"

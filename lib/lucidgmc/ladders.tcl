@@ -35,21 +35,19 @@ proc lucidgmc::ladders::check_spec {path trims} {
     }
 }
 
-# Kit figures the ladders need, from one ngspice run at tt: res_high_po against length at each
-# width (slope and end resistance), MIM capacitance per um2, and each switch finger's on-resistance
-# (the Rc switch with its source at VSS, the balance switch with its source at VCM).
+# Kit figures the ladders need, at tt: res_high_po against length at each width (slope and end
+# resistance), MIM capacitance per um2, and each switch finger's on-resistance (the Rc switch with
+# its source at VSS, the balance switch with its source at VCM).
 proc lucidgmc::ladders::kit_figures {trims kit vdd vcm} {
-    set lib [lucidgmc::charts::library $kit]
     set widths [list [dict get $trims rc segment_w] [dict get $trims balance branch_w]]
-    set lines [list "* lucid-gmc size: ladder parts" ".lib \"$lib\" tt" ".temp 27" "V1 a 0 0.1"]
-    set index 0
+    set pieces {}
     foreach width $widths {
-        set model [lucidgmc::netlist::resistor_model $width]
-        foreach length {2 12} {
-            incr index
-            lappend lines "Vm$index a r$index 0" "X$index r$index 0 0 $model L=$length"
-        }
+        lappend pieces [list $width 2] [list $width 12]
     }
+    set ohms [lucidgmc::size::unit_resistances $pieces $kit]
+
+    set lib [lucidgmc::charts::library $kit]
+    set lines [list "* lucid-gmc size: ladder capacitor and switches" ".lib \"$lib\" tt" ".temp 27"]
     lappend lines "Vc c 0 dc 0 ac 1" "Xc c 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20"
     set rc_switch [dict get $trims rc switch]
     set balance_switch [dict get $trims balance switch]
@@ -59,27 +57,21 @@ proc lucidgmc::ladders::kit_figures {trims kit vdd vcm} {
             L=[dict get $entry l] W=[dict get $entry w] nf=1"
     }
     lappend lines ".control" "op"
-    for {set i 1} {$i <= $index} {incr i} {
-        lappend lines "let ohm_$i = 0.1 / i(vm$i)" "print ohm_$i"
-    }
     lappend lines "let switch_1 = 1m / i(vd1)" "let switch_2 = 1m / i(vd2)" "print switch_1" "print switch_2"
     lappend lines "ac lin 1 1Meg 1Meg" "let farad_1 = -imag(i(vc)) / (2 * pi * 1Meg) / 400" "print farad_1"
     lappend lines ".endc" ".end"
 
-    set collect [list apply {{count folder} {
-        list [lucidgmc::size::read_printed $count ohm $folder] \
-            [lucidgmc::size::read_printed 2 switch $folder] \
-            [lucidgmc::size::read_printed 1 farad $folder]
-    }} $index]
+    set collect {apply {{folder} {
+        list [lucidgmc::size::read_printed 2 switch $folder] [lucidgmc::size::read_printed 1 farad $folder]
+    }}}
     set job [dict create name ladders deck "[join $lines \n]\n" collect $collect]
-    lassign [lindex [lucidgmc::runs::batches size [list $job] [file join build runs size] 1] 0] ohms switches farads
+    lassign [lindex [lucidgmc::runs::batches size [list $job] [file join build runs size] 1] 0] switches farads
 
     set figures [dict create farad_per_um2 [lindex $farads 0] \
         rc_switch_ohm [expr {abs([lindex $switches 0])}] balance_switch_ohm [expr {abs([lindex $switches 1])}]]
-    foreach {part width} [list rc [lindex $widths 0] balance [lindex $widths 1]] {
-        set short [expr {abs([lindex $ohms 0])}]
-        set long [expr {abs([lindex $ohms 1])}]
-        set ohms [lrange $ohms 2 end]
+    foreach part {rc balance} width $widths {
+        set short [expr {abs([dict get $ohms [list $width 2]])}]
+        set long [expr {abs([dict get $ohms [list $width 12]])}]
         set slope [expr {($long - $short) / 10.0}]
         dict set figures $part slope $slope
         dict set figures $part end [expr {$short - 2.0 * $slope}]
@@ -100,18 +92,11 @@ proc lucidgmc::ladders::ohm_at {line length} {
     return [expr {[dict get $line end] + [dict get $line slope] * $length}]
 }
 
-# k2 of the divider with top and bottom conductances and the balance code's added bottom conductance
-proc lucidgmc::ladders::k2_at {top bottom fixed step code} {
-    set g_top [expr {$top + $fixed}]
-    return [expr {$g_top / ($g_top + $bottom + $code * $step)}]
-}
-
 # Rc: binary segments of one LSB each, bit k of 2^k segments in series and bypassed by a switch of
 # 2^(bits-1-k) fingers, so every bit's switch is the same share of its segments. The bits run from
 # the MSB at the capacitor to the LSB at VSS, so the widest switch sits where its capacitance
-# does not load the network. The capacitor
-# puts x = 2 pi f Rc C at 1 in the middle of the code range, where a step of Rc moves the phase
-# and leaves the magnitude alone to first order.
+# does not load the network. The capacitor puts x = 2 pi f Rc C at 1 in the middle of the code
+# range, where a step of Rc moves the phase and leaves the magnitude alone to first order.
 proc lucidgmc::ladders::rc_design {trims figures} {
     set rc [dict get $trims rc]
     set bits [dict get $rc bits]

@@ -8,7 +8,7 @@
 .include $ROOT/build/cells/rc_ladder.spice
 .include $ROOT/build/cells/bal_ladder.spice
 .include $ROOT/build/cells/lin_ota.spice
-.include $ROOT/tests/cases/lin_ota_dut.inc
+.include $ROOT/benches/lin_ota_dut.inc
 .control
 set lin_rc_bits = 6
 set lin_bal_bits = 4
