@@ -13,6 +13,6 @@ set charts {
     devices {
         nfet_01v8_lvt {{l 0.5 w 5} {l 1 w 5} {l 0.35 w 5}}
         nfet_01v8     {{l 1 w 5} {l 0.5 w 5} {l 2 w 5} {l 0.15 w 5}}
-        pfet_01v8     {{l 1 w 5} {l 0.5 w 5} {l 20 w 0.42} {l 0.15 w 5}}
+        pfet_01v8     {{l 1 w 5} {l 0.5 w 5} {l 20 w 0.42} {l 0.15 w 5} {l 2 w 5}}
     }
 }
