@@ -13,29 +13,29 @@ set spec {
     swing        0.1
     headroom_min 0.05
     budgets      {gmc_ota_ma 0.52 bias_ma 0.10 total_ma 0.62 low_r_rise 1.25}
-    bias         {ib_ua 14 k 4}
+    bias         {ib_ua 14 k {4 8 16} spread 0.022}
     trade        {gm_id {10 12 14 16 18 20 22}}
 
     gmc_ota {
         in       {device nfet_01v8_lvt l 0.5 w 5 gm_id 16 vds 0.9 vsb 0.27}
-        tail     {device nfet_01v8 l 1 w 5 ratio 24 vds 0.27 vsb 0}
-        src_p    {device pfet_01v8 l 1 w 6 ratio 14.4 vds 0.355 vsb 0}
+        tail     {device nfet_01v8 l 2 w 4.2 ratio 22 vds 0.27 vsb 0}
+        src_p    {device pfet_01v8 l 2 w 6 ratio 13.8 vds 0.355 vsb 0}
         src_c    {device pfet_01v8 l 0.5 w 5 ratio 3 vds 0.355 vsb 0}
         casc_p   {device pfet_01v8 l 0.5 w 5 gm_id 10.6 vds 0.55 vsb 0.355}
         casc_n   {device nfet_01v8 l 0.5 w 5 gm_id 12.5 vds 0.6 vsb 0.27}
-        sink     {device nfet_01v8 l 1 w 2.5 ratio 6 vds 0.27 vsb 0}
+        sink     {device nfet_01v8 l 2 w 2.1 ratio 5.5 vds 0.27 vsb 0}
         cm_in    {device nfet_01v8_lvt l 0.5 w 2 gm_id 15 vds 0.38 vsb 0.24}
-        cm_tail  {device nfet_01v8 l 1 w 2.5 ratio 3 vds 0.24 vsb 0}
+        cm_tail  {device nfet_01v8 l 2 w 2.1 ratio 2.75 vds 0.24 vsb 0}
         cm_load  {device pfet_01v8 l 0.5 w 2.5 gm_id 7.8 vds 0.9 vsb 0}
         cm_sense {device res_high_po w 1.41 l 20 n 2}
     }
     gmc_bias {
-        core_n   {device nfet_01v8_lvt l 0.5 w 2 gm_id 11.2 vds 0.67 vsb 0}
-        core_nk  {device nfet_01v8_lvt l 0.5 w 2 vds 0.44}
-        core_p   {device pfet_01v8 l 1 w 5 gm_id 6.8 vds 0.9 vsb 0}
-        res      {device res_high_po w 1.41 l 5.1}
-        out_p    {device pfet_01v8 l 1 w 5 ratio 1 vds 0.9 vsb 0}
-        diode_n  {device nfet_01v8 l 1 w 2.5 gm_id 12 vds 0.8 vsb 0}
+        core_n   {device nfet_01v8 l 2 w 5 gm_id 16 vds 0.67 vsb 0}
+        core_nk  {device nfet_01v8 l 2 w 5 vds 0.44}
+        core_p   {device pfet_01v8 l 2 w 5 gm_id 6.8 vds 0.9 vsb 0}
+        res      {device res_high_po w 1.41 l 5.6}
+        out_p    {device pfet_01v8 l 2 w 5 ratio 1 vds 0.9 vsb 0}
+        diode_n  {device nfet_01v8 l 2 w 2.1 gm_id 12 vds 0.8 vsb 0}
         casc_pd  {device pfet_01v8 l 1 nf 1 vds 0.9 source_vds 0.38}
         casc_nd  {device nfet_01v8 l 2 nf 1 vds 0.9 sink_vds 0.27}
         start_pu {device pfet_01v8 w 0.42 l 20 nf 1}

@@ -24,6 +24,9 @@ namespace eval lucidgmc::size {
         ref_ota.divider}
     # transistors whose drain noise reaches the fold nodes
     variable noisy {gmc_ota.in gmc_ota.src_p gmc_ota.src_c gmc_ota.sink}
+    # OTA currents copied beside each bias sample, with the bias line on their gates
+    variable monte_carlo_roles {gmc_ota.tail vbn gmc_ota.sink vbn gmc_ota.src_p vbp gmc_ota.cm_tail vbn}
+    variable monte_carlo_samples 30
 }
 
 # spec
@@ -34,7 +37,19 @@ proc lucidgmc::size::read_spec {path} {
     variable mirrors
     variable charted
     variable fixed
-    set spec [lucidgmc::read_dict size $path spec $top_keys [list budgets $budget_keys bias {ib_ua k}]]
+    set spec [lucidgmc::read_dict size $path spec $top_keys [list budgets $budget_keys bias {ib_ua k spread}]]
+    set ratios [dict get $spec bias k]
+    if {[llength $ratios] < 1} {
+        error "size: $path: bias k names no ratio"
+    }
+    foreach k $ratios {
+        if {![string is integer -strict $k] || $k < 2} {
+            error "size: $path: the beta multiplier's K must be a whole number of 2 or more, not '$k'"
+        }
+    }
+    if {![lucidgmc::spread::positive [dict get $spec bias spread]]} {
+        error "size: $path: bias spread is not a positive number"
+    }
     foreach {role reference} $mirrors {
         need $path $spec $role {device l w ratio vds vsb}
     }
@@ -120,11 +135,15 @@ proc lucidgmc::size::read_printed {count prefix folder} {
 # bias
 
 # The beta multiplier's current at CORNER: VGS of the diode at ib equals VGS of the K-times device
-# at ib over its source resistor, ib R above VSS.
-proc lucidgmc::size::beta_current {spec charts corner sizes resistance} {
+# at ib over its source resistor, ib R above VSS. OFFSETS may raise the diode's threshold (vt, in
+# V), scale its current against the K-times device's (ratio, the PMOS mirror's error) and scale
+# the resistor (resistor), for the mismatch sensitivities.
+proc lucidgmc::size::beta_current {spec charts corner sizes resistance {offsets {}}} {
+    set offsets [dict merge {vt 0.0 ratio 1.0 resistor 1.0} $offsets]
+    set resistance [expr {$resistance * [dict get $offsets resistor]}]
     set diode [role $spec gmc_bias.core_n]
     set scaled [role $spec gmc_bias.core_nk]
-    set width1 [effective $sizes gmc_bias.core_n]
+    set width1 [expr {[effective $sizes gmc_bias.core_n] / [dict get $offsets ratio]}]
     set width2 [effective $sizes gmc_bias.core_nk]
     # between a tenth of a microamp and the densest charted row of the diode, or the current that
     # takes the source resistor past the charts' VSB
@@ -136,12 +155,13 @@ proc lucidgmc::size::beta_current {spec charts corner sizes resistance} {
     }
     set low 1e-7
     set high [expr {min(0.9 * $densest * $width1, 0.29 / $resistance)}]
-    if {[beta_error $charts $corner $diode $scaled $width1 $width2 $resistance $high] > 0} {
+    set vt [dict get $offsets vt]
+    if {[beta_error $charts $corner $diode $scaled $width1 $width2 $resistance $high $vt] > 0} {
         error "size: the beta multiplier has no solution below [format %.3g $high] A at $corner"
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        if {[beta_error $charts $corner $diode $scaled $width1 $width2 $resistance $middle] > 0} {
+        if {[beta_error $charts $corner $diode $scaled $width1 $width2 $resistance $middle $vt] > 0} {
             set low $middle
         } else {
             set high $middle
@@ -150,13 +170,13 @@ proc lucidgmc::size::beta_current {spec charts corner sizes resistance} {
     return [expr {sqrt($low * $high)}]
 }
 
-proc lucidgmc::size::beta_error {charts corner diode scaled width1 width2 resistance current} {
+proc lucidgmc::size::beta_error {charts corner diode scaled width1 width2 resistance current {vt 0.0}} {
     set drop [expr {$current * $resistance}]
     set vgs1 [dict get [lucidgmc::charts::point $charts [dict get $diode device] $corner \
         [dict get $diode l] [dict get $diode vds] 0 id_w [expr {$current / $width1}]] vgs]
     set vgs2 [dict get [lucidgmc::charts::point $charts [dict get $scaled device] $corner \
         [dict get $scaled l] [dict get $scaled vds] $drop id_w [expr {$current / $width2}]] vgs]
-    return [expr {$vgs1 - $vgs2 - $drop}]
+    return [expr {$vgs1 + $vt - $vgs2 - $drop}]
 }
 
 # fingers
@@ -233,17 +253,13 @@ proc lucidgmc::size::bias_point {spec charts sizes name current {corner tt}} {
 
 # Every role's size and current at tt. FACTORS holds, per role, ngspice's current over the
 # charts' at the same gate voltage from an earlier pass, or nothing on the first.
-proc lucidgmc::size::design {spec charts units {factors {}}} {
+proc lucidgmc::size::design {spec charts units k {factors {}}} {
     variable mirrors
     set sizes [dict create]
 
     # bias core at the target current, then the resistor that gives it
     set target [expr {[dict get $spec bias ib_ua] * 1e-6}]
     size_at_gm_id $spec $charts $factors sizes gmc_bias.core_n $target
-    set k [dict get $spec bias k]
-    if {![string is integer -strict $k] || $k < 2} {
-        error "size: the beta multiplier's K must be a whole number of 2 or more"
-    }
     set diode [role $spec gmc_bias.core_n]
     set scaled [role $spec gmc_bias.core_nk]
     set nf [expr {$k * [dict get $sizes gmc_bias.core_n nf]}]
@@ -332,7 +348,7 @@ proc lucidgmc::size::design {spec charts units {factors {}}} {
     }
 
     return [dict create sizes $sizes currents $currents ib $ib ib_target $target \
-        resistance $resistance]
+        resistance $resistance k $k]
 }
 
 # operating points
@@ -417,6 +433,210 @@ proc lucidgmc::size::headroom {spec charts design corner} {
 
 proc lucidgmc::size::clamp {value low high} {
     return [expr {min(max($value, $low), $high)}]
+}
+
+# spread
+
+# Relative one-sigma mismatch of one res_high_po unit {w l}, from COPIES units in one ngspice run
+# of the kit's mismatch models at tt with a fixed seed. Each copy draws its own sample.
+proc lucidgmc::size::resistor_spread {unit kit {copies 100}} {
+    lassign $unit width length
+    set model [lucidgmc::netlist::resistor_model $width]
+    set lines [list "* lucid-gmc size: res_high_po unit mismatch" \
+        ".lib \"[lucidgmc::charts::library $kit]\" tt_mm" ".option seed=1" ".temp 27" "V1 a 0 0.1"]
+    for {set i 1} {$i <= $copies} {incr i} {
+        lappend lines "Vm$i a r$i 0" "X$i r$i 0 0 $model L=$length"
+    }
+    lappend lines ".control" "op"
+    for {set i 1} {$i <= $copies} {incr i} {
+        lappend lines "let ohm_$i = 0.1 / i(vm$i)" "print ohm_$i"
+    }
+    lappend lines ".endc" ".end"
+    set job [dict create name resistor_spread deck "[join $lines \n]\n" \
+        collect [list [namespace current]::read_printed $copies ohm]]
+    set values [lindex [lucidgmc::runs::batches size [list $job] [file join build runs size] 1] 0]
+    return [relative_sigma $values]
+}
+
+# Sample standard deviation over the mean
+proc lucidgmc::size::relative_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "size: a spread needs two values or more, not $count"
+    }
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
+    return [expr {sqrt($squares / ($count - 1)) / abs($mean)}]
+}
+
+# One-sigma threshold offset (V) of a sized role
+proc lucidgmc::size::role_sigma {spec sizes kit name} {
+    set entry [role $spec $name]
+    return [lucidgmc::spread::sigma_vt $kit [dict get $entry device] \
+        [expr {[dict get $sizes $name width] * 1e6}] [dict get $entry l]]
+}
+
+# Predicted one-sigma spread of the bias currents at tt, by the threshold offset of every device
+# on each current's path and the bias resistor's own error. The beta multiplier's current moves
+# with its two NMOS devices, the ratio of its PMOS mirror and its resistor, by sensitivities taken
+# from the charts. MB4's offset reaches a copy twice, through the core and through the copy's own
+# ratio, so the terms add per device and not per stage. SIGMA_R is the resistor's relative sigma.
+proc lucidgmc::size::bias_spread {spec charts design kit sigma_r} {
+    variable spread_paths
+    set sizes [dict get $design sizes]
+    set resistance [dict get $design resistance]
+    set ib [beta_current $spec $charts tt $sizes $resistance]
+    set sensitivity [dict create]
+    foreach {name offsets step} {vt {vt 1e-3} 1e-3 ratio {ratio 1.01} 0.01 resistor {resistor 1.01} 0.01} {
+        set moved [beta_current $spec $charts tt $sizes $resistance $offsets]
+        dict set sensitivity $name [expr {($moved / $ib - 1.0) / $step}]
+    }
+
+    # each device's sigma and gm/ID at its own current
+    set currents [dict merge [dict create gmc_bias.out_p $ib] [dict get $design currents]]
+    set sigma [dict create]
+    set gm_id [dict create]
+    foreach name {gmc_bias.core_n gmc_bias.core_nk gmc_bias.core_p gmc_bias.out_p gmc_bias.diode_n
+            gmc_ota.tail gmc_ota.sink gmc_ota.src_p gmc_ota.cm_tail} {
+        dict set sigma $name [role_sigma $spec $sizes $kit $name]
+        dict set gm_id $name [dict get [bias_point $spec $charts $sizes $name [dict get $currents $name]] gm_id]
+    }
+
+    # Coefficients of ln(current) per unit of each source: a threshold offset (V) that lowers its
+    # device's current, or the resistor's relative error. MB3 feeds the diode MB1 and MB4 is the
+    # diode of every PMOS copy.
+    set g_p [dict get $gm_id gmc_bias.core_p]
+    set core [dict create \
+        MB1 [dict get $sensitivity vt] MB2 [expr {-[dict get $sensitivity vt]}] \
+        MB3 [expr {-$g_p * [dict get $sensitivity ratio]}] MB4 [expr {$g_p * [dict get $sensitivity ratio]}] \
+        RB [dict get $sensitivity resistor]]
+    set paths [dict create core $core]
+    set g_5 [dict get $gm_id gmc_bias.out_p]
+    set vbn [dict merge $core [dict create MB4 [expr {[dict get $core MB4] + $g_5}] MB5 [expr {-$g_5}]]]
+    dict set paths vbn $vbn
+    foreach {name reference} {gmc_ota.src_p core gmc_ota.tail vbn gmc_ota.sink vbn gmc_ota.cm_tail vbn} {
+        set g [dict get $gm_id $name]
+        set path [dict get $paths $reference]
+        set diode [expr {$reference eq "core" ? "MB4" : "MB6"}]
+        dict set path $diode [expr {([dict exists $path $diode] ? [dict get $path $diode] : 0.0) + $g}]
+        dict set path own [expr {-$g}]
+        dict set paths $name $path
+    }
+
+    # each source's part of each current, and their quadrature sum
+    set devices [dict create MB1 gmc_bias.core_n MB2 gmc_bias.core_nk MB3 gmc_bias.core_p \
+        MB4 gmc_bias.core_p MB5 gmc_bias.out_p MB6 gmc_bias.diode_n]
+    set parts [dict create]
+    set totals [dict create]
+    dict for {name path} $paths {
+        set list {}
+        dict for {source coefficient} $path {
+            if {$source eq "RB"} {
+                set size $sigma_r
+            } elseif {$source eq "own"} {
+                set size [dict get $sigma $name]
+            } else {
+                set size [dict get $sigma [dict get $devices $source]]
+            }
+            dict set parts $name $source [expr {abs($coefficient) * $size}]
+            lappend list [expr {$coefficient * $size}]
+        }
+        dict set totals $name [lucidgmc::spread::total $list]
+    }
+    set currents [dict create]
+    foreach name {gmc_ota.tail gmc_ota.sink gmc_ota.src_p gmc_ota.cm_tail} {
+        dict set currents $name [dict get $totals $name]
+    }
+    return [dict create sensitivity $sensitivity gm_id $gm_id sigma $sigma parts $parts \
+        core [dict get $totals core] vbn [dict get $totals vbn] currents $currents sigma_r $sigma_r]
+}
+
+# The largest spread of BIAS_SPREAD's currents, as {value name}
+proc lucidgmc::size::worst_spread {spread} {
+    set worst {}
+    dict for {name value} [dict get $spread currents] {
+        if {$worst eq {} || $value > [lindex $worst 0]} {
+            set worst [list $value $name]
+        }
+    }
+    return $worst
+}
+
+# The least K of TRADE (a list of dicts with k and spread) whose largest spread is at or under
+# LIMIT, or "" when none is
+proc lucidgmc::size::choose_ratio {trade limit} {
+    set chosen {}
+    foreach row $trade {
+        set k [dict get $row k]
+        if {[lindex [worst_spread [dict get $row spread]] 0] <= $limit && ($chosen eq {} || $k < $chosen)} {
+            set chosen $k
+        }
+    }
+    return $chosen
+}
+
+# The bias resistor's relative sigma, its units' in series
+proc lucidgmc::size::string_sigma {unit_sigma design} {
+    return [expr {$unit_sigma / sqrt([dict get $design sizes gmc_bias.res n])}]
+}
+
+# The bias currents over SAMPLES copies of gmc_bias, as the netlist stage writes it, each copy
+# driving a tail, a sink, a PMOS source and a CMFB tail of its own at the VDS its spec names. One
+# ngspice run of the kit's mismatch models at tt with a fixed seed, where every copy draws its own
+# sample. Returns each current's mean (A) and relative sigma.
+proc lucidgmc::size::bias_monte_carlo {spec_path spec charts design samples} {
+    variable monte_carlo_roles
+    set folder [file join build runs size monte_carlo]
+    file mkdir $folder
+    set path [file join $folder sizes.tcl]
+    write_file $path [sizes_text $spec_path $spec $charts $design]
+    set sizes [lucidgmc::sizes::read $path]
+
+    set vdd [dict get $spec vdd]
+    set lines [list "* lucid-gmc size: bias currents over mismatch samples" \
+        ".lib \"[lucidgmc::charts::library [dict get $spec kit]]\" tt_mm" ".option seed=1" ".temp 27" \
+        [lucidgmc::netlist::gmc_bias $sizes] "Vdd VDD 0 $vdd" "Vss VSS 0 0"]
+    for {set i 1} {$i <= $samples} {incr i} {
+        lappend lines "Xb$i VDD VSS vbn$i vbp$i vbpc$i vbnc$i gmc_bias"
+        foreach {name gate} $monte_carlo_roles {
+            lassign [split $name .] cell group
+            set entry [lucidgmc::sizes::get $sizes $cell $group]
+            set vds [dict get [role $spec $name] vds]
+            if {[string match p* [dict get $entry device]]} {
+                lappend lines "V${group}_$i d${group}_$i 0 [expr {$vdd - $vds}]" \
+                    [lucidgmc::netlist::mos_of $entry $name ${group}_$i d${group}_$i $gate$i VDD]
+            } else {
+                lappend lines "V${group}_$i d${group}_$i 0 $vds" \
+                    [lucidgmc::netlist::mos_of $entry $name ${group}_$i d${group}_$i $gate$i VSS]
+            }
+        }
+    }
+    lappend lines ".control" "op"
+    foreach {name gate} $monte_carlo_roles {
+        set group [lindex [split $name .] 1]
+        for {set i 1} {$i <= $samples} {incr i} {
+            lappend lines "let ${group}_$i = abs(i(v${group}_$i))" "print ${group}_$i"
+        }
+    }
+    lappend lines ".endc" ".end"
+    set job [dict create name monte_carlo deck "[join $lines \n]\n" \
+        collect [list [namespace current]::read_monte_carlo $samples]]
+    return [lindex [lucidgmc::runs::batches size [list $job] [file join build runs size] 1] 0]
+}
+
+proc lucidgmc::size::read_monte_carlo {samples folder} {
+    variable monte_carlo_roles
+    set result [dict create]
+    foreach {name gate} $monte_carlo_roles {
+        set values [read_printed $samples [lindex [split $name .] 1] $folder]
+        set sum 0.0
+        foreach value $values { set sum [expr {$sum + $value}] }
+        dict set result $name [dict create mean [expr {$sum / $samples}] sigma [relative_sigma $values]]
+    }
+    return $result
 }
 
 # The least of each margin over the corners, with the corner that sets it.
@@ -689,6 +909,7 @@ proc lucidgmc::size::table_text {spec design points noise share} {
 # Size the core, bias and reference of SPEC_PATH from the charts. Returns a dict of the figures.
 proc lucidgmc::size::core {spec_path} {
     variable noisy
+    variable monte_carlo_samples
     set spec [read_spec $spec_path]
     set charts [dict get $spec charts]
     set limits [lucidgmc::limits::read [dict get $spec limits]]
@@ -708,11 +929,27 @@ proc lucidgmc::size::core {spec_path} {
         [list [dict get $spec ref_ota divider w] [dict get $spec ref_ota divider l]]]
     set unit_ohm [unit_resistances [lsort -unique $units] [dict get $spec kit]]
 
+    # The beta multiplier's K: the least of the spec's ratios at which every bias current's
+    # predicted spread meets the spec's, each tried on a pass from the charts alone
+    set kit [dict get $spec kit]
+    set unit_sigma [resistor_spread [lindex $units 0] $kit]
+    set k_trade {}
+    foreach candidate [dict get $spec bias k] {
+        set trial [design $spec $charts $unit_ohm $candidate]
+        lappend k_trade [dict create k $candidate drop [expr {[dict get $trial ib] * [dict get $trial resistance]}] \
+            spread [bias_spread $spec $charts $trial $kit [string_sigma $unit_sigma $trial]]]
+    }
+    set k [choose_ratio $k_trade [dict get $spec bias spread]]
+    if {$k eq {}} {
+        error "size: $spec_path: no K of [dict get $spec bias k] holds every bias current's spread to\
+            [format %.1f [expr {100.0 * [dict get $spec bias spread]}]] %"
+    }
+
     # A first pass from the charts alone. Then ngspice at the charts' gate voltages gives each
     # role's current against the charts' for its own fingers, and the next pass scales each
     # mirror's current by its ratio to the reference's and sets the cascode bias diodes with it.
     # A factor depends on the width it was taken at, so the passes go on until the sizes hold.
-    set design [design $spec $charts $unit_ohm]
+    set design [design $spec $charts $unit_ohm $k]
     set factors [dict create]
     for {set pass 2} {$pass <= 5} {incr pass} {
         set points [dict get [operating_points $spec $charts $design tt] points]
@@ -724,7 +961,7 @@ proc lucidgmc::size::core {spec_path} {
             }
             dict set factors $name $factor
         }
-        set next [design $spec $charts $unit_ohm $factors]
+        set next [design $spec $charts $unit_ohm $k $factors]
         set settled [expr {[sizes_text $spec_path $spec $charts $next] eq [sizes_text $spec_path $spec $charts $design]}]
         set design $next
         if {$settled} break
@@ -797,7 +1034,12 @@ proc lucidgmc::size::core {spec_path} {
     set g_cmfb [expr {[dict get $points gmc_ota.cm_in gm] / 2.0 * [dict get $points gmc_ota.src_c gm]
         / [dict get $points gmc_ota.cm_load gm]}]
 
+    # bias spread, predicted and over mismatch samples
+    set spread [bias_spread $spec $charts $design $kit [string_sigma $unit_sigma $design]]
+    set monte_carlo [bias_monte_carlo $spec_path $spec $charts $design $monte_carlo_samples]
+
     set result [dict create spec_path $spec_path spec $spec design $design factors $factors \
+        k_trade $k_trade spread $spread monte_carlo $monte_carlo unit_sigma $unit_sigma \
         points $points headrooms $headrooms worst $worst currents $currents budgets $budgets \
         noise $noise ota $ota reference_noise $reference share $share im3_dbc $im3 \
         trade $trade_rows unit_ohm $unit_ohm g_cmfb $g_cmfb]
@@ -811,6 +1053,13 @@ proc lucidgmc::size::shortfalls {result} {
     dict for {name check} [dict get $result budgets] {
         lassign $check value limit pass
         if {!$pass} { lappend reasons [format "%s current %.3f mA over its %.3f mA" $name $value $limit] }
+    }
+    if {[dict exists $result spread]} {
+        lassign [worst_spread [dict get $result spread]] value name
+        set limit [dict get $result spec bias spread]
+        if {$value > $limit} {
+            lappend reasons [format "%s spread %.2f %% over its %.2f %%" $name [expr {100.0 * $value}] [expr {100.0 * $limit}]]
+        }
     }
     set floor [dict get $result spec headroom_min]
     dict for {name item} [dict get $result worst] {
@@ -888,6 +1137,8 @@ proc lucidgmc::size::report {result} {
         lappend lines [format "  %-8s %6.3f of %6.3f  %s" $name $value $limit [verdict $pass]]
     }
 
+    lappend lines "" {*}[spread_text $result]
+
     set noise [dict get $result reference_noise]
     lappend lines "" [format "predicted ref_ota noise at 10 MHz: %.1f nV/rtHz (transistors %.1f, of which flicker %.1f; divider %.1f; sense %.1f; load %.1f)" \
         [dict get $noise total] [dict get $noise transistors] [dict get $noise flicker] \
@@ -912,6 +1163,54 @@ proc lucidgmc::size::report {result} {
             [dict get $result factors $name]]
     }
     return [join $lines \n]
+}
+
+proc lucidgmc::size::percent {value} {
+    return [format %.2f [expr {100.0 * $value}]]
+}
+
+# The bias spread's lines of the report
+proc lucidgmc::size::spread_text {result} {
+    variable monte_carlo_samples
+    set roles {gmc_ota.tail gmc_ota.sink gmc_ota.src_p gmc_ota.cm_tail}
+    set spread [dict get $result spread]
+    set k [dict get $result design k]
+    set lines [list [format "bias spread at tt, one sigma in %%, for each K (the least at or under %s %% is taken):" \
+        [percent [dict get $result spec bias spread]]]]
+    set header [format "  %3s %8s %6s" K drop_mV core]
+    foreach name $roles { append header [format " %8s" [lindex [split $name .] 1]] }
+    lappend lines $header
+    foreach row [dict get $result k_trade] {
+        set line [format "  %3d %8.1f %6s" [dict get $row k] [expr {1e3 * [dict get $row drop]}] \
+            [percent [dict get $row spread core]]]
+        foreach name $roles { append line [format " %8s" [percent [dict get $row spread currents $name]]] }
+        lappend lines "$line[expr {[dict get $row k] == $k ? "  chosen" : ""}]"
+    }
+
+    set sensitivity [dict get $spread sensitivity]
+    lappend lines [format "  at K = %d, ib moves %.2f %% per mV of core threshold, %.2f %% per %% of PMOS mirror ratio, %.2f %% per %% of resistor (unit %s %%, %d units)" \
+        $k [expr {0.1 * [dict get $sensitivity vt]}] [dict get $sensitivity ratio] [dict get $sensitivity resistor] \
+        [percent [dict get $result unit_sigma]] [dict get $result design sizes gmc_bias.res n]]
+    set sources {MB1 MB2 MB3 MB4 MB5 MB6 own RB}
+    set header [format "  %-16s" "parts (%)"]
+    foreach source $sources { append header [format " %5s" $source] }
+    lappend lines "$header  total"
+    foreach name [list core {*}$roles] {
+        set line [format "  %-16s" $name]
+        foreach source $sources {
+            append line [format " %5s" [expr {[dict exists $spread parts $name $source]
+                ? [percent [dict get $spread parts $name $source]] : "-"}]]
+        }
+        set total [expr {$name eq "core" ? [dict get $spread core] : [dict get $spread currents $name]}]
+        lappend lines "$line  [percent $total]"
+    }
+    set samples [dict get $result monte_carlo]
+    lappend lines [format "  %-16s %10s %12s %10s" current predicted "$monte_carlo_samples runs" mean_uA]
+    foreach name $roles {
+        lappend lines [format "  %-16s %9s%% %11s%% %10.2f" $name [percent [dict get $spread currents $name]] \
+            [percent [dict get $samples $name sigma]] [expr {1e6 * [dict get $samples $name mean]}]]
+    }
+    return $lines
 }
 
 # The sizing of SPEC_PATH into OUT_PATH, for either design.
