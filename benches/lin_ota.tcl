@@ -97,6 +97,26 @@ proc lin_ota_bench::klu_transients {log figures} {
     return $klu
 }
 
+# Run ngspice on run.sp in FOLDER and return the text of its run.log.
+proc lin_ota_bench::simulate {folder} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp >& run.log} message]
+    cd $here
+    if {[catch {open [file join $folder run.log]} channel]} {
+        error "ngspice left no log in $folder"
+    }
+    set log [read $channel]
+    close $channel
+    if {$status} {
+        foreach line [split $log \n] {
+            if {[regexp -nocase {error} $line]} { puts stderr $line }
+        }
+        error "ngspice failed in $folder: $message"
+    }
+    return $log
+}
+
 proc lin_ota_bench::environment {name {default ""}} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
         return $::env($name)
@@ -173,22 +193,8 @@ proc lin_ota_bench::main {} {
     }
 
     set started [clock milliseconds]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp >& run.log} message]
-    cd $here
+    set log [simulate $folder]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    if {[catch {open [file join $folder run.log]} channel]} {
-        error "ngspice left no log in $folder"
-    }
-    set log [read $channel]
-    close $channel
-    if {$status} {
-        foreach line [split $log \n] {
-            if {[regexp -nocase {error} $line]} { puts stderr $line }
-        }
-        error "ngspice failed in $folder: $message"
-    }
 
     set figures [figures $log]
     set klu [klu_transients $log $figures]
