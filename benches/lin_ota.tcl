@@ -12,6 +12,7 @@ namespace eval lin_ota_bench {
         im3_le_m55 vn_10meg_nv bal_best rc_best transients}
 }
 source [file join $lin_ota_bench::root lib lucidgmc sizes.tcl]
+source [file join $lin_ota_bench::root lib lucidgmc runs.tcl]
 
 # corner, bal, rc rows of a trims file as a dict of corner to {bal rc}
 proc lin_ota_bench::read_trims {path bal_codes rc_codes} {
@@ -97,24 +98,27 @@ proc lin_ota_bench::klu_transients {log figures} {
     return $klu
 }
 
-# Run ngspice on run.sp in FOLDER and return the text of its run.log.
+# Run ngspice on run.sp in FOLDER and return the text of its run.log. ngspice exits 0 after many
+# of its own errors (an alter of a source the deck does not hold, for one), so the log is read
+# for them as the batch runs read theirs.
 proc lin_ota_bench::simulate {folder} {
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b run.sp >& run.log} message]
+    set code [catch {exec ngspice -b run.sp >& run.log} message options]
     cd $here
-    if {[catch {open [file join $folder run.log]} channel]} {
-        error "ngspice left no log in $folder"
+    if {$code == 0} {
+        set status 0
+    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } else {
+        set status "ngspice did not finish: $message"
     }
-    set log [read $channel]
-    close $channel
-    if {$status} {
-        foreach line [split $log \n] {
-            if {[regexp -nocase {error} $line]} { puts stderr $line }
-        }
-        error "ngspice failed in $folder: $message"
+
+    set trouble [lucidgmc::runs::problem $folder $status]
+    if {$trouble ne ""} {
+        error "ngspice failed in $folder: $trouble"
     }
-    return $log
+    return [lucidgmc::runs::log $folder]
 }
 
 proc lin_ota_bench::environment {name {default ""}} {

@@ -158,6 +158,39 @@ test klu-count {every transient must have run on KLU} -body {
         [catch {lin_ota_bench::klu_transients "$sparse$line$sparse$line" {transients 3}} message] $message
 } -result {3 1 {3 transients ran but 2 of them on KLU}}
 
+# the runner's ngspice run, on small decks of its own
+
+proc case_run {name} {
+    global root
+    set channel [open [file join $root tests cases $name.sp]]
+    set deck [read $channel]
+    close $channel
+    set folder [file join $root build runs tests $name]
+    lucidgmc::runs::prepare $folder $deck
+    return $folder
+}
+
+test run-clean {a clean run gives its log} -body {
+    set log [lin_ota_bench::simulate [case_run lin_run_clean]]
+    regexp -line {^rc0_ma = (\S+)} $log -> value
+    set value
+} -result 1.800000e+00
+
+test run-missing-source {a code step on a source the deck does not hold fails, though ngspice exits 0} -body {
+    lin_ota_bench::simulate [case_run lin_run_missing_source]
+} -returnCodes error -match glob -result {ngspice failed in *: ngspice: Error: no such device or model name vnokit}
+
+test run-unset-option {an option unset after it was given fails the run} -body {
+    lin_ota_bench::simulate [case_run lin_run_unset_option]
+} -returnCodes error -match glob -result {ngspice failed in *}
+
+test run-no-deck {a folder without a deck fails} -body {
+    set folder [file join $root build runs tests lin_run_no_deck]
+    file delete -force $folder
+    file mkdir $folder
+    lin_ota_bench::simulate $folder
+} -returnCodes error -match glob -result {ngspice failed in *}
+
 # ladders, against hand calculations on made-up kit figures
 
 set kit_figures {farad_per_um2 2e-15 rc_switch_ohm 400 balance_switch_ohm 1200

@@ -62,4 +62,18 @@ test runs-7 {every run has one thread and signoff's sky130 settings} -body {
     split [string trim $text] \n
 } -result {{set num_threads=1} {set ngbehavior=hsa} {set ng_nomodcheck}}
 
+test runs-8 {the text US_SIMVAR fails a run that exits 0} -body {
+    set folder [file join $scratch simvar]
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel "it's a US_SIMVAR!\nvalue = 1"
+    close $channel
+    lucidgmc::runs::problem $folder 0
+} -result {ngspice: it's a US_SIMVAR!}
+
+test runs-9 {an alter of a source the deck does not hold fails, though ngspice exits 0} -body {
+    lucidgmc::runs::batches test [list [job alter "op\nalter vnokit dc = 2\nop\necho value = 1"]] \
+        [file join $scratch alter] 1
+} -returnCodes error -match glob -result {test: alter: ngspice: Error: no such device or model name vnokit (see *)}
+
 cleanupTests

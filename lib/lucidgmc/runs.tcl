@@ -103,8 +103,11 @@ proc lucidgmc::runs::problem {folder exit_status} {
     if {$exit_status != 0} {
         return "ngspice exited $exit_status"
     }
+    # ngspice 45 prints "it's a US_SIMVAR!" when a simulator option is unset, and its later
+    # analyses can no longer be trusted, so the text fails the run wherever it stands.
     foreach pattern {
         {^\s*(error|fatal)\M.*$}
+        {^.*US_SIMVAR.*$}
         {^.*simulation\(s\) aborted.*$}
         {^.*interrupted due to error.*$}
         {^.*timestep too small.*$}
