@@ -72,7 +72,7 @@ proc lin_ota_bench::figures {log} {
     set figures [dict create]
     foreach line [split $log \n] {
         if {[regexp {^([a-z][a-z0-9_]*) = (\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![lucidgmc::runs::finite $value]} {
                 error "figure $name is not a number: '$value'"
             }
             if {[dict exists $figures $name]} {

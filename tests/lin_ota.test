@@ -151,6 +151,18 @@ test figures-garbled {a figure that is no number fails} -body {
     lin_ota_bench::figures "${required_log}pm_deg2 = nan(x)\n"
 } -returnCodes error -match glob -result {figure pm_deg2 is not a number*}
 
+foreach {name value} {nan nan minus-nan -nan inf inf minus-inf -inf} {
+    test figures-$name "a figure of $value fails" -body {
+        lin_ota_bench::figures [string map [list "pm_deg = 1" "pm_deg = $value"] $required_log]
+    } -returnCodes error -result "figure pm_deg is not a number: '$value'"
+}
+
+test figures-other-spellings {NaN, Inf, infinity and an overflow fail as figures too} -body {
+    lmap value {NaN Inf infinity -Infinity 1e500} {
+        catch {lin_ota_bench::figures [string map [list "pm_deg = 1" "pm_deg = $value"] $required_log]}
+    }
+} -result {1 1 1 1 1}
+
 test klu-count {every transient must have run on KLU} -body {
     set line "Using KLU as Direct Linear Solver\n"
     set sparse "Using SPARSE 1.3 as Direct Linear Solver\n"

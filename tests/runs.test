@@ -76,4 +76,9 @@ test runs-9 {an alter of a source the deck does not hold fails, though ngspice e
         [file join $scratch alter] 1
 } -returnCodes error -match glob -result {test: alter: ngspice: Error: no such device or model name vnokit (see *)}
 
+test runs-10 {finite numbers pass, nan and inf fail in every spelling} -body {
+    list [lmap value {1.5 -2e-3 0 1e300} { lucidgmc::runs::finite $value }] \
+        [lmap value {nan -nan NaN NAN inf -inf Inf -Infinity infinity 1e500 x {}} { lucidgmc::runs::finite $value }]
+} -result {{1 1 1 1} {0 0 0 0 0 0 0 0 0 0 0 0}}
+
 cleanupTests

@@ -4,6 +4,7 @@ namespace eval spice {
     namespace export near
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+source [file join $spice::root lib lucidgmc runs.tcl]
 
 # Run tests/cases/NAME.sp with $ROOT written in as signoff writes it ($PDK_ROOT too), and INIT as extra
 # .spiceinit lines; returns the exit status and the log.
@@ -63,7 +64,7 @@ proc spice::figure {run name} {
     set values [dict get $found $name]
     if {[llength $values] != 1} { error "spice: $name printed [llength $values] times" }
     set value [lindex $values 0]
-    if {![string is double -strict $value]} { error "spice: $name is not a number: '$value'" }
+    if {![lucidgmc::runs::finite $value]} { error "spice: $name is not a number: '$value'" }
     return $value
 }
 

@@ -120,6 +120,12 @@ proc lucidgmc::runs::problem {folder exit_status} {
     return ""
 }
 
+# 1 for a finite number. `string is double` also takes nan and inf in any spelling, and ngspice
+# prints both where an analysis went wrong, so every figure read from a run passes through here.
+proc lucidgmc::runs::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
+}
+
 # Run JOBS, each a dict with name, deck and collect, WORKERS at a time. Worker k runs in
 # ROOT/worker_k. After a batch ends, each run's collect command is called with its folder, and
 # the results come back in the order of JOBS. Any failed run fails the whole call.
