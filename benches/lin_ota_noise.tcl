@@ -39,10 +39,10 @@ proc lin_ota_noise::group_of {path} {
 
 # Input-referred V/rtHz of each group from the log's onoise lines, checked against the total.
 proc lin_ota_noise::shares {log} {
-    if {![regexp -line {^gain_10meg = (\S+)\s*$} $log -> gain] || ![string is double -strict $gain] || $gain <= 0} {
+    if {![regexp -line {^gain_10meg = (\S+)\s*$} $log -> gain] || ![lucidgmc::runs::finite $gain] || $gain <= 0} {
         error "the run printed no gain"
     }
-    if {![regexp -line {^onoise_spectrum = (\S+)\s*$} $log -> total] || ![string is double -strict $total]} {
+    if {![regexp -line {^onoise_spectrum = (\S+)\s*$} $log -> total] || ![lucidgmc::runs::finite $total]} {
         error "the run printed no total output noise"
     }
 
@@ -54,7 +54,7 @@ proc lin_ota_noise::shares {log} {
         if {[regexp {^onoise\.(m\.\S+\.msky130_fd_pr__[a-z0-9_]+)$} $name -> path]
                 || [regexp {^onoise_r\.(\S+)\.x0\.r(body|head)$} $name -> path]
                 || ([regexp {^onoise_r([a-z0-9_]+)$} $name -> path] && ![regexp {_(thermal|1overf)$} $name])} {
-            if {![string is double -strict $value]} {
+            if {![lucidgmc::runs::finite $value]} {
                 error "noise source $name is not a number: '$value'"
             }
             lappend sources $path $value

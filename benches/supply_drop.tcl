@@ -2,6 +2,8 @@
 # Static supply drop: the worst piece of VDD and of VSS against its own port, read from the
 # operating point that the deck wrote to supply_op.raw (ascii). Prints vss_drop_mv and vdd_drop_mv.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib lucidgmc runs.tcl]
+
 proc fail {message} {
     error "supply_drop error: $message"
 }
@@ -36,7 +38,7 @@ proc read_raw {path} {
             values {
                 if {[string trim $line] eq ""} continue
                 set value [lindex $line end]
-                if {![string is double -strict $value]} {
+                if {![lucidgmc::runs::finite $value]} {
                     fail "$path: unparsed value line '$line'"
                 }
                 lappend values $value

@@ -392,6 +392,31 @@ test charts-read-16 {VGS that does not rise fails} -body {
         nfet_01v8_lvt tt
 } -returnCodes error -match glob -result {*vgs 0.1 does not rise from 0.15}
 
+test charts-read-17 {a table value of nan or inf fails} -body {
+    lmap value {nan -nan inf -inf} {
+        list [catch {lucidgmc::charts::load [fixture_copy not_finite \
+            [list replace_line 5 "5e-07,0.9,0,0.2,$value,1,1,1,1,1,1"]] nfet_01v8_lvt tt} message] $message
+    }
+} -match glob -result {{1 {*id_w 'nan' is not a number}} {1 *'-nan'*} {1 *'inf'*} {1 *'-inf'*}}
+
+test charts-read-18 {a crossing of nan or inf fails} -body {
+    lmap value {nan -nan inf -inf} {
+        catch {lucidgmc::charts::load [fixture_copy not_finite_zero {} \
+            [list replace_line 2 "nfet_01v8_lvt,tt,27,5e-07,5e-06,0.9,0,1.36952,1.0105e-05,$value,2.51075,35"]] \
+            nfet_01v8_lvt tt}
+    }
+} -result {1 1 1 1}
+
+test charts-columns-1 {a wrdata value of nan or inf fails, a finite one reads} -body {
+    set path [write_text [file join $::scratch columns good.txt] "0 1.5\n1 -2e-3\n"]
+    set good [lucidgmc::charts::read_columns $path 2 2]
+    set refused [lmap value {nan -nan inf -inf} {
+        set path [write_text [file join $::scratch columns $value.txt] "0 1.5\n1 $value\n"]
+        list [catch {lucidgmc::charts::read_columns $path 2 2} message] [string match "*'$value' is not a number" $message]
+    }]
+    list $good $refused
+} -result {{{0 1.5} {1 -2e-3}} {{1 1} {1 1} {1 1} {1 1}}}
+
 # plots
 
 test charts-plot-1 {gnuplot draws the fixture's device} -body {

@@ -107,6 +107,13 @@ test im3check-log-4 {a figure that is not a number fails} -body {
     lucidgmc::im3check::collect [log_folder garbled [string map {-50.5 nan5} $good_log]]
 } -returnCodes error -match glob -result {im3check: im3_dbc is not a number in *: 'nan5'}
 
+test im3check-log-8 {a figure of nan or inf fails} -body {
+    lmap value {nan -nan inf -inf} {
+        set folder [log_folder not_finite [string map [list -50.5 $value] $good_log]]
+        list [catch {lucidgmc::im3check::collect $folder} message] $message
+    }
+} -match glob -result {{1 {*im3_dbc is not a number*'nan'}} {1 {*'-nan'}} {1 {*'inf'}} {1 {*'-inf'}}}
+
 test im3check-log-5 {a sign of zero fails} -body {
     lucidgmc::im3check::collect [log_folder zero_sign [string map {"sign = -1" "sign = 0"} $good_log]]
 } -returnCodes error -result {im3check: im3_sign is 0, not 1 or -1}

@@ -357,6 +357,15 @@ test noise-garbled {a missing gain or total, or a garbled source, fails} -body {
         $one $two $three
 } -result {1 1 1 {the run printed no gain} {the run printed no total output noise} {noise source onoise_rload is not a number: 'x'}}
 
+test noise-not-finite {a gain, total or source of nan or inf fails} -body {
+    set good "gain_10meg = 0.5\nonoise_spectrum = 3e-9\nonoise_rload = 3e-9\n"
+    lmap {from to} {"gain_10meg = 0.5" "gain_10meg = nan" "onoise_spectrum = 3e-9" "onoise_spectrum = inf"
+            "onoise_rload = 3e-9" "onoise_rload = -nan" "onoise_rload = 3e-9" "onoise_rload = -inf"} {
+        list [catch {lin_ota_noise::shares [string map [list $from $to] $good]} message] $message
+    }
+} -result {{1 {the run printed no gain}} {1 {the run printed no total output noise}}\
+    {1 {noise source onoise_rload is not a number: '-nan'}} {1 {noise source onoise_rload is not a number: '-inf'}}}
+
 test noise-load-hand {the load's share at tt agrees with 4kT/R through the output's own resistance} -body {
     set folder [file join $root build runs tests lin_ota_noise]
     set job [dict create name noise deck [lin_ota_noise::deck tt 8 32] collect {apply {{folder} {

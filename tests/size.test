@@ -145,6 +145,19 @@ test size-charts-4 {a length without a chart fails, naming the file} -body {
         "in       \{device nfet_01v8_lvt l 0.5" "in       \{device nfet_01v8_lvt l 0.45"]
 } -returnCodes error -match glob -result {charts: charts/nfet_01v8_lvt_tt_curves.csv has no curve at L = 0.45 um}
 
+# figures printed by a run
+
+test size-printed-1 {printed values read in order, and nan or inf fails} -body {
+    set folder [file join $::scratch printed]
+    write_text [file join $folder run.log] "ohm_1 = 1200\nohm_2 = 3.5e3\n"
+    set good [lucidgmc::size::read_printed 2 ohm $folder]
+    set refused [lmap value {nan -nan inf -inf} {
+        write_text [file join $folder run.log] "ohm_1 = 1200\nohm_2 = $value\n"
+        catch {lucidgmc::size::read_printed 2 ohm $folder}
+    }]
+    list $good $refused
+} -result {{1200 3.5e3} {1 1 1 1}}
+
 # lookups, on a column that rises and one that falls
 
 set curve [lucidgmc::charts::find_curve [lucidgmc::charts::load charts nfet_01v8_lvt tt] 5e-7 0.9 0]

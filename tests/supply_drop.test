@@ -89,6 +89,14 @@ test supply-garbled-value {a value that is no number fails} -body {
     read_raw [file join [folder_with garbled $text] supply_op.raw]
 } -returnCodes error -match glob -result {*unparsed value line*}
 
+test supply-not-finite {a value of nan or inf fails} -body {
+    lmap value {nan -nan inf -inf} {
+        set text [string map [list 0.003 $value] [raw_text {v(vdd) 1.8 v(vss) 0 v(x.vss__a) 0.003}]]
+        list [catch {read_raw [file join [folder_with not_finite $text] supply_op.raw]} message] \
+            [string match "*unparsed value line*$value*" $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
 test supply-truncated {fewer values than variables fails} -body {
     set text [raw_text {v(vdd) 1.8 v(vss) 0 v(x.vss__a) 0.003}]
     set text [string range $text 0 [string last "\t0.003" $text]]

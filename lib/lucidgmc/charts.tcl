@@ -203,7 +203,7 @@ proc lucidgmc::charts::read_columns {path rows columns} {
             error "charts: $path: a line holds [llength $fields] values instead of $columns"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![lucidgmc::runs::finite $field]} {
                 error "charts: $path: '$field' is not a number"
             }
         }
@@ -531,7 +531,7 @@ proc lucidgmc::charts::read_csv {path header} {
 proc lucidgmc::charts::numeric {path record names} {
     foreach name $names {
         set value [dict get $record $name]
-        if {![string is double -strict $value]} {
+        if {![lucidgmc::runs::finite $value]} {
             error "charts: $path: $name '$value' is not a number"
         }
     }
@@ -557,7 +557,7 @@ proc lucidgmc::charts::load {folder device corner} {
         numeric $curves_file $summary {temp l w vds vsb n is rows}
         foreach name {gm3_zero_vgs gm3_zero_ic} {
             set value [dict get $summary $name]
-            if {$value ne "none" && ![string is double -strict $value]} {
+            if {$value ne "none" && ![lucidgmc::runs::finite $value]} {
                 error "charts: $curves_file: $name '$value' is neither a number nor none"
             }
         }

@@ -145,7 +145,7 @@ proc lucidgmc::im3check::collect {folder} {
             error "im3check: $name printed [expr {[llength $values] / 2}] times in $path"
         }
         set value [lindex $values 1]
-        if {![string is double -strict $value]} {
+        if {![lucidgmc::runs::finite $value]} {
             error "im3check: $name is not a number in $path: '$value'"
         }
         dict set result $name $value

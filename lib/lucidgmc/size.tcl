@@ -109,7 +109,7 @@ proc lucidgmc::size::read_printed {count prefix folder} {
     set values {}
     for {set i 1} {$i <= $count} {incr i} {
         set found [regexp -all -line -inline "^${prefix}_$i = (\\S+)\\s*$" $log]
-        if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        if {[llength $found] != 2 || ![lucidgmc::runs::finite [lindex $found 1]]} {
             error "size: ${prefix}_$i is missing or garbled in [file join $folder run.log]"
         }
         lappend values [lindex $found 1]
