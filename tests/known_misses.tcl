@@ -1,8 +1,12 @@
 # Tests that fail today, listed in tests/known_misses.txt with their reasons
 
+# A test file may set misses::path before sourcing this file to read another list.
 namespace eval misses {
     variable listed [dict create]
-    variable path [file join [file dirname [file normalize [info script]]] known_misses.txt]
+    variable path
+    if {![info exists path]} {
+        set path [file join [file dirname [file normalize [info script]]] known_misses.txt]
+    }
 }
 
 set channel [open $misses::path]
