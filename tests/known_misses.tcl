@@ -18,15 +18,25 @@ foreach line [split [read $channel] \n] {
 close $channel
 ::tcltest::testConstraint knownMiss 0
 
-# A listed test is still run and its outcome printed, but it is counted as skipped. Once it
-# passes it fails instead, so that the list is kept short.
+# A listed test is still run and its outcome printed, but only a wrong result is counted as
+# skipped. A listed test that raises an error fails, because a missing tool or a refused deck is
+# no known miss. Once it passes it fails too, so that the list is kept short.
 proc check {name description body result} {
     if {![dict exists $misses::listed $name]} {
         uplevel 1 [list test $name $description -body $body -result $result]
         return
     }
-    set code [catch {uplevel #0 $body} outcome]
-    if {$code == 0 && $outcome eq $result} {
+    set code [catch {uplevel #0 $body} outcome options]
+
+    # the error as raised, without running the body again
+    if {$code ni {0 2}} {
+        dict unset options -errorstack
+        uplevel 1 [list test $name $description -body [list return -options $options $outcome] \
+            -result $result]
+        return
+    }
+
+    if {$outcome eq $result} {
         uplevel 1 [list test $name $description -body {
             return "passes now, remove it from tests/known_misses.txt"
         } -result {}]
