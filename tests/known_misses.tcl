@@ -9,11 +9,20 @@ namespace eval misses {
     }
 }
 
+# the list, a test name and its reason on each line
 set channel [open $misses::path]
 foreach line [split [read $channel] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} { continue }
-    dict set misses::listed [lindex $line 0] [lrange $line 1 end]
+    if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+        close $channel
+        error "$misses::path: [lindex [split $line] 0] has no reason"
+    }
+    if {[dict exists $misses::listed $name]} {
+        close $channel
+        error "$misses::path: $name is listed twice"
+    }
+    dict set misses::listed $name $reason
 }
 close $channel
 ::tcltest::testConstraint knownMiss 0
@@ -38,7 +47,7 @@ proc check {name description body result} {
 
     if {$outcome eq $result} {
         uplevel 1 [list test $name $description -body {
-            return "passes now, remove it from tests/known_misses.txt"
+            return "passes now, remove it from the list of known misses"
         } -result {}]
         return
     }

@@ -61,11 +61,34 @@ test known-miss-unlisted {an unlisted case is an ordinary test} -body {
     dict get $run counts
 } -result {2 1 0 1}
 
+test known-miss-reason {the reason prints as it is written in the list} -body {
+    set reason {at 50 mV the "best" k2 lies below the null, so {k2} is off; the search finds it}
+    set run [helper_run misses_reason "misses-reason   $reason\n" {
+        check misses-reason {a sum} {expr {1 + 1}} 3
+    }]
+    list [dict get $run counts] \
+        [expr {[string first "known miss: misses-reason ($reason) gave: 2\n" [dict get $run output]] >= 0}]
+} -result {{1 0 1 0} 1}
+
 test known-miss-no-list {a missing list file fails} -body {
     set run [helper_run misses_no_list none {
         check misses-right {a sum} {expr {1 + 1}} 2
     }]
     list [dict get $run status] [dict get $run counts] [string match "*couldn't open*" [dict get $run output]]
+} -result {1 {} 1}
+
+test known-miss-no-reason {a listed test without its reason fails} -body {
+    set run [helper_run misses_no_reason "misses-bare\n" {
+        check misses-bare {a sum} {expr {1 + 1}} 3
+    }]
+    list [dict get $run status] [dict get $run counts] [string match "*misses-bare has no reason*" [dict get $run output]]
+} -result {1 {} 1}
+
+test known-miss-twice {a test listed twice fails} -body {
+    set run [helper_run misses_twice "misses-twice one reason\nmisses-twice another reason\n" {
+        check misses-twice {a sum} {expr {1 + 1}} 3
+    }]
+    list [dict get $run status] [dict get $run counts] [string match "*misses-twice is listed twice*" [dict get $run output]]
 } -result {1 {} 1}
 
 cleanupTests
