@@ -430,4 +430,7 @@ test charts-plot-2 {a missing table fails the plot} -body {
     lucidgmc::plots::draw $fixture/plan.tcl $folder [file join $scratch plots_missing]
 } -returnCodes error -match glob -result {charts: no table *nfet_01v8_lvt_tt_curves.csv}
 
+# The scratch folder goes before cleanupTests looks for files left behind. Run folders under
+# build/runs stay.
+file delete -force $scratch
 cleanupTests

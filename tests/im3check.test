@@ -218,4 +218,7 @@ set verdict [dict get [lindex $large 0] verdict]
 check im3check-large-1 {the lvt pair above its crossing at 100 mV per tone within 1 dB} \
     [list lindex [expr {[dict get $verdict pass] ? "ok" : [dict get $verdict problems]}]] ok
 
+# The scratch folder goes before cleanupTests looks for files left behind. Run folders under
+# build/runs stay.
+file delete -force $scratch
 cleanupTests

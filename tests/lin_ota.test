@@ -382,4 +382,7 @@ test noise-load-hand {the load's share at tt agrees with 4kT/R through the outpu
     spice::near [expr {$output / $hand}] 1.0 0.03
 } -result ok
 
+# The scratch folder goes before cleanupTests looks for files left behind. Run folders under
+# build/runs stay.
+file delete -force $scratch
 cleanupTests

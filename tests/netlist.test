@@ -257,4 +257,7 @@ test netlist-committed {the committed netlists equal freshly written ones} -body
     set differ
 } -result {}
 
+# The scratch folder goes before cleanupTests looks for files left behind. Run folders under
+# build/runs stay.
+file delete -force $scratch
 cleanupTests

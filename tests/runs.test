@@ -81,4 +81,7 @@ test runs-10 {finite numbers pass, nan and inf fail in every spelling} -body {
         [lmap value {nan -nan NaN NAN inf -inf Inf -Infinity infinity 1e500 x {}} { lucidgmc::runs::finite $value }]
 } -result {{1 1 1 1} {0 0 0 0 0 0 0 0 0 0 0 0}}
 
+# The scratch folder goes before cleanupTests looks for files left behind. Run folders under
+# build/runs stay.
+file delete -force $scratch
 cleanupTests

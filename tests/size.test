@@ -348,4 +348,7 @@ test size-core-8 {the beta multiplier's resistor is whole units of its segment} 
         [near [dict get $res ohm] [expr {[dict get $res n] * [dict get $core unit_ohm {1.41 5.1}]}] 1e-6]
 } -result {1 ok}
 
+# The scratch folder goes before cleanupTests looks for files left behind. Run folders under
+# build/runs stay.
+file delete -force $scratch
 cleanupTests

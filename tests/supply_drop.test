@@ -119,4 +119,7 @@ test supply-schematic {a schematic has no pieces and reports no drop} -body {
     main [folder_with schematic [raw_text {v(vdd) 1.8 v(vss) 0}] "* ref_ota"]
 } -output "vss_drop_mv = 0\nvdd_drop_mv = 0\n"
 
+# The scratch folder goes before cleanupTests looks for files left behind. Run folders under
+# build/runs stay.
+file delete -force $scratch
 cleanupTests
