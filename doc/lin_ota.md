@@ -146,6 +146,11 @@ logged "Using KLU". Two ngspice 45 traps showed up here: `option` inside a sourc
 reach the circuit, and unsetting a simulator option such as `klu` prints "it's a US_SIMVAR!" and
 ngspice dies with signal 11 in a later analysis.
 
+ngspice exits 0 after many of its own errors, for example an `alter` of a source the deck does not
+hold. The runner therefore reads the log as the batch runs do (`lucidgmc::runs::problem`) and fails
+the run on an `Error` line or on the text US_SIMVAR, whatever the exit status. A figure printed as
+nan or inf fails the run too.
+
 ### The search
 
 The short form runs in CI. It starts from the corner's codes in design/lin_ota.trims.csv, runs the
