@@ -151,12 +151,57 @@ test figures-garbled {a figure that is no number fails} -body {
     lin_ota_bench::figures "${required_log}pm_deg2 = nan(x)\n"
 } -returnCodes error -match glob -result {figure pm_deg2 is not a number*}
 
+foreach {name value} {nan nan minus-nan -nan inf inf minus-inf -inf} {
+    test figures-$name "a figure of $value fails" -body {
+        lin_ota_bench::figures [string map [list "pm_deg = 1" "pm_deg = $value"] $required_log]
+    } -returnCodes error -result "figure pm_deg is not a number: '$value'"
+}
+
+test figures-other-spellings {NaN, Inf, infinity and an overflow fail as figures too} -body {
+    lmap value {NaN Inf infinity -Infinity 1e500} {
+        catch {lin_ota_bench::figures [string map [list "pm_deg = 1" "pm_deg = $value"] $required_log]}
+    }
+} -result {1 1 1 1 1}
+
 test klu-count {every transient must have run on KLU} -body {
     set line "Using KLU as Direct Linear Solver\n"
     set sparse "Using SPARSE 1.3 as Direct Linear Solver\n"
     list [lin_ota_bench::klu_transients "$sparse$line$line$line" {transients 3}] \
         [catch {lin_ota_bench::klu_transients "$sparse$line$sparse$line" {transients 3}} message] $message
 } -result {3 1 {3 transients ran but 2 of them on KLU}}
+
+# the runner's ngspice run, on small decks of its own
+
+proc case_run {name} {
+    global root
+    set channel [open [file join $root tests cases $name.sp]]
+    set deck [read $channel]
+    close $channel
+    set folder [file join $root build runs tests $name]
+    lucidgmc::runs::prepare $folder $deck
+    return $folder
+}
+
+test run-clean {a clean run gives its log} -body {
+    set log [lin_ota_bench::simulate [case_run lin_run_clean]]
+    regexp -line {^rc0_ma = (\S+)} $log -> value
+    set value
+} -result 1.800000e+00
+
+test run-missing-source {a code step on a source the deck does not hold fails, though ngspice exits 0} -body {
+    lin_ota_bench::simulate [case_run lin_run_missing_source]
+} -returnCodes error -match glob -result {ngspice failed in *: ngspice: Error: no such device or model name vnokit}
+
+test run-unset-option {an option unset after it was given fails the run} -body {
+    lin_ota_bench::simulate [case_run lin_run_unset_option]
+} -returnCodes error -match glob -result {ngspice failed in *}
+
+test run-no-deck {a folder without a deck fails} -body {
+    set folder [file join $root build runs tests lin_run_no_deck]
+    file delete -force $folder
+    file mkdir $folder
+    lin_ota_bench::simulate $folder
+} -returnCodes error -match glob -result {ngspice failed in *}
 
 # ladders, against hand calculations on made-up kit figures
 
@@ -312,6 +357,15 @@ test noise-garbled {a missing gain or total, or a garbled source, fails} -body {
         $one $two $three
 } -result {1 1 1 {the run printed no gain} {the run printed no total output noise} {noise source onoise_rload is not a number: 'x'}}
 
+test noise-not-finite {a gain, total or source of nan or inf fails} -body {
+    set good "gain_10meg = 0.5\nonoise_spectrum = 3e-9\nonoise_rload = 3e-9\n"
+    lmap {from to} {"gain_10meg = 0.5" "gain_10meg = nan" "onoise_spectrum = 3e-9" "onoise_spectrum = inf"
+            "onoise_rload = 3e-9" "onoise_rload = -nan" "onoise_rload = 3e-9" "onoise_rload = -inf"} {
+        list [catch {lin_ota_noise::shares [string map [list $from $to] $good]} message] $message
+    }
+} -result {{1 {the run printed no gain}} {1 {the run printed no total output noise}}\
+    {1 {noise source onoise_rload is not a number: '-nan'}} {1 {noise source onoise_rload is not a number: '-inf'}}}
+
 test noise-load-hand {the load's share at tt agrees with 4kT/R through the output's own resistance} -body {
     set folder [file join $root build runs tests lin_ota_noise]
     set job [dict create name noise deck [lin_ota_noise::deck tt 8 32] collect {apply {{folder} {
@@ -328,4 +382,7 @@ test noise-load-hand {the load's share at tt agrees with 4kT/R through the outpu
     spice::near [expr {$output / $hand}] 1.0 0.03
 } -result ok
 
+# The scratch folder goes before cleanupTests looks for files left behind. Run folders under
+# build/runs stay.
+file delete -force $scratch
 cleanupTests

@@ -103,8 +103,11 @@ proc lucidgmc::runs::problem {folder exit_status} {
     if {$exit_status != 0} {
         return "ngspice exited $exit_status"
     }
+    # ngspice 45 prints "it's a US_SIMVAR!" when a simulator option is unset, and its later
+    # analyses can no longer be trusted, so the text fails the run wherever it stands.
     foreach pattern {
         {^\s*(error|fatal)\M.*$}
+        {^.*US_SIMVAR.*$}
         {^.*simulation\(s\) aborted.*$}
         {^.*interrupted due to error.*$}
         {^.*timestep too small.*$}
@@ -115,6 +118,12 @@ proc lucidgmc::runs::problem {folder exit_status} {
         }
     }
     return ""
+}
+
+# 1 for a finite number. `string is double` also takes nan and inf in any spelling, and ngspice
+# prints both where an analysis went wrong, so every figure read from a run passes through here.
+proc lucidgmc::runs::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
 }
 
 # Run JOBS, each a dict with name, deck and collect, WORKERS at a time. Worker k runs in
