@@ -93,23 +93,8 @@ end
 echo cmfb_aux_dc_db = $loopgain_dc_db
 echo aux_cmfb_peak_db = $loopgain_peak_db
 
-* the phase margin over the loops that cross unity, the worse of them
-let lin_pm = 1e9
-if $lin_main_crosses eq 1
-  let lin_pm = $lin_main_pm
-end
-if $lin_aux_crosses eq 1
-  let lin_pm_aux = $lin_aux_pm
-  if lin_pm_aux lt lin_pm
-    let lin_pm = lin_pm_aux
-  end
-end
-if lin_pm gt 1e8
-  echo lin_ota error: neither CMFB loop crosses unity, so there is no phase margin to judge
-  quit 1
-end
-let pm_deg = lin_pm
-print pm_deg
+* phase margin of the worse loop that crosses unity
+source $ROOT/benches/lin_ota_margin.ctl
 setplot $lin_setup
 
 * Search of the balance and Rc codes on the two-tone transient, every transient on KLU. The option

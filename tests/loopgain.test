@@ -166,4 +166,66 @@ test loopgain-no-probe {a deck without the probe's current source fails} -body {
     list [dict get $run status] [spice::error_line $run loopgain]
 } -match glob -result {1 *no probe sources*}
 
+# lin_ota's pick of the worse CMFB loop (benches/lin_ota_margin.ctl)
+
+proc margin_run {name} {
+    set run [spice::run lin_ota_margin_$name]
+    set printed [spice::figures [dict get $run output]]
+    set margins {}
+    foreach loop {main aux} {
+        if {[dict exists $printed ${loop}_pm_deg]} { lappend margins [spice::figure $run ${loop}_pm_deg] }
+    }
+    return [dict create run $run margins $margins]
+}
+
+test margin-main-less {with both loops crossing the main loop's smaller margin is picked} -body {
+    set found [margin_run main_less]
+    set run [dict get $found run]
+    lassign [dict get $found margins] main aux
+    list [dict get $run status] [near [spice::figure $run pm_deg] $main 1e-4] \
+        [near $main [lindex [known_margin 30 20e3 0.1e-12] 0] 0.2] [expr {$aux > $main + 10}]
+} -result {0 ok ok 1}
+
+test margin-aux-less {with both loops crossing the aux loop's smaller margin is picked} -body {
+    set found [margin_run aux_less]
+    set run [dict get $found run]
+    lassign [dict get $found margins] main aux
+    list [dict get $run status] [near [spice::figure $run pm_deg] $aux 1e-4] \
+        [near $aux [lindex [known_margin 30 20e3 0.1e-12] 0] 0.2] [expr {$main > $aux + 10}]
+} -result {0 ok ok 1}
+
+test margin-main-only {a main loop that crosses alone gives its margin} -body {
+    set found [margin_run main_only]
+    set run [dict get $found run]
+    list [dict get $run status] [llength [dict get $found margins]] \
+        [near [spice::figure $run pm_deg] [lindex [known_margin 10 20e3 0.1e-12] 0] 0.2]
+} -result {0 1 ok}
+
+test margin-aux-only {an aux loop that crosses alone gives its margin} -body {
+    set found [margin_run aux_only]
+    set run [dict get $found run]
+    list [dict get $run status] [llength [dict get $found margins]] \
+        [near [spice::figure $run pm_deg] [lindex [known_margin 10 20e3 0.1e-12] 0] 0.2]
+} -result {0 1 ok}
+
+test margin-neither {with neither loop crossing the run fails and prints no margin} -body {
+    set run [dict get [margin_run neither] run]
+    list [dict get $run status] [spice::error_line $run lin_ota] \
+        [dict exists [spice::figures [dict get $run output]] pm_deg]
+} -match glob -result {1 {*no CMFB loop crosses unity*} 0}
+
+test margin-missing {a loop that was never measured fails the pick} -body {
+    set run [dict get [margin_run missing] run]
+    list [dict get $run status] [spice::error_line $run lin_ota] \
+        [dict exists [spice::figures [dict get $run output]] pm_deg]
+} -match glob -result {1 {*lin_aux_crosses is missing*} 0}
+
+test margin-garbled {a crossing flag other than 0 or 1, or a margin that is no number, fails the pick} -body {
+    set flag [dict get [margin_run flag] run]
+    set margin [dict get [margin_run garbled] run]
+    list [dict get $flag status] [spice::error_line $flag lin_ota] \
+        [dict get $margin status] [spice::error_line $margin lin_ota] \
+        [dict exists [spice::figures "[dict get $flag output][dict get $margin output]"] pm_deg]
+} -match glob -result {1 {*lin_aux_crosses is missing or not 0 or 1} 1 {*lin_aux_pm is missing or no number} 0}
+
 cleanupTests

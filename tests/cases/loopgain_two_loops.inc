@@ -1,4 +1,4 @@
-* two loops like loopgain_loop.inc in one deck, main (crosses unity) and aux (about -10 dB)
+* two loops like loopgain_loop.inc in one deck, their gains main_gain and aux_gain set by the deck
 .subckt loopgain_two_pole a b gain=1
 Rin b 0 20k
 Cin b 0 0.5p
@@ -12,8 +12,8 @@ Co a 0 1p
 
 Vprbm am bm dc 0 ac 0
 Iprbm 0 am dc 0 ac 0
-Xmain am bm loopgain_two_pole gain=10
+Xmain am bm loopgain_two_pole gain={main_gain}
 
 Vprba aa ba dc 0 ac 0
 Iprba 0 aa dc 0 ac 0
-Xaux aa ba loopgain_two_pole gain=0.0474
+Xaux aa ba loopgain_two_pole gain={aux_gain}

@@ -1,4 +1,6 @@
 * loop gain: two probes, aux loop measured before the main loop
+* main crosses unity, aux peaks near -10 dB
+.param main_gain=10 aux_gain=0.0474
 .include $ROOT/tests/cases/loopgain_two_loops.inc
 .control
 set loopgain_vsource = Vprba

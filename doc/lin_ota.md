@@ -138,6 +138,8 @@ One run measures every row at the codes its own search finds and prints each fig
 The loop gains use Tian's probe in each loop (`Vprbm`/`Iprbm`, `Vprba`/`Iprba`). The aux loop sees
 R in parallel with R2 and R1 and never reaches unity, so `benches/loopgain.ctl` reports its peak
 gain, and our own row holds it at or below −6 dB (finding 14).
+`benches/lin_ota_margin.ctl` then takes the smaller margin of the loops that cross as `pm_deg`,
+and the run stops with an error when neither crosses or when a loop's flag or margin is missing.
 
 The transients run on KLU and `.noise` on the default solver. `option klu` is given in the deck
 before the search and `option sparse` before `.noise`. The search steps the codes by altering the
