@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests spice.tcl]
-foreach part {sizes netlist runs charts ladders} {
+foreach part {sizes netlist runs charts ladders limits} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root benches lin_ota.tcl]
@@ -259,13 +259,24 @@ proc schematic_run {name form} {
     return [dict create status $status output $output]
 }
 
+# one short run at tt, shared by the tests that read it
+proc short_tt_run {} {
+    global short_tt
+    if {![info exists short_tt]} {
+        set short_tt [schematic_run lin_ota_short short]
+    }
+    return $short_tt
+}
+
+set limits [lucidgmc::limits::read [file join $root signoff lin_ota.limits.toml]]
+
 test bench-short-tt {the short form at tt measures every row, each transient on KLU} -body {
-    set run [schematic_run lin_ota_short short]
-    set figures [spice::figures [dict get $run output]]
+    set run [short_tt_run]
     list [dict get $run status] [spice::figure $run transients] [spice::figure $run klu_transients] \
         [expr {[spice::figure $run im3_dbc] <= -58}] [expr {[spice::figure $run im3_improvement_db] >= 10}] \
-        [expr {[spice::figure $run vn_10meg_nv] <= 40}] [expr {[spice::figure $run aux_cmfb_peak_db] <= -6}]
-} -result {0 3 3 1 1 1 1}
+        [expr {[spice::figure $run vn_10meg_nv] <= 40}] [expr {[spice::figure $run aux_cmfb_peak_db] <= -6}] \
+        [expr {[spice::figure $run pm_deg] >= [lucidgmc::limits::bound $limits cmfb_pm min]}]
+} -result {0 3 3 1 1 1 1 1}
 
 test bench-solvers {KLU and the default solver give the same IM3 within 0.05 dB} -body {
     set run [spice::run lin_ota_solvers $kit_init]
