@@ -284,17 +284,141 @@ test bench-solvers {KLU and the default solver give the same IM3 within 0.05 dB}
         [regexp -all -line {^Using KLU} [dict get $run output]] [regexp -all -line {^Using SPARSE} [dict get $run output]]
 } -result {0 ok 1 1}
 
+# what each code does, from the AC run of every code
+
+proc codes_ac_run {} {
+    global codes_ac kit_init
+    if {![info exists codes_ac]} {
+        set codes_ac [spice::run lin_ota_codes_ac $kit_init]
+    }
+    return $codes_ac
+}
+
+# The codes that break a ladder's sense: balance codes whose aux weight does not rise over the
+# code before, and Rc codes whose phase step has not the sign of the whole span. A step of no
+# size breaks it too.
+proc codes_against_sense {run bal_codes rc_codes} {
+    set falls {}
+    for {set code 1} {$code < $bal_codes} {incr code} {
+        set before [spice::figure $run bal_[expr {$code - 1}]_weight]
+        if {[spice::figure $run bal_${code}_weight] <= $before} { lappend falls $code }
+    }
+    set first [spice::figure $run rc_0_phase_deg]
+    set span [expr {[spice::figure $run rc_[expr {$rc_codes - 1}]_phase_deg] - $first}]
+    set reversed {}
+    set before $first
+    for {set code 1} {$code < $rc_codes} {incr code} {
+        set phase [spice::figure $run rc_${code}_phase_deg]
+        if {($phase - $before) * $span <= 0} { lappend reversed $code }
+        set before $phase
+    }
+    return [dict create balance $falls rc $reversed]
+}
+
+# Codes 0 and last whose aux weight misses the k2 of TRIMS (bal_k2_first, bal_k2_last) by more
+# than the share TOLERANCE, each as {code weight k2}.
+proc k2_misses {run trims tolerance} {
+    set last [expr {(1 << [dict get $trims bal_bits]) - 1}]
+    set misses {}
+    foreach {code key} [list 0 bal_k2_first $last bal_k2_last] {
+        set k2 [dict get $trims $key]
+        set weight [spice::figure $run bal_${code}_weight]
+        if {abs($weight / $k2 - 1.0) > $tolerance} { lappend misses [list $code $weight $k2] }
+    }
+    return $misses
+}
+
+# a run log of made-up weights and phases for the checks above
+proc code_log {weights phases} {
+    set log ""
+    set code 0
+    foreach weight $weights { append log "bal_${code}_weight = $weight\n"; incr code }
+    set code 0
+    foreach phase $phases { append log "rc_${code}_phase_deg = $phase\n"; incr code }
+    return [dict create status 0 output $log]
+}
+
+proc design_trims {} {
+    global root
+    return [lindex [lucidgmc::read_settings test [file join $root design lin_ota.sizes.tcl] trims] 0]
+}
+
+# The built netlists copied into the scratch folder with the deliberate bug of tests/faults/NAME.patch
+proc faulted_cells {name} {
+    global root scratch
+    set built [glob -nocomplain [file join $root build cells *.spice]]
+    if {$built eq {}} {
+        error "no netlists in build/cells"
+    }
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy {*}$built $folder
+    exec patch --batch --forward -p1 -d $folder -i [file join $root tests faults $name.patch] 2>@1
+    return $folder
+}
+
+test sense-rising {a balance weight that rises and an Rc phase that falls at every code pass} -body {
+    codes_against_sense [code_log {0.36 0.37 0.38} {-0.6 -0.7 -0.9 -1.2}] 3 4
+} -result {balance {} rc {}}
+
+test sense-flat {a step of no size breaks either ladder's sense} -body {
+    codes_against_sense [code_log {0.36 0.37 0.37} {-0.6 -0.7 -0.7 -1.2}] 3 4
+} -result {balance 2 rc 2}
+
+test sense-reversed {a balance code that lowers the weight, or an Rc step against the span, fails} -body {
+    list [codes_against_sense [code_log {0.37 0.36 0.38} {-0.6 -0.7 -0.65 -1.2}] 3 4] \
+        [codes_against_sense [code_log {0.36 0.37 0.38} {-1.2 -0.9 -0.95 -0.6}] 3 4]
+} -result {{balance 1 rc 2} {balance {} rc 2}}
+
+test sense-missing {a code missing from the log fails} -body {
+    codes_against_sense [code_log {0.36 0.37} {-0.6 -0.7 -0.9 -1.2}] 3 4
+} -returnCodes error -result {spice: no bal_2_weight in the log}
+
+test sense-garbled {a weight that is no number fails} -body {
+    codes_against_sense [code_log {0.36 x 0.38} {-0.6 -0.7 -0.9 -1.2}] 3 4
+} -returnCodes error -result {spice: bal_1_weight is not a number: 'x'}
+
+test sense-k2-limit {a weight just inside 1 % of k2 at either end passes, one just past fails} -body {
+    set trims {bal_bits 1 bal_k2_first 0.36 bal_k2_last 0.40}
+    list [k2_misses [code_log {0.363564 0.396040} {}] $trims 0.01] \
+        [llength [k2_misses [code_log {0.363636 0.40} {}] $trims 0.01]] \
+        [llength [k2_misses [code_log {0.36 0.395960} {}] $trims 0.01]]
+} -result {{} 1 1}
+
 test bench-codes-ac {every Rc code moves the direct path's phase but not its weight, every balance code the aux weight but not its phase} -body {
-    set run [spice::run lin_ota_codes_ac $kit_init]
+    set run [codes_ac_run]
     list [dict get $run status] [regexp -line {^Error} [dict get $run output]] \
         [spice::figure $run rc_phase_steps_moved] [spice::figure $run bal_weight_steps_moved]
 } -result {0 0 63 15}
 
 test bench-codes-ac-limits {the Rc code's weight change is under 0.5 % and the balance code's phase spread under 0.1 degree} -body {
-    set run [spice::run lin_ota_codes_ac $kit_init]
+    set run [codes_ac_run]
     list [expr {[spice::figure $run rc_weight_most_pct] < 0.5}] [expr {[spice::figure $run bal_phase_spread_deg] < 0.1}] \
         [expr {[spice::figure $run rc_phase_span_deg] > 1}] [expr {[spice::figure $run bal_weight_span_pct] > 8}]
 } -result {1 1 1 1}
+
+test bench-codes-ac-sense {every balance code raises the aux weight, every Rc code moves the phase one way, and the end weights are the sizes file's k2 within 1 %} -body {
+    set run [codes_ac_run]
+    set trims [design_trims]
+    list [dict get $run status] \
+        [codes_against_sense $run [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]] \
+        [k2_misses $run $trims 0.01]
+} -result {0 {balance {} rc {}} {}}
+
+test bench-codes-ac-balance-swapped {two balance bits swapped fail the sense check, though every code still moves} -body {
+    set run [spice::run lin_ota_codes_ac $kit_init [faulted_cells lin_ota_balance_swap]]
+    set trims [design_trims]
+    list [dict get $run status] [spice::figure $run bal_weight_steps_moved] \
+        [codes_against_sense $run [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]]
+} -result {0 15 {balance {2 6 10 14} rc {}}}
+
+test bench-codes-ac-rc-swapped {two Rc bits swapped fail the sense check, though every code still moves} -body {
+    set run [spice::run lin_ota_codes_ac $kit_init [faulted_cells lin_ota_rc_swap]]
+    set trims [design_trims]
+    list [dict get $run status] [spice::figure $run rc_phase_steps_moved] \
+        [codes_against_sense $run [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]]
+} -result {0 63 {balance {} rc 32}}
 
 # noise split
 

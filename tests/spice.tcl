@@ -5,20 +5,26 @@ namespace eval spice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Run tests/cases/NAME.sp with $ROOT written in as signoff writes it ($PDK_ROOT too), and INIT as extra
-# .spiceinit lines; returns the exit status and the log.
-proc spice::run {name {init {}}} {
+# Run tests/cases/NAME.sp with $ROOT written in as signoff writes it ($PDK_ROOT too, and $CELLS as
+# the folder of netlists, build/cells unless CELLS names another), and INIT as extra .spiceinit
+# lines; returns the exit status and the log.
+proc spice::run {name {init {}} {cells {}}} {
     variable root
     set source [file join $root tests cases $name.sp]
     if {![file readable $source]} {
         error "spice: no deck $source"
     }
     set folder [file join $root build runs tests $name[expr {$init eq {} ? {} : {_init}}]]
+    if {$cells eq {}} {
+        set cells [file join $root build cells]
+    } else {
+        append folder _[file tail $cells]
+    }
     file delete -force $folder
     file mkdir $folder
     set channel [open $source]
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set deck [string map [list {$ROOT} $root {$PDK_ROOT} $pdk_root] [read $channel]]
+    set deck [string map [list {$ROOT} $root {$PDK_ROOT} $pdk_root {$CELLS} $cells] [read $channel]]
     close $channel
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $deck

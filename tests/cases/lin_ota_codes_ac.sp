@@ -3,11 +3,11 @@
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 27
 .param vdd=1.8
-.include $ROOT/build/cells/gmc_ota.spice
-.include $ROOT/build/cells/gmc_bias.spice
-.include $ROOT/build/cells/rc_ladder.spice
-.include $ROOT/build/cells/bal_ladder.spice
-.include $ROOT/build/cells/lin_ota.spice
+.include $CELLS/gmc_ota.spice
+.include $CELLS/gmc_bias.spice
+.include $CELLS/rc_ladder.spice
+.include $CELLS/bal_ladder.spice
+.include $CELLS/lin_ota.spice
 .include $ROOT/benches/lin_ota_dut.inc
 .control
 set lin_rc_bits = 6

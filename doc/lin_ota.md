@@ -115,6 +115,14 @@ code 63, in 63 steps that all move it, while the main gate's weight at 1 kHz cha
 steps, while its phase at 10 MHz stays within 0.066°. The test `bench-codes-ac` in `tests/lin_ota.test` holds
 both.
 
+A count of moving steps does not see a ladder wired out of order, so `bench-codes-ac-sense` also
+holds the sense of each step. Every balance code must raise the aux weight over the code before
+it, every Rc step must move the phase the same way as the whole span, and the weights at balance
+codes 0 and 15 must agree with `bal_k2_first` and `bal_k2_last` of the sizes file within 1 %. Two
+planted faults in `tests/faults` swap balance bits 0 and 1 or Rc bits 4 and 5 in a copy of the
+built netlist, and the check must fail on both (codes 2, 6, 10 and 14 lower k2, and Rc code 32
+turns the phase back).
+
 ## Testbench
 
 `benches/lin_ota.sp` is signoff's bench `ota`. signoff runs it through `benches/lin_ota.tcl`, a
