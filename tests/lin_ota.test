@@ -234,6 +234,77 @@ test ladder-short-piece {a piece under 1 um fails} -body {
     lucidgmc::ladders::length_for {slope 56 end 72} 100
 } -returnCodes error -match glob -result {*would be 0.50 um long, under 1 um}
 
+# the sizing stage's printed report (build/design/lin_ota.size.txt, written by make sizes-check)
+
+proc size_report {{path {}}} {
+    global root
+    if {$path eq {}} {
+        set path [file join $root build design lin_ota.size.txt]
+    }
+    if {![file readable $path]} {
+        error "cannot read $path; make sizes-check writes it"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# k2 at the first and last balance codes, the last code and the largest step in %
+proc report_ladder {text} {
+    set number {([-+0-9.eE]+)}
+    if {![regexp "k2 from $number \\(code 0,\[^)\]*\\) to $number \\(code (\\d+),\[^)\]*\\), largest step $number %" \
+            $text -> first last code step]} {
+        error "the report has no balance ladder line"
+    }
+    foreach value [list $first $last $step] {
+        if {![string is double -strict $value]} { error "the balance ladder line holds '$value'" }
+    }
+    return [dict create first $first last $last code $code step_pct $step]
+}
+
+# the chosen network's row of the network table, by the table's column names
+proc report_chosen {text} {
+    set header [regexp -inline -line {^network\s+n1\s.*$} $text]
+    set row [regexp -inline -line {^chosen\s+\d.*$} $text]
+    if {$header eq {} || $row eq {}} {
+        error "the report has no network table with a chosen row"
+    }
+    set names [lindex $header 0]
+    set values [lindex $row 0]
+    if {[llength $names] != [llength $values]} {
+        error "the chosen row has [llength $values] columns where the table has [llength $names]"
+    }
+    set chosen [dict create]
+    foreach name [lrange $names 1 end] value [lrange $values 1 end] {
+        dict set chosen $name $value
+    }
+    foreach name {main aux} {
+        if {![dict exists $chosen $name] || ![string is double -strict [dict get $chosen $name]]} {
+            error "the chosen row has no number under $name"
+        }
+    }
+    return $chosen
+}
+
+test report-missing {a missing report fails} -body {
+    size_report [file join $scratch none.size.txt]
+} -returnCodes error -match glob -result {cannot read *none.size.txt; make sizes-check writes it}
+
+test report-ladder {the balance ladder line reads, and a report without it or with a garbled figure fails} -body {
+    set line "  k2 from 0.3619 (code 0, -3.49 %) to 0.4068 (code 15, +8.48 %), largest step 0.83 %; switch finger 1163 Ohm"
+    list [report_ladder "Balance: k2 0.3750\n$line\n"] [catch {report_ladder "Balance: k2 0.3750\n"} missing] $missing \
+        [catch {report_ladder [string map {0.4068 0.40.68} $line]} garbled] $garbled
+} -result {{first 0.3619 last 0.4068 code 15 step_pct 0.83} 1 {the report has no balance ladder line} 1 {the balance ladder line holds '0.40.68'}}
+
+test report-chosen {the chosen row reads by column, and a short, garbled or missing row fails} -body {
+    set header "network                n1 n2 nR  main   aux trans  ok"
+    list [report_chosen "$header\nchosen                  1  1  2  17.9  17.2  24.8 yes\n"] \
+        [catch {report_chosen "$header\nchosen                  1  1  2  17.9  17.2 yes\n"} short] $short \
+        [catch {report_chosen "$header\nchosen                  1  1  2  17.9  17,2  24.8 yes\n"} garbled] $garbled \
+        [catch {report_chosen "$header\nchosen: k2 0.3750 built\n"} missing] $missing
+} -result {{n1 1 n2 1 nR 2 main 17.9 aux 17.2 trans 24.8 ok yes} 1 {the chosen row has 7 columns where the table has 8} 1 {the chosen row has no number under aux} 1 {the report has no network table with a chosen row}}
+
 # the bench on the schematic at tt
 
 proc schematic_run {name form} {
@@ -277,6 +348,13 @@ test bench-short-tt {the short form at tt measures every row, each transient on 
         [expr {[spice::figure $run vn_10meg_nv] <= 40}] [expr {[spice::figure $run aux_cmfb_peak_db] <= -6}] \
         [expr {[spice::figure $run pm_deg] >= [lucidgmc::limits::bound $limits cmfb_pm min]}]
 } -result {0 3 3 1 1 1 1 1}
+
+test bench-cmfb-peak-sizing {the aux CMFB peak at tt agrees with the sizing stage's within 1.5 dB} -body {
+    set network [lindex [lucidgmc::read_settings test [file join $root design lin_ota.sizes.tcl] network] 0]
+    # The stage leaves out the output conductances at the error amplifier's load diode and at the
+    # fold node, which take about 0.9 dB. 1.5 dB holds that, where a factor of 2 in loop gain is 6 dB.
+    spice::near [spice::figure [short_tt_run] aux_cmfb_peak_db] [dict get $network cmfb_peak_db] 1.5
+} -result ok
 
 test bench-solvers {KLU and the default solver give the same IM3 within 0.05 dB} -body {
     set run [spice::run lin_ota_solvers $kit_init]
@@ -420,6 +498,22 @@ test bench-codes-ac-rc-swapped {two Rc bits swapped fail the sense check, though
         [codes_against_sense $run [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]]
 } -result {0 63 {balance {} rc 32}}
 
+test bench-codes-ac-ladder-report {the ladder figures the sizing stage prints agree with the AC run of every code} -body {
+    set run [codes_ac_run]
+    set ladder [report_ladder [size_report]]
+    set last [dict get $ladder code]
+    set largest 0.0
+    for {set code 1} {$code <= $last} {incr code} {
+        set step [expr {100.0 * ([spice::figure $run bal_${code}_weight] / [spice::figure $run bal_[expr {$code - 1}]_weight] - 1.0)}]
+        set largest [expr {max($largest, $step)}]
+    }
+    # k2 within 1 % and the step within 5 % of itself. The stage prints the step to 0.01 %, which
+    # is 0.6 % of it, and a factor of 2 in either is far outside.
+    list [spice::near [expr {[spice::figure $run bal_0_weight] / [dict get $ladder first]}] 1.0 0.01] \
+        [spice::near [expr {[spice::figure $run bal_${last}_weight] / [dict get $ladder last]}] 1.0 0.01] \
+        [spice::near [expr {$largest / [dict get $ladder step_pct]}] 1.0 0.05]
+} -result {ok ok ok}
+
 # noise split
 
 test noise-groups {every source path falls in its group, an unknown one fails} -body {
@@ -462,5 +556,24 @@ test noise-load-hand {the load's share at tt agrees with 4kT/R through the outpu
     set hand [expr {sqrt(4 * 1.380649e-23 * 300.15 / 2000) / hypot($conductance, $susceptance)}]
     spice::near [expr {$output / $hand}] 1.0 0.03
 } -result ok
+
+test noise-transistors-sizing {the main and aux OTA transistor noise at tt agrees with the sizing stage's network model} -body {
+    set trims [design_trims]
+    set recorded [lin_ota_bench::read_trims [file join $root design lin_ota.trims.csv] \
+        [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]]
+    lassign [dict get $recorded tt] bal rc
+    set chosen [report_chosen [size_report]]
+
+    set folder [file join $root build runs tests lin_ota_noise_split]
+    set job [dict create name noise deck [lin_ota_noise::deck tt $bal $rc] collect {apply {{folder} {
+        lucidgmc::runs::log $folder
+    }}}]
+    set shares [lin_ota_noise::shares [lindex [lucidgmc::runs::batches noise [list $job] $folder 1] 0]]
+
+    # 10 %: the model refers each OTA's own noise through the network at low frequency, and at
+    # 10 MHz the gain to the main gate is already 6 % lower. A doubled noise power is 41 %.
+    list [spice::near [expr {1e9 * [dict get $shares {main OTA transistors}] / [dict get $chosen main]}] 1.0 0.10] \
+        [spice::near [expr {1e9 * [dict get $shares {aux OTA transistors}] / [dict get $chosen aux]}] 1.0 0.10]
+} -result {ok ok}
 
 cleanupTests

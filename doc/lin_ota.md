@@ -239,6 +239,29 @@ the last on the extracted netlist, and the schematic meets all three. The sizing
 24.8, 22.1 and 33.8. The bias cancels because it reaches both sides alike, and the Rc network costs
 1.5 nV/√Hz of the 8 that the sizing stage kept for it.
 
+### The sizing stage against the schematic
+
+Three of the sizing stage's figures are held against the schematic at tt, each at one point. The
+predictions are read from design/lin_ota.sizes.tcl and from the stage's printed report
+(build/design/lin_ota.size.txt), so the tests follow the sizes when they change.
+
+| figure | sizing stage | schematic at tt | test |
+|---|---|---|---|
+| aux CMFB loop peak | −10.0 dB | −10.9 dB | `bench-cmfb-peak-sizing` |
+| k2 at balance codes 0 and 15 | 0.3619, 0.4068 | 0.3619, 0.4068 | `bench-codes-ac-ladder-report` |
+| largest balance step | 0.83 % | 0.83 % | `bench-codes-ac-ladder-report` |
+| main OTA transistors | 17.9 nV/√Hz | 18.6 nV/√Hz | `noise-transistors-sizing` |
+| aux OTA transistors | 17.2 nV/√Hz | 16.5 nV/√Hz | `noise-transistors-sizing` |
+
+The CMFB peak is 0.9 dB lower on the schematic because the stage leaves out the output
+conductances at the error amplifier's load diode (4 % of the loop gain at tt) and at the fold node
+(6 %).
+
+The stage refers both noise terms through the network at low frequency, and the schematic at
+10 MHz puts the main term 4 % higher and the aux term 4 % lower. At 10 MHz the gain from the input
+to the main gate is 6 % under its low-frequency value, which accounts for most of the main term's
+rise.
+
 ### Run time
 
 On the schematic, five corners at once on eight cores of this machine:
