@@ -2,7 +2,9 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -tmpdir [file join [file dirname $here] build tests] {*}$argv
+# tcltest skips files matching l.*.test unless told otherwise, which would leave out lin_ota.test
+# and loopgain.test.
+configure -testdir $here -tmpdir [file join [file dirname $here] build tests] -notfile {} {*}$argv
 file mkdir [temporaryDirectory]
 
 # Take the totals as runAllTests hands them to its final cleanupTests, which clears them.
