@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests spice.tcl]
-foreach part {sizes netlist runs charts ladders} {
+foreach part {sizes netlist runs charts ladders limits} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root benches lin_ota.tcl]
@@ -279,6 +279,77 @@ test ladder-short-piece {a piece under 1 um fails} -body {
     lucidgmc::ladders::length_for {slope 56 end 72} 100
 } -returnCodes error -match glob -result {*would be 0.50 um long, under 1 um}
 
+# the sizing stage's printed report (build/design/lin_ota.size.txt, written by make sizes-check)
+
+proc size_report {{path {}}} {
+    global root
+    if {$path eq {}} {
+        set path [file join $root build design lin_ota.size.txt]
+    }
+    if {![file readable $path]} {
+        error "cannot read $path; make sizes-check writes it"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# k2 at the first and last balance codes, the last code and the largest step in %
+proc report_ladder {text} {
+    set number {([-+0-9.eE]+)}
+    if {![regexp "k2 from $number \\(code 0,\[^)\]*\\) to $number \\(code (\\d+),\[^)\]*\\), largest step $number %" \
+            $text -> first last code step]} {
+        error "the report has no balance ladder line"
+    }
+    foreach value [list $first $last $step] {
+        if {![string is double -strict $value]} { error "the balance ladder line holds '$value'" }
+    }
+    return [dict create first $first last $last code $code step_pct $step]
+}
+
+# the chosen network's row of the network table, by the table's column names
+proc report_chosen {text} {
+    set header [regexp -inline -line {^network\s+n1\s.*$} $text]
+    set row [regexp -inline -line {^chosen\s+\d.*$} $text]
+    if {$header eq {} || $row eq {}} {
+        error "the report has no network table with a chosen row"
+    }
+    set names [lindex $header 0]
+    set values [lindex $row 0]
+    if {[llength $names] != [llength $values]} {
+        error "the chosen row has [llength $values] columns where the table has [llength $names]"
+    }
+    set chosen [dict create]
+    foreach name [lrange $names 1 end] value [lrange $values 1 end] {
+        dict set chosen $name $value
+    }
+    foreach name {main aux} {
+        if {![dict exists $chosen $name] || ![string is double -strict [dict get $chosen $name]]} {
+            error "the chosen row has no number under $name"
+        }
+    }
+    return $chosen
+}
+
+test report-missing {a missing report fails} -body {
+    size_report [file join $scratch none.size.txt]
+} -returnCodes error -match glob -result {cannot read *none.size.txt; make sizes-check writes it}
+
+test report-ladder {the balance ladder line reads, and a report without it or with a garbled figure fails} -body {
+    set line "  k2 from 0.3619 (code 0, -3.49 %) to 0.4068 (code 15, +8.48 %), largest step 0.83 %; switch finger 1163 Ohm"
+    list [report_ladder "Balance: k2 0.3750\n$line\n"] [catch {report_ladder "Balance: k2 0.3750\n"} missing] $missing \
+        [catch {report_ladder [string map {0.4068 0.40.68} $line]} garbled] $garbled
+} -result {{first 0.3619 last 0.4068 code 15 step_pct 0.83} 1 {the report has no balance ladder line} 1 {the balance ladder line holds '0.40.68'}}
+
+test report-chosen {the chosen row reads by column, and a short, garbled or missing row fails} -body {
+    set header "network                n1 n2 nR  main   aux trans  ok"
+    list [report_chosen "$header\nchosen                  1  1  2  17.9  17.2  24.8 yes\n"] \
+        [catch {report_chosen "$header\nchosen                  1  1  2  17.9  17.2 yes\n"} short] $short \
+        [catch {report_chosen "$header\nchosen                  1  1  2  17.9  17,2  24.8 yes\n"} garbled] $garbled \
+        [catch {report_chosen "$header\nchosen: k2 0.3750 built\n"} missing] $missing
+} -result {{n1 1 n2 1 nR 2 main 17.9 aux 17.2 trans 24.8 ok yes} 1 {the chosen row has 7 columns where the table has 8} 1 {the chosen row has no number under aux} 1 {the report has no network table with a chosen row}}
+
 # the bench on the schematic at tt
 
 proc schematic_run {name form} {
@@ -304,13 +375,31 @@ proc schematic_run {name form} {
     return [dict create status $status output $output]
 }
 
+# one short run at tt, shared by the tests that read it
+proc short_tt_run {} {
+    global short_tt
+    if {![info exists short_tt]} {
+        set short_tt [schematic_run lin_ota_short short]
+    }
+    return $short_tt
+}
+
+set limits [lucidgmc::limits::read [file join $root signoff lin_ota.limits.toml]]
+
 test bench-short-tt {the short form at tt measures every row, each transient on KLU} -body {
-    set run [schematic_run lin_ota_short short]
-    set figures [spice::figures [dict get $run output]]
+    set run [short_tt_run]
     list [dict get $run status] [spice::figure $run transients] [spice::figure $run klu_transients] \
         [expr {[spice::figure $run im3_dbc] <= -58}] [expr {[spice::figure $run im3_improvement_db] >= 10}] \
-        [expr {[spice::figure $run vn_10meg_nv] <= 40}] [expr {[spice::figure $run aux_cmfb_peak_db] <= -6}]
-} -result {0 3 3 1 1 1 1}
+        [expr {[spice::figure $run vn_10meg_nv] <= 40}] [expr {[spice::figure $run aux_cmfb_peak_db] <= -6}] \
+        [expr {[spice::figure $run pm_deg] >= [lucidgmc::limits::bound $limits cmfb_pm min]}]
+} -result {0 3 3 1 1 1 1 1}
+
+test bench-cmfb-peak-sizing {the aux CMFB peak at tt agrees with the sizing stage's within 1.5 dB} -body {
+    set network [lindex [lucidgmc::read_settings test [file join $root design lin_ota.sizes.tcl] network] 0]
+    # The stage leaves out the output conductances at the error amplifier's load diode and at the
+    # fold node, which take about 0.9 dB. 1.5 dB holds that, where a factor of 2 in loop gain is 6 dB.
+    spice::near [spice::figure [short_tt_run] aux_cmfb_peak_db] [dict get $network cmfb_peak_db] 1.5
+} -result ok
 
 test bench-solvers {KLU and the default solver give the same IM3 within 0.05 dB} -body {
     set run [spice::run lin_ota_solvers $kit_init]
@@ -318,17 +407,157 @@ test bench-solvers {KLU and the default solver give the same IM3 within 0.05 dB}
         [regexp -all -line {^Using KLU} [dict get $run output]] [regexp -all -line {^Using SPARSE} [dict get $run output]]
 } -result {0 ok 1 1}
 
+# what each code does, from the AC run of every code
+
+proc codes_ac_run {} {
+    global codes_ac kit_init
+    if {![info exists codes_ac]} {
+        set codes_ac [spice::run lin_ota_codes_ac $kit_init]
+    }
+    return $codes_ac
+}
+
+# The codes that break a ladder's sense: balance codes whose aux weight does not rise over the
+# code before, and Rc codes whose phase step has not the sign of the whole span. A step of no
+# size breaks it too.
+proc codes_against_sense {run bal_codes rc_codes} {
+    set falls {}
+    for {set code 1} {$code < $bal_codes} {incr code} {
+        set before [spice::figure $run bal_[expr {$code - 1}]_weight]
+        if {[spice::figure $run bal_${code}_weight] <= $before} { lappend falls $code }
+    }
+    set first [spice::figure $run rc_0_phase_deg]
+    set span [expr {[spice::figure $run rc_[expr {$rc_codes - 1}]_phase_deg] - $first}]
+    set reversed {}
+    set before $first
+    for {set code 1} {$code < $rc_codes} {incr code} {
+        set phase [spice::figure $run rc_${code}_phase_deg]
+        if {($phase - $before) * $span <= 0} { lappend reversed $code }
+        set before $phase
+    }
+    return [dict create balance $falls rc $reversed]
+}
+
+# Codes 0 and last whose aux weight misses the k2 of TRIMS (bal_k2_first, bal_k2_last) by more
+# than the share TOLERANCE, each as {code weight k2}.
+proc k2_misses {run trims tolerance} {
+    set last [expr {(1 << [dict get $trims bal_bits]) - 1}]
+    set misses {}
+    foreach {code key} [list 0 bal_k2_first $last bal_k2_last] {
+        set k2 [dict get $trims $key]
+        set weight [spice::figure $run bal_${code}_weight]
+        if {abs($weight / $k2 - 1.0) > $tolerance} { lappend misses [list $code $weight $k2] }
+    }
+    return $misses
+}
+
+# a run log of made-up weights and phases for the checks above
+proc code_log {weights phases} {
+    set log ""
+    set code 0
+    foreach weight $weights { append log "bal_${code}_weight = $weight\n"; incr code }
+    set code 0
+    foreach phase $phases { append log "rc_${code}_phase_deg = $phase\n"; incr code }
+    return [dict create status 0 output $log]
+}
+
+proc design_trims {} {
+    global root
+    return [lindex [lucidgmc::read_settings test [file join $root design lin_ota.sizes.tcl] trims] 0]
+}
+
+# The built netlists copied into the scratch folder with the deliberate bug of tests/faults/NAME.patch
+proc faulted_cells {name} {
+    global root scratch
+    set built [glob -nocomplain [file join $root build cells *.spice]]
+    if {$built eq {}} {
+        error "no netlists in build/cells"
+    }
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy {*}$built $folder
+    exec patch --batch --forward -p1 -d $folder -i [file join $root tests faults $name.patch] 2>@1
+    return $folder
+}
+
+test sense-rising {a balance weight that rises and an Rc phase that falls at every code pass} -body {
+    codes_against_sense [code_log {0.36 0.37 0.38} {-0.6 -0.7 -0.9 -1.2}] 3 4
+} -result {balance {} rc {}}
+
+test sense-flat {a step of no size breaks either ladder's sense} -body {
+    codes_against_sense [code_log {0.36 0.37 0.37} {-0.6 -0.7 -0.7 -1.2}] 3 4
+} -result {balance 2 rc 2}
+
+test sense-reversed {a balance code that lowers the weight, or an Rc step against the span, fails} -body {
+    list [codes_against_sense [code_log {0.37 0.36 0.38} {-0.6 -0.7 -0.65 -1.2}] 3 4] \
+        [codes_against_sense [code_log {0.36 0.37 0.38} {-1.2 -0.9 -0.95 -0.6}] 3 4]
+} -result {{balance 1 rc 2} {balance {} rc 2}}
+
+test sense-missing {a code missing from the log fails} -body {
+    codes_against_sense [code_log {0.36 0.37} {-0.6 -0.7 -0.9 -1.2}] 3 4
+} -returnCodes error -result {spice: no bal_2_weight in the log}
+
+test sense-garbled {a weight that is no number fails} -body {
+    codes_against_sense [code_log {0.36 x 0.38} {-0.6 -0.7 -0.9 -1.2}] 3 4
+} -returnCodes error -result {spice: bal_1_weight is not a number: 'x'}
+
+test sense-k2-limit {a weight just inside 1 % of k2 at either end passes, one just past fails} -body {
+    set trims {bal_bits 1 bal_k2_first 0.36 bal_k2_last 0.40}
+    list [k2_misses [code_log {0.363564 0.396040} {}] $trims 0.01] \
+        [llength [k2_misses [code_log {0.363636 0.40} {}] $trims 0.01]] \
+        [llength [k2_misses [code_log {0.36 0.395960} {}] $trims 0.01]]
+} -result {{} 1 1}
+
 test bench-codes-ac {every Rc code moves the direct path's phase but not its weight, every balance code the aux weight but not its phase} -body {
-    set run [spice::run lin_ota_codes_ac $kit_init]
+    set run [codes_ac_run]
     list [dict get $run status] [regexp -line {^Error} [dict get $run output]] \
         [spice::figure $run rc_phase_steps_moved] [spice::figure $run bal_weight_steps_moved]
 } -result {0 0 63 15}
 
 test bench-codes-ac-limits {the Rc code's weight change is under 0.5 % and the balance code's phase spread under 0.1 degree} -body {
-    set run [spice::run lin_ota_codes_ac $kit_init]
+    set run [codes_ac_run]
     list [expr {[spice::figure $run rc_weight_most_pct] < 0.5}] [expr {[spice::figure $run bal_phase_spread_deg] < 0.1}] \
         [expr {[spice::figure $run rc_phase_span_deg] > 1}] [expr {[spice::figure $run bal_weight_span_pct] > 8}]
 } -result {1 1 1 1}
+
+test bench-codes-ac-sense {every balance code raises the aux weight, every Rc code moves the phase one way, and the end weights are the sizes file's k2 within 1 %} -body {
+    set run [codes_ac_run]
+    set trims [design_trims]
+    list [dict get $run status] \
+        [codes_against_sense $run [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]] \
+        [k2_misses $run $trims 0.01]
+} -result {0 {balance {} rc {}} {}}
+
+test bench-codes-ac-balance-swapped {two balance bits swapped fail the sense check, though every code still moves} -body {
+    set run [spice::run lin_ota_codes_ac $kit_init [faulted_cells lin_ota_balance_swap]]
+    set trims [design_trims]
+    list [dict get $run status] [spice::figure $run bal_weight_steps_moved] \
+        [codes_against_sense $run [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]]
+} -result {0 15 {balance {2 6 10 14} rc {}}}
+
+test bench-codes-ac-rc-swapped {two Rc bits swapped fail the sense check, though every code still moves} -body {
+    set run [spice::run lin_ota_codes_ac $kit_init [faulted_cells lin_ota_rc_swap]]
+    set trims [design_trims]
+    list [dict get $run status] [spice::figure $run rc_phase_steps_moved] \
+        [codes_against_sense $run [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]]
+} -result {0 63 {balance {} rc 32}}
+
+test bench-codes-ac-ladder-report {the ladder figures the sizing stage prints agree with the AC run of every code} -body {
+    set run [codes_ac_run]
+    set ladder [report_ladder [size_report]]
+    set last [dict get $ladder code]
+    set largest 0.0
+    for {set code 1} {$code <= $last} {incr code} {
+        set step [expr {100.0 * ([spice::figure $run bal_${code}_weight] / [spice::figure $run bal_[expr {$code - 1}]_weight] - 1.0)}]
+        set largest [expr {max($largest, $step)}]
+    }
+    # k2 within 1 % and the step within 5 % of itself. The stage prints the step to 0.01 %, which
+    # is 0.6 % of it, and a factor of 2 in either is far outside.
+    list [spice::near [expr {[spice::figure $run bal_0_weight] / [dict get $ladder first]}] 1.0 0.01] \
+        [spice::near [expr {[spice::figure $run bal_${last}_weight] / [dict get $ladder last]}] 1.0 0.01] \
+        [spice::near [expr {$largest / [dict get $ladder step_pct]}] 1.0 0.05]
+} -result {ok ok ok}
 
 # noise split
 
@@ -381,6 +610,25 @@ test noise-load-hand {the load's share at tt agrees with 4kT/R through the outpu
     set hand [expr {sqrt(4 * 1.380649e-23 * 300.15 / 2000) / hypot($conductance, $susceptance)}]
     spice::near [expr {$output / $hand}] 1.0 0.03
 } -result ok
+
+test noise-transistors-sizing {the main and aux OTA transistor noise at tt agrees with the sizing stage's network model} -body {
+    set trims [design_trims]
+    set recorded [lin_ota_bench::read_trims [file join $root design lin_ota.trims.csv] \
+        [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]]
+    lassign [dict get $recorded tt] bal rc
+    set chosen [report_chosen [size_report]]
+
+    set folder [file join $root build runs tests lin_ota_noise_split]
+    set job [dict create name noise deck [lin_ota_noise::deck tt $bal $rc] collect {apply {{folder} {
+        lucidgmc::runs::log $folder
+    }}}]
+    set shares [lin_ota_noise::shares [lindex [lucidgmc::runs::batches noise [list $job] $folder 1] 0]]
+
+    # 10 %: the model refers each OTA's own noise through the network at low frequency, and at
+    # 10 MHz the gain to the main gate is already 6 % lower. A doubled noise power is 41 %.
+    list [spice::near [expr {1e9 * [dict get $shares {main OTA transistors}] / [dict get $chosen main]}] 1.0 0.10] \
+        [spice::near [expr {1e9 * [dict get $shares {aux OTA transistors}] / [dict get $chosen aux]}] 1.0 0.10]
+} -result {ok ok}
 
 # The scratch folder goes before cleanupTests looks for files left behind. Run folders under
 # build/runs stay.

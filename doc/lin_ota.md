@@ -115,6 +115,14 @@ code 63, in 63 steps that all move it, while the main gate's weight at 1 kHz cha
 steps, while its phase at 10 MHz stays within 0.066°. The test `bench-codes-ac` in `tests/lin_ota.test` holds
 both.
 
+A count of moving steps does not see a ladder wired out of order, so `bench-codes-ac-sense` also
+holds the sense of each step. Every balance code must raise the aux weight over the code before
+it, every Rc step must move the phase the same way as the whole span, and the weights at balance
+codes 0 and 15 must agree with `bal_k2_first` and `bal_k2_last` of the sizes file within 1 %. Two
+planted faults in `tests/faults` swap balance bits 0 and 1 or Rc bits 4 and 5 in a copy of the
+built netlist, and the check must fail on both (codes 2, 6, 10 and 14 lower k2, and Rc code 32
+turns the phase back).
+
 ## Testbench
 
 `benches/lin_ota.sp` is signoff's bench `ota`. signoff runs it through `benches/lin_ota.tcl`, a
@@ -138,6 +146,8 @@ One run measures every row at the codes its own search finds and prints each fig
 The loop gains use Tian's probe in each loop (`Vprbm`/`Iprbm`, `Vprba`/`Iprba`). The aux loop sees
 R in parallel with R2 and R1 and never reaches unity, so `benches/loopgain.ctl` reports its peak
 gain, and our own row holds it at or below −6 dB (finding 14).
+`benches/lin_ota_margin.ctl` then takes the smaller margin of the loops that cross as `pm_deg`,
+and the run stops with an error when neither crosses or when a loop's flag or margin is missing.
 
 The transients run on KLU and `.noise` on the default solver. `option klu` is given in the deck
 before the search and `option sparse` before `.noise`. The search steps the codes by altering the
@@ -233,6 +243,29 @@ All in nV/√Hz at 10 MHz. The budget is 27 for the transistors, 24 for the resi
 the last on the extracted netlist, and the schematic meets all three. The sizing stage predicted
 24.8, 22.1 and 33.8. The bias cancels because it reaches both sides alike, and the Rc network costs
 1.5 nV/√Hz of the 8 that the sizing stage kept for it.
+
+### The sizing stage against the schematic
+
+Three of the sizing stage's figures are held against the schematic at tt, each at one point. The
+predictions are read from design/lin_ota.sizes.tcl and from the stage's printed report
+(build/design/lin_ota.size.txt), so the tests follow the sizes when they change.
+
+| figure | sizing stage | schematic at tt | test |
+|---|---|---|---|
+| aux CMFB loop peak | −10.0 dB | −10.9 dB | `bench-cmfb-peak-sizing` |
+| k2 at balance codes 0 and 15 | 0.3619, 0.4068 | 0.3619, 0.4068 | `bench-codes-ac-ladder-report` |
+| largest balance step | 0.83 % | 0.83 % | `bench-codes-ac-ladder-report` |
+| main OTA transistors | 17.9 nV/√Hz | 18.6 nV/√Hz | `noise-transistors-sizing` |
+| aux OTA transistors | 17.2 nV/√Hz | 16.5 nV/√Hz | `noise-transistors-sizing` |
+
+The CMFB peak is 0.9 dB lower on the schematic because the stage leaves out the output
+conductances at the error amplifier's load diode (4 % of the loop gain at tt) and at the fold node
+(6 %).
+
+The stage refers both noise terms through the network at low frequency, and the schematic at
+10 MHz puts the main term 4 % higher and the aux term 4 % lower. At 10 MHz the gain from the input
+to the main gate is 6 % under its low-frequency value, which accounts for most of the main term's
+rise.
 
 ### Run time
 
