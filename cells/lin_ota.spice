@@ -21,12 +21,15 @@ XRXP_1 xp VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTP_1 INP RTP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTP_2 RTP_1 RTP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTP_3 RTP_2 RTP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTP_4 RTP_3 ap VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTP_4 RTP_3 RTP_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTP_5 RTP_4 ap VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRBP_1 ap RBP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRBP_2 RBP_1 RBP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBP_3 RBP_2 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRFP_1 INP RFP_1 VSS sky130_fd_pr__res_high_po_0p35 L=47.69
-XRFP_2 RFP_1 ap VSS sky130_fd_pr__res_high_po_0p35 L=47.69
+XRBP_3 RBP_2 RBP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBP_4 RBP_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRFP_1 ap RFP_1 VSS sky130_fd_pr__res_high_po_0p35 L=74.12
+XRFP_2 RFP_1 RFP_2 VSS sky130_fd_pr__res_high_po_0p35 L=74.12
+XRFP_3 RFP_2 VCM VSS sky130_fd_pr__res_high_po_0p35 L=74.12
 XBLP ap INP VCM VDD VSS bal0 bal1 bal2 bal3 bal_ladder
 * side N
 XR1AN_1 INN R1AN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
@@ -49,12 +52,15 @@ XRXN_1 xn VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTN_1 INN RTN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTN_2 RTN_1 RTN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTN_3 RTN_2 RTN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTN_4 RTN_3 an VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTN_4 RTN_3 RTN_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTN_5 RTN_4 an VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRBN_1 an RBN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRBN_2 RBN_1 RBN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBN_3 RBN_2 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRFN_1 INN RFN_1 VSS sky130_fd_pr__res_high_po_0p35 L=47.69
-XRFN_2 RFN_1 an VSS sky130_fd_pr__res_high_po_0p35 L=47.69
+XRBN_3 RBN_2 RBN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBN_4 RBN_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRFN_1 an RFN_1 VSS sky130_fd_pr__res_high_po_0p35 L=74.12
+XRFN_2 RFN_1 RFN_2 VSS sky130_fd_pr__res_high_po_0p35 L=74.12
+XRFN_3 RFN_2 VCM VSS sky130_fd_pr__res_high_po_0p35 L=74.12
 XBLN an INN VCM VDD VSS bal0 bal1 bal2 bal3 bal_ladder
 * OTAs and bias
 XM VDD VSS mp mn OUTP OUTN VCM cmfb_mo cmfb_mi vbn vbp vbpc vbnc gmc_ota

@@ -2,26 +2,26 @@
 # Each entry: kit device, finger width w and length l in um, fingers nf or resistor units n.
 set sizes {
     gmc_ota {
-        in       {device nfet_01v8_lvt w 5 l 0.5 nf 12}
-        tail     {device nfet_01v8 w 4.2 l 2 nf 44}
-        src_p    {device pfet_01v8 w 6 l 2 nf 23}
+        in       {device nfet_01v8_lvt w 5 l 0.5 nf 11}
+        tail     {device nfet_01v8 w 8.4 l 2 nf 23}
+        src_p    {device pfet_01v8 w 10 l 2 nf 13}
         src_c    {device pfet_01v8 w 5 l 0.5 nf 3}
         casc_p   {device pfet_01v8 w 5 l 0.5 nf 8}
         casc_n   {device nfet_01v8 w 5 l 0.5 nf 3}
-        sink     {device nfet_01v8 w 2.1 l 2 nf 22}
+        sink     {device nfet_01v8 w 8.4 l 2 nf 6}
         cm_in    {device nfet_01v8_lvt w 2 l 0.5 nf 3}
-        cm_tail  {device nfet_01v8 w 2.1 l 2 nf 11}
+        cm_tail  {device nfet_01v8 w 8.4 l 2 nf 3}
         cm_load  {device pfet_01v8 w 2.5 l 0.5 nf 2}
         cm_sense {device res_high_po w 1.41 l 20 n 2}
     }
     gmc_bias {
-        core_n   {device nfet_01v8 w 5 l 2 nf 4}
-        core_nk  {device nfet_01v8 w 5 l 2 nf 64}
-        core_p   {device pfet_01v8 w 5 l 2 nf 2}
+        core_n   {device nfet_01v8 w 10 l 2 nf 2}
+        core_nk  {device nfet_01v8 w 10 l 2 nf 32}
+        core_p   {device pfet_01v8 w 10 l 2 nf 1}
         res      {device res_high_po w 1.41 l 5.6 n 5}
-        out_p    {device pfet_01v8 w 5 l 2 nf 2}
-        diode_n  {device nfet_01v8 w 2.1 l 2 nf 4}
-        casc_pd  {device pfet_01v8 w 1.05 l 1 nf 1}
+        out_p    {device pfet_01v8 w 10 l 2 nf 1}
+        diode_n  {device nfet_01v8 w 8.4 l 2 nf 1}
+        casc_pd  {device pfet_01v8 w 1 l 1 nf 1}
         casc_nd  {device nfet_01v8 w 1 l 2 nf 1}
         start_pu {device pfet_01v8 w 0.42 l 20 nf 1}
         start_dn {device nfet_01v8_lvt w 2 l 0.5 nf 2}

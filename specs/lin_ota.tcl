@@ -13,7 +13,7 @@ set spec {
     trims {
         rc      {bits 6 lsb 0.03 cap_pf 3.5 frequency 10e6 segment_w 5.73 cap {w 20 l 22}
                  switch {device nfet_01v8 w 2 l 0.15}}
-        balance {bits 4 high 0.084 low -0.036 step_most 0.01 branch_w 0.35
+        balance {bits 4 high 0.045 low -0.055 step_most 0.01 branch_w 0.35
                  switch {device nfet_01v8_lvt w 5 l 0.35}
                  inverter {p {device pfet_01v8 w 1 l 0.15} n {device nfet_01v8 w 0.5 l 0.15}}}
     }

@@ -18,24 +18,24 @@ set spec {
 
     gmc_ota {
         in       {device nfet_01v8_lvt l 0.5 w 5 gm_id 16 vds 0.9 vsb 0.27}
-        tail     {device nfet_01v8 l 2 w 4.2 ratio 22 vds 0.27 vsb 0}
-        src_p    {device pfet_01v8 l 2 w 6 ratio 13.8 vds 0.355 vsb 0}
+        tail     {device nfet_01v8 l 2 w 8.4 ratio 23 vds 0.27 vsb 0}
+        src_p    {device pfet_01v8 l 2 w 10 ratio 13 vds 0.355 vsb 0}
         src_c    {device pfet_01v8 l 0.5 w 5 ratio 3 vds 0.355 vsb 0}
         casc_p   {device pfet_01v8 l 0.5 w 5 gm_id 10.6 vds 0.55 vsb 0.355}
         casc_n   {device nfet_01v8 l 0.5 w 5 gm_id 12.5 vds 0.6 vsb 0.27}
-        sink     {device nfet_01v8 l 2 w 2.1 ratio 5.5 vds 0.27 vsb 0}
+        sink     {device nfet_01v8 l 2 w 8.4 ratio 6 vds 0.27 vsb 0}
         cm_in    {device nfet_01v8_lvt l 0.5 w 2 gm_id 15 vds 0.38 vsb 0.24}
-        cm_tail  {device nfet_01v8 l 2 w 2.1 ratio 2.75 vds 0.24 vsb 0}
+        cm_tail  {device nfet_01v8 l 2 w 8.4 ratio 3 vds 0.24 vsb 0}
         cm_load  {device pfet_01v8 l 0.5 w 2.5 gm_id 7.8 vds 0.9 vsb 0}
         cm_sense {device res_high_po w 1.41 l 20 n 2}
     }
     gmc_bias {
-        core_n   {device nfet_01v8 l 2 w 5 gm_id 16 vds 0.67 vsb 0}
-        core_nk  {device nfet_01v8 l 2 w 5 vds 0.44}
-        core_p   {device pfet_01v8 l 2 w 5 gm_id 6.8 vds 0.9 vsb 0}
+        core_n   {device nfet_01v8 l 2 w 10 gm_id 16 vds 0.67 vsb 0}
+        core_nk  {device nfet_01v8 l 2 w 10 vds 0.44}
+        core_p   {device pfet_01v8 l 2 w 10 gm_id 6.8 vds 0.9 vsb 0}
         res      {device res_high_po w 1.41 l 5.6}
-        out_p    {device pfet_01v8 l 2 w 5 ratio 1 vds 0.9 vsb 0}
-        diode_n  {device nfet_01v8 l 2 w 2.1 gm_id 12 vds 0.8 vsb 0}
+        out_p    {device pfet_01v8 l 2 w 10 ratio 1 vds 0.9 vsb 0}
+        diode_n  {device nfet_01v8 l 2 w 8.4 gm_id 12 vds 0.8 vsb 0}
         casc_pd  {device pfet_01v8 l 1 nf 1 vds 0.9 source_vds 0.38}
         casc_nd  {device nfet_01v8 l 2 nf 1 vds 0.9 sink_vds 0.27}
         start_pu {device pfet_01v8 w 0.42 l 20 nf 1}

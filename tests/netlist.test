@@ -198,10 +198,29 @@ test netlist-bal-binary {balance bit k is 2^(3-k) unit pieces, switched to the i
     list $counts [lrange [instance $text XMI0] 1 3] [lrange [instance $text XMV0] 1 3] [lrange [instance $text XMP0] 1 3]
 } -result {{8 1 1 4 2 2 2 4 4 1 8 8} {s0 bal0 IN} {s0 nbal0 VCM} {nbal0 bal0 VDD}}
 
-test netlist-r1-tap {R1 is two strings of two units joined at the tap, so the tap sees half of R1} -body {
+# The ends and the unit count of the series chain of instances PREFIX_1 ... PREFIX_n
+proc chain {text prefix} {
+    set units {}
+    foreach line [split $text \n] {
+        if {[regexp "^X${prefix}_(\\d+) (\\S+) (\\S+) " $line -> index from to]} {
+            dict set units $index [list $from $to]
+        }
+    }
+    set count [dict size $units]
+    for {set index 2} {$index <= $count} {incr index} {
+        if {[lindex [dict get $units [expr {$index - 1}]] 1] ne [lindex [dict get $units $index] 0]} {
+            error "$prefix is not one series chain"
+        }
+    }
+    return [list [lindex [dict get $units 1] 0] [lindex [dict get $units $count] 1] $count]
+}
+
+test netlist-r1-tap {R1 is two strings joined at the tap, each half as many units as R1, so the tap sees half of R1} -body {
     set text [lucidgmc::netlist::lin_ota $lin_sizes $lin_trims]
-    lmap name {XR1AP_1 XR1APG_1 XR1BP_1 XR1BPG_1} { lrange [instance $text $name] 1 2 }
-} -result {{INP tp} {tp mp} {INP tp} {tp mp}}
+    set n [dict get [lucidgmc::sizes::get $lin_sizes lin_ota r1] n]
+    list [expr {[lmap name {R1AP R1APG R1BP R1BPG} { chain $text $name }]
+        eq [list [list INP tp $n] [list tp mp $n] [list INP tp $n] [list tp mp $n]]}] $n
+} -match glob -result {1 *}
 
 test netlist-divider {ref_ota's divider is two units to the input and one to VCM per side} -body {
     set text [lucidgmc::netlist::ref_ota $sizes]

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {sizes netlist runs charts im3check limits size network ladders} {
+foreach part {sizes netlist runs charts im3check limits spread size network ladders} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root tests known_misses.tcl]
@@ -81,7 +81,7 @@ test size-spec-1 {the committed specs read} -body {
 } -result {ref_ota lin_ota}
 
 test size-spec-2 {a spec without its bias fails} -body {
-    lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_bias.tcl "bias         {ib_ua 14 k 4}" ""]
+    lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_bias.tcl "bias         {ib_ua 14 k {4 8 16} spread 0.022}" ""]
 } -returnCodes error -match glob -result {size: *no_bias.tcl: no bias}
 
 test size-spec-3 {a charted role without its gm/ID fails} -body {
@@ -345,8 +345,165 @@ test size-core-7 {the pair's trade covers at least five inversion levels, noise 
 test size-core-8 {the beta multiplier's resistor is whole units of its segment} -body {
     set res [dict get $core design sizes gmc_bias.res]
     list [string is integer -strict [dict get $res n]] \
-        [near [dict get $res ohm] [expr {[dict get $res n] * [dict get $core unit_ohm {1.41 5.1}]}] 1e-6]
+        [near [dict get $res ohm] [expr {[dict get $res n] * [dict get $core unit_ohm \
+            [list [dict get $core spec gmc_bias res w] [dict get $core spec gmc_bias res l]]]}] 1e-6]
 } -result {1 ok}
+# bias spread: the kit's matching constants
+
+# A kit folder of our own, named nokit, holding edited copies of the model files
+proc kit_copy {name edits} {
+    set library [lucidgmc::charts::library sky130A]
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    set combined [file join $folder nokit libs.tech combined]
+    file mkdir [file join $combined continuous]
+    write_text [file join $combined sky130.lib.spice] "* stand-in\n"
+    foreach file {models_global.spice models_fet.spice} {
+        set text [text_of [file join [file dirname $library] continuous $file]]
+        foreach {in from to} $edits {
+            if {$in ne $file} continue
+            if {[string first $from $text] < 0} { error "no '$from' in $file" }
+            set text [string map [list $from $to] $text]
+        }
+        write_text [file join $combined continuous $file] $text
+    }
+    return $folder
+}
+
+proc with_kit {folder body} {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) $folder
+    set lucidgmc::spread::texts [dict create]
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        if {$saved eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $saved }
+        set lucidgmc::spread::texts [dict create]
+    }
+}
+
+test spread-scale-hand {the nfet_01v8 scales its mismatch term with its size, the others add it as it is} -body {
+    set hand [expr {(0.008 * 8 / 1.0 + 0.992) * (0.035 * 7 / 5.0 + 0.965) * (0.001 * 56 / 5.0 + 0.999)}]
+    list [near [lucidgmc::spread::vt_scale sky130A nfet_01v8 5 1] $hand 1e-9] \
+        [lucidgmc::spread::vt_scale sky130A nfet_01v8_lvt 5 1] [lucidgmc::spread::vt_scale sky130A pfet_01v8 10 2]
+} -result {ok 1.0 1.0}
+
+test spread-sigma-hand {one device's threshold sigma is the constant over the root of its area} -body {
+    set constant [lucidgmc::spread::vt_constant sky130A pfet_01v8]
+    list [expr {$constant > 1e-3 && $constant < 1e-2}] \
+        [near [lucidgmc::spread::sigma_vt sky130A pfet_01v8 10 2] [expr {$constant / sqrt(20.0)}] 1e-12]
+} -result {1 ok}
+
+test spread-mirror-hand {a mirror's ratio error is gm/ID times the two sigmas in quadrature} -body {
+    near [lucidgmc::spread::mirror_error 10 3e-3 4e-3] 0.05 1e-12
+} -result ok
+
+test spread-constant-missing {a kit without the device's matching constant fails} -body {
+    set kit [kit_copy no_constant {models_global.spice "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 =" "+ sw_mm_other ="}]
+    with_kit $kit { lucidgmc::spread::vt_constant nokit pfet_01v8 }
+} -returnCodes error -result {spread: the kit's models_global.spice has no sw_mm_vth0_sky130_fd_pr__pfet_01v8}
+
+test spread-constant-garbled {a matching constant that is no finite number fails} -body {
+    set kit [kit_copy nan_constant {models_global.spice "sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03" "sw_mm_vth0_sky130_fd_pr__pfet_01v8 = nan"}]
+    with_kit $kit { lucidgmc::spread::vt_constant nokit pfet_01v8 }
+} -returnCodes error -result {spread: sw_mm_vth0_sky130_fd_pr__pfet_01v8 is not a positive number: 'nan'}
+
+test spread-no-term {a model whose delvto holds no mismatch term fails} -body {
+    set term "+sw_mm_vth0_sky130_fd_pr__pfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)\}"
+    set kit [kit_copy no_term [list models_fet.spice $term "\}"]]
+    with_kit $kit { lucidgmc::spread::vt_scale nokit pfet_01v8 10 2 }
+} -returnCodes error -result {spread: the delvto of sky130_fd_pr__pfet_01v8 holds no mismatch term}
+
+test spread-no-device {a device the kit does not model fails} -body {
+    lucidgmc::spread::vt_scale sky130A nokit_nfet 10 2
+} -returnCodes error -result {spread: the kit's models_fet.spice has no subcircuit sky130_fd_pr__nokit_nfet}
+
+test spread-no-models {a kit without its model files fails} -body {
+    set kit [kit_copy no_models {}]
+    file delete [file join $kit nokit libs.tech combined continuous models_global.spice]
+    with_kit $kit { lucidgmc::spread::vt_constant nokit pfet_01v8 }
+} -returnCodes error -match glob -result {spread: cannot read */nokit/libs.tech/combined/continuous/models_global.spice}
+
+test spread-bad-size {a size that is not positive fails} -body {
+    lucidgmc::spread::sigma_vt sky130A pfet_01v8 0 2
+} -returnCodes error -result {spread: a size of 0 by 2 um}
+
+test spread-relative-sigma {the sample sigma over the mean, and fewer than two values fail} -body {
+    list [near [lucidgmc::size::relative_sigma {9 10 11}] 0.1 1e-12] [catch {lucidgmc::size::relative_sigma {5}} message] $message
+} -result {ok 1 {size: a spread needs two values or more, not 1}}
+
+# bias spread: the choice of K
+
+proc trade_row {k worst} {
+    dict create k $k spread [dict create currents [dict create gmc_ota.tail [expr {$worst * 0.9}] gmc_ota.sink $worst]]
+}
+
+test spread-worst-order {the largest spread and its current, whichever comes first} -body {
+    list [lucidgmc::size::worst_spread {currents {a 0.02 b 0.03}}] [lucidgmc::size::worst_spread {currents {b 0.03 a 0.02}}]
+} -result {{0.03 b} {0.03 b}}
+
+test spread-choose-least {the least K that meets the spread, in either order} -body {
+    set rows [list [trade_row 4 0.028] [trade_row 8 0.021] [trade_row 16 0.018]]
+    list [lucidgmc::size::choose_ratio $rows 0.022] [lucidgmc::size::choose_ratio [lreverse $rows] 0.022]
+} -result {8 8}
+
+test spread-choose-limit {a spread at the limit is met, one just past is not, and none met gives nothing} -body {
+    set rows [list [trade_row 4 0.022] [trade_row 8 0.0220001]]
+    list [lucidgmc::size::choose_ratio $rows 0.022] [lucidgmc::size::choose_ratio [lrange $rows 1 1] 0.022]
+} -result {4 {}}
+
+test spread-shortfall {a predicted spread just past the spec's is a shortfall, one at it is not} -body {
+    set result [dict replace [result_with_margin 0.1] spec {headroom_min 0.05 bias {spread 0.022}}]
+    list [lucidgmc::size::shortfalls [dict replace $result spread {currents {gmc_ota.sink 0.022}}]] \
+        [lucidgmc::size::shortfalls [dict replace $result spread {currents {gmc_ota.sink 0.0221}}]]
+} -result {{} {{gmc_ota.sink spread 2.21 % over its 2.20 %}}}
+
+test spread-spec-k {a K that is no whole number of 2 or more fails, and so does a spec without its spread} -body {
+    list [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl k_half.tcl "k {4 8 16}" "k {4 8.5 16}"]} one] $one \
+        [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl k_one.tcl "k {4 8 16}" "k {1}"]} two] \
+        [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_spread.tcl " spread 0.022" ""]} three] $three
+} -returnCodes ok -match glob -result {1 {*K must be a whole number of 2 or more, not '8.5'} 1 1 {*bias has no spread}}
+
+# bias spread: the prediction against simulation
+
+# 30 samples estimate a sigma to about 13 %, so 35 % is 2.7 standard errors of the estimate; a
+# prediction off by a factor of 2 fails.
+test spread-monte-carlo {the predicted spread of every OTA current is within 35 % of 30 mismatch samples} -body {
+    set result {}
+    dict for {name predicted} [dict get $core spread currents] {
+        lappend result $name [near [expr {[dict get $core monte_carlo $name sigma] / $predicted}] 1.0 0.35]
+    }
+    set result
+} -result {gmc_ota.tail ok gmc_ota.sink ok gmc_ota.src_p ok gmc_ota.cm_tail ok}
+
+test spread-within {the chosen design's predicted spread meets the spec's, and the samples stay under 3 %} -body {
+    list [expr {[lindex [lucidgmc::size::worst_spread [dict get $core spread]] 0] <= [dict get $core spec bias spread]}] \
+        [lmap name {gmc_ota.tail gmc_ota.sink gmc_ota.src_p gmc_ota.cm_tail} { expr {[dict get $core monte_carlo $name sigma] <= 0.03} }]
+} -result {1 {1 1 1 1}}
+
+# A second simulation of the core's sensitivity: a 1 mV source in series with MB1's gate, in the
+# bias cell as written, moves the current of MB4 by the charts' figure within 15 %.
+test spread-sensitivity-sim {the beta multiplier's threshold sensitivity agrees with a shifted gate in ngspice} -body {
+    set cell [text_of [file join $root cells gmc_bias.spice]]
+    set shifted [string map [list "XMB1 nb1 nb1 VSS" "Vshift nb1 g1 0.001\nXMB1 nb1 g1 VSS"] $cell]
+    if {$shifted eq $cell} { error "no MB1 line in cells/gmc_bias.spice" }
+    set shifted [string map [list ".subckt gmc_bias " ".subckt gmc_bias_shifted " ".ends gmc_bias" ".ends gmc_bias_shifted"] $shifted]
+    set lines [list "* size test: bias core with its diode's gate 1 mV up" ".lib \"[lucidgmc::charts::library sky130A]\" tt" \
+        ".temp 27" $cell $shifted "Vdd VDD 0 1.8" "Vss VSS 0 0" \
+        "X1 VDD VSS vbn1 vbp1 vbpc1 vbnc1 gmc_bias" "X2 VDD VSS vbn2 vbp2 vbpc2 vbnc2 gmc_bias_shifted" \
+        ".control" "op" "let moved_1 = @m.x2.xmb4.msky130_fd_pr__pfet_01v8\[id\] / @m.x1.xmb4.msky130_fd_pr__pfet_01v8\[id\] - 1" \
+        "print moved_1" ".endc" ".end"]
+    set job [dict create name sensitivity deck "[join $lines \n]\n" collect {lucidgmc::size::read_printed 1 moved}]
+    set value [lindex [lucidgmc::runs::batches test [list $job] [file join build runs tests size_sensitivity] 1] 0 0]
+    near [expr {$value / (1e-3 * [dict get $core spread sensitivity vt])}] 1.0 0.15
+} -result ok
+
+test spread-report {the report gives the K trade, every current's parts and the samples} -body {
+    set text [dict get $core text]
+    list [regexp {bias spread at tt} $text] [regexp -line {^\s+16\s.*chosen$} $text] \
+        [regexp -line {^\s+gmc_ota\.tail\s+[0-9.]+%\s+[0-9.]+%\s+[0-9.]+$} $text]
+} -result {1 1 1}
+
 
 # The scratch folder goes before cleanupTests looks for files left behind. Run folders under
 # build/runs stay.

@@ -1205,7 +1205,7 @@ proc lucidgmc::size::spread_text {result} {
         lappend lines "$line  [percent $total]"
     }
     set samples [dict get $result monte_carlo]
-    lappend lines [format "  %-16s %10s %12s %10s" current predicted "$monte_carlo_samples runs" mean_uA]
+    lappend lines [format "  %-16s %10s %12s %10s" current predicted "$monte_carlo_samples samples" mean_uA]
     foreach name $roles {
         lappend lines [format "  %-16s %9s%% %11s%% %10.2f" $name [percent [dict get $spread currents $name]] \
             [percent [dict get $samples $name sigma]] [expr {1e6 * [dict get $samples $name mean]}]]
