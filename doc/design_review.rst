@@ -564,6 +564,132 @@ Findings 18 to 20 of "Design review of the plan", raised by one reviewer against
        checks the report), at a recorded end code (search-start-at-end) and far away
        (search-far, 7 transients).
 
+Review of the core's swing, bias spread and the CI cuts
+-------------------------------------------------------
+
+Findings 21 to 24 of "Design review of the plan", raised by one reviewer against the plan's
+"Signal swing", the mismatch paragraph of "Bias" and the cuts of "Short form in CI".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 29 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The folding current for 0.4 Vpp needs about 40 % more current in the PMOS sources. If the
+       CMFB drove them, its loop gain would rise by up to 3.7 dB, against 4.7 dB of margin on the
+       aux loop's row.
+     - moderate
+     - The extra current goes into the fixed sources, the CMFB keeps its own small pair, and the
+       sizing stage holds the aux loop's predicted peak at or below −7 dB at tt.
+     - Not built yet. The CMFB already drives only MC1 and MC2 (``src_c``), and the chosen network
+       predicts −11.1 dB (−12.1 to −12.2 dB on the schematic, ``aux_cmfb_peak``, and −11.7 dB at
+       worst over the 30 samples, ``aux_cmfb_peak_mc``). The larger folding current and the
+       −7 dB rule are the next issue (``lin_ota_plan:swing``).
+   * - 22
+     - A third- and fifth-order residue nulled at 0.2 Vpp gives −49.6 to −51.3 dBc at 0.4 Vpp
+       even with the folding branch fully fed, so −58 dBc at 0.4 Vpp is out of reach of the fold
+       rule alone.
+     - moderate
+     - Our own goals become an improvement of at least 10 dB over ``ref_ota`` up to 0.4 Vpp and
+       IM3 at or below −58 dBc up to 0.3 Vpp, at tt, from a sweep that reports both.
+     - Not built yet. The sweep of amplitude and tone frequency is the next issue
+       (``lin_ota_plan:swing``).
+   * - 23
+     - A fault entry runs its row at every corner, each with the short search, so the three
+       simulated faults cost about 105 ``lin_ota`` transients, three times the healthy corners'
+       and samples'.
+     - serious
+     - For each simulated fault a row of our own repeats the binding row's figure and limit at the
+       corner where the full form shows it failing by the widest margin, with ``corners`` and a
+       reason, and the fault names that row. The healthy design meets it too.
+     - Not built yet. The faults come after the swing (``lin_ota_plan:fault_aux_half_width``,
+       ``lin_ota_plan:fault_k2_high``, ``lin_ota_plan:fault_k2_low``).
+   * - 24
+     - A reference moved into a deck of its own but loaded from the ``lin_ota`` deck's control
+       block would not carry signoff's header, so it would run at one fixed corner without
+       mismatch in every corner and sample.
+     - serious
+     - The runner writes the reference's deck around the same ``$SIGNOFF_HEADER`` as the
+       ``lin_ota`` deck, and a test holds that every deck it writes includes it.
+     - Not built yet. Today the reference still shares the ``lin_ota`` deck, and so its header
+       (``benches/lin_ota.tcl``). The deck of its own comes with the CI cuts of the faults issue
+       (``lin_ota_plan:ci_time``, ``lin_ota_plan:reference_view``).
+
+Repairs after the ``lin_ota`` schematic
+---------------------------------------
+
+A review of the built ``lin_ota`` schematic and its tests asked for these repairs. Each came with
+a case that the code of the time let through, and each test below fails on that code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 31 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A deck with an ``alter`` of a source it does not hold exits 0 after ngspice's "Error: no
+       such device or model name", and the runner took its figures.
+     - serious
+     - ``lin_ota_bench::simulate`` reads the log with ``lucidgmc::runs::problem``, which fails an
+       ``Error`` line and, new, the text US_SIMVAR, whatever the exit status.
+     - run-missing-source (``tests/lin_ota.test``, with ``tests/cases/lin_run_missing_source.sp``),
+       runs-8.
+   * - Tcl's ``string is double`` takes nan, -nan, inf and -inf, so a figure printed as nan
+       passed the runner's reader.
+     - serious
+     - One check of a finite number, ``lucidgmc::runs::finite``, in every reader of simulated
+       figures: the runner, the test decks' reader, the charts, the two-tone check, the sizing
+       stage, the noise split and the supply drop.
+     - figures-nan, figures-minus-nan, figures-inf, figures-minus-inf, figures-other-spellings,
+       noise-not-finite, ``tests/spice.test``, runs-10, charts-read-17, charts-read-18,
+       charts-columns-1, im3check-log-8, size-printed-1, supply-not-finite.
+   * - A listed known miss whose body raised an error (ngspice missing, a deck the two-tone reader
+       refuses) counted as a known miss.
+     - serious
+     - Only a clean wrong result is a known miss. An error fails the test.
+     - known-miss-error, with known-miss-wrong and known-miss-passes (``tests/known_misses.test``).
+   * - The codes AC test counted the moving steps only, so a ladder with two bits swapped passed.
+     - serious
+     - It holds the sense: every balance code raises the aux weight, every Rc step moves the tap's
+       phase the same way, and the aux weights at balance codes 0 and 15 agree with the sizes
+       file's k2 within 1 %.
+     - bench-codes-ac-sense. Two planted patches applied to a copy of the netlists
+       (``tests/faults/lin_ota_balance_swap.patch``, ``tests/faults/lin_ota_rc_swap.patch``) must
+       fail it (bench-codes-ac-balance-swapped, bench-codes-ac-rc-swapped).
+   * - The pick of the worse CMFB loop that crosses unity was written into the deck with no test,
+       and a missing or garbled crossing flag still printed a margin.
+     - moderate
+     - ``benches/lin_ota_margin.ctl`` takes the smaller margin of the loops that cross and stops on
+       a missing flag or margin, or when neither crosses. ``bench-short-tt`` holds ``pm_deg``
+       against the row.
+     - margin-main-less, margin-aux-less (both orders), margin-main-only, margin-aux-only,
+       margin-neither, margin-missing, margin-garbled (``tests/loopgain.test``).
+   * - Two known-miss reasons printed as ``{out;}`` and ``{it;}``, and charts.test and
+       im3check.test left files in the test folder.
+     - minor
+     - The reason is the text after the test's name, and a test file removes its scratch folder
+       before ``cleanupTests``.
+     - known-miss-reason, known-miss-no-reason, known-miss-twice, and no "files left behind"
+       warning in ``tclsh tests/all.tcl``.
+   * - Three of the sizing stage's figures had never been held against the schematic.
+     - moderate
+     - Each is compared at tt within a tolerance that a factor of 2 breaks: the aux CMFB peak
+       within 1.5 dB, the ladder's k2 at codes 0 and 15 within 1 % and its largest step within 5 %,
+       and the OTAs' transistor noise within 10 %.
+     - bench-cmfb-peak-sizing, bench-codes-ac-ladder-report, noise-transistors-sizing.
+   * - ``tests/all.tcl`` ran tcltest's default ``-notfile l.*.test``, so ``lin_ota.test`` and
+       ``loopgain.test`` never ran in ``make test`` or CI.
+     - serious
+     - ``tests/all.tcl`` passes ``-notfile {}``.
+     - Both files now run in every ``make test``, and the count of tests includes them.
+
 Findings while building ``lin_ota``
 -----------------------------------
 
@@ -601,6 +727,30 @@ These were found by our own runs on the schematic.
      - Every branch is always at the aux gate and switched between the input and VCM, so the
        source resistance is the same at every code.
      - bench-codes-ac (0.066°) and netlist-bal-binary.
+   * - Adding the bias spread per stage (the core, then each mirror's ratio error) gives the tail
+       1.88 % from the figures of "Sizing", The bias spread, against 2.08 % per device and 2.24 %
+       in 30 samples, because MB4's offset reaches every copy twice, through the core's PMOS
+       mirror and through the copy's own ratio.
+     - moderate
+     - The sizing stage adds the spread per device, with each device's coefficient along the
+       current's path.
+     - spread-monte-carlo and spread-within (``tests/size.test``): every current within 35 % of 30
+       samples and under 3 %. "Sizing", The bias spread.
+   * - With 5 µm fingers at L = 2 µm the rows of ``gmc_ota`` and ``gmc_bias`` grew long, and
+       ``ref_ota`` came to 32173 µm² against its 30000 µm² row.
+     - serious
+     - Every mirror takes its diode's finger width, 8.4 µm for the NMOS and 10 µm for the PMOS
+       ones, and the core 10 µm. ``ref_ota`` is 19087 µm².
+     - The row ``ref_area`` of ``signoff/ref_ota.toml``.
+   * - The bias core moved from the pair's nfet_01v8_lvt to nfet_01v8 at L = 2 µm for its
+       matching, so the pair's gm no longer follows 1/R exactly: Gm·R moves −3.9 to +2.8 % over the
+       process and passive crossings, against −4.0 to +3.7 % before (0.1 % over the passives
+       alone before, 3.9 % now).
+     - minor
+     - None in the core. The balance trim takes up the shift at each corner, and the crossings of
+       ``lin_ota`` run the full search.
+     - ``tests/cases/study_gm_r.tcl`` ("Sizing", What the new core costs). The ``lin_ota``
+       crossings are not built yet (``lin_ota_plan:crossings``).
 
 Findings while building ``ref_ota``
 -----------------------------------

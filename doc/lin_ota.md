@@ -20,17 +20,22 @@ netlist stage writes every cell from design/lin_ota.sizes.tcl.
 
 | part | units of 2.85 by 6 µm (826.6 Ω) | note |
 |---|---|---|
-| R1 | 1 | two strings of two units in parallel, joined halfway at the tap `tp`/`tn` |
-| R2 | 1 | main gate to the opposite aux output |
-| R | 2 | aux output to VCM |
-| aux divider | 5 over 3 | k2 = 0.375 from the units, moved by the balance ladder |
+| R1 | 2 | two strings of four units in parallel, joined halfway at the tap `tp`/`tn` |
+| R2 | 3 | main gate to the opposite aux output |
+| R | 1 | aux output to VCM |
+| aux divider | 5 over 4 | k2 = 0.444 from the units, moved by the balance ladder |
 
 | figure (sizing stage) | value |
 |---|---|
-| Geff over the pair's gm (alpha) | 0.372 |
-| k1, u of the loaded network | 0.731, 0.956 |
-| Geff | 0.933 mS (single-ended gm basis), a gain of 0.78 into the 2 kΩ load at 10 MHz |
-| differential input resistance | 2.2 kΩ (the sizing stage's figure, before the trims' branches) |
+| Geff over the pair's gm (alpha) | 0.382 |
+| k1, u of the loaded network | 0.662, 0.630 |
+| Geff | 0.936 mS (single-ended gm basis) |
+| differential input resistance | 3.94 kΩ (the sizing stage's figure, before the trims' branches) |
+
+The core was resized for the spread of its bias currents ("Sizing", The bias spread), and with
+its gm and noise the sizing stage's rules chose this network in place of the first one (R1 = R2
+= 1, R = 2, divider 5 over 3, u = 0.956), whose divider can no longer give the null's k2 within
+0.5 %.
 
 | cell | contents |
 |---|---|
@@ -42,7 +47,7 @@ netlist stage writes every cell from design/lin_ota.sizes.tcl.
 |---|---|
 | VDD, VSS | supplies |
 | INP, INN, OUTP, OUTN | signal |
-| VCM | common mode of the gates and the aux outputs, which also takes the aux common-mode imbalance current (−0.9 to 6.9 µA over the corners) |
+| VCM | common mode of the gates and the aux outputs, which also takes the aux common-mode imbalance current (4.9 to 11.6 µA over the corners) |
 | cmfb_mo, cmfb_mi | main OTA's CMFB loop, joined by the user |
 | cmfb_ao, cmfb_ai | aux OTA's CMFB loop, joined by the user |
 | rc0 to rc5 | Rc code at 0 or VDD, where a high bit shortens Rc |
@@ -79,40 +84,45 @@ The phase study `tests/cases/study_lin_ota_phase.sp` set C. It puts an ideal cap
 tap to ground and an ideal balance resistor at each aux gate, at tt. At the best balance it gave
 −71.6 dBc with no capacitor, −77.6 with 1 pF, −87.7 with 2 pF, −76.7 with 3 pF and −71.2 dBc with
 4 pF. At x = 1 the ladder gives the phase of 1.8 pF, and its range spans 0.8 to 3.5 pF of such a
-capacitor.
+capacitor. That study was made on the first network. On the present one the best Rc codes run
+from 8 to 20 (x from 1.67 to 1.34), eight codes or more from the range's ends, and R1's larger
+resistance gives the tap a wider phase span (6.5° against 3.4°).
 
 ### Balance ladder
 
 The null's k2 moves over process, as the plan's study found with ideal resistors. A trim on the aux
 divider moves k2 and nothing else. Each of the four binary branches runs from the aux gate to the
-input when its bit is high and to VCM when it is low, so the divider's source resistance (1471 Ω)
+input when its bit is high and to VCM when it is low, so the divider's source resistance (1742 Ω)
 and with it the aux gate's pole stay the same at every code. A first version added conductance
 across the bottom resistor only. It moved the aux gate's phase by 0.30° over the codes, three times
 the 0.1° that finding 19 allows, and left floating branch ends behind its off switches. The
-switched version moves it by 0.066° at tt.
+switched version moves it by 0.082° at tt.
 
 | figure | value |
 |---|---|
-| unit piece | 61.3 kΩ (res_high_po 0.35 by 60.67 µm); bit k is 2^(3−k) pieces |
-| fixed branch | 4 pieces from the input to the aux gate, always on |
-| k2 range | 0.3619 (code 0, −3.5 %) to 0.4068 (code 15, +8.5 %) |
-| step | 0.83 % of k2 at most |
-| switches | nfet_01v8_lvt 5/0.35 µm per finger, 2^k fingers, 0.24 % of each branch |
+| unit piece | 74.7 kΩ (res_high_po 0.35 by 74.12 µm); bit k is 2^(3−k) pieces |
+| fixed branch | 3 pieces from the aux gate to VCM, always on |
+| k2 range | 0.4216 (code 0, −5.1 %) to 0.4652 (code 15, +4.7 %) |
+| step | 0.69 % of k2 at most |
+| switches | nfet_01v8_lvt 5/0.35 µm per finger, 2^k fingers, 0.19 % of each branch |
 
-The range was set from the full search at the five corners. A first range of −4 % to +6.7 % put
-the best codes at 5 to 13, two codes from its top, so it was centred on them. The best codes now
-run from 4 to 11,
-k2 from 0.374 to 0.395 (−0.3 % to +5.3 % of the units' 0.375), and the range leaves four codes,
-about 3.2 % of k2, beyond each end. The plan's planted k2 faults move k2 by 11 to 14 %, well past
-either end.
+The range is set from the full search at the five corners. On the present network the first full
+search (with the old range of −3.3 % to +8.7 %) put every corner's null at codes 3 and 4, about
+1 % under the units' k2, three codes from the range's lower end, so the range was centred there.
+A range of −4.1 % to +3.8 % gave steps of 0.55 %, but its 94 kΩ pieces moved the aux gate's phase
+by 0.103° over the codes, over the 0.1° that `bench-codes-ac-limits` holds. The range of −5.1 % to
++4.7 % has 75 kΩ pieces and moves it by 0.082°. Every corner's best code is now 7, k2 = 0.4420
+(−0.5 % of the units' 0.4444), and the range leaves seven codes, about 4.6 % of k2, below it and
+eight codes, 5.3 %, above it. The plan's planted k2 faults move k2 by 11 to 14 %, well past either
+end.
 
 ### What each code does
 
 `tests/cases/lin_ota_codes_ac.sp` runs an AC analysis at 1 kHz and 10 MHz at every code of each
-ladder at tt. Every Rc code moves the tap's phase at 10 MHz, from −0.64° at code 0 to −4.06° at
+ladder at tt. Every Rc code moves the tap's phase at 10 MHz, from −1.66° at code 0 to −8.16° at
 code 63, in 63 steps that all move it, while the main gate's weight at 1 kHz changes by less than
-1e-6 %. Every balance code moves the aux gate's weight at 1 kHz, from 0.362 to 0.407 (12.4 %) in 15
-steps, while its phase at 10 MHz stays within 0.066°. The test `bench-codes-ac` in `tests/lin_ota.test` holds
+1e-6 %. Every balance code moves the aux gate's weight at 1 kHz, from 0.4216 to 0.4652 (10.4 %) in
+15 steps, while its phase at 10 MHz stays within 0.082°. The test `bench-codes-ac` in `tests/lin_ota.test` holds
 both.
 
 A count of moving steps does not see a ladder wired out of order, so `bench-codes-ac-sense` also
@@ -181,39 +191,65 @@ at the best balance code. Its best pairs are recorded in design/lin_ota.trims.cs
 
 Every row at the five corners on the schematic, from `signoff run signoff/lin_ota.toml` with the
 short form (SIGNOFF OPEN, every failing item being the missing layout). "IM3 at tt codes" is the
-same bench with both codes held at tt's pair (`LIN_OTA_FORM=fixed` and a trims file with (7, 40) at
+same bench with both codes held at tt's pair (`LIN_OTA_FORM=fixed` and a trims file with (7, 13) at
 every corner, through `signoff sim ... --schematic --samples 0`), which is the design without its
 trims.
 
 | corner | bal, rc | IM3 (dBc) | ref_ota IM3 (dBc) | improvement (dB) | IM3 at tt codes (dBc) | supply (mA) | noise (nV/√Hz) | CMFB PM (°) | aux loop peak (dB) | VCM current (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 40 | −88.6 | −49.8 | 38.9 | −88.6 | 1.095 | 33.3 | 71.0 | −10.9 | 3.0 |
-| ss | 4, 38 | −90.1 | −50.5 | 39.6 | −66.0 | 1.165 | 33.8 | 70.8 | −10.7 | 3.7 |
-| ff | 10, 37 | −90.4 | −49.0 | 41.4 | −64.9 | 1.028 | 32.8 | 71.2 | −11.1 | 2.3 |
-| sf | 11, 46 | −86.1 | −49.3 | 36.8 | −63.7 | 1.041 | 32.7 | 70.4 | −11.1 | −0.9 |
-| fs | 4, 32 | −80.8 | −50.2 | 30.6 | −64.1 | 1.151 | 34.0 | 72.0 | −10.8 | 6.9 |
+| tt | 7, 13 | −88.4 | −49.8 | 38.6 | −88.4 | 1.069 | 30.3 | 69.8 | −12.1 | 8.3 |
+| ss | 7, 18 | −87.3 | −50.2 | 37.1 | −83.0 | 1.081 | 30.3 | 69.5 | −12.2 | 7.6 |
+| ff | 7, 10 | −83.6 | −49.4 | 34.2 | −80.9 | 1.055 | 30.4 | 70.2 | −12.1 | 8.9 |
+| sf | 7, 20 | −84.7 | −49.6 | 35.1 | −79.1 | 1.059 | 30.3 | 69.5 | −12.2 | 4.9 |
+| fs | 7, 8 | −84.5 | −49.9 | 34.6 | −79.4 | 1.077 | 30.3 | 70.3 | −12.2 | 11.6 |
 | limit | | ≤ −58 (−65 stretch) | | ≥ 10 | | ≤ 1.6 | ≤ 40 | ≥ 50 | ≤ −6 | recorded |
 
-Without its trims the design misses the −65 dBc stretch row at three corners and keeps 13.9 dB of
-improvement at fs, so the binding rows would hold by 5.7 dB and 3.9 dB. With them the worst corner
-is fs, where the null falls between balance codes 3 and 4 (−80.4 and −80.8 dBc).
+Every corner's null now sits at balance code 7, and only the Rc code moves (8 to 20). Without its
+trims the design keeps −79 dBc at every corner. The first sizes needed balance codes 4 to 11 and
+gave −63.7 to −66.0 dBc at tt's codes, because their bias moved Gm·R by ±3.6 % over process and
+the present one by ±0.7 % ("Sizing", What the new core costs). The VCM current stays under the
+port table's 12 µA, with 0.4 µA to spare at fs.
 
-At tt the full form's eight transients found (7, 39) at −87.9 dBc, and the sweep of both lines found
-(7, 40) at −88.6 dBc, one Rc code away. The sweep:
+At tt the full form's eight transients found (7, 13) at −88.4 dBc, and the sweep of both lines
+confirmed it. The sweep:
 
-| balance code at Rc 39 | 0 | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 15 |
+| balance code at Rc 13 | 0 | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| IM3 (dBc) | −58.6 | −61.5 | −66.0 | −69.6 | −76.1 | −87.9 | −73.4 | −68.0 | −64.7 | −60.3 | −56.1 |
+| IM3 (dBc) | −61.2 | −64.1 | −68.5 | −72.1 | −78.4 | −88.4 | −76.1 | −70.8 | −67.4 | −63.0 | −58.9 |
 
-| Rc code at balance 7 | 0 | 8 | 16 | 24 | 32 | 36 | 38 | 40 | 42 | 44 | 48 | 56 | 63 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| IM3 (dBc) | −73.7 | −75.2 | −77.0 | −79.0 | −82.4 | −84.9 | −86.7 | −88.6 | −87.3 | −85.7 | −81.5 | −73.0 | −66.9 |
+| Rc code at balance 7 | 0 | 4 | 8 | 10 | 12 | 13 | 14 | 16 | 20 | 24 | 32 | 40 | 48 | 56 | 63 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| IM3 (dBc) | −77.9 | −80.6 | −84.5 | −86.7 | −88.3 | −88.4 | −87.8 | −84.6 | −80.1 | −77.2 | −74.1 | −72.0 | −70.3 | −66.5 | −62.1 |
 
 One balance step is worth 10 to 12 dB next to the null, so the null is set by the balance code and
 the Rc code trims the last 5 to 15 dB.
 
 The short form's best agrees with the full form's at every corner, because it starts from the pairs
 the full form recorded and the centre is the best of the three it runs.
+
+### Over mismatch
+
+signoff runs 30 mismatch samples at tt for the Monte Carlo row, and our own rows hold the
+specification's supply, noise and CMFB margin rows and our aux loop row in every one of them. A
+sample of the short form runs tt's recorded pair (7, 13) alone, so its IM3 is an upper bound of
+the best pair's. From the same `signoff run signoff/lin_ota.toml`
+(build/signoff/lin_ota/spec/values.csv and the samples' logs):
+
+| figure | least | greatest | σ | row |
+|---|---|---|---|---|
+| supply current | 1.000 mA (sample 13) | 1.108 mA (sample 23) | 2.4 % | ≤ 1.6 mA (`idd_mc`) |
+| noise at 10 MHz | 29.4 nV/√Hz | 31.1 nV/√Hz (sample 2) | 1.5 % | ≤ 40 (`noise_mc`) |
+| CMFB phase margin | 68.0° (sample 21) | 71.1° | 1.0 % | ≥ 50° (`cmfb_pm_mc`) |
+| aux loop peak | −12.5 dB | −11.7 dB (sample 27) | | ≤ −6 dB (`aux_cmfb_peak_mc`) |
+| IM3 at tt's codes | −84.8 dBc | −62.9 dBc (sample 13) | median −73.4 dBc | 90 % at or under −55 dBc (stretch) |
+| improvement at tt's codes | 13.5 dB (sample 13) | | | |
+
+All 30 samples meet −55 dBc, so the stretch row `im3_mc_p90` is met (1.0 against 0.9), and all 30
+meet the binding −58 dBc and 10 dB as well. With the first sizes the same run gave a supply current
+of 0.854 to 1.45 mA (σ 13 %), a noise of 44.0 nV/√Hz in sample 14 and IM3 down to −50.7 dBc, with
+26 of 30 samples at or under −55 dBc. The bias itself now spreads by σ 2.1 % in each OTA current
+("Sizing", The bias spread). What is left is the main and aux OTAs' own mismatch and the
+resistors', which a search in every sample (step 6) can take out.
 
 ### Noise split
 
@@ -224,25 +260,27 @@ output's resistance within 3 % (`noise-load-hand`).
 
 | group | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| main OTA transistors | 18.6 | 18.5 | 18.7 | 18.7 | 18.6 |
-| aux OTA transistors | 16.5 | 17.0 | 16.0 | 16.0 | 17.0 |
-| aux divider and fixed branch | 16.7 | 17.3 | 16.1 | 16.0 | 17.5 |
-| R1 | 10.4 | 10.4 | 10.3 | 10.3 | 10.5 |
-| R to VCM | 4.6 | 4.7 | 4.6 | 4.6 | 4.7 |
-| R2 | 3.8 | 3.9 | 3.8 | 3.8 | 3.9 |
-| balance ladder | 3.6 | 3.8 | 3.4 | 3.5 | 3.8 |
-| OTA sense resistors (main, aux) | 2.1, 1.9 | 2.1, 1.9 | 2.2, 1.9 | 2.2, 1.9 | 2.1, 1.9 |
-| Rc network | 1.5 | 1.5 | 1.5 | 1.4 | 1.5 |
+| main OTA transistors | 18.5 | 18.6 | 18.4 | 18.5 | 18.5 |
+| aux OTA transistors | 10.7 | 10.6 | 10.7 | 10.6 | 10.7 |
+| R1 | 13.1 | 13.1 | 13.2 | 13.1 | 13.1 |
+| aux divider and fixed branch | 11.8 | 11.7 | 11.9 | 11.7 | 11.8 |
+| R2 | 8.2 | 8.2 | 8.2 | 8.2 | 8.2 |
+| R to VCM | 4.4 | 4.3 | 4.4 | 4.4 | 4.4 |
+| balance ladder | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
+| OTA sense resistors (main, aux) | 2.2, 1.3 | 2.2, 1.3 | 2.2, 1.3 | 2.2, 1.3 | 2.2, 1.3 |
+| Rc network | 2.6 | 2.6 | 2.6 | 2.6 | 2.5 |
 | bias | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| load (2 kΩ of the bench) | 6.7 | 6.5 | 6.9 | 6.9 | 6.6 |
-| transistors | 24.9 | 25.1 | 24.6 | 24.6 | 25.2 |
-| resistors of lin_ota | 21.1 | 21.6 | 20.8 | 20.7 | 21.8 |
-| total | 33.3 | 33.8 | 32.8 | 32.7 | 34.0 |
+| load (2 kΩ of the bench) | 6.9 | 6.9 | 6.9 | 6.9 | 6.9 |
+| transistors | 21.3 | 21.4 | 21.3 | 21.4 | 21.3 |
+| resistors of lin_ota | 20.4 | 20.3 | 20.5 | 20.4 | 20.4 |
+| total | 30.3 | 30.3 | 30.4 | 30.3 | 30.3 |
 
-All in nV/√Hz at 10 MHz. The budget is 27 for the transistors, 24 for the resistors and 36.5 in all,
-the last on the extracted netlist, and the schematic meets all three. The sizing stage predicted
-24.8, 22.1 and 33.8. The bias cancels because it reaches both sides alike, and the Rc network costs
-1.5 nV/√Hz of the 8 that the sizing stage kept for it.
+All in nV/√Hz at 10 MHz, at each corner's best pair (`tclsh benches/lin_ota_noise.tcl CORNER BAL
+RC`). The budget is 27 for the transistors, 24 for the resistors and 36.5 in all, the last on the
+extracted netlist, and the schematic meets all three. The sizing stage predicted 20.6, 20.4 and
+29.7. The bias cancels because it reaches both sides alike, and the Rc network costs 2.6 nV/√Hz of
+the 8 that the sizing stage kept for it. With u = 0.63 the aux OTA's share is smaller than on the
+first network (10.7 against 16.5 nV/√Hz), and R1 and R2, now two and three units, carry more.
 
 ### The sizing stage against the schematic
 
@@ -252,20 +290,18 @@ predictions are read from design/lin_ota.sizes.tcl and from the stage's printed 
 
 | figure | sizing stage | schematic at tt | test |
 |---|---|---|---|
-| aux CMFB loop peak | −10.0 dB | −10.9 dB | `bench-cmfb-peak-sizing` |
-| k2 at balance codes 0 and 15 | 0.3619, 0.4068 | 0.3619, 0.4068 | `bench-codes-ac-ladder-report` |
-| largest balance step | 0.83 % | 0.83 % | `bench-codes-ac-ladder-report` |
-| main OTA transistors | 17.9 nV/√Hz | 18.6 nV/√Hz | `noise-transistors-sizing` |
-| aux OTA transistors | 17.2 nV/√Hz | 16.5 nV/√Hz | `noise-transistors-sizing` |
+| aux CMFB loop peak | −11.1 dB | −12.1 dB | `bench-cmfb-peak-sizing` |
+| k2 at balance codes 0 and 15 | 0.4216, 0.4652 | 0.4216, 0.4652 | `bench-codes-ac-ladder-report` |
+| largest balance step | 0.69 % | 0.69 % | `bench-codes-ac-ladder-report` |
+| main OTA transistors | 17.4 nV/√Hz | 18.5 nV/√Hz | `noise-transistors-sizing` |
+| aux OTA transistors | 11.0 nV/√Hz | 10.7 nV/√Hz | `noise-transistors-sizing` |
 
-The CMFB peak is 0.9 dB lower on the schematic because the stage leaves out the output
-conductances at the error amplifier's load diode (4 % of the loop gain at tt) and at the fold node
-(6 %).
+The CMFB peak is 1.0 dB lower on the schematic because the stage leaves out the output
+conductances at the error amplifier's load diode and at the fold node.
 
 The stage refers both noise terms through the network at low frequency, and the schematic at
-10 MHz puts the main term 4 % higher and the aux term 4 % lower. At 10 MHz the gain from the input
-to the main gate is 6 % under its low-frequency value, which accounts for most of the main term's
-rise.
+10 MHz puts the main term 6 % higher and the aux term 3 % lower. At 10 MHz the gain from the input
+to the main gate is lower than at low frequency, which accounts for most of the main term's rise.
 
 ### Run time
 
@@ -273,15 +309,15 @@ On the schematic, five corners at once on eight cores of this machine:
 
 | form | transients per corner | time per corner (s) |
 |---|---|---|
-| short (CI) | 3 | 17.6 to 26.0 |
-| recorded pair alone | 1 | 6.5 to 7.8 |
-| full | 8 | 41.6 to 44.0 |
-| full at tt with both sweeps | 82 | 411 |
+| short (CI) | 3 | 24.2 to 28.3 |
+| recorded pair alone (a mismatch sample) | 1 | 6.9 to 10.1 |
+| full | 6 to 8 | 39.6 to 48.3 |
+| full at tt with both sweeps | 82 | 462 |
 
-From the first two rows a transient of `lin_ota` with its `ref_ota` costs 5 to 10 s on the
-schematic, and the rest of a run (operating point, four AC sweeps, noise and reading the models)
-2 to 3 s. In `signoff run signoff/lin_ota.toml`, with the 30 mismatch samples beside the corners, a
-corner took 16.6 to 17.1 s and a sample 6.5 to 10.6 s.
+A transient of `lin_ota` with its `ref_ota` costs 5 to 10 s on the schematic, and the rest of a
+run (operating point, four AC sweeps, noise and reading the models) 2 to 3 s. The whole
+`signoff run signoff/lin_ota.toml`, with the 30 mismatch samples beside the corners, took 50 s on
+eight cores.
 
 ### CI time on the extracted netlist
 
@@ -302,7 +338,8 @@ signoff/pending).
 ## Open items
 
 Every row is held on the schematic only until the layout exists (step 7), so each stays in
-signoff/pending. The planted faults, the crossings and the source-impedance sweep are the next
-issue. The reference in the bench is the schematic `ref_ota`, because signoff hands a command bench
+signoff/pending. The core's signal swing (the folding current for 0.4 Vpp and the sweeps of
+amplitude and tone frequency) comes next, and then the planted faults, the crossings and the
+source-impedance sweep. The reference in the bench is the schematic `ref_ota`, because signoff hands a command bench
 the netlist of its own cell only, and it must become the extracted one with the layout
 (`lin_ota_plan:reference_view`).

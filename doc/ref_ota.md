@@ -12,7 +12,7 @@ reference alone.
 | cell | devices |
 |---|---|
 | `gmc_ota` | nfet_01v8_lvt input pair (MIN1, MIN2) on an nfet_01v8 tail (MT); pfet_01v8 folding sources, a fixed part (MP1, MP2) and a CMFB part (MC1, MC2); pfet_01v8 cascodes (MPC1, MPC2); nfet_01v8 cascodes (MNC1, MNC2) on nfet_01v8 sinks (MN1, MN2); res_high_po output CM sense (RS1, RS2) into an nfet_01v8_lvt error amplifier (ME1, ME2, MET) with pfet_01v8 diode loads (ML1, ML2) |
-| `gmc_bias` | beta multiplier (MB1 to MB4) with K = 4 and a res_high_po resistor RB; output branches for vbn (MB5, MB6), vbpc (MB7, MB8) and vbnc (MB9, MB10); start-up (MS1 to MS3) |
+| `gmc_bias` | beta multiplier (MB1 to MB4) of nfet_01v8 and pfet_01v8 at L = 2 µm with K = 16 and a res_high_po resistor RB; output branches for vbn (MB5, MB6), vbpc (MB7, MB8) and vbnc (MB9, MB10); start-up (MS1 to MS3) |
 | `ref_ota` | both cells, and per side two res_high_po units from the input to the gate node and one to VCM |
 
 The input pair is the low-threshold NMOS because the gates sit at VCM = 0.9 V and the
@@ -26,12 +26,15 @@ gates of MC1 and MC2, three times ML2's width. A rise of the output common mode 
 away from ML2, which raises `cmfb_o` and lowers the current of MC1 and MC2. The testbench joins the
 two ports through Tian's probe. Every other user joins them with a wire.
 
-The bias's resistor is res_high_po like the dividers, and its diode MB1 is the same
-nfet_01v8_lvt at the same length as the input pair. The input pair's gm then follows 1/R, so
-Gm·R holds over process. At -40 °C the first start-up pull-down (an nfet_01v8) stayed below
-threshold in a low-current state that the start-up device itself sustained (3.4 µA instead of
-58 µA). MS2 is therefore an nfet_01v8_lvt at the bias diode's length, which turns on as soon as
-the core conducts.
+The bias's resistor is res_high_po like the dividers, so the bias current follows 1/R. The first
+sizes put the core in the input pair's own nfet_01v8_lvt at L = 0.5 µm, where the pair's gm
+followed 1/R exactly, but its two small devices spread the current by σ 11 %. The core is now
+nfet_01v8 at L = 2 µm in weak inversion, which holds every OTA current to σ 2.2 % and keeps Gm·R
+within −3.9 to +2.8 % over the process and passive crossings ("Sizing: the core, bias and
+reference from the charts, and the first lin_ota network", The bias spread). At -40 °C the first
+start-up pull-down (an nfet_01v8) stayed below threshold in a low-current state that the start-up
+device itself sustained (3.4 µA instead of 58 µA). MS2 is therefore an nfet_01v8_lvt, which turns
+on as soon as the core conducts, and it still starts the present core in all 45 start-up runs.
 
 ## Hand calculation
 
@@ -95,6 +98,9 @@ heads on VSS) sit side by side above the OTA's inputs.
 | `gmc_bias` | 1243 | 121 |
 | `ref_ota` | 9480 (limit 30000) | 598 |
 
+These are the hand sizes. The present sizes take 7312, 4252 and 19087 µm², because the bias and
+every mirror of it moved to L = 2 µm for their matching.
+
 The first layout routed the supplies like signals, on minimum-width tracks, and after extraction
 the NMOS current sources saw 24 mV of VSS drop. The tail then carried 272 µA instead of 323 µA and
 the output common mode sat 40 mV high. With the supply plates the worst static drop from a port to
@@ -111,6 +117,30 @@ about 2 % of its reference at these overdrives. The current layout gives 2.4 to 
 25.4 and 19.0 mV at tt.
 
 ## Results
+
+### The present sizes
+
+Extracted (R and C) netlist, the sign-off run of the present sizes (`signoff run
+signoff/ref_ota.toml`, SIGNOFF PASS, values from build/signoff/ref_ota/spec/values.csv):
+
+| corner | idd (mA) | output CM error (mV) | PM (°) | IM3 (dBc) | noise (nV/√Hz) | bias after ramp at -40/27/85 °C (µA) |
+|---|---|---|---|---|---|---|
+| tt | 0.568 | -28.9 | 64.7 | -50.2 | 30.5 | 56.2 / 67.6 / 77.1 |
+| ss | 0.571 | -24.8 | 64.3 | -50.5 | 30.6 | 56.5 / 67.9 / 77.2 |
+| ff | 0.565 | -32.9 | 65.3 | -49.8 | 30.4 | 55.9 / 67.3 / 76.8 |
+| sf | 0.570 | -29.0 | 64.6 | -50.1 | 30.5 | 55.9 / 67.2 / 76.4 |
+| fs | 0.566 | -29.1 | 65.3 | -50.2 | 30.6 | 56.5 / 67.9 / 77.6 |
+| limit | ≤ 0.8 | ±50 (own row) | ≥ 50 | ≤ -45 (stretch) | ≤ 40 | 40 to 100 (own row) |
+
+The area is 19087 µm² of the 30000 µm² row (`gmc_ota` 7312 µm², `gmc_bias` 4252 µm²), the worst
+supply drop 1.37 mV on VSS and 3.94 mV on VDD, and the start-up ratio is 1 in all 15 runs. The
+planted fault `no_startup` is still caught. The schematic, the crossings and the prediction of
+each figure are in "Sizing: the core, bias and reference from the charts, and the first lin_ota
+network", ref_ota with the tool's sizes.
+
+### The hand sizes
+
+The tables below are the hand sizes with which `ref_ota` was first signed off.
 
 Schematic, five process corners at typical passives (`signoff sim signoff/ref_ota.toml ota
 --schematic`, and `startup`):
@@ -140,7 +170,7 @@ within 1e-7 in all 15 runs. The planted fault that leaves out MS3 is caught at -
 bias is still at 6e-6 of its current at the end of the run. At 27 °C leakage alone starts the core
 within that time, so the cold runs are the ones that guard the start-up circuit.
 
-### Crossings and temperature
+### Crossings and temperature with the hand sizes
 
 The crossings of passives against transistors and the two temperatures run outside CI with
 `signoff sim signoff/ref_ota_crossings.toml ota --corner NAME` (and `startup`), on the extracted
