@@ -485,7 +485,6 @@ proc lucidgmc::size::role_sigma {spec sizes kit name} {
 # from the charts. MB4's offset reaches a copy twice, through the core and through the copy's own
 # ratio, so the terms add per device and not per stage. SIGMA_R is the resistor's relative sigma.
 proc lucidgmc::size::bias_spread {spec charts design kit sigma_r} {
-    variable spread_paths
     set sizes [dict get $design sizes]
     set resistance [dict get $design resistance]
     set ib [beta_current $spec $charts tt $sizes $resistance]

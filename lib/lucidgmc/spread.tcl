@@ -18,12 +18,9 @@ proc lucidgmc::spread::model_text {kit name} {
     return [dict get $texts $path]
 }
 
-# A finite number above zero; Tcl reads nan and inf as doubles too
+# A finite number above zero
 proc lucidgmc::spread::positive {value} {
-    if {![string is double -strict $value] || [catch {expr {double($value) * 0.0 == 0.0}} finite]} {
-        return 0
-    }
-    return [expr {$finite && $value > 0}]
+    return [expr {[lucidgmc::runs::finite $value] && $value > 0}]
 }
 
 # Threshold matching constant of DEVICE (V um), sigma of one device times sqrt(W L)
