@@ -94,8 +94,19 @@ proc lucidgmc::size::role {spec name} {
 
 # Resistance of each res_high_po unit {w l} at tt, from one ngspice run.
 proc lucidgmc::size::unit_resistances {units kit} {
+    set values [measure_units resistors $units $kit tt]
+    set result [dict create]
+    foreach unit $units value $values {
+        dict set result $unit $value
+    }
+    return $result
+}
+
+# The resistance of every unit {w l} of UNITS, each on its own meter, in one ngspice run of the
+# kit's library SECTION; MORE are lines for the deck's head.
+proc lucidgmc::size::measure_units {name units kit section {more {}}} {
     set lib [lucidgmc::charts::library $kit]
-    set lines [list "* lucid-gmc size: res_high_po units" ".lib \"$lib\" tt" ".temp 27" "V1 a 0 0.1"]
+    set lines [list "* lucid-gmc size: res_high_po units" ".lib \"$lib\" $section" {*}$more ".temp 27" "V1 a 0 0.1"]
     set index 0
     foreach unit $units {
         incr index
@@ -108,14 +119,9 @@ proc lucidgmc::size::unit_resistances {units kit} {
         lappend lines "let ohm_$i = 0.1 / i(vm$i)" "print ohm_$i"
     }
     lappend lines ".endc" ".end"
-    set job [dict create name resistors deck "[join $lines \n]\n" \
+    set job [dict create name $name deck "[join $lines \n]\n" \
         collect [list [namespace current]::read_printed [llength $units] ohm]]
-    set values [lindex [lucidgmc::runs::batches size [list $job] [file join build runs size] 1] 0]
-    set result [dict create]
-    foreach unit $units value $values {
-        dict set result $unit $value
-    }
-    return $result
+    return [lindex [lucidgmc::runs::batches size [list $job] [file join build runs size] 1] 0]
 }
 
 # The COUNT values printed as PREFIX_1 ... PREFIX_COUNT, each once.
@@ -440,22 +446,7 @@ proc lucidgmc::size::clamp {value low high} {
 # Relative one-sigma mismatch of one res_high_po unit {w l}, from COPIES units in one ngspice run
 # of the kit's mismatch models at tt with a fixed seed. Each copy draws its own sample.
 proc lucidgmc::size::resistor_spread {unit kit {copies 100}} {
-    lassign $unit width length
-    set model [lucidgmc::netlist::resistor_model $width]
-    set lines [list "* lucid-gmc size: res_high_po unit mismatch" \
-        ".lib \"[lucidgmc::charts::library $kit]\" tt_mm" ".option seed=1" ".temp 27" "V1 a 0 0.1"]
-    for {set i 1} {$i <= $copies} {incr i} {
-        lappend lines "Vm$i a r$i 0" "X$i r$i 0 0 $model L=$length"
-    }
-    lappend lines ".control" "op"
-    for {set i 1} {$i <= $copies} {incr i} {
-        lappend lines "let ohm_$i = 0.1 / i(vm$i)" "print ohm_$i"
-    }
-    lappend lines ".endc" ".end"
-    set job [dict create name resistor_spread deck "[join $lines \n]\n" \
-        collect [list [namespace current]::read_printed $copies ohm]]
-    set values [lindex [lucidgmc::runs::batches size [list $job] [file join build runs size] 1] 0]
-    return [relative_sigma $values]
+    return [relative_sigma [measure_units resistor_spread [lrepeat $copies $unit] $kit tt_mm {".option seed=1"}]]
 }
 
 # Sample standard deviation over the mean
