@@ -36,7 +36,8 @@ go into design/lin_ota.trims.csv, from which CI's short search starts.
 `make charts` rebuilds every gm/ID, gm2 and gm3 table in charts/ from specs/charts.tcl (three
 devices at five corners, under a minute on eight cores) and draws doc/charts/*.png. `make sizes`
 rewrites design/ref_ota.sizes.tcl and design/lin_ota.sizes.tcl from specs/ref_ota.tcl and
-specs/lin_ota.tcl and the charts, and prints each size table; run `make netlist` after it. The
+specs/lin_ota.tcl and the charts, and prints each size table with the predicted spread of the
+bias currents beside 30 mismatch samples; run `make netlist` after it. The
 method and the figures are in the design note "Sizing: the core, bias and reference from the
 charts, and the first lin_ota network". CI
 rebuilds one of the tables and signoff compares it with the committed one. `make im3check` holds

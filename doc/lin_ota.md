@@ -208,7 +208,9 @@ Every corner's null now sits at balance code 7, and only the Rc code moves (8 to
 trims the design keeps −79 dBc at every corner. The first sizes needed balance codes 4 to 11 and
 gave −63.7 to −66.0 dBc at tt's codes, because their bias moved Gm·R by ±3.6 % over process and
 the present one by ±0.7 % ("Sizing", What the new core costs). The VCM current stays under the
-port table's 12 µA, with 0.4 µA to spare at fs.
+port table's 12 µA, with 0.4 µA to spare at fs. The supply current at tt is 1.069 mA against the
+plan's budget of 1.25 mA, which leaves room for the 25 % rise at the low-resistor crossing under
+the 1.6 mA row.
 
 At tt the full form's eight transients found (7, 13) at −88.4 dBc, and the sweep of both lines
 confirmed it. The sweep:
