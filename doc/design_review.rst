@@ -617,7 +617,7 @@ Findings 21 to 24 of "Design review of the plan", raised by one reviewer against
      - The runner writes the reference's deck around the same ``$SIGNOFF_HEADER`` as the
        ``lin_ota`` deck, and a test holds that every deck it writes includes it.
      - Not built yet. Today the reference still shares the ``lin_ota`` deck, and so its header
-       (``benches/lin_ota.tcl``). The deck of its own comes with the CI cuts of the faults issue
+       (``benches/lin_ota.tcl``). The deck of its own comes with the CI cuts of the faults step
        (``lin_ota_plan:ci_time``, ``lin_ota_plan:reference_view``).
 
 Repairs after the ``lin_ota`` schematic

@@ -16,7 +16,7 @@ proc section {name passives} {
     set channel [open $library]
     set text [read $channel]
     close $channel
-    # Tcl's regexp takes one greediness for the whole pattern, so the section is cut by hand
+    # Tcl's regexp takes one greediness for the whole pattern, so the section is cut with string first
     set start [string first "\n.lib $name\n" $text]
     set end [string first "\n.endl" $text [expr {$start + 1}]]
     if {$start < 0 || $end < 0} {
