@@ -133,7 +133,7 @@ terms per device and not per stage, which would leave that correlation out.
 The spec asks for at most 2.2 %. The requirement is 3 %, and 2.2 % leaves room for the scatter of
 a 30-sample estimate (about 13 % of the sigma) and for the prediction's own error. To get there
 the core moved to nfet_01v8 at L = 2 µm, whose matching constant is 40 % below the lvt device's,
-in weak inversion at gm/ID 16 and 23, where the beta multiplier's current depends least on its
+at gm/ID 16 and 23 (IC 1.1 and 0.07), where the beta multiplier's current depends least on its
 PMOS mirror. The PMOS and NMOS mirrors moved to L = 2 µm at the same gm/ID as before, so their
 gates have four times the area for the same current and the same headroom.
 
@@ -209,8 +209,8 @@ and prints the pair's gm times one res_high_po unit against tt:
 The range over all fifteen is −3.9 to +2.8 % against −4.0 to +3.7 % before. The core's current
 follows 1/R closely in weak inversion, but the pair at IC 1.5 changes its gm/ID with its current,
 so at low resistors (15 % more current) it gains only about 12 % in gm. The balance trim takes up
-such a shift at each corner, and the crossings of `lin_ota` are run in full outside CI
-(`lin_ota_plan:crossings`). The layout grew too: `gmc_bias` from 1307 to 4252 µm² and `gmc_ota`
+such a shift at each corner, and the crossings of `lin_ota`, still open
+(`lin_ota_plan:crossings`), will run the full search there. The layout grew too: `gmc_bias` from 1307 to 4252 µm² and `gmc_ota`
 from 5606 to 7312 µm², so `ref_ota` is 19087 µm² of its 30000. Drawn with 5 µm fingers at
 L = 2 µm the rows came to 32173 µm², over the 30000 µm² row, and the wider fingers brought them
 back.
