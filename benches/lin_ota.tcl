@@ -10,6 +10,8 @@ namespace eval lin_ota_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable required {idd_ma ivcm_ua pm_deg aux_cmfb_peak_db im3_dbc ref_im3_dbc im3_improvement_db
         im3_le_m55 vn_10meg_nv bal_best rc_best transients}
+    # a watchdog at signoff's own limit of a bench run; a run that meets it has failed
+    variable run_seconds 1800
 }
 source [file join $lin_ota_bench::root lib lucidgmc sizes.tcl]
 source [file join $lin_ota_bench::root lib lucidgmc runs.tcl]
@@ -102,19 +104,8 @@ proc lin_ota_bench::klu_transients {log figures} {
 # of its own errors (an alter of a source the deck does not hold, for one), so the log is read
 # for them as the batch runs read theirs.
 proc lin_ota_bench::simulate {folder} {
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b run.sp >& run.log} message options]
-    cd $here
-    if {$code == 0} {
-        set status 0
-    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } else {
-        set status "ngspice did not finish: $message"
-    }
-
-    set trouble [lucidgmc::runs::problem $folder $status]
+    variable run_seconds
+    set trouble [lucidgmc::runs::problem $folder [lucidgmc::runs::run_here $folder $run_seconds]]
     if {$trouble ne ""} {
         error "ngspice failed in $folder: $trouble"
     }

@@ -303,7 +303,7 @@ proc report_ladder {text} {
         error "the report has no balance ladder line"
     }
     foreach value [list $first $last $step] {
-        if {![string is double -strict $value]} { error "the balance ladder line holds '$value'" }
+        if {![lucidgmc::runs::finite $value]} { error "the balance ladder line holds '$value'" }
     }
     return [dict create first $first last $last code $code step_pct $step]
 }
@@ -325,7 +325,7 @@ proc report_chosen {text} {
         dict set chosen $name $value
     }
     foreach name {main aux} {
-        if {![dict exists $chosen $name] || ![string is double -strict [dict get $chosen $name]]} {
+        if {![dict exists $chosen $name] || ![lucidgmc::runs::finite [dict get $chosen $name]]} {
             error "the chosen row has no number under $name"
         }
     }

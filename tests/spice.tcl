@@ -35,16 +35,9 @@ proc spice::run {name {init {}} {cells {}}} {
     foreach line $init { puts $channel $line }
     close $channel
 
-    set here [pwd]
-    cd $folder
-    set code [catch {exec timeout 300 ngspice -b run.sp >& run.log} message options]
-    cd $here
-    if {$code == 0} {
-        set status 0
-    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } else {
-        error "spice: ngspice did not run for $name: $message"
+    set status [lucidgmc::runs::run_here $folder 300]
+    if {![string is integer -strict $status]} {
+        error "spice: ngspice did not run for $name: $status"
     }
     set channel [open [file join $folder run.log]]
     set output [read $channel]

@@ -29,6 +29,25 @@ proc lucidgmc::runs::prepare {folder deck} {
     close $channel
 }
 
+# Run ngspice on run.sp in FOLDER and wait for it, SECONDS at the most; its output goes to run.log
+# there. Returns the exit status, or what went wrong where ngspice could not be started.
+proc lucidgmc::runs::run_here {folder seconds} {
+    set here [pwd]
+    cd $folder
+    try {
+        set code [catch {exec timeout $seconds ngspice -b run.sp >& run.log} message options]
+    } finally {
+        cd $here
+    }
+    if {$code == 0} {
+        return 0
+    }
+    if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        return [lindex [dict get $options -errorcode] 2]
+    }
+    return "ngspice did not finish: $message"
+}
+
 # Start ngspice in FOLDER; its output goes to run.log there.
 proc lucidgmc::runs::start {key folder} {
     variable watchdog_seconds
