@@ -9,7 +9,7 @@ SIZES  := design/ref_ota.sizes.tcl design/lin_ota.sizes.tcl
 CELLS  := gmc_ota gmc_bias ref_ota
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all setup cells netlist layout charts chart-check im3check sizes sizes-check signoff lin-full test clean
+.PHONY: all setup cells netlist layout charts chart-check im3check sizes sizes-check signoff lin-full sweep test clean
 
 all: signoff
 
@@ -66,6 +66,10 @@ signoff: cells layout chart-check sizes-check
 # most of it the sweep of every code at tt); its best codes go into design/lin_ota.trims.csv
 lin-full: cells
 	LIN_OTA_FORM=full signoff sim signoff/lin_ota.toml ota --schematic --samples 0
+
+# lin_ota's IM3 beside ref_ota over amplitude and tone frequency at tt outside CI, plotted into doc/
+sweep: cells
+	tclsh benches/sweep.tcl
 
 test: cells layout chart-check sizes-check
 	bash tests/run

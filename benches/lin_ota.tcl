@@ -53,6 +53,20 @@ proc lin_ota_bench::read_trims {path bal_codes rc_codes} {
     return $rows
 }
 
+# rc_bits, bal_bits and rc_middle of the sizes file's trims, with the code counts they give
+proc lin_ota_bench::code_ranges {} {
+    variable root
+    set trims [lindex [lucidgmc::read_settings bench [file join $root design lin_ota.sizes.tcl] trims] 0]
+    foreach key {rc_bits bal_bits rc_middle} {
+        if {![dict exists $trims $key] || ![string is integer -strict [dict get $trims $key]]} {
+            error "design/lin_ota.sizes.tcl: trims has no whole number $key"
+        }
+    }
+    dict set trims rc_codes [expr {1 << [dict get $trims rc_bits]}]
+    dict set trims bal_codes [expr {1 << [dict get $trims bal_bits]}]
+    return $trims
+}
+
 # The start pair: the corner's own codes, else its process's. Only the full form may start from
 # the middle codes, because the short form must begin where a search has been.
 proc lin_ota_bench::start_codes {recorded corner process form bal_codes rc_middle} {
@@ -136,15 +150,9 @@ proc lin_ota_bench::main {} {
     }
     set trims_path [environment LIN_OTA_TRIMS [file join $root design lin_ota.trims.csv]]
 
-    # code ranges
-    set trims [lindex [lucidgmc::read_settings bench [file join $root design lin_ota.sizes.tcl] trims] 0]
-    foreach key {rc_bits bal_bits rc_middle} {
-        if {![dict exists $trims $key] || ![string is integer -strict [dict get $trims $key]]} {
-            error "design/lin_ota.sizes.tcl: trims has no whole number $key"
-        }
-    }
-    set rc_codes [expr {1 << [dict get $trims rc_bits]}]
-    set bal_codes [expr {1 << [dict get $trims bal_bits]}]
+    set trims [code_ranges]
+    set rc_codes [dict get $trims rc_codes]
+    set bal_codes [dict get $trims bal_codes]
 
     # start pair; a mismatch sample of the short form runs that pair alone
     set recorded [read_trims $trims_path $bal_codes $rc_codes]

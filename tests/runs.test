@@ -81,6 +81,15 @@ test runs-10 {finite numbers pass, nan and inf fail in every spelling} -body {
         [lmap value {nan -nan NaN NAN inf -inf Inf -Infinity infinity 1e500 x {}} { lucidgmc::runs::finite $value }]
 } -result {{1 1 1 1} {0 0 0 0 0 0 0 0 0 0 0 0}}
 
+test runs-11 {a job that names its own folder runs there and keeps it, the others use the workers} -body {
+    set own [file join $scratch own point_a]
+    set jobs [list [dict create name a deck [deck "op\necho value = 1"] collect current folder $own] \
+        [job b "op\necho value = 2"]]
+    list [lucidgmc::runs::batches test $jobs [file join $scratch own] 2] \
+        [current $own] [file exists [file join $scratch own worker_1 run.log]] \
+        [file exists [file join $scratch own worker_0]]
+} -result {{1 2} 1 1 0}
+
 # The scratch folder goes before cleanupTests looks for files left behind. Run folders under
 # build/runs stay.
 file delete -force $scratch

@@ -261,4 +261,73 @@ check twotone-4.4 {an inverted 9 MHz product that is picked gives -1} {
     list [figure $run im3_sign] [near [figure $run im3_dbc] [figure $run lower_dbc] 0.0]
 } {-1 ok}
 
+# moved tones
+check twotone-5.1 {tones at 20 and 21 MHz match the closed form, and the bin variables are unset on return} {
+    set run [run_case moved]
+    set model [cubic moved]
+    list [near [figure $run im3_dbc] [db [expr {[dict get $model product] / [dict get $model tone]}]] 0.1] \
+        [near [db [figure $run tone10_v]] [db [expr {[dict get $model tone] * [dict get $model load]}]] 0.1] \
+        [figure $run im3_sign] [figure $run bins_left]
+} {ok ok 1 0}
+
+check twotone-5.2 {tones at 5 and 9 MHz, the lower product at bin 1, match the closed form} {
+    set model [cubic moved_lower_inside]
+    near [figure [run_case moved_lower_inside] im3_dbc] \
+        [db [expr {[dict get $model product] / [dict get $model tone]}]] 0.1
+} ok
+
+check twotone-5.3 {tones at 5 and 10 MHz, the lower product at bin 0, are refused} {
+    refused [run_case moved_lower_past] "lies at bin 0"
+} refused
+
+# Without a transient the run stops at the inputs check, which follows the bin checks, so that
+# refusal shows the bins passed.
+check twotone-5.4 {tone bins 509 and 510, the upper product at bin 511, pass the bin checks} {
+    refused [run_case moved_upper_inside] "no transient"
+} refused
+
+check twotone-5.5 {tone bins 510 and 511, the upper product at bin 512, are refused} {
+    refused [run_case moved_upper_past] "lies at bin 512"
+} refused
+
+check twotone-5.6 {floor bins at 1 and 511 pass the bin checks} {
+    refused [run_case moved_floor_inside] "no transient"
+} refused
+
+check twotone-5.7 {floor bins at 0 and at 512 are refused} {
+    list [refused [run_case moved_floor_zero] "floor bin 0 is not"] \
+        [refused [run_case moved_floor_past] "floor bin 512 is not"]
+} {refused refused}
+
+check twotone-5.8 {a floor bin on a product is refused} {
+    refused [run_case moved_floor_product] "floor bin 19 is a tone or product bin"
+} refused
+
+check twotone-5.9 {moved tones without floor bins are refused} {
+    refused [run_case moved_no_floor] "need floor bins"
+} refused
+
+check twotone-5.10 {tone bins upper first, or not whole, are refused} {
+    list [refused [run_case moved_order] "must be whole numbers"] \
+        [refused [run_case moved_fraction] "must be whole numbers"]
+} {refused refused}
+
+check twotone-5.11 {leakage at a moved floor bin 0.2 dB past the limit is refused} {
+    refused [run_case moved_leak] leakage
+} refused
+
+check twotone-5.12 {an 80 dB floor limit passes leakage 0.2 dB inside it and is unset on return} {
+    set run [run_case floor_db_inside]
+    list [near [figure $run floor_dbc] -80.2 0.02] [near [figure $run im3_dbc] [figure $base im3_dbc] 0.001] \
+        [figure $run floor_db_left]
+} {ok ok 0}
+
+check twotone-5.13 {an 80 dB floor limit refuses leakage 0.2 dB past it} {
+    refused [run_case floor_db_past] "not 80 dB below"
+} refused
+
+check twotone-5.14 {a negative floor limit is refused} {
+    refused [run_case floor_db_negative] "is negative"
+} refused
+
 cleanupTests

@@ -145,9 +145,17 @@ proc lucidgmc::runs::finite {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
 }
 
+proc lucidgmc::runs::job_folder {job root slot} {
+    if {[dict exists $job folder]} {
+        return [dict get $job folder]
+    }
+    return [file join $root worker_$slot]
+}
+
 # Run JOBS, each a dict with name, deck and collect, WORKERS at a time. Worker k runs in
-# ROOT/worker_k. After a batch ends, each run's collect command is called with its folder, and
-# the results come back in the order of JOBS. Any failed run fails the whole call.
+# ROOT/worker_k, and a job that names a folder (key folder) runs there instead. After a batch
+# ends, each run's collect command is called with its folder, and the results come back in the
+# order of JOBS. Any failed run fails the whole call.
 proc lucidgmc::runs::batches {label jobs root workers} {
     variable status
     if {$workers < 1} {
@@ -162,7 +170,7 @@ proc lucidgmc::runs::batches {label jobs root workers} {
         set started [clock milliseconds]
         set slot 0
         foreach job $chunk {
-            set folder [file join $root worker_$slot]
+            set folder [job_folder $job $root $slot]
             prepare $folder [dict get $job deck]
             start $slot $folder
             incr slot
@@ -174,7 +182,7 @@ proc lucidgmc::runs::batches {label jobs root workers} {
         set names {}
         set slot 0
         foreach job $chunk {
-            set folder [file join $root worker_$slot]
+            set folder [job_folder $job $root $slot]
             set trouble [problem $folder $status($slot)]
             if {$trouble ne ""} {
                 error "$label: [dict get $job name]: $trouble (see [file join $folder run.log])"

@@ -31,7 +31,9 @@ when missing, so run them as root there):
 `make netlist` rewrites the committed netlists in cells/ after a change of design/*.sizes.tcl, and
 `make layout` writes build/gds/*.gds. Nothing under build/ is committed. `make lin-full` runs the
 full code search of `lin_ota` at the five corners outside CI (about seven minutes), whose best codes
-go into design/lin_ota.trims.csv, from which CI's short search starts.
+go into design/lin_ota.trims.csv, from which CI's short search starts. `make sweep` measures `lin_ota`
+beside `ref_ota` over input amplitude and tone frequency at tt, also outside CI (about five minutes
+on three cores, `SWEEP_WORKERS=3`), and draws doc/sweep_amplitude.png and doc/sweep_frequency.png.
 
 `make charts` rebuilds every gm/ID, gm2 and gm3 table in charts/ from specs/charts.tcl (three
 devices at five corners, under a minute on eight cores) and draws doc/charts/*.png. `make sizes`
