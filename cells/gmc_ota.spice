@@ -1,18 +1,18 @@
 * gmc_ota, written by lucid-gmc netlist from design/ref_ota.sizes.tcl
 .subckt gmc_ota VDD VSS INP INN OUTP OUTN VCM cmfb_o cmfb_i vbn vbp vbpc vbnc
-XMIN1 f1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=55 nf=11
-XMIN2 f2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=55 nf=11
-XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=193.2 nf=23
+XMIN1 f1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=45 nf=9
+XMIN2 f2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=45 nf=9
+XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=151.2 nf=18
 XMP1 f1 vbp VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=130 nf=13
 XMP2 f2 vbp VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=130 nf=13
 XMC1 f1 cmfb_i VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=15 nf=3
 XMC2 f2 cmfb_i VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=15 nf=3
-XMPC1 OUTN vbpc f1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8
-XMPC2 OUTP vbpc f2 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8
-XMNC1 OUTN vbnc n1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=15 nf=3
-XMNC2 OUTP vbnc n2 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=15 nf=3
-XMN1 n1 vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=50.4 nf=6
-XMN2 n2 vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=50.4 nf=6
+XMPC1 OUTN vbpc f1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=55 nf=11
+XMPC2 OUTP vbpc f2 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=55 nf=11
+XMNC1 OUTN vbnc n1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4
+XMNC2 OUTP vbnc n2 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4
+XMN1 n1 vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=67.2 nf=8
+XMN2 n2 vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=67.2 nf=8
 XRS1_1 OUTP RS1_1 VSS sky130_fd_pr__res_high_po_1p41 L=20
 XRS1_2 RS1_1 cms VSS sky130_fd_pr__res_high_po_1p41 L=20
 XRS2_1 OUTN RS2_1 VSS sky130_fd_pr__res_high_po_1p41 L=20

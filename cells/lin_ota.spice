@@ -1,23 +1,18 @@
 * lin_ota, written by lucid-gmc netlist from design/lin_ota.sizes.tcl
 .subckt lin_ota VDD VSS INP INN OUTP OUTN VCM cmfb_mo cmfb_mi cmfb_ao cmfb_ai rc0 rc1 rc2 rc3 rc4 rc5 bal0 bal1 bal2 bal3
 * side P
-XR1AP_1 INP R1AP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1AP_2 R1AP_1 tp VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1APG_1 tp R1APG_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1APG_2 R1APG_1 mp VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BP_1 INP R1BP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BP_2 R1BP_1 tp VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BPG_1 tp R1BPG_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BPG_2 R1BPG_1 mp VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR1AP_1 INP tp VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR1APG_1 tp mp VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR1BP_1 INP tp VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR1BPG_1 tp mp VSS sky130_fd_pr__res_high_po_2p85 L=6
 XCRP_1 tp cp sky130_fd_pr__cap_mim_m3_1 W=20 L=22
 XCRP_2 tp cp sky130_fd_pr__cap_mim_m3_1 W=20 L=22
 XCRP_3 tp cp sky130_fd_pr__cap_mim_m3_1 W=20 L=22
 XCRP_4 tp cp sky130_fd_pr__cap_mim_m3_1 W=20 L=22
 XRCP cp VSS rc0 rc1 rc2 rc3 rc4 rc5 rc_ladder
-XR2P_1 mp R2P_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR2P_2 R2P_1 R2P_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR2P_3 R2P_2 xn VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRXP_1 xp VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR2P_1 mp xn VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRXP_1 xp RXP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRXP_2 RXP_1 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTP_1 INP RTP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTP_2 RTP_1 RTP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTP_3 RTP_2 RTP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
@@ -32,23 +27,18 @@ XRFP_2 RFP_1 RFP_2 VSS sky130_fd_pr__res_high_po_0p35 L=74.12
 XRFP_3 RFP_2 VCM VSS sky130_fd_pr__res_high_po_0p35 L=74.12
 XBLP ap INP VCM VDD VSS bal0 bal1 bal2 bal3 bal_ladder
 * side N
-XR1AN_1 INN R1AN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1AN_2 R1AN_1 tn VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1ANG_1 tn R1ANG_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1ANG_2 R1ANG_1 mn VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BN_1 INN R1BN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BN_2 R1BN_1 tn VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BNG_1 tn R1BNG_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BNG_2 R1BNG_1 mn VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR1AN_1 INN tn VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR1ANG_1 tn mn VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR1BN_1 INN tn VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR1BNG_1 tn mn VSS sky130_fd_pr__res_high_po_2p85 L=6
 XCRN_1 tn cn sky130_fd_pr__cap_mim_m3_1 W=20 L=22
 XCRN_2 tn cn sky130_fd_pr__cap_mim_m3_1 W=20 L=22
 XCRN_3 tn cn sky130_fd_pr__cap_mim_m3_1 W=20 L=22
 XCRN_4 tn cn sky130_fd_pr__cap_mim_m3_1 W=20 L=22
 XRCN cn VSS rc0 rc1 rc2 rc3 rc4 rc5 rc_ladder
-XR2N_1 mn R2N_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR2N_2 R2N_1 R2N_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR2N_3 R2N_2 xp VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRXN_1 xn VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
+XR2N_1 mn xp VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRXN_1 xn RXN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRXN_2 RXN_1 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTN_1 INN RTN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTN_2 RTN_1 RTN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRTN_3 RTN_2 RTN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6

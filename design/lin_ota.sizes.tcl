@@ -2,13 +2,13 @@
 # Each entry: kit device, finger width w and length l in um, fingers nf or resistor units n.
 set sizes {
     gmc_ota {
-        in       {device nfet_01v8_lvt w 5 l 0.5 nf 11}
-        tail     {device nfet_01v8 w 8.4 l 2 nf 23}
+        in       {device nfet_01v8_lvt w 5 l 0.5 nf 9}
+        tail     {device nfet_01v8 w 8.4 l 2 nf 18}
         src_p    {device pfet_01v8 w 10 l 2 nf 13}
         src_c    {device pfet_01v8 w 5 l 0.5 nf 3}
-        casc_p   {device pfet_01v8 w 5 l 0.5 nf 8}
-        casc_n   {device nfet_01v8 w 5 l 0.5 nf 3}
-        sink     {device nfet_01v8 w 8.4 l 2 nf 6}
+        casc_p   {device pfet_01v8 w 5 l 0.5 nf 11}
+        casc_n   {device nfet_01v8 w 5 l 0.5 nf 4}
+        sink     {device nfet_01v8 w 8.4 l 2 nf 8}
         cm_in    {device nfet_01v8_lvt w 2 l 0.5 nf 3}
         cm_tail  {device nfet_01v8 w 8.4 l 2 nf 3}
         cm_load  {device pfet_01v8 w 2.5 l 0.5 nf 2}
@@ -28,11 +28,11 @@ set sizes {
         start_in {device nfet_01v8 w 1 l 1 nf 1}
     }
     lin_ota {
-        in_main    {device nfet_01v8_lvt w 5 l 0.5 nf 11}
-        in_aux     {device nfet_01v8_lvt w 5 l 0.5 nf 11}
-        r1         {device res_high_po w 2.85 l 6 n 2}
-        r2         {device res_high_po w 2.85 l 6 n 3}
-        r_aux      {device res_high_po w 2.85 l 6 n 1}
+        in_main    {device nfet_01v8_lvt w 5 l 0.5 nf 9}
+        in_aux     {device nfet_01v8_lvt w 5 l 0.5 nf 9}
+        r1         {device res_high_po w 2.85 l 6 n 1}
+        r2         {device res_high_po w 2.85 l 6 n 1}
+        r_aux      {device res_high_po w 2.85 l 6 n 2}
         k2_top     {device res_high_po w 2.85 l 6 n 5}
         k2_bottom  {device res_high_po w 2.85 l 6 n 4}
         rc_cap     {device cap_mim_m3_1 w 20 l 22 n 4}
@@ -48,7 +48,7 @@ set sizes {
 
 # the network as the sizing stage saw it: Geff over the pair's gm (alpha), k1 and u of the
 # loaded network, k2 as built
-set network {alpha 0.3823 k1 0.6623 u 0.6299 k2 0.4444 geff_ms 0.9356 rin_ohm 3937 cmfb_peak_db -11.08}
+set network {alpha 0.4020 k1 0.7305 u 0.7390 k2 0.4444 geff_ms 0.7797 rin_ohm 2332 cmfb_peak_db -10.08}
 
 # the trims: Rc code nearest x = 1 and its Rc, k2 at the first and last balance codes
 set trims {rc_bits 6 rc_middle 32 rc_nominal_ohm 4454 bal_bits 4 bal_fixed vcm bal_k2_first 0.4216 bal_k2_last 0.4652}

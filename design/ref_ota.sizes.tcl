@@ -2,13 +2,13 @@
 # Each entry: kit device, finger width w and length l in um, fingers nf or resistor units n.
 set sizes {
     gmc_ota {
-        in       {device nfet_01v8_lvt w 5 l 0.5 nf 11}
-        tail     {device nfet_01v8 w 8.4 l 2 nf 23}
+        in       {device nfet_01v8_lvt w 5 l 0.5 nf 9}
+        tail     {device nfet_01v8 w 8.4 l 2 nf 18}
         src_p    {device pfet_01v8 w 10 l 2 nf 13}
         src_c    {device pfet_01v8 w 5 l 0.5 nf 3}
-        casc_p   {device pfet_01v8 w 5 l 0.5 nf 8}
-        casc_n   {device nfet_01v8 w 5 l 0.5 nf 3}
-        sink     {device nfet_01v8 w 8.4 l 2 nf 6}
+        casc_p   {device pfet_01v8 w 5 l 0.5 nf 11}
+        casc_n   {device nfet_01v8 w 5 l 0.5 nf 4}
+        sink     {device nfet_01v8 w 8.4 l 2 nf 8}
         cm_in    {device nfet_01v8_lvt w 2 l 0.5 nf 3}
         cm_tail  {device nfet_01v8 w 8.4 l 2 nf 3}
         cm_load  {device pfet_01v8 w 2.5 l 0.5 nf 2}

@@ -1,12 +1,14 @@
 # lin_ota targets: the plan's budgets and the network's unit. The main and aux OTAs and the bias
-# are the core of specs/ref_ota.tcl, sized the same. Noise in nV/rtHz at 10 MHz, currents in mA.
+# are the core of specs/ref_ota.tcl, sized the same. Noise in nV/rtHz at 10 MHz, currents in mA,
+# the largest input in V peak to peak, differential.
 set spec {
     design     lin_ota
     kit        sky130A
     core       specs/ref_ota.tcl
     limits     signoff/lin_ota.limits.toml
+    max_input  0.4
     budgets    {lin_ota_ma 1.25 low_r_rise 1.25 transistors_nv 27 resistors_nv 24 rc_reserve_nv 8 total_nv 36.5
-                extracted_rise 1.07 cmfb_peak_db -6 k2_error 0.005}
+                extracted_rise 1.07 cmfb_peak_db -7 k2_error 0.005}
     unit       {w 2.85 l 6}
     search     {most 12 most_divider 24 alpha_spread 0.05}
     candidates {0.2 0.4 0.6 0.8 1.0 1.4}

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {sizes netlist runs charts im3check limits spread size size_design size_spread size_noise size_report network ladders} {
+foreach part {sizes netlist runs charts im3check limits spread size size_design size_spread size_noise size_report size_fold network ladders} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root tests known_misses.tcl]

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {sizes netlist runs charts im3check limits spread size size_design size_spread size_noise size_report network ladders} {
+foreach part {sizes netlist runs charts im3check limits spread size size_design size_spread size_noise size_report size_fold network ladders} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root tests known_misses.tcl]
@@ -504,6 +504,201 @@ test spread-report {the report gives the K trade, every current's parts and the 
         [regexp -line {^\s+gmc_ota\.tail\s+[0-9.]+%\s+[0-9.]+%\s+[0-9.]+$} $text]
 } -result {1 1 1}
 
+
+# fold rule
+
+# A stand-in transfer: an exponential device of slope N UT, 1 uA/um at VGS 0.6 V.
+proc exponential_transfer {{slope 1.4}} {
+    set values {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set vgs [expr {0.3 + $i * 1e-3}]
+        lappend values [expr {1.0 * exp(($vgs - 0.6) / ($slope * 0.025865))}]
+    }
+    return [dict create start 0.3 step 1e-3 id_w $values]
+}
+
+# one corner's setup of a 100 um pair on 200 uA, with FOLD amperes in its folding branch
+proc stand_in_setup {corner fold} {
+    dict create corner $corner transfer [exponential_transfer] width 100e-6 tail 200e-6 vgs0 0.6 fold $fold
+}
+
+test fold-pair-tanh {an exponential pair's signal current is half the tail times tanh of vid over 2 n UT} -body {
+    set signal [lucidgmc::size::pair_signal [exponential_transfer] 100e-6 200e-6 0.6 0.05]
+    near [expr {$signal / (100e-6 * tanh(0.05 / (2.0 * 1.4 * 0.025865)))}] 1.0 0.002
+} -result ok
+
+test fold-pair-small {at a small input the signal current is gm times half the input} -body {
+    set signal [lucidgmc::size::pair_signal [exponential_transfer] 100e-6 200e-6 0.6 0.002]
+    set gm [expr {100e-6 / (1.4 * 0.025865)}]
+    near [expr {$signal / ($gm * 0.001)}] 1.0 0.002
+} -result ok
+
+test fold-pair-negative {a negative input fails} -body {
+    lucidgmc::size::pair_signal [exponential_transfer] 100e-6 200e-6 0.6 -0.01
+} -returnCodes error -result {size: a pair's input of -0.01 V is negative}
+
+test fold-pair-outside {an input that reads past the charted span fails} -body {
+    lucidgmc::size::pair_signal [exponential_transfer] 100e-6 200e-6 0.6 0.7
+} -returnCodes error -match glob -result {size: VGS * lies outside the pair's charted span}
+
+test fold-rows-weight {each device's input is its weight times half the input} -body {
+    set rows [lucidgmc::size::fold_rows [list [stand_in_setup tt 100e-6]] {main 0.4 aux 0.5} 0.4]
+    list [format %.3f [dict get [lindex $rows 0] vid]] [format %.3f [dict get [lindex $rows 1] vid]] \
+        [expr {[dict get [lindex $rows 1] ratio] > [dict get [lindex $rows 0] ratio]}]
+} -result {0.080 0.100 1}
+
+test fold-rows-no-fold {a folding branch without current fails} -body {
+    lucidgmc::size::fold_rows [list [stand_in_setup ss 0.0]] {main 0.4} 0.4
+} -returnCodes error -result {size: the folding branch carries no current at ss}
+
+test fold-worst-order {the greatest fold ratio and its device and corner, whichever comes first} -body {
+    set low [dict create device main corner tt ratio 0.61]
+    set high [dict create device aux corner ff ratio 0.79]
+    list [dict get [lucidgmc::size::worst_fold [list $low $high]] device] \
+        [dict get [lucidgmc::size::worst_fold [list $high $low]] device] \
+        [dict get [lucidgmc::size::worst_fold [list $high $low]] corner]
+} -result {aux aux ff}
+
+test fold-worst-none {no rows to judge fails} -body {
+    lucidgmc::size::worst_fold {}
+} -returnCodes error -result {size: no fold ratio to judge}
+
+test fold-largest-input {the largest input holds every ratio at 0.8, and 0.2 mV more does not} -body {
+    set setups [list [stand_in_setup tt 120e-6] [stand_in_setup ff 110e-6]]
+    set weights {main 0.4 aux 0.5}
+    set input [lucidgmc::size::largest_input $setups $weights 0.8]
+    set at [dict get [lucidgmc::size::worst_fold [lucidgmc::size::fold_rows $setups $weights $input]] ratio]
+    set past [lucidgmc::size::worst_fold [lucidgmc::size::fold_rows $setups $weights [expr {$input + 2e-4}]]]
+    list [expr {$at <= 0.8}] [expr {[dict get $past ratio] > 0.8}] [dict get $past device] [dict get $past corner]
+} -result {1 1 aux ff}
+
+test fold-largest-weight {the largest gate weight at 0.4 Vpp gives the largest input's input times weight} -body {
+    set setups [list [stand_in_setup tt 120e-6]]
+    set weight [lucidgmc::size::largest_weight $setups 0.4 0.8]
+    set input [lucidgmc::size::largest_input $setups {aux 0.5} 0.8]
+    near [expr {$weight * 0.4}] [expr {0.5 * $input}] 1e-4
+} -result ok
+
+# candidates of the fold trade as choose_fold reads them
+proc fold_candidate {tail sink input noise total {ota 0.50}} {
+    dict create tail $tail sink $sink input $input noise_nv $noise \
+        currents [dict create gmc_ota $ota bias 0.07 total $total] worst {tail {0.06 fs}}
+}
+
+set fold_spec [dict create fold {max_input 0.4} headroom_min 0.05 \
+    budgets {gmc_ota_ma 0.52 bias_ma 0.10 total_ma 0.62 low_r_rise 1.25}]
+
+proc chosen_pair {rows} {
+    set chosen [lucidgmc::size::choose_fold $::fold_spec $rows 0.8]
+    if {$chosen eq {}} { return none }
+    return [list [dict get $chosen tail] [dict get $chosen sink]]
+}
+
+test fold-choose-input {the larger input wins, in either order} -body {
+    set short [fold_candidate 23 6 0.23 29.6 0.576]
+    set long [fold_candidate 18 9 0.35 34.2 0.589]
+    list [chosen_pair [list $short $long]] [chosen_pair [list $long $short]]
+} -result {{18 9} {18 9}}
+
+test fold-choose-capped {inputs past the spec's count alike, and the lower noise wins, in either order} -body {
+    set quiet [fold_candidate 18 9 0.47 34.2 0.589]
+    set noisy [fold_candidate 17 9 0.60 35.6 0.576]
+    list [chosen_pair [list $quiet $noisy]] [chosen_pair [list $noisy $quiet]]
+} -result {{18 9} {18 9}}
+
+test fold-choose-current {at equal input and noise the lower current wins, in either order} -body {
+    set lean [fold_candidate 18 8 0.45 34.0 0.560]
+    set heavy [fold_candidate 18 9 0.45 34.0 0.589]
+    list [chosen_pair [list $lean $heavy]] [chosen_pair [list $heavy $lean]]
+} -result {{18 8} {18 8}}
+
+test fold-choose-budget {a core at its budget fits, one just past it is passed over, and none fitting gives none} -body {
+    set at [fold_candidate 18 9 0.47 34.2 0.589 0.52]
+    set past [fold_candidate 19 9 0.49 33.6 0.603 0.5201]
+    list [chosen_pair [list $past $at]] [chosen_pair [list $past]] \
+        [chosen_pair [list [dict create tail 17 sink 6 error {not sized}]]]
+} -result {{18 9} none none}
+
+test fold-spec-missing {a spec without its fold entry or largest input fails} -body {
+    list [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_fold.tcl "    fold " "    folds"]} one] $one \
+        [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_input.tcl "max_input 0.4 " ""]} two] $two \
+        [catch {lucidgmc::network::read_spec [edited specs/lin_ota.tcl no_input.tcl "    max_input  0.4\n" ""]} three] $three
+} -match glob -result {1 {size: *no_fold.tcl: no fold} 1 {size: *no_input.tcl: fold has no max_input} 1 {size: *no_input.tcl: no max_input}}
+
+test fold-spec-garbled {a gate weight past 1, a ratio that is no whole number and a weightless fold fail} -body {
+    list [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl weight.tcl "lin_ota 0.49" "lin_ota 1.2"]} one] $one \
+        [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl ratio.tcl "sink {6 7 8 9 10 11 12}" "sink {6.5 7 8 9 10 11 12}"]} two] $two \
+        [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl weights.tcl "weights {ref_ota 0.3333 lin_ota 0.49}" "weights {}"]} three] $three
+} -match glob -result {1 {*the gate weight of lin_ota is not a number between 0 and 1: '1.2'} 1 {*fold sink ratio '6.5' is not a whole number of 1 or more} 1 {*fold weights must name each input device and its gate weight}}
+
+test fold-network-weight {a network whose aux gate at the balance top reaches the core's weight passes, and one just past fails} -body {
+    set candidate [dict create noise {transistors 20 resistors 15 total 25} cmfb_db -10 k2_error 0 \
+        k2_built 0.5 figures {alpha 0.40}]
+    set budgets [dict get [lucidgmc::network::read_spec specs/lin_ota.tcl] budgets]
+    list [lucidgmc::network::meets $candidate $budgets {high 0.05 weight 0.525}] \
+        [lucidgmc::network::meets $candidate $budgets {high 0.05 weight 0.5249}] \
+        [lucidgmc::network::meets [dict set candidate figures {alpha 0.53}] $budgets {high 0.05 weight 0.525}]
+} -result {1 0 0}
+
+test fold-cmfb-part {the PMOS sources' ratio is the least at which the CMFB part needs at most its balanced current} -body {
+    set currents [dict get $core design currents]
+    set ratio [dict get $core design ratios src_p]
+    set unit [expr {[dict get $currents gmc_ota.src_p] / $ratio}]
+    set balanced [expr {[dict get $core spec gmc_ota src_c ratio] * [dict get $currents gmc_ota.cm_tail] / 2.0}]
+    set part [dict get $currents gmc_ota.src_c]
+    list [expr {$part <= $balanced}] [expr {$part + $unit > $balanced}] \
+        [expr {abs($part - ([dict get $currents gmc_ota.tail] / 2.0 + [dict get $currents gmc_ota.sink]
+            - [dict get $currents gmc_ota.src_p])) < 1e-12}]
+} -result {1 1 1}
+
+test fold-core-rule {the committed core holds every fold ratio at 0.8 at its largest input} -body {
+    set worst [lucidgmc::size::worst_fold [dict get $core fold_rows]]
+    list [expr {[dict get $worst ratio] <= 0.8}] [expr {[dict get $core fold_reach] >= 0.4}] \
+        [llength [dict get $core fold_rows]]
+} -result {1 1 10}
+
+# The pair in ngspice, two nfet_01v8_lvt at the committed size on the tail current the sizing
+# stage gives at tt, swept in DC against the charts' pair current.
+proc pair_deck {width nf tail vgs} {
+    set lines [list "* size test: the input pair swept in DC" ".lib \"[lucidgmc::charts::library sky130A]\" tt" \
+        ".temp 27" "Vcm cm 0 0.9" "Vd d 0 [expr {0.9 - $vgs + 0.9}]" "Vid id 0 0"]
+    lappend lines "E1 g1 cm id 0 0.5" "E2 g2 cm id 0 -0.5" "V1 d d1 0" "V2 d d2 0" "Itail s 0 $tail"
+    lappend lines "X1 d1 g1 s 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=$width nf=$nf"
+    lappend lines "X2 d2 g2 s 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=$width nf=$nf"
+    lappend lines ".control" "dc Vid 0 0.12 0.002" "let signal = (i(v1) - i(v2)) / 2"
+    lappend lines "let signal_60 = signal\[30\]" "print signal_60" "let signal_100 = signal\[50\]" "print signal_100"
+    lappend lines "let source_v = v(s)\[0\]" "print source_v" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc pair_run {folder} {
+    set log [lucidgmc::runs::log $folder]
+    set result [dict create]
+    foreach name {signal_60 signal_100 source_v} {
+        if {![regexp -line "^$name = (\\S+)" $log -> value] || ![lucidgmc::runs::finite $value]} {
+            error "no $name in $folder"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+test fold-pair-hand {the charts' pair current agrees with a DC sweep of the pair within 3 %} -body {
+    set size [dict get $core design sizes gmc_ota.in]
+    set tail [dict get $core points gmc_ota.tail id]
+    set vgs0 [dict get $core points gmc_ota.in vgs]
+    set deck [pair_deck [expr {[dict get $size w] * [dict get $size nf]}] [dict get $size nf] $tail $vgs0]
+    set swept [lindex [lucidgmc::runs::batches test [list [dict create name pair deck $deck \
+        collect pair_run]] [file join build runs tests size] 1] 0]
+    set setup [lindex [dict get $core fold_setups] 0]
+    set result {}
+    foreach vid {0.06 0.10} name {signal_60 signal_100} {
+        set charts [lucidgmc::size::pair_signal [dict get $setup transfer] [dict get $setup width] \
+            [dict get $setup tail] [dict get $setup vgs0] $vid]
+        lappend result [near [expr {$charts / [dict get $swept $name]}] 1.0 0.03]
+    }
+    lappend result [near [dict get $swept source_v] [expr {0.9 - $vgs0}] 0.02]
+} -result {ok ok ok}
 
 # The scratch folder goes before cleanupTests looks for files left behind. Run folders under
 # build/runs stay.

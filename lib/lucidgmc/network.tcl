@@ -3,7 +3,7 @@
 
 namespace eval lucidgmc::network {
     variable boltzmann 1.380649e-23
-    variable top_keys {design kit core limits budgets unit search candidates trims}
+    variable top_keys {design kit core limits max_input budgets unit search candidates trims}
     variable budget_keys {lin_ota_ma low_r_rise transistors_nv resistors_nv rc_reserve_nv total_nv
         extracted_rise cmfb_peak_db k2_error}
 }
@@ -151,9 +151,17 @@ proc lucidgmc::network::resistor_room {budgets} {
     return [expr {sqrt([dict get $budgets resistors_nv] ** 2 - [dict get $budgets rc_reserve_nv] ** 2)}]
 }
 
-# Whether a candidate meets every budget of the spec.
-proc lucidgmc::network::meets {candidate budgets} {
+# Whether a candidate meets every budget of the spec and, with FOLD a dict of the largest gate
+# weight that the core's fold rule allows (weight) and the balance range's top (high), the fold rule
+# at its main gate and at its aux gate with the balance code at the top of its range.
+proc lucidgmc::network::meets {candidate budgets {fold {}}} {
     set noise [dict get $candidate noise]
+    if {$fold ne {}} {
+        set aux [expr {[dict get $candidate k2_built] * (1.0 + [dict get $fold high])}]
+        if {max([dict get $candidate figures alpha], $aux) > [dict get $fold weight]} {
+            return 0
+        }
+    }
     return [expr {[dict get $noise transistors] <= [dict get $budgets transistors_nv]
         && [dict get $noise resistors] <= [resistor_room $budgets]
         && [dict get $noise total] <= [dict get $budgets total_nv]
@@ -173,12 +181,15 @@ proc lucidgmc::network::read_spec {path} {
     if {![dict exists $spec search alpha_spread] || ![string is double -strict [dict get $spec search alpha_spread]]} {
         error "size: $path: search needs alpha_spread"
     }
+    if {![lucidgmc::spread::positive [dict get $spec max_input]]} {
+        error "size: $path: max_input is not a positive number"
+    }
     lucidgmc::ladders::check_spec $path [dict get $spec trims]
     return $spec
 }
 
 # Every network of up to MOST units per resistor, and the one of least alpha that meets the budgets.
-proc lucidgmc::network::search {spec unit_ohm rs gm g_cmfb ota load_ohm} {
+proc lucidgmc::network::search {spec unit_ohm rs gm g_cmfb ota load_ohm {fold {}}} {
     set most [dict get $spec search most]
     set most_divider [dict get $spec search most_divider]
     set budgets [dict get $spec budgets]
@@ -188,7 +199,7 @@ proc lucidgmc::network::search {spec unit_ohm rs gm g_cmfb ota load_ohm} {
             for {set nr 1} {$nr <= $most} {incr nr} {
                 set candidate [candidate [list $n1 $n2 $nr] $unit_ohm $rs $gm $g_cmfb $ota $load_ohm $most_divider]
                 if {$candidate eq {}} continue
-                dict set candidate meets [meets $candidate $budgets]
+                dict set candidate meets [meets $candidate $budgets $fold]
                 lappend all $candidate
             }
         }
@@ -306,7 +317,13 @@ proc lucidgmc::network::linearized {spec_path out_path} {
     set g_cmfb [dict get $core g_cmfb]
     set load_ohm [dict get $core_spec load r]
 
-    set found [search $spec $unit_ohm $rs $gm $g_cmfb [dict get $core ota] $load_ohm]
+    # the fold rule's largest gate weight on this core at the spec's largest input
+    set core_fold [dict get $core_spec fold]
+    set max_input [dict get $spec max_input]
+    set fold [dict create high [dict get $spec trims balance high] weight [lucidgmc::size::largest_weight \
+        [dict get $core fold_setups] $max_input [dict get $core_fold most]]]
+
+    set found [search $spec $unit_ohm $rs $gm $g_cmfb [dict get $core ota] $load_ohm $fold]
     set chosen [dict get $found chosen]
     if {$chosen eq {}} {
         error "size: $spec_path: no network of up to [dict get $spec search most] units meets the budgets"
@@ -367,6 +384,26 @@ proc lucidgmc::network::linearized {spec_path out_path} {
     set ladders [lucidgmc::ladders::design [dict get $spec trims] [dict get $spec kit] \
         $vdd [dict get $core_spec vcm] [expr {$top * $unit_ohm}] [expr {$bottom * $unit_ohm}]]
     lappend lines "" {*}[dict get $ladders lines]
+
+    # the fold rule at the main gate and at the aux gate at the balance range's top
+    set k2_top [tcl::mathfunc::max {*}[dict get $ladders balance values]]
+    set fold_rows [lucidgmc::size::fold_rows [dict get $core fold_setups] \
+        [dict create main [dict get $chosen figures alpha] aux $k2_top] $max_input]
+    set worst [lucidgmc::size::worst_fold $fold_rows]
+    lappend lines "" [format "fold ratio at %g Vpp (at most %g), main gate weight alpha, aux gate weight the top balance code's k2:" \
+        $max_input [dict get $core_fold most]]
+    lappend lines [format "  %-6s %6s %-6s %8s %10s %9s %6s" device weight corner vid_mV signal_uA fold_uA ratio]
+    foreach row $fold_rows {
+        lappend lines [format "  %-6s %6.4f %-6s %8.1f %10.1f %9.1f %6.3f" [dict get $row device] \
+            [dict get $row weight] [dict get $row corner] [expr {1e3 * [dict get $row vid]}] \
+            [expr {1e6 * [dict get $row signal]}] [expr {1e6 * [dict get $row fold]}] [dict get $row ratio]]
+    }
+    lappend lines [format "  worst %.3f (%s at %s); largest gate weight the core allows %.4f" [dict get $worst ratio] \
+        [dict get $worst device] [dict get $worst corner] [dict get $fold weight]]
+    if {[dict get $worst ratio] > [dict get $core_fold most]} {
+        error "size: $spec_path: the [dict get $worst device] pair's fold ratio is [format %.3f [dict get $worst ratio]] at\
+            [dict get $worst corner], over [dict get $core_fold most]\n[join $lines \n]"
+    }
 
     # sizes file
     set pair [dict get $core_spec gmc_ota in]

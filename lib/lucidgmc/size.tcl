@@ -1,7 +1,7 @@
 # Sizing stage: the core, bias and reference from the charts
 
 namespace eval lucidgmc::size {
-    variable top_keys {design kit limits charts vcm load two_tone swing headroom_min budgets bias
+    variable top_keys {design kit limits charts vcm load two_tone swing fold headroom_min budgets bias
         trade gmc_bias gmc_ota ref_ota}
     variable budget_keys {gmc_ota_ma bias_ma total_ma low_r_rise}
     variable boltzmann 1.380649e-23
@@ -50,8 +50,10 @@ proc lucidgmc::size::read_spec {path} {
     if {![lucidgmc::spread::positive [dict get $spec bias spread]]} {
         error "size: $path: bias spread is not a positive number"
     }
+    variable fold_roles
+    fold_spec $path $spec
     foreach {role reference} $mirrors {
-        need $path $spec $role {device l w ratio vds vsb}
+        need $path $spec $role [expr {$role in $fold_roles ? {device l w vds vsb} : {device l w ratio vds vsb}}]
     }
     foreach role $charted {
         need $path $spec $role {device l w gm_id vds vsb}
@@ -132,6 +134,36 @@ proc lucidgmc::size::budget_checks {spec currents limit_ma} {
 
 # everything
 
+# A first pass from the charts alone. Then ngspice at the charts' gate voltages gives each role's
+# current against the charts' for its own fingers, and the next pass scales each mirror's current
+# by its ratio to the reference's and sets the cascode bias diodes with it. A factor depends on
+# the width it was taken at, so the passes go on until the sizes hold. A finger on the 0.05 um grid
+# can flip between two widths whose factors each point to the other, so a pass that returns to
+# earlier sizes also ends the passes, with those sizes.
+proc lucidgmc::size::settle {spec_path spec charts units k} {
+    set design [design $spec $charts $units $k]
+    set factors [dict create]
+    set seen [list [sizes_text $spec_path $spec $charts $design]]
+    for {set pass 2} {$pass <= 5} {incr pass} {
+        set points [dict get [operating_points $spec $charts $design tt] points]
+        set check [device_noise [noise_items $spec $design $points] [dict get $spec kit]]
+        dict for {name point} $points {
+            set factor [expr {[dict get $check $name id] / [dict get $point id]}]
+            if {[dict exists $design sizes $name factor]} {
+                set factor [expr {$factor * [dict get $design sizes $name factor]}]
+            }
+            dict set factors $name $factor
+        }
+        set design [design $spec $charts $units $k $factors]
+        set text [sizes_text $spec_path $spec $charts $design]
+        if {$text in $seen} {
+            return [dict create design $design factors $factors]
+        }
+        lappend seen $text
+    }
+    error "size: $spec_path: the sizes still moved after five passes"
+}
+
 # Size the core, bias and reference of SPEC_PATH from the charts. Returns a dict of the figures.
 proc lucidgmc::size::core {spec_path} {
     variable noisy
@@ -155,10 +187,28 @@ proc lucidgmc::size::core {spec_path} {
         [list [dict get $spec ref_ota divider w] [dict get $spec ref_ota divider l]]]
     set unit_ohm [unit_resistances [lsort -unique $units] [dict get $spec kit]]
 
-    # The beta multiplier's K: the least of the spec's ratios at which every bias current's
-    # predicted spread meets the spec's, each tried on a pass from the charts alone
     set kit [dict get $spec kit]
     set unit_sigma [resistor_spread [lindex $units 0] $kit]
+    set processes {}
+    dict for {name corner} $corners {
+        lappend processes [dict get $corner process]
+    }
+    set limit_ma [lucidgmc::limits::bound $limits ref_idd max]
+
+    # The fold trade: every pair of the spec's tail and sink ratios at the finger factors of the
+    # first, and the one that fits every budget with the largest input
+    set fold_entry [dict get $spec fold]
+    set start [with_ratios $spec [lindex [dict get $fold_entry tail] 0] [lindex [dict get $fold_entry sink] 0]]
+    set first [settle $spec_path $start $charts $unit_ohm [tcl::mathfunc::max {*}[dict get $spec bias k]]]
+    set fold_trade [fold_trade $spec $charts $unit_ohm [dict get $first design k] [dict get $first factors] $processes]
+    set choice [choose_fold $spec $fold_trade $limit_ma]
+    if {$choice eq {}} {
+        error "size: $spec_path: no core of the fold trade meets the budgets and the headroom floor\n[join [fold_trade_text $spec $fold_trade {} $limit_ma] \n]"
+    }
+    set spec [with_ratios $spec [dict get $choice tail] [dict get $choice sink]]
+
+    # The beta multiplier's K: the least of the spec's ratios at which every bias current's
+    # predicted spread meets the spec's, each tried on a pass from the charts alone
     set k_trade {}
     foreach candidate [dict get $spec bias k] {
         set trial [design $spec $charts $unit_ohm $candidate]
@@ -171,30 +221,10 @@ proc lucidgmc::size::core {spec_path} {
             [format %.1f [expr {100.0 * [dict get $spec bias spread]}]] %"
     }
 
-    # A first pass from the charts alone. Then ngspice at the charts' gate voltages gives each
-    # role's current against the charts' for its own fingers, and the next pass scales each
-    # mirror's current by its ratio to the reference's and sets the cascode bias diodes with it.
-    # A factor depends on the width it was taken at, so the passes go on until the sizes hold.
-    set design [design $spec $charts $unit_ohm $k]
-    set factors [dict create]
-    for {set pass 2} {$pass <= 5} {incr pass} {
-        set points [dict get [operating_points $spec $charts $design tt] points]
-        set check [device_noise [noise_items $spec $design $points] [dict get $spec kit]]
-        dict for {name point} $points {
-            set factor [expr {[dict get $check $name id] / [dict get $point id]}]
-            if {[dict exists $design sizes $name factor]} {
-                set factor [expr {$factor * [dict get $design sizes $name factor]}]
-            }
-            dict set factors $name $factor
-        }
-        set next [design $spec $charts $unit_ohm $k $factors]
-        set settled [expr {[sizes_text $spec_path $spec $charts $next] eq [sizes_text $spec_path $spec $charts $design]}]
-        set design $next
-        if {$settled} break
-    }
-    if {!$settled} {
-        error "size: $spec_path: the sizes still moved after five passes"
-    }
+    set settled [settle $spec_path $spec $charts $unit_ohm $k]
+    set design [dict get $settled design]
+    set factors [dict get $settled factors]
+    dict set spec gmc_ota src_p ratio [dict get $design ratios src_p]
     set tt [operating_points $spec $charts $design tt]
     set points [dict get $tt points]
 
@@ -207,7 +237,12 @@ proc lucidgmc::size::core {spec_path} {
 
     # budgets against the plan and the specification's supply row
     set currents [currents_ma $design]
-    set budgets [budget_checks $spec $currents [lucidgmc::limits::bound $limits ref_idd max]]
+    set budgets [budget_checks $spec $currents $limit_ma]
+
+    # fold ratios at the block's largest input, and the largest input they allow
+    set fold_setups [fold_setup $spec $charts $design $processes]
+    set fold_rows [fold_rows $fold_setups [dict get $fold_entry weights] [dict get $fold_entry max_input]]
+    set fold_reach [largest_input $fold_setups [dict get $fold_entry weights] [dict get $fold_entry most]]
 
     # noise
     set items [noise_items $spec $design $points]
@@ -268,7 +303,8 @@ proc lucidgmc::size::core {spec_path} {
         k_trade $k_trade spread $spread monte_carlo $monte_carlo unit_sigma $unit_sigma \
         points $points headrooms $headrooms worst $worst currents $currents budgets $budgets \
         noise $noise ota $ota reference_noise $reference share $share im3_dbc $im3 \
-        trade $trade_rows unit_ohm $unit_ohm g_cmfb $g_cmfb]
+        trade $trade_rows unit_ohm $unit_ohm g_cmfb $g_cmfb fold_trade $fold_trade fold_choice $choice \
+        fold_setups $fold_setups fold_rows $fold_rows fold_reach $fold_reach]
     dict set result text [report $result]
     return $result
 }

@@ -210,15 +210,20 @@ proc lucidgmc::size::design {spec charts units k {factors {}}} {
     # diode carries less than its ratio. Fingers other than the charts' 5 um shift both devices'
     # currents, so the current is also scaled by the ratio of their FACTORS.
     set currents [dict create]
+    # The PMOS sources take the fold current, and the CMFB part keeps its own small devices. Their
+    # ratio is rounded up, so the CMFB part needs at most its error amplifier's balanced current,
+    # because in ngspice the sources at their VDS carry about 4 % less than the charts and the CMFB
+    # part makes that up.
     foreach {name reference} $mirrors {
         if {$name eq "gmc_ota.src_c"} continue
-        mirror_width $spec $factors sizes $name $reference
-        set gate [dict get [bias_point $spec $charts $sizes $reference $ib] vgs]
-        set entry [role $spec $name]
-        set scale [expr {[factor_of $factors $name] / [factor_of $factors $reference]}]
-        dict set currents $name [expr {$scale * [effective $sizes $name] * [dict get \
-            [lucidgmc::charts::point $charts [dict get $entry device] tt [dict get $entry l] \
-                [dict get $entry vds] [dict get $entry vsb] vgs $gate] id_w]}]
+        if {$name eq "gmc_ota.src_p"} {
+            dict set spec gmc_ota src_p ratio 1
+            set unit [mirror_current $spec $charts $factors sizes $name $reference $ib]
+            set balanced [expr {[dict get $spec gmc_ota src_c ratio] * [dict get $currents gmc_ota.cm_tail] / 2.0}]
+            set need [expr {[dict get $currents gmc_ota.tail] / 2.0 + [dict get $currents gmc_ota.sink] - $balanced}]
+            dict set spec gmc_ota src_p ratio [expr {max(1, int(ceil($need / $unit - 1e-9)))}]
+        }
+        dict set currents $name [mirror_current $spec $charts $factors sizes $name $reference $ib]
     }
 
     # currents of the topology
@@ -266,7 +271,21 @@ proc lucidgmc::size::design {spec charts units k {factors {}}} {
     }
 
     return [dict create sizes $sizes currents $currents ib $ib ib_target $target \
-        resistance $resistance k $k]
+        resistance $resistance k $k ratios [dict create tail [dict get $spec gmc_ota tail ratio] \
+            sink [dict get $spec gmc_ota sink ratio] src_p [dict get $spec gmc_ota src_p ratio]]]
+}
+
+# Role NAME sized as a mirror of REFERENCE into SIZES_VARIABLE, and its current: read from its
+# chart at the reference's VGS and its own VDS, scaled by the ratio of their finger FACTORS.
+proc lucidgmc::size::mirror_current {spec charts factors sizes_variable name reference ib} {
+    upvar 1 $sizes_variable sizes
+    mirror_width $spec $factors sizes $name $reference
+    set gate [dict get [bias_point $spec $charts $sizes $reference $ib] vgs]
+    set entry [role $spec $name]
+    set scale [expr {[factor_of $factors $name] / [factor_of $factors $reference]}]
+    return [expr {$scale * [effective $sizes $name] * [dict get \
+        [lucidgmc::charts::point $charts [dict get $entry device] tt [dict get $entry l] \
+            [dict get $entry vds] [dict get $entry vsb] vgs $gate] id_w]}]
 }
 
 # operating points

@@ -126,6 +126,10 @@ proc lucidgmc::size::report {result} {
         lappend lines [format "  %-8s %6.3f of %6.3f  %s" $name $value $limit [verdict $pass]]
     }
 
+    lappend lines "" {*}[fold_text $result]
+    lappend lines "" {*}[fold_trade_text $spec [dict get $result fold_trade] [dict get $result fold_choice] \
+        [lindex [dict get $result budgets low_r] 1]]
+
     lappend lines "" {*}[spread_text $result]
 
     set noise [dict get $result reference_noise]
