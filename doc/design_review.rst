@@ -586,10 +586,16 @@ Findings 21 to 24 of "Design review of the plan", raised by one reviewer against
      - moderate
      - The extra current goes into the fixed sources, the CMFB keeps its own small pair, and the
        sizing stage holds the aux loop's predicted peak at or below −7 dB at tt.
-     - Not built yet. The CMFB already drives only MC1 and MC2 (``src_c``), and the chosen network
-       predicts −11.1 dB (−12.1 to −12.2 dB on the schematic, ``aux_cmfb_peak``, and −11.7 dB at
-       worst over the 30 samples, ``aux_cmfb_peak_mc``). The larger folding current and the
-       −7 dB rule are the next issue (``lin_ota_plan:swing``).
+     - The fold rule of the sizing stage ("Sizing", The folding current) holds every input pair
+       at or under 0.8 of its folding branch at 0.4 Vpp at every corner: 0.556 to 0.566 in
+       ``ref_ota``, at most 0.662 at ``lin_ota``'s main gate and 0.741 at its aux gate with the
+       balance code at the top (ff). The extra current is in the sinks and the fixed PMOS sources
+       (``src_p``), and the CMFB still drives only MC1 and MC2 (``src_c``). The chosen network
+       predicts −10.1 dB for the aux loop, −10.5 to −10.6 dB on the schematic (``aux_cmfb_peak``)
+       and −10.2 dB at worst over the 30 samples (``aux_cmfb_peak_mc``), all from
+       ``signoff run signoff/lin_ota.toml``. ``tests/size.test`` holds the rule (fold-*, and
+       fold-network-weight for the network's two gates), and ``tests/network.test`` the committed
+       network's −10.08 dB against the spec's −7 dB (network-sizes-3).
    * - 22
      - A third- and fifth-order residue nulled at 0.2 Vpp gives −49.6 to −51.3 dBc at 0.4 Vpp
        even with the folding branch fully fed, so −58 dBc at 0.4 Vpp is out of reach of the fold
@@ -597,8 +603,10 @@ Findings 21 to 24 of "Design review of the plan", raised by one reviewer against
      - moderate
      - Our own goals become an improvement of at least 10 dB over ``ref_ota`` up to 0.4 Vpp and
        IM3 at or below −58 dBc up to 0.3 Vpp, at tt, from a sweep that reports both.
-     - Not built yet. The sweep of amplitude and tone frequency is the next issue
-       (``lin_ota_plan:swing``).
+     - ``make sweep`` (``benches/sweep.tcl``, outside CI) prints both goals with the worst point
+       of each. At tt on the schematic both are met, at 10.21 dB (0.4 Vpp) and −60.84 dBc
+       (0.3 Vpp) ("lin_ota: the linearized OTA", Signal swing). ``tests/sweep.test`` holds the pick of the
+       worst point and both limits (goal-improvement-limit, goal-im3-limit).
    * - 23
      - A fault entry runs its row at every corner, each with the short search, so the three
        simulated faults cost about 105 ``lin_ota`` transients, three times the healthy corners'
@@ -740,7 +748,7 @@ These were found by our own runs on the schematic.
        ``ref_ota`` came to 32173 µm² against its 30000 µm² row.
      - serious
      - Every mirror takes its diode's finger width, 8.4 µm for the NMOS and 10 µm for the PMOS
-       ones, and the core 10 µm. ``ref_ota`` is 19087 µm².
+       ones, and the core 10 µm. ``ref_ota`` is 18735 µm² with the present sizes.
      - The row ``ref_area`` of ``signoff/ref_ota.toml``.
    * - The bias core moved from the pair's nfet_01v8_lvt to nfet_01v8 at L = 2 µm for its
        matching, so the pair's gm no longer follows 1/R exactly: Gm·R moves −3.9 to +2.8 % over the
@@ -751,6 +759,61 @@ These were found by our own runs on the schematic.
        ``lin_ota`` run the full search.
      - ``tests/cases/study_gm_r.tcl`` ("Sizing", What the new core costs). The ``lin_ota``
        crossings are not built yet (``lin_ota_plan:crossings``).
+
+Findings while sizing for the core's swing
+------------------------------------------
+
+These were found by our own runs while building the fold rule of finding 21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 31 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At the supply budget of a ``gmc_ota`` (0.52 mA) the folding branch cannot be raised at the
+       first pair current: each step of the sink ratio costs 27 µA per side, and the first core
+       (tail 23, sink 6) reached only 0.223 Vpp at the gate weight 0.49.
+     - serious
+     - The sizing stage trades the pair's current against the folding current over tail ratios 17
+       to 23 and sink ratios 6 to 12, and takes the core that reaches the largest input up to
+       0.4 Vpp within every budget (tail 18, sink 8: 0.423 Vpp, 0.493 mA).
+     - fold-choose-input, fold-choose-capped, fold-choose-current and fold-choose-budget
+       (``tests/size.test``), and the trade table printed by ``make sizes`` ("Sizing", The
+       folding current).
+   * - With the PMOS sources' ratio rounded to the nearest (12), the CMFB part needed more than
+       the error amplifier's balanced current, and the extracted ``ref_ota`` at ff settled with its
+       output common mode 51.6 mV below VCM, past our own ±50 mV row.
+     - serious
+     - The ratio is the least at which the CMFB part needs at most its balanced current (13), and
+       the output common mode is −6.6 to −13.3 mV extracted.
+     - fold-cmfb-part (``tests/size.test``), and the ``ref_ota`` row on the output common mode in
+       ``signoff run signoff/ref_ota.toml``.
+   * - With the core sized for a gate weight of 0.47 (the aux gate's own weight rounded up), the
+       trade took the 19 and 8 core (126.6 µA in the pair), where no ``lin_ota`` network met the
+       noise budgets, the −7 dB aux CMFB rule and the fold rule together.
+     - moderate
+     - The spec names a gate weight of 0.49, which leaves room for a network of slightly higher
+       k2. The trade takes tail 18 and sink 8, and the chosen network holds both gates under the
+       largest weight the core allows (0.518).
+     - fold-network-weight (``tests/size.test``), and fold-core-rule for the committed core's
+       ratios at its largest input.
+   * - The sizing passes did not settle: the cascode bias diode's finger alternated between 1.0
+       and 1.05 µm, a step of the 0.05 µm grid, and the sizes file changed on every pass.
+     - minor
+     - The passes end when the sizes file returns to sizes it had before, and the stage keeps the
+       sizes it met again.
+     - ``make sizes-check``, which signoff compares with the committed sizes files.
+   * - ``make lin-full`` started from the codes of the network before the fold rule stopped at
+       −71 to −72.6 dBc at ss, ff, sf and fs, because its eight transients did not reach a null
+       that had moved to balance 9 or 10 and Rc 43 to 47.
+     - moderate
+     - A second ``make lin-full`` started every corner from tt's best pair of the first (9, 42),
+       and found −83.3 to −89.8 dBc. The tune stage of step 5 starts from the model's best pair.
+     - The trims table and "lin_ota: the linearized OTA", Results. The model's start is
+       ``lucidgmc:tune`` in signoff/pending.
 
 Findings while building ``ref_ota``
 -----------------------------------

@@ -164,8 +164,10 @@ test netlist-lin-aux-differs {an aux pair unlike the main one gets a cell of its
     set text [lucidgmc::netlist::lin_ota $copy $lin_trims]
     set aux [lindex [split $text \n] 0]
     list $aux [lindex [instance $text XA] end] [lindex [instance $text XM] end] \
-        [parameter [instance $text XMIN1] W] [parameter [instance [lucidgmc::netlist::gmc_ota $copy] XMIN1] W]
-} -result {{.subckt gmc_ota_aux VDD VSS INP INN OUTP OUTN VCM cmfb_o cmfb_i vbn vbp vbpc vbnc} gmc_ota_aux gmc_ota 25 55}
+        [parameter [instance $text XMIN1] W] \
+        [expr {[parameter [instance [lucidgmc::netlist::gmc_ota $copy] XMIN1] W]
+               == [parameter [instance [lucidgmc::netlist::gmc_ota $lin_sizes] XMIN1] W]}]
+} -result {{.subckt gmc_ota_aux VDD VSS INP INN OUTP OUTN VCM cmfb_o cmfb_i vbn vbp vbpc vbnc} gmc_ota_aux gmc_ota 25 1}
 
 test netlist-lin-main-differs {a main pair unlike gmc_ota's fails} -body {
     set copy $lin_sizes

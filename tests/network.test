@@ -248,4 +248,11 @@ test network-sizes-2 {every network resistor is a whole number of one unit} -bod
     llength [lsort -unique $units]
 } -result 1
 
+test network-sizes-3 {the committed network predicts the aux CMFB peak at or under the spec's -7 dB} -body {
+    set spec [lindex [lucidgmc::read_settings test specs/lin_ota.tcl spec] 0]
+    set limit [dict get $spec budgets cmfb_peak_db]
+    set network [lindex [lucidgmc::read_settings test design/lin_ota.sizes.tcl network] 0]
+    list $limit [expr {[dict get $network cmfb_peak_db] <= $limit}]
+} -result {-7 1}
+
 cleanupTests

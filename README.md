@@ -32,14 +32,15 @@ when missing, so run them as root there):
 `make layout` writes build/gds/*.gds. Nothing under build/ is committed. `make lin-full` runs the
 full code search of `lin_ota` at the five corners outside CI (about seven minutes), whose best codes
 go into design/lin_ota.trims.csv, from which CI's short search starts. `make sweep` measures `lin_ota`
-beside `ref_ota` over input amplitude and tone frequency at tt, also outside CI (about five minutes
-on three cores, `SWEEP_WORKERS=3`), and draws doc/sweep_amplitude.png and doc/sweep_frequency.png.
+beside `ref_ota` over input amplitude and tone frequency at tt, also outside CI (76 s with
+`SWEEP_WORKERS=4` on this machine), and draws doc/sweep_amplitude.png and doc/sweep_frequency.png.
 
 `make charts` rebuilds every gm/ID, gm2 and gm3 table in charts/ from specs/charts.tcl (three
 devices at five corners, under a minute on eight cores) and draws doc/charts/*.png. `make sizes`
 rewrites design/ref_ota.sizes.tcl and design/lin_ota.sizes.tcl from specs/ref_ota.tcl and
 specs/lin_ota.tcl and the charts, and prints each size table with the predicted spread of the
-bias currents beside 30 mismatch samples; run `make netlist` after it. The
+bias currents beside 30 mismatch samples and, for the largest input each spec names, every input
+pair's signal current against its folding branch at each corner; run `make netlist` after it. The
 method and the figures are in the design note "Sizing: the core, bias and reference from the
 charts, and the first lin_ota network". CI
 rebuilds one of the tables and signoff compares it with the committed one. `make im3check` holds

@@ -22,7 +22,9 @@ circuit sets its currents.
    asks for (see The bias spread).
 2. The bias cell's mirror diodes (`core_p`, `diode_n`) are sized from their gm/ID at that current.
 3. Every mirror keeps its diode's length and a finger ratio. Its current is read from its own chart
-   at the diode's VGS and at its own VDS, so a tail at 0.27 V carries less than its ratio.
+   at the diode's VGS and at its own VDS, so a tail at 0.27 V carries less than its ratio. The tail
+   and sink ratios come from the fold trade (The folding current), and the PMOS sources' ratio is
+   the least that leaves the CMFB part at most its balanced current.
 4. The pair, the cascodes and the CMFB amplifier are sized from their gm/ID at the currents that
    step 3 gives, and the CMFB part of the PMOS sources is a mirror of the error amplifier's load.
 5. The cascode bias diodes are sized for the VGS that leaves the sinks and the PMOS sources the
@@ -34,8 +36,9 @@ current (the 2 µm fingers of the CMFB pair) or up to 17 % more (the 1 µm PMOS 
 the stage runs in passes. After each pass ngspice simulates every role at its chart VGS, and the
 ratio of its current to the charts' (the finger factor) scales each mirror's current by its ratio
 to the diode's and sets the width of the two cascode bias diodes. A factor depends on the width
-it was taken at, so the passes go on until the sizes file no longer changes (three passes here,
-at most five). The beta multiplier is left alone, because its two devices share the same finger
+it was taken at, so the passes go on until the sizes file no longer changes or returns to sizes
+it had before (at most five passes). The second happens when a cascode bias diode's finger lies
+at a step of the 0.05 µm grid, and the stage keeps the sizes it met again. The beta multiplier is left alone, because its two devices share the same finger
 width and its current depends only on their VGS difference. Every mirror now has the finger
 width of its diode (8.4 µm for the NMOS mirrors, 10 µm for the PMOS ones), so its ratio does not
 carry a difference of finger factors between corners.
@@ -52,6 +55,65 @@ apart. Referred to the input through the pair's gm and the 1/3 divider, with the
 load's thermal noise, it gives the reference's noise. The IM3 prediction is the pair formula of
 the charts at 16.7 mV per tone, the 50 mV input tone behind the divider.
 
+## The folding current
+
+In a folded cascode each input device's signal current must stay below the current of its folding
+branch, or the cascode on that side turns off and the output clips. With the first sizes this
+happened in `lin_ota` at 0.4 Vpp, twice the test amplitude, where each input device carried
+153 µA at 2.45 mS against 80 µA in its folding branch. Every `gmc_ota` is now sized for a largest
+input of 0.4 Vpp, differential, at its block's input.
+
+The spec names that input and, for each block on the core, the largest share of it that reaches
+an input pair's gates (its gate weight): 1/3 for `ref_ota`'s divider and 0.49 for `lin_ota`, whose
+aux gate sees k2 at the top of the balance range (0.465 on the present network) and whose main gate
+sees α (0.402). The core is one cell for both blocks, so it is sized for the larger weight, and the
+`lin_ota` stage then holds its own two gates to the rule (The first lin_ota network).
+
+The signal current comes from the pair's chart at each corner, not from gm. With ±vid/2 on the two
+gates about the rest VGS, both gates are moved together until the two drain currents again add up
+to the tail, as the common source does, and the signal current is half their difference. Over the
+folding branch's current (the sink's) this is the fold ratio, which must be at most 0.8 at every
+corner. A DC sweep of the pair in ngspice, two nfet_01v8_lvt at the sized width on the tail current
+of tt, agrees with the charts within 3 % at 60 and 100 mV (tests/size.test, fold-pair-hand).
+
+The supply budget of a `gmc_ota` (0.52 mA) binds. More folding current at the first pair current
+would have cost 27 µA per side and step of the sink ratio, so the stage trades the pair's current
+against the folding current. It sizes a core at every tail ratio from 17 to 23 with every sink
+ratio from 6 to 12, the PMOS sources following, and for each finds the largest input at which every
+fold ratio stays at or under 0.8 (at most 1 Vpp) and the reference's noise from ngspice. Of the
+cores that meet every current budget and the headroom floor, it takes the one that reaches the
+largest input up to 0.4 Vpp, then the least noise, then the least current. From `make sizes`, with
+the gate weight 0.49 (a selection of the 49 rows):
+
+| tail | sink | PMOS sources | pair (µA) | folding branch (µA) | `gmc_ota` (mA) | largest input (Vpp) | noise (nV/√Hz) | fits |
+|---|---|---|---|---|---|---|---|---|
+| 23 | 6 | 13 | 153.3 | 80.0 | 0.506 | 0.223 | 29.6 | yes (the first sizes) |
+| 23 | 7 | 14 | 153.3 | 93.3 | 0.533 | 0.265 | 30.0 | no |
+| 20 | 8 | 14 | 133.3 | 106.6 | 0.520 | 0.365 | 32.1 | yes |
+| 19 | 8 | 13 | 126.6 | 106.6 | 0.506 | 0.397 | 33.1 | yes |
+| 19 | 9 | 14 | 126.6 | 120.0 | 0.533 | 0.471 | 33.6 | no |
+| 18 | 8 | 13 | 120.0 | 106.6 | 0.493 | 0.423 | 33.7 | yes, chosen |
+| 18 | 9 | 14 | 120.0 | 120.0 | 0.520 | 0.509 | 34.3 | yes |
+| 17 | 8 | 12 | 113.3 | 106.6 | 0.480 | 0.467 | 35.0 | yes |
+
+The input is what the swing costs in noise. The pair falls from 153 to 120 µA and its gm from 2.45
+to 1.94 mS, and the sinks, whose current rose by a third, now give 40 % of the transistor noise.
+The reference's predicted noise rises from 29.6 to 33.7 nV/√Hz, and `lin_ota`'s from 29.7 to 32.5
+on the schematic budgets, within their 36.5. The fold ratios of the chosen core at 0.4 Vpp:
+
+| corner | `ref_ota` (weight 1/3) | core limit (weight 0.49) | `lin_ota` main (α 0.402) | `lin_ota` aux (k2 0.465) |
+|---|---|---|---|---|
+| tt | 0.561 | 0.765 | 0.657 | 0.736 |
+| ss | 0.556 | 0.760 | 0.652 | 0.731 |
+| ff | 0.566 | 0.770 | 0.662 | 0.741 |
+| sf | 0.561 | 0.765 | 0.657 | 0.736 |
+| fs | 0.560 | 0.764 | 0.656 | 0.736 |
+
+The rule holds up to 0.423 Vpp at the core's weight. The gate weight of 0.49 leaves room for a
+network of slightly higher k2. At 0.47, the aux gate's own weight rounded up, the trade took the
+19 and 8 core (126.6 µA in the pair), where no network met every `lin_ota` budget, the aux CMFB
+row and the fold rule together.
+
 ## Sizes at tt
 
 From `make sizes` (`lucid-gmc size specs/ref_ota.tcl`):
@@ -65,38 +127,41 @@ From `make sizes` (`lucid-gmc size specs/ref_ota.tcl`):
 | gmc_bias.diode_n | nfet_01v8 | 13.99 | 11.90 | 2.61 | 8.4/2 | 1 | 0.167 | 0.165 | |
 | gmc_bias.casc_pd | pfet_01v8 | 13.99 | 3.08 | 67.6 | 1/1 | 1 | 0.043 | 0.504 | |
 | gmc_bias.casc_nd | nfet_01v8 | 13.99 | 3.47 | 25.0 | 1/2 | 1 | 0.049 | 0.337 | |
-| gmc_ota.in | nfet_01v8_lvt | 153.28 | 15.97 | 1.49 | 55/0.5 | 11 | 2.447 | 0.146 | 51.4 % |
-| gmc_ota.tail | nfet_01v8 | 306.56 | 11.88 | 2.61 | 193.2/2 | 23 | 3.643 | 0.165 | |
-| gmc_ota.src_p | pfet_01v8 | 178.94 | 6.47 | 17.9 | 130/2 | 13 | 1.158 | 0.298 | 13.8 % |
-| gmc_ota.src_c | pfet_01v8 | 54.31 | 7.77 | 12.9 | 15/0.5 | 3 | 0.422 | 0.265 | 5.6 % |
-| gmc_ota.casc_p | pfet_01v8 | 79.97 | 10.35 | 6.93 | 40/0.5 | 8 | 0.828 | 0.216 | |
-| gmc_ota.casc_n | nfet_01v8 | 79.97 | 12.20 | 2.88 | 15/0.5 | 3 | 0.976 | 0.169 | |
-| gmc_ota.sink | nfet_01v8 | 79.97 | 11.88 | 2.61 | 50.4/2 | 6 | 0.950 | 0.165 | 29.3 % |
+| gmc_ota.in | nfet_01v8_lvt | 119.96 | 16.17 | 1.42 | 45/0.5 | 9 | 1.939 | 0.144 | 41.2 % |
+| gmc_ota.tail | nfet_01v8 | 239.91 | 11.88 | 2.61 | 151.2/2 | 18 | 2.851 | 0.165 | |
+| gmc_ota.src_p | pfet_01v8 | 178.94 | 6.47 | 17.9 | 130/2 | 13 | 1.158 | 0.298 | 14.0 % |
+| gmc_ota.src_c | pfet_01v8 | 47.65 | 8.28 | 11.4 | 15/0.5 | 3 | 0.395 | 0.254 | 5.3 % |
+| gmc_ota.casc_p | pfet_01v8 | 106.63 | 10.48 | 6.72 | 55/0.5 | 11 | 1.118 | 0.214 | |
+| gmc_ota.casc_n | nfet_01v8 | 106.63 | 12.20 | 2.88 | 20/0.5 | 4 | 1.301 | 0.169 | |
+| gmc_ota.sink | nfet_01v8 | 106.63 | 11.88 | 2.61 | 67.2/2 | 8 | 1.267 | 0.165 | 39.6 % |
 | gmc_ota.cm_in | nfet_01v8_lvt | 19.85 | 14.97 | 1.84 | 6/0.5 | 3 | 0.297 | 0.152 | |
 | gmc_ota.cm_tail | nfet_01v8 | 39.69 | 11.81 | 2.64 | 25.2/2 | 3 | 0.469 | 0.165 | |
 | gmc_ota.cm_load | pfet_01v8 | 19.85 | 7.79 | 12.6 | 5/0.5 | 2 | 0.155 | 0.263 | |
 
 The bias resistor is 5 segments of 1.41 × 5.6 µm, 7838 Ω against 7836 Ω ideal, for 13.99 µA at
-K = 16. The CMFB part needs 54.3 µA and the error amplifier balanced gives 59.5 µA, so the loop
-settles with the output common mode below VCM (−7 to −25 mV on the schematic of `lin_ota`'s main
-OTA, −25 to −33 mV extracted in `ref_ota`).
+K = 16. The tail and sink ratios (18 and 8) come from the fold trade (The folding current), and
+the PMOS sources' ratio (13) is the least at which the CMFB part needs at most the 59.5 µA of its
+error amplifier balanced. The stage predicts 47.6 µA for it, and because ngspice's PMOS sources at
+their VDS carry about 4 % less than the charts, the loop settles with the output common mode
+6.6 to 13.3 mV below VCM in the extracted `ref_ota`. Rounded to the nearest ratio instead (12),
+the same core gave −45.6 to −51.6 mV, past our own row of ±50 mV.
 
 | budget (plan) | predicted | budget | specification |
 |---|---|---|---|
-| `gmc_ota` from VDD | 0.506 mA | 0.52 mA | |
+| `gmc_ota` from VDD | 0.493 mA | 0.52 mA | |
 | `gmc_bias` | 0.070 mA | 0.10 mA | |
-| `ref_ota` | 0.576 mA | 0.62 mA | |
-| `ref_ota` × 1.25 (low resistors) | 0.720 mA | | 0.8 mA |
+| `ref_ota` | 0.563 mA | 0.62 mA | |
+| `ref_ota` × 1.25 (low resistors) | 0.704 mA | | 0.8 mA |
 
 Headroom (V), from the same run:
 
 | corner | stack | tail | sink | source | output low | output high |
 |---|---|---|---|---|---|---|
-| tt | 0.751 | 0.098 | 0.104 | 0.085 | 0.361 | 0.200 |
-| ss | 0.745 | 0.071 | 0.105 | 0.085 | 0.358 | 0.197 |
-| ff | 0.758 | 0.125 | 0.104 | 0.086 | 0.365 | 0.203 |
-| sf | 0.750 | 0.134 | 0.106 | 0.081 | 0.360 | 0.203 |
-| fs | 0.752 | 0.062 | 0.103 | 0.090 | 0.362 | 0.197 |
+| tt | 0.753 | 0.101 | 0.104 | 0.088 | 0.361 | 0.200 |
+| ss | 0.747 | 0.074 | 0.105 | 0.087 | 0.358 | 0.196 |
+| ff | 0.760 | 0.128 | 0.104 | 0.089 | 0.365 | 0.203 |
+| sf | 0.752 | 0.137 | 0.106 | 0.084 | 0.360 | 0.203 |
+| fs | 0.754 | 0.065 | 0.103 | 0.092 | 0.362 | 0.196 |
 
 The stack margin is 1.8 V less the four saturation voltages of an output branch and twice the
 0.1 V output swing. The tail margin is VCM less the pair's VGS and the tail's VDSsat. The sink and
@@ -217,24 +282,25 @@ back.
 
 ## The input pair's trade
 
-At the pair's 153.3 µA, from the same run (noise and IM3 are the reference's predictions, the
+At the pair's 120.0 µA, from the same run (noise and IM3 are the reference's predictions, the
 tail margin is at tt):
 
 | gm/ID | IC | VGS (V) | W (µm) | VDSsat (V) | tail margin (V) | noise (nV/√Hz) | IM3 (dBc) |
 |---|---|---|---|---|---|---|---|
-| 10 | 5.14 | 0.734 | 15.9 | 0.198 | 0.001 | 37.0 | −61.7 |
-| 12 | 3.40 | 0.696 | 24.1 | 0.176 | 0.039 | 33.9 | −57.3 |
-| 14 | 2.26 | 0.665 | 36.2 | 0.160 | 0.070 | 31.3 | −53.5 |
-| 16 | 1.48 | 0.636 | 55.4 | 0.146 | 0.099 | 29.5 | −50.3 |
-| 18 | 0.92 | 0.608 | 89.0 | 0.134 | 0.127 | 28.1 | −47.4 |
-| 20 | 0.52 | 0.578 | 157.0 | 0.123 | 0.157 | 26.9 | −44.8 |
-| 22 | 0.25 | 0.542 | 334.0 | 0.114 | 0.192 | 26.0 | −42.6 |
+| 10 | 5.14 | 0.734 | 12.5 | 0.198 | 0.001 | 43.9 | −61.7 |
+| 12 | 3.40 | 0.696 | 18.8 | 0.176 | 0.039 | 40.3 | −57.3 |
+| 14 | 2.26 | 0.665 | 28.3 | 0.160 | 0.070 | 36.7 | −53.5 |
+| 16 | 1.48 | 0.636 | 43.4 | 0.146 | 0.099 | 34.0 | −50.3 |
+| 18 | 0.92 | 0.608 | 69.6 | 0.134 | 0.127 | 31.8 | −47.4 |
+| 20 | 0.52 | 0.578 | 122.9 | 0.123 | 0.157 | 30.1 | −44.8 |
+| 22 | 0.25 | 0.542 | 261.4 | 0.114 | 0.192 | 28.7 | −42.6 |
 
 We keep gm/ID = 16 (IC = 1.5). It is the strongest inversion whose tail keeps 50 mV at fs, where
 the margin is 37 mV under tt's: at gm/ID = 14 the tail would keep about 34 mV there and the stage
 would refuse the design. Going weaker lowers the noise slowly (1.4 nV/√Hz to gm/ID = 18) but costs
 3 dB of IM3 in each OTA, which is what the canceller must remove, and 60 % more pair width and gate
-capacitance.
+capacitance. It would also raise the pair's signal current per volt of input, and the fold ratio
+with it.
 
 ## Where the tool's sizes differ from the hand sizes
 
@@ -259,39 +325,44 @@ extracted:
 
 | corner | supply (mA) | noise (nV/√Hz) | CMFB PM (°) | IM3 (dBc) | output CM (mV) |
 |---|---|---|---|---|---|
-| tt | 0.569 / 0.568 | 29.84 / 30.52 | 68.7 / 64.7 | −49.75 / −50.16 | −17.4 / −28.9 |
-| ss | 0.575 / 0.571 | 29.87 / 30.60 | 68.6 / 64.3 | −50.16 / −50.52 | −15.9 / −24.8 |
-| ff | 0.562 / 0.565 | 29.83 / 30.45 | 69.0 / 65.3 | −49.37 / −49.81 | −18.8 / −32.9 |
-| sf | 0.563 / 0.570 | 29.86 / 30.45 | 68.4 / 64.6 | −49.63 / −50.08 | −10.4 / −29.0 |
-| fs | 0.573 / 0.566 | 29.84 / 30.60 | 69.6 / 65.3 | −49.89 / −50.24 | −24.8 / −29.1 |
+| tt | 0.556 / 0.555 | 33.89 / 34.66 | 69.0 / 64.9 | −50.13 / −50.54 | +0.7 / −10.0 |
+| ss | 0.562 / 0.558 | 33.97 / 34.81 | 69.0 / 64.6 | −50.49 / −50.86 | +1.7 / −6.6 |
+| ff | 0.549 / 0.552 | 33.84 / 34.52 | 69.3 / 65.4 | −49.79 / −50.25 | −0.3 / −13.3 |
+| sf | 0.550 / 0.556 | 33.92 / 34.56 | 68.8 / 64.7 | −50.03 / −50.51 | +8.1 / −9.5 |
+| fs | 0.560 / 0.553 | 33.90 / 34.79 | 69.7 / 65.5 | −50.25 / −50.59 | −6.9 / −10.7 |
 
-The area is 19087 µm² (limit 30000), and the worst supply drop 1.37 mV on VSS and 3.94 mV on VDD.
+The area is 18735 µm² (limit 30000), and the worst supply drop 1.37 mV on VSS and 3.49 mV on VDD.
 With the core in weak inversion the supply current moves by 2 % over the process corners instead
-of 13 %. The output common mode sits 25 to 33 mV below VCM after extraction, against ±50 mV in our
-own row. The CMFB part is 5 µA short of the error amplifier's balanced current, and the longer
-PMOS sources at 0.36 V read 4 % under the charts, which the loop takes out of MC1 and MC2 (the
-first tool sizes gave −12 to +6 mV).
+of 13 %. The noise rose from 30.5 nV/√Hz with the first fold current to 34.7 nV/√Hz after
+extraction, the price of the larger input (The folding current). The output common mode sits 7 to
+13 mV below VCM after extraction, against ±50 mV in our own row. The stage predicts the CMFB part
+12 µA under the error amplifier's balanced current, and the longer PMOS sources at 0.36 V read
+4 % under the charts, which the loop takes out of MC1 and MC2. With the first fold current the
+part was predicted 5 µA short and the output sat 25 to 33 mV low.
 
 The crossings of passives against transistors and the two temperatures, on the extracted netlist
-(`signoff sim signoff/ref_ota_crossings.toml ota`, and `startup`):
+(`signoff sim signoff/ref_ota_crossings.toml ota`):
 
 | corner | supply (mA) | output CM (mV) | CMFB PM (°) | IM3 (dBc) | noise (nV/√Hz) |
 |---|---|---|---|---|---|
-| ss, R and C low | 0.680 | −25.4 | 64.7 | −51.8 | 28.6 |
-| ss, R and C high | 0.495 | −25.0 | 64.4 | −49.5 | 32.4 |
-| ff, R and C low | 0.675 | −33.2 | 65.1 | −51.1 | 28.4 |
-| ff, R and C high | 0.490 | −32.9 | 65.7 | −48.9 | 32.3 |
-| sf, R and C low | 0.680 | −31.0 | 64.9 | −51.2 | 28.4 |
-| sf, R and C high | 0.494 | −28.5 | 64.7 | −49.1 | 32.3 |
-| fs, R and C low | 0.674 | −28.3 | 65.4 | −51.6 | 28.6 |
-| fs, R and C high | 0.490 | −29.6 | 65.5 | −49.2 | 32.4 |
-| tt, −40 °C | 0.467 | −29.6 | 65.4 | −46.3 | 26.3 |
-| tt, 85 °C | 0.652 | −27.9 | 64.6 | −52.9 | 34.1 |
+| ss, R and C low | 0.666 | −6.8 | 64.9 | −52.2 | 32.5 |
+| ss, R and C high | 0.483 | −7.0 | 64.6 | −49.9 | 36.9 |
+| ff, R and C low | 0.660 | −13.2 | 65.2 | −51.5 | 32.2 |
+| ff, R and C high | 0.478 | −13.5 | 65.7 | −49.3 | 36.6 |
+| sf, R and C low | 0.665 | −10.7 | 64.9 | −51.7 | 32.3 |
+| sf, R and C high | 0.482 | −9.4 | 64.8 | −49.6 | 36.6 |
+| fs, R and C low | 0.661 | −9.9 | 65.6 | −51.9 | 32.5 |
+| fs, R and C high | 0.479 | −11.3 | 65.6 | −49.6 | 36.8 |
+| tt, −40 °C | 0.455 | −12.4 | 65.3 | −46.8 | 29.9 |
+| tt, 85 °C | 0.638 | −7.5 | 64.9 | −53.2 | 38.7 |
 
-Every binding row holds at every crossing. The worst supply current is 0.680 mA at ss with low
-resistors, 15 % under the row (the first tool sizes gave 0.748 mA), because the weak-inversion
-core's current hardly moves with the process corner. The bias after the ramp stays between
-48.5 µA and 91.8 µA over the 45 start-up runs, and the start-up ratio is 1 in all of them.
+Every binding row holds at every crossing. The worst supply current is 0.666 mA at ss with low
+resistors, 17 % under the row, because the weak-inversion core's current hardly moves with the
+process corner. The noise comes closest to its row at 85 °C (38.7 nV/√Hz) and with high
+resistors (36.9 nV/√Hz), where the first fold current gave 34.1 and 32.4. `gmc_bias` did not
+change with the fold current, so its start-up runs stand: the bias after the ramp stays between
+48.5 µA and 91.8 µA over the 45 runs (`signoff sim signoff/ref_ota_crossings.toml startup` on the
+earlier sizes), and the start-up ratio is 1 in all of them.
 
 ### Prediction against simulation
 
@@ -300,23 +371,23 @@ The sizing stage's figures at tt against one ngspice run of the committed schema
 
 | figure | predicted | ngspice | held to |
 |---|---|---|---|
-| supply current | 0.576 mA | 0.569 mA | 2 % |
-| pair current | 153.28 µA | 151.45 µA | 2 % |
-| pair gm | 2.447 mS | 2.436 mS | 2 % |
-| pair VGS | 0.637 V | 0.633 V | 10 mV |
-| noise at 10 MHz | 29.6 nV/√Hz | 29.8 nV/√Hz | 15 % |
-| CMFB unity frequency (0.405 mS into 1.15 pF) | 56.1 MHz | 51.0 MHz | 15 % |
+| supply current | 0.563 mA | 0.556 mA | 2 % |
+| pair current | 119.96 µA | 118.58 µA | 2 % |
+| pair gm | 1.939 mS | 1.930 mS | 2 % |
+| pair VGS | 0.634 V | 0.631 V | 10 mV |
+| noise at 10 MHz | 33.7 nV/√Hz | 33.9 nV/√Hz | 15 % |
+| CMFB unity frequency (0.379 mS into 1.15 pF) | 52.4 MHz | 51.2 MHz | 15 % |
 | sinks' VDS | 0.269 V | 0.264 V | 20 mV |
-| PMOS sources' VDS | 0.384 V | 0.362 V | 40 mV |
-| IM3 | −50.32 dBc | −49.75 dBc | not held |
+| PMOS sources' VDS | 0.386 V | 0.364 V | 40 mV |
+| IM3 | −50.02 dBc | −50.13 dBc | not held |
 
-Of the predicted noise, 20.0 nV/√Hz comes from the transistors and 3.3 nV/√Hz of that is flicker
-noise, most of it from the sinks. The sinks' gate area rose from 30 to 101 µm², which took their
-flicker share down from 5.5 nV/√Hz. The divider gives 20.5, the load 7.1 and the sense resistors
-2.3 nV/√Hz. The IM3 prediction is the pair alone, and the folding nodes, cascodes and tail add
-the remaining 0.6 dB. The PMOS sources sit 22 mV under the VDS asked for. Their cascode's body
-bias (0.355 V) lies past the charts' 0.3 V, where the stage extends the charts straight, and the
-PMOS bias diode runs at IC = 68 on one 1 µm finger, whose finger factor is 1.17.
+Of the predicted noise, 25.0 nV/√Hz comes from the transistors and 4.7 nV/√Hz of that is flicker
+noise, most of it from the sinks, which now carry a third more current. The divider gives 20.5,
+the load 8.9 and the sense resistors 2.8 nV/√Hz. The IM3 prediction is the pair alone, and the
+folding nodes, cascodes and tail move it by 0.1 dB. The PMOS sources sit 22 mV under the VDS
+asked for. Their cascode's body bias (0.355 V) lies past the charts' 0.3 V, where the stage
+extends the charts straight, and the PMOS bias diode runs at IC = 68 on one 1 µm finger, whose
+finger factor is 1.17.
 
 ## The first lin_ota network
 
@@ -334,8 +405,10 @@ R2 and R, and for each the aux divider of up to 24 segments nearest the k2 that 
 referred to the input through the same solution: each OTA's own input noise from the core (main
 over α, aux times u over α), each resistor's thermal noise, and the testbench's load. A network
 must meet the noise split (transistors 27, resistors 24 less 8 nV/√Hz kept for the Rc network
-that step 4 adds, 36.5 in all), hold the aux CMFB loop at or below −6 dB, and realize k2 within
-0.5 %. Of those we take the least α, because the OTAs' fifth-order residue grows as α⁴, and
+that step 4 adds, 36.5 in all), hold the aux CMFB loop at or below −7 dB (finding 21, which
+leaves a 3σ mismatch sample under the row's −6 dB), realize k2 within 0.5 %, and keep its main
+gate (α) and its aux gate at the top of the balance range (k2 + 4.5 %) at or under the largest
+gate weight that the core's fold rule allows at 0.4 Vpp (0.518). Of those we take the least α, because the OTAs' fifth-order residue grows as α⁴, and
 among the networks within 5 % of it the highest input resistance, because the stages that drive
 lin_ota must carry it.
 
@@ -345,28 +418,32 @@ third-order term left by rounding k2, as a share of the main OTA's own:
 
 | network | segments | k1 | u | k2 | α | Geff (mS) | residue | transistors | resistors | total | Rin (kΩ) | aux CMFB (dB) | meets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dissertation's point | 1 2 4 10 7 | 0.833 | 1.010 | 0.412 | 0.417 | 1.021 | 3.0 % | 22.7 | 28.2 | 36.6 | 2.58 | −4.8 | no |
-| least α, u 0.2 to 0.4 | 1 3 1 5 13 | 0.797 | 0.379 | 0.722 | 0.523 | 1.280 | 0.3 % | 13.6 | 11.6 | 18.4 | 3.11 | −11.4 | yes |
-| least α, u 0.4 to 0.6 | 3 6 1 1 1 | 0.698 | 0.564 | 0.500 | 0.416 | 1.017 | 1.8 % | 18.4 | 19.0 | 27.0 | 2.38 | −10.4 | yes |
-| least α, u 0.6 to 0.8 | 1 1 1 9 7 | 0.658 | 0.638 | 0.438 | 0.378 | 0.926 | 1.4 % | 20.9 | 20.9 | 30.2 | 2.42 | −13.0 | yes |
-| chosen | 2 3 1 5 4 | 0.662 | 0.630 | 0.444 | 0.382 | 0.936 | 1.0 % | 20.6 | 20.4 | 29.7 | 3.94 | −11.1 | yes |
+| dissertation's point | 1 2 9 13 10 | 0.877 | 1.010 | 0.435 | 0.438 | 0.849 | 0.9 % | 27.1 | 30.9 | 41.7 | 2.73 | −3.0 | no |
+| least α, u 0.6 to 0.8, chosen | 1 1 2 5 4 | 0.730 | 0.739 | 0.444 | 0.402 | 0.780 | 0.2 % | 25.8 | 18.3 | 32.5 | 2.33 | −10.1 | yes |
 
-The dissertation's point as built (R2 = 2·R1, u = 1) misses the resistor budget (28.2 against
-22.6 nV/√Hz) and the aux CMFB row (−4.8 dB). The chosen network is within 5 % of the least α and
-has the highest input resistance there: R1 = 1.65 kΩ, R2 = 2.48 kΩ, R = 827 Ω and an aux divider
-of 5 and 4 segments (k2 = 0.444, against 0.4453 for an exact null). Its noise is 20.6 nV/√Hz from
-the transistors (main 17.4, aux 11.0) and 20.4 from the resistors, 29.7 in all, and 31.7 with the
-1.07 that extraction added on `ref_ota`, under the 40 nV/√Hz row. Its differential input
-resistance is 3.94 kΩ. The supply current is two cores and one bias, 1.082 mA against 1.25 mA, and
-1.353 mA at the low-resistor rise against the 1.6 mA row.
+No network with u under 0.6 or over 0.8 meets every budget and the fold rule with this core. The
+dissertation's point as built (R2 = 2·R1, u = 1) misses the transistor and resistor budgets and
+the aux CMFB row. The chosen network is R1 = R2 = 827 Ω, R = 1.65 kΩ and an aux divider of 5 and
+4 segments (k2 = 0.444, against 0.4446 for an exact null). Its noise is 25.8 nV/√Hz from the
+transistors (main 20.8, aux 15.3) and 18.3 from the resistors, 32.5 in all, and 34.8 with the 1.07
+that extraction added on `ref_ota`, under the 40 nV/√Hz row. Its differential input resistance is
+2.33 kΩ. The supply current is two cores and one bias, 1.056 mA against 1.25 mA, and 1.320 mA at
+the low-resistor rise against the 1.6 mA row. At 0.4 Vpp the fold ratio is at most 0.662 at the
+main gate and 0.741 at the aux gate with the balance code at the top (ff).
 
-The first network of the first tool sizes was 1 1 2 5 3 (u = 0.956, α = 0.372). With the present
-core its null asks for k2 = 0.3825, which 5 and 3 segments miss by 2 % against the 0.5 % the stage
-allows, and the nearest divider that meets it (13 and 8 segments) puts the resistors at
-31.4 nV/√Hz. No network with u between 0.8 and 1.0 meets every budget now.
+With the first fold current (153 µA in the pair, gm 2.45 mS) the stage chose 2 3 1 5 4 (u 0.630,
+α 0.382, 29.7 nV/√Hz, 3.94 kΩ). The pair's lower gm lowers u for the same resistors, so the
+null asks for more load on the aux output (R doubled) and the summing resistors halve. R1 halved
+also halves the tap's resistance to the Rc network, whose phase step is correspondingly smaller
+("lin_ota: the linearized OTA", Rc phase ladder).
 
-The ideal relation with the same resistors would ask for k2 = 0.363 (with its own k1 = 0.600 and
-u = 0.746), because it ignores R2's load on the aux output and the input's feed-through to it. In tests/network.test the resistors and
+The first network of the first tool sizes was 1 1 2 5 3 (u = 0.956, α = 0.372). With the core
+of the first fold current its null asked for k2 = 0.3825, which 5 and 3 segments miss by 2 %
+against the 0.5 % the stage allows, and the nearest divider that met it (13 and 8 segments) put
+the resistors at 31.4 nV/√Hz.
+
+The ideal relation with the same resistors would ask for k2 = 0.202 (with its own k1 = 0.500 and
+u = 1.371), because it ignores R2's load on the aux output and the input's feed-through to it. In tests/network.test the resistors and
 behavioral OTAs in ngspice give α and the input resistance within 0.1 % and the resistors' noise
 within 1 % of the solution. At 5 mV per tone the solved k2 is the null (−151 dBc), and k2 3 % off
 either way or the ideal relation's k2 gives −104 and −89 dBc. At 50 mV per tone the best k2 lies
@@ -376,9 +453,10 @@ of step 4 searches around the solved k2.
 
 ## Run time
 
-One `lucid-gmc size` of the reference takes about 30 s on this machine: the resistor segments, the
-segment's mismatch, two passes of the device runs, the final noise run, the 30-sample check of
-the bias and the chart lookups.
-The lin_ota sizing sizes the core again, measures its own segment and searches 1728 networks,
-about 21 s. The bias spread adds two ngspice runs to each, the resistor segment's mismatch and the
-30-sample check, about 12 s.
+One `lucid-gmc size specs/ref_ota.tcl` takes 72 s on this machine, and one of specs/lin_ota.tcl
+86 s, which sizes the core again, measures its own segment and searches 1728 networks. Each takes
+the resistor segments and their mismatch, the passes of device runs, the final noise run, the
+30-sample check of the bias and the chart lookups, and now the fold trade: 49 cores sized from the
+charts, their fold ratios and headroom at five corners, and one ngspice noise run for their
+devices. Before the fold trade the two took about 30 and 21 s. `make sizes-check` runs both, one
+after the other, in CI.
