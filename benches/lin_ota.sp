@@ -1,15 +1,17 @@
-* lin_ota testbench: supply and pin currents, both CMFB loops, the code search on the two-tone transient beside ref_ota, and noise at the best pair
+* lin_ota testbench: supply and pin currents, both CMFB loops, the code search on the two-tone transient, and noise at the best pair
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vcm VCM 0 0.9
 Vdrive DRIVE 0 0.9
 
-* differential drive, half of sig on each side about 0.9 V
+* differential drive, half of sig on each side about 0.9 V, through the source resistance
 Vt1 sig t1 dc 0 sin(0 0.05 10Meg)
 Vt2 t1 0 dc 0 sin(0 0.05 11Meg) ac 1
-Ep INP DRIVE sig 0 0.5
-En INN DRIVE sig 0 -0.5
+Ep INPS DRIVE sig 0 0.5
+En INNS DRIVE sig 0 -0.5
+Rsp INPS INP {$RSOURCE}
+Rsn INNS INN {$RSOURCE}
 
 * trim codes, set by the search
 Vrc0 rc0 0 0
@@ -35,18 +37,9 @@ Rload OUTP OUTN 2k
 Cp OUTP 0 1p
 Cn OUTN 0 1p
 
-* ref_ota driven alike, on supplies of its own so that the pin currents above stay lin_ota's
-Vddr VDDR 0 {vdd}
-Vcmr VCMR 0 0.9
-Epr RINP DRIVE sig 0 0.5
-Enr RINN DRIVE sig 0 -0.5
-Xref VDDR VSS RINP RINN ROUTP ROUTN VCMR rcmfb rcmfb ref_ota
-Rloadr ROUTP ROUTN 2k
-Cpr ROUTP 0 1p
-Cnr ROUTN 0 1p
-
 .control
-* form, start codes, code counts and lin_root, written beside the deck by the runner
+* form, start codes, code counts, the reference's IM3, the rows' limits and lin_root, written
+* beside the deck by the runner
 source lin_ota_start.ctl
 
 * operating point at the start codes

@@ -1,9 +1,10 @@
 *ng_script
-* The search of the balance and Rc codes. Needs $lin_full (0 for the short form, 1 for the full),
-* $lin_fixed (1 to run the start pair alone, as the short form's mismatch samples do), $lin_sweep
-* (1 to run every balance code and every Rc code after the search), $lin_bal_start, $lin_rc_start,
-* the code counts and bits, $lin_point, the script that runs one pair, and $lin_measure, which it
-* calls. Leaves $lin_bal_best, $lin_rc_best and $lin_im3_best, and prints its own figures.
+* The search of the codes. Needs $lin_mode (0 runs the start pair alone, 1 the short form, 2 the
+* full form's Rc search at the start's balance code, 3 the search over both codes), $lin_sweep (1
+* to run every balance code and every Rc code after the search), $lin_bal_start, $lin_rc_start, the
+* code counts and bits, $lin_ref_im3, the binding rows' $lin_im3_most and $lin_gain_least, and
+* $lin_point, the script that runs one pair, with $lin_measure, which it calls. Leaves
+* $lin_bal_best, $lin_rc_best and $lin_im3_best, and prints its own figures.
 
 * the search's own plot
 setplot new
@@ -19,8 +20,6 @@ let lin_transients = 0
 let lin_best_im3 = 1e9
 let lin_best_bal = -1
 let lin_best_rc = -1
-set lin_ref_done = 0
-
 let lin_bal_first = $lin_bal_start
 let lin_rc_first = $lin_rc_start
 if (lin_bal_first lt 0) or (lin_bal_first ge $lin_bal_codes) or (lin_rc_first lt 0) or (lin_rc_first ge $lin_rc_codes)
@@ -28,23 +27,49 @@ if (lin_bal_first lt 0) or (lin_bal_first ge $lin_bal_codes) or (lin_rc_first lt
   quit 1
 end
 
-* a mismatch sample of the short form keeps the recorded pair
-if $lin_fixed eq 1
+* the start pair alone
+if $lin_mode eq 0
   let lin_bal = lin_bal_first
   let lin_rc = lin_rc_first
   source $lin_point
 end
 
-* short form: the recorded pair and its balance neighbours
-if ($lin_full eq 0) and ($lin_fixed eq 0)
-  let lin_line_centre = lin_bal_first
-  let lin_line_rc = lin_rc_first
-  source $lin_root/benches/lin_ota_balance.ctl
+* short form: the start pair, which stands where it meets every binding row, else its Rc
+* neighbours and the bisection toward the falling side
+if $lin_mode eq 1
+  let lin_bal = lin_bal_first
+  let lin_rc = lin_rc_first
+  source $lin_point
+  let lin_meets = (lin_best_im3 le ($lin_im3_most)) and ((($lin_ref_im3) - lin_best_im3) ge ($lin_gain_least))
+  echo "recorded_pair_only = $&lin_meets"
+  if lin_meets eq 1
+    echo lin_ota search: the recorded pair meets every binding row, so its IM3 stands, an upper bound of the best Rc code's
+  else
+    let lin_line_centre = lin_rc_first
+    let lin_line_bal = lin_bal_first
+    source $lin_root/benches/lin_ota_rc_line.ctl
+  end
 end
 
-* full form: a step toward the null of the product phasors, taken from two code steps
-if $lin_full eq 1
+* full form's Rc search at the start's balance code
+if $lin_mode eq 2
+  let lin_line_bal = lin_bal_first
+  source $lin_root/benches/lin_ota_rc_full.ctl
+end
+
+* both codes: a step toward the null of the product phasors, every balance code at the best Rc
+* code, then the Rc search at the best balance code
+if $lin_mode eq 3
   source $lin_root/benches/lin_ota_newton.ctl
+  let lin_line_rc = lin_best_rc
+  let lin_bal = 0
+  while lin_bal lt $lin_bal_codes
+    let lin_rc = lin_line_rc
+    source $lin_point
+    let lin_bal = lin_bal + 1
+  end
+  let lin_line_bal = lin_best_bal
+  source $lin_root/benches/lin_ota_rc_full.ctl
 end
 
 if lin_best_bal lt 0

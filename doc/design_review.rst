@@ -129,8 +129,9 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
        transient 100 times slower than its schematic with the stock ngspice that CI runs, 126 s
        against 1.27 s ("ref_ota: the reference OTA", Simulation time), so the plan's 50
        ``lin_ota`` deck runs do not fit as planned. On the schematic the ``lin_ota`` sign-off runs
-       its 5 corners and 30 samples in under a minute. The extracted count is projected in
-       "lin_ota: the linearized OTA" (CI time on the extracted netlist) and is open
+       its 5 corners, 30 samples and 3 faults in 38 s. One deck run with extracted OTAs, timed,
+       projects the extracted pass to about 2,200 core-seconds ("lin_ota: the linearized OTA",
+       CI time). It stays open until the ``lin_ota`` layout is extracted
        (``lin_ota_plan:ci_time``).
    * - 10
      - The crossings of passives against transistors were missing, so the worst supply case
@@ -469,11 +470,11 @@ changes after ``ref_ota`` was signed off.
      - serious
      - CI runs the short form of the benches and the full form runs outside CI. The count is
        redone from one timed extracted ``lin_ota`` deck run.
-     - The short form runs in CI from the codes in ``design/lin_ota.trims.csv`` (3 transients per
-       corner, 1 per sample) and the full form outside CI (``make lin-full``). Projected from the
-       schematic at the ``ref_ota`` ratio under KLU, a pass of 90 to 170 extracted transients
-       takes about three times the 7,200 core-seconds ("lin_ota", CI time on the extracted
-       netlist), so the count is open until one extracted run is timed (``lin_ota_plan:ci_time``).
+     - The short form runs in CI from the codes in ``design/lin_ota.trims.csv`` (1 transient per
+       healthy corner and sample, 7 per fault, 56 in a pass) and the longer forms outside CI. A
+       deck run at tt with the extracted OTAs of ``ref_ota``, timed, projects the extracted pass
+       to about 2,200 core-seconds ("lin_ota", CI time). The count stays open until the whole
+       ``lin_ota`` layout is extracted (``lin_ota_plan:ci_time``).
    * - 14
      - With R from each aux output to VCM and R2 + R1 back to the input, the aux OTA's CMFB loop
        gain is −9.4 to −9.7 dB and never reaches unity, so the loop-gain script printed no
@@ -542,27 +543,29 @@ Findings 18 to 20 of "Design review of the plan", raised by one reviewer against
      - serious
      - The fault is one named resistor with a sign, planted with both signs as two faults, and
        the tool records which corners catch each. The design is not weakened.
-     - The trim as built reaches −3.5 % to +8.5 % of the units' k2 ("lin_ota", Balance ladder).
-       The two faults are the next issue (``lin_ota_plan:fault_k2_high``,
-       ``lin_ota_plan:fault_k2_low``).
+     - ``k2_ratio_high`` and ``k2_ratio_low`` in ``signoff/lin_ota.toml`` put ``k2_top`` at six
+       and four units. At the recorded balance code with the Rc code searched, every corner
+       catches both, by 3.4 to 4.3 dB and 5.8 to 6.4 dB (``tclsh benches/fault_study.tcl rc``,
+       "lin_ota", Planted faults). CI runs each at its widest corner (``im3_ff``, ``im3_tt``).
    * - 19
      - A trim on R cannot reach the null at ff and sf (+9 to 12 % of R) and lifts the aux CMFB
        loop above −6 dB.
      - serious
      - The trim is on the aux input divider only.
      - ``bal_ladder`` switches binary branches of the aux divider between the input and VCM. Every
-       balance code moves the aux gate's weight (12 % over the range) and its phase by 0.066° at
-       most (bench-codes-ac). The aux loop peaks at −10.7 to −11.1 dB at every corner.
+       balance code moves the aux gate's weight (10.4 % over the range) and its phase by 0.082° at
+       most (bench-codes-ac). The aux loop peaks at −10.5 to −10.6 dB at every corner.
    * - 20
      - A search that extends one code at a time while the minimum is at an end walked every fault
        run to the range's end, 170 transients in a CI pass.
      - serious
      - At an end the search bisects toward the falling side, at most 4 more transients, ending
        at the range's end code if need be, and never stops short of it.
-     - ``benches/lin_ota_balance.ctl``. ``tests/lin_ota.test`` holds the least one code down and
-       one code up (search-lower, search-upper), at the range's end (search-end, which also
-       checks the report), at a recorded end code (search-start-at-end) and far away
-       (search-far, 7 transients).
+     - ``benches/lin_ota_rc_line.ctl``, on the Rc code since the balance code is held (finding 25).
+       ``tests/lin_ota.test`` holds the least one code down and one code up (search-lower,
+       search-upper), at the range's end (search-end, which also checks the report), at a
+       recorded end code (search-start-at-end) and far away (search-far, 7 transients). Each
+       fault's CI run took 7 transients.
 
 Review of the core's swing, bias spread and the CI cuts
 -------------------------------------------------------
@@ -615,8 +618,10 @@ Findings 21 to 24 of "Design review of the plan", raised by one reviewer against
      - For each simulated fault a row of our own repeats the binding row's figure and limit at the
        corner where the full form shows it failing by the widest margin, with ``corners`` and a
        reason, and the fault names that row. The healthy design meets it too.
-     - Not built yet. The faults come after the swing (``lin_ota_plan:fault_aux_half_width``,
-       ``lin_ota_plan:fault_k2_high``, ``lin_ota_plan:fault_k2_low``).
+     - ``im3_improvement_ss``, ``im3_ff`` and ``im3_tt`` in ``signoff/lin_ota.toml``, each with
+       ``corners`` and its reason, named by the three faults' ``fails``. The healthy design meets
+       them at 38.4 dB, −83.4 dBc and −89.8 dBc. A CI pass runs 56 transients on the schematic
+       ("lin_ota", CI time).
    * - 24
      - A reference moved into a deck of its own but loaded from the ``lin_ota`` deck's control
        block would not carry signoff's header, so it would run at one fixed corner without
@@ -624,9 +629,67 @@ Findings 21 to 24 of "Design review of the plan", raised by one reviewer against
      - serious
      - The runner writes the reference's deck around the same ``$SIGNOFF_HEADER`` as the
        ``lin_ota`` deck, and a test holds that every deck it writes includes it.
-     - Not built yet. Today the reference still shares the ``lin_ota`` deck, and so its header
-       (``benches/lin_ota.tcl``). The deck of its own comes with the CI cuts of the faults step
-       (``lin_ota_plan:ci_time``, ``lin_ota_plan:reference_view``).
+     - ``benches/lin_ota_ref.sp``, written by ``lin_ota_bench::decks`` around the header that the
+       ``lin_ota`` deck gets. decks-header and decks-reference-alone (``tests/lin_ota.test``)
+       hold that both decks carry the header on their first include and that each holds only
+       its own block. The reference's IM3 per corner agrees with the shared deck's within
+       0.002 dB.
+
+Review of the balance code held per corner and of the transient's step
+-----------------------------------------------------------------------
+
+Findings 25 to 29 of "Design review of the plan", raised by one reviewer against the rows that
+search the Rc code alone at the balance code recorded per corner, and against a step chosen by
+measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 29 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The recorded balance code decides whether a k2 fault is caught, and nothing tied the table
+       to the healthy design.
+     - serious
+     - The table takes per corner the healthy design's deepest IM3 over both codes at typical
+       passives, a tie to the code nearer the middle, and names the sizes file and a digest of
+       the sources. No build target that CI or a fault runs writes it.
+     - ``make lin-full`` writes it through ``benches/lin_ota_trims.tcl`` and
+       ``lucidgmc::trims``. trims-pick-deeper, trims-pick-tie, trims-pick-equal-distance,
+       trims-check-stale, trims-check-missing-row, trims-check-garbled-row, trims-committed and
+       trims-balance-pins (``tests/lin_ota.test``).
+   * - 26
+     - The fault prediction searched both codes, which would list both k2 faults as survivors.
+     - moderate
+     - Predict at the recorded balance code with the best Rc code, and print the search over
+       both codes beside it.
+     - The simulated side is built: both tables are in "lin_ota", Planted faults. The model's
+       prediction is step 5 (``lucidgmc:fault_prediction``).
+   * - 27
+     - No row drives the balance ladder away from its recorded code, so a layout error in a
+       branch would pass every check.
+     - moderate
+     - A row of our own on the extracted netlist prints the aux gate's ratio at all sixteen codes
+       and holds the step and the reach.
+     - Not built yet. It comes with the ladder's layout (``lin_ota_plan:layout``). On the
+       schematic, bench-codes-ac-sense and bench-codes-ac-ladder-report hold the same figures.
+   * - 28
+     - At the null the coarse step reads 0.6 dB shallower, so a comparison held there fails.
+     - moderate
+     - The kept comparison runs at codes near the row.
+     - bench-step (``tests/lin_ota.test``) at codes (1, 47), −57.97 dBc, within 0.02 dB of a
+       sixteenth of the sample interval. At the present null the step moves IM3 by 0.02 dB.
+   * - 29
+     - The plan blamed u = 0.63 for the thin fault margins.
+     - minor
+     - The plan states the measured sensitivity and names the network's loading and
+       feed-through as the likely reason.
+     - On the present network (u = 0.739) the margins are 3.4 dB and more ("lin_ota", Planted
+       faults).
 
 Repairs after the ``lin_ota`` schematic
 ---------------------------------------

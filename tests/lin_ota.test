@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests spice.tcl]
-foreach part {sizes netlist runs charts ladders limits} {
+foreach part {sizes netlist runs charts ladders limits trims} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root benches lin_ota.tcl]
@@ -33,56 +33,85 @@ proc result {found args} {
 
 # code search on a stand-in for the transient
 
-test search-interior {a least at the recorded code takes three transients} -body {
+test search-interior {a least at the recorded Rc code takes three transients} -body {
     set found [search interior]
-    list [dict get $found status] [result $found bal_best rc_best transients bal_at_end] [dict get $found codes]
-} -result {0 {7 32 3 0} {7/32 6/32 8/32}}
+    list [dict get $found status] [result $found bal_best rc_best transients rc_at_end recorded_pair_only] \
+        [dict get $found codes]
+} -result {0 {7 32 3 0 0} {7/32 7/31 7/33}}
 
-test search-lower {a least one code down is picked, after the range's lower end and bisections} -body {
+test search-lower {a least one Rc code down is picked, after the range's lower end and bisections} -body {
     set found [search lower]
-    list [result $found bal_best transients bal_at_end] [dict get $found codes]
-} -result {{6 6 0} {7/32 6/32 8/32 0/32 3/32 5/32}}
+    list [result $found rc_best transients rc_at_end] [dict get $found codes]
+} -result {{31 7 0} {7/32 7/31 7/33 7/0 7/16 7/24 7/28}}
 
-test search-upper {a least one code up is picked the same way toward the upper end} -body {
+test search-upper {a least one Rc code up is picked the same way toward the upper end} -body {
     set found [search upper]
-    list [result $found bal_best transients bal_at_end] [dict get $found codes]
-} -result {{8 6 0} {7/32 6/32 8/32 15/32 11/32 9/32}}
+    list [result $found rc_best transients rc_at_end] [dict get $found codes]
+} -result {{33 7 0} {7/32 7/31 7/33 7/63 7/48 7/40 7/36}}
 
 test search-end {a least at the range's end is reported as the end code, and the run says so} -body {
     set found [search falling]
-    list [result $found bal_best bal_at_end] [lindex [dict get $found codes] 3] \
-        [string match "*best balance code 0 is the end of its range*" [dict get $found run output]]
-} -result {{0 1} 0/32 1}
+    list [result $found rc_best rc_at_end] [lindex [dict get $found codes] 3] \
+        [string match "*best Rc code 0 is the end of its range*" [dict get $found run output]]
+} -result {{0 1} 7/0 1}
 
 test search-start-at-end {a recorded code at the range's end has one neighbour} -body {
     set found [search start_end]
-    list [result $found bal_best transients bal_at_end] [dict get $found codes]
-} -result {{0 2 1} {0/32 1/32}}
+    list [result $found rc_best transients rc_at_end] [dict get $found codes]
+} -result {{0 2 1} {7/0 7/1}}
 
-test search-far {a least far from the recorded code is reached within four more transients} -body {
+test search-far {a least far from the recorded code: the end code and three bisections, the best seen kept} -body {
     set found [search far]
-    list [result $found bal_best transients] [lindex [dict get $found codes] 3]
-} -result {{2 7} 0/32}
+    list [result $found rc_best transients] [lindex [dict get $found codes] 3]
+} -result {{23 7} 7/0}
 
 test search-tie {on equal values the earlier code stays, so the recorded code wins} -body {
     set found [search flat]
-    result $found bal_best transients
-} -result {7 3}
+    result $found rc_best transients
+} -result {32 3}
 
-test search-full {the full form steps to the null of the phasors within eight transients} -body {
-    set found [search newton]
-    result $found bal_best rc_best search_transients
-} -result {5 40 8}
+test search-balance-held {every form but the search over both codes keeps the recorded balance code} -body {
+    set held {}
+    foreach name {interior lower upper falling far fixed rc} {
+        set found [search $name]
+        lappend held [lsort -unique [lmap code [dict get $found codes] { lindex [split $code /] 0 }]]
+    }
+    lsort -unique $held
+} -result {7}
 
-test search-full-end {a null beyond the range sends the full form to the end code} -body {
-    set found [search newton_end]
-    list [result $found bal_best bal_at_end] [expr {[result $found transients] <= 8}]
-} -result {{0 1} 1}
+test search-meets {a recorded pair at -58 dBc and 10 dB stands alone and says it is an upper bound} -body {
+    set found [search meets]
+    list [result $found recorded_pair_only transients] \
+        [string match "*recorded pair meets every binding row*upper bound*" [dict get $found run output]]
+} -result {{1 1} 1}
 
-test search-fixed {a mismatch sample of the short form runs the recorded pair alone} -body {
+test search-misses-im3 {a recorded pair at -57.99 dBc runs its Rc neighbours} -body {
+    result [search misses_im3] recorded_pair_only transients
+} -result {0 3}
+
+test search-misses-gain {a recorded pair 9.99 dB under the reference runs its Rc neighbours} -body {
+    result [search misses_gain] recorded_pair_only transients
+} -result {0 3}
+
+test search-fixed {the fixed form runs the recorded pair alone} -body {
     set found [search fixed]
     result $found bal_best rc_best transients
 } -result {7 32 1}
+
+test search-rc {the full form's Rc search runs every eighth code, then closes in on the least} -body {
+    set found [search rc]
+    list [result $found bal_best rc_best transients] [lrange [dict get $found codes] 0 8]
+} -result {{7 37 15} {7/0 7/8 7/16 7/24 7/32 7/40 7/48 7/56 7/63}}
+
+test search-both {the search over both codes steps to the null, runs the balance line and the Rc search} -body {
+    set found [search both]
+    result $found bal_best rc_best search_transients
+} -result {5 40 33}
+
+test search-both-end {a null beyond the balance range sends the search to the end code} -body {
+    set found [search both_end]
+    list [result $found bal_best bal_at_end] [expr {[result $found transients] <= 8 + 16 + 15}]
+} -result {{0 1} 1}
 
 test search-sweep {the sweep runs every balance code and every Rc code through the search's pair} -body {
     set found [search sweep]
@@ -124,13 +153,137 @@ test trims-no-header {a file without its header row fails} -body {
     lin_ota_bench::read_trims [makeFile "tt,7,37\n" trims_header.csv] 16 64
 } -returnCodes error -match glob -result {*must name corner, bal and rc}
 
-test start-codes {the corner's codes, then its process's, then the middle for the full form only} -body {
+test start-codes {the corner's codes, then its process's, then the middle for the search over both codes only} -body {
     set recorded {tt {7 37} ss {10 36}}
     list [lin_ota_bench::start_codes $recorded ss ss short 16 32] \
         [lin_ota_bench::start_codes $recorded ss_rlow ss short 16 32] \
-        [lin_ota_bench::start_codes $recorded ff ff full 16 32] \
-        [catch {lin_ota_bench::start_codes $recorded ff ff short 16 32}]
-} -result {{10 36} {10 36} {8 32} 1}
+        [lin_ota_bench::start_codes $recorded ff ff both 16 32] \
+        [catch {lin_ota_bench::start_codes $recorded ff ff short 16 32}] \
+        [catch {lin_ota_bench::start_codes $recorded ff ff rc 16 32}]
+} -result {{10 36} {10 36} {8 32} 1 1}
+
+# the trims table's rule, digest and header
+
+test trims-pick-deeper {the deeper IM3 wins, in either order} -body {
+    list [lucidgmc::trims::pick {{9 40 -80.1} {10 47 -89.8}} 16 64] \
+        [lucidgmc::trims::pick {{10 47 -89.8} {9 40 -80.1}} 16 64]
+} -result {{10 47 -89.8} {10 47 -89.8}}
+
+test trims-pick-tie {on a tie the balance code nearer the middle wins, in either order, then the Rc code} -body {
+    list [lucidgmc::trims::pick {{4 40 -85.0} {8 40 -85.0}} 16 64] \
+        [lucidgmc::trims::pick {{8 40 -85.0} {4 40 -85.0}} 16 64] \
+        [lucidgmc::trims::pick {{9 50 -85.0} {9 30 -85.0}} 16 64] \
+        [lucidgmc::trims::pick {{9 30 -85.0} {9 50 -85.0}} 16 64]
+} -result {{8 40 -85.0} {8 40 -85.0} {9 30 -85.0} {9 30 -85.0}}
+
+test trims-pick-equal-distance {codes 7 and 8 lie alike about the middle, so the lower wins} -body {
+    list [lucidgmc::trims::pick {{8 40 -85.0} {7 40 -85.0}} 16 64] \
+        [lucidgmc::trims::pick {{7 40 -85.0} {8 40 -85.0}} 16 64]
+} -result {{7 40 -85.0} {7 40 -85.0}}
+
+test trims-pick-none {no pair to pick from fails} -body {
+    lucidgmc::trims::pick {} 16 64
+} -returnCodes error -result {trims: no pair to pick from}
+
+test trims-pairs {the pairs of a log, and a pair that is no number fails} -body {
+    list [lucidgmc::trims::pairs "im3_b10_r47 = -89.77\nim3_dbc = -89.77\nim3_b09_r43 = -83.3\n"] \
+        [catch {lucidgmc::trims::pairs "im3_b10_r47 = nan\n"}]
+} -result {{{10 47 -89.77} {9 43 -83.3}} 1}
+
+proc trims_table {digest rows} {
+    set text "# sizes: design/lin_ota.sizes.tcl\n# digest: $digest\ncorner,bal,rc,im3_dbc\n"
+    foreach row $rows { append text "[join $row ,]\n" }
+    return $text
+}
+set all_rows {{tt 10 47 -89.8} {ss 10 46 -88.1} {ff 9 43 -83.3} {sf 10 43 -84.4} {fs 9 43 -84.8}}
+
+test trims-check-fresh {a table with every corner and the digest of the sources passes} -body {
+    set path [makeFile [trims_table [lucidgmc::trims::digest $root] $all_rows] trims_fresh.csv]
+    dict get [lucidgmc::trims::check $root $path 16 64] rows ff
+} -result {9 43}
+
+test trims-check-stale {a table whose digest is not the sources' fails} -body {
+    set path [makeFile [trims_table [string repeat 0 64] $all_rows] trims_stale.csv]
+    lucidgmc::trims::check $root $path 16 64
+} -returnCodes error -match glob -result {*stale*}
+
+test trims-check-missing-row {a table without a corner fails} -body {
+    set path [makeFile [trims_table [lucidgmc::trims::digest $root] [lrange $all_rows 0 3]] trims_short.csv]
+    lucidgmc::trims::check $root $path 16 64
+} -returnCodes error -match glob -result {*no codes for fs}
+
+test trims-check-garbled-row {a garbled row fails} -body {
+    set rows [lreplace $all_rows 2 2 {ff nine 43 -83.3}]
+    set path [makeFile [trims_table [lucidgmc::trims::digest $root] $rows] trims_bad.csv]
+    lucidgmc::trims::check $root $path 16 64
+} -returnCodes error -match glob -result {*garbled row 'ff,nine,43,-83.3'}
+
+test trims-check-no-digest {a table that names no digest fails} -body {
+    set path [makeFile "# sizes: design/lin_ota.sizes.tcl\ncorner,bal,rc\ntt,10,47\nss,10,46\nff,9,43\nsf,10,43\nfs,9,43\n" trims_nodigest.csv]
+    lucidgmc::trims::check $root $path 16 64
+} -returnCodes error -match glob -result {*names no digest}
+
+test trims-committed {the committed table is fresh and names every corner} -body {
+    set ranges [lin_ota_bench::code_ranges]
+    dict size [dict get [lucidgmc::trims::check $root [file join $root design lin_ota.trims.csv] \
+        [dict get $ranges bal_codes] [dict get $ranges rc_codes]] rows]
+} -result 5
+
+test trims-format {the table the writer gives reads back with its notes} -body {
+    set rows {tt {10 47 -89.8} ss {10 46 -88.1} ff {9 43 -83.3} sf {10 43 -84.4} fs {9 43 -84.8}}
+    set path [makeFile [lucidgmc::trims::format_table $rows design/lin_ota.sizes.tcl abc benches/lin_ota_trims.tcl] trims_written.csv]
+    set table [lucidgmc::trims::read $path 16 64]
+    list [dict get $table rows sf] [dict get $table notes digest] [dict get $table notes sizes]
+} -result {{10 43} abc design/lin_ota.sizes.tcl}
+
+test trims-balance-pins {another balance code in the table sets the run's balance pins to it} -body {
+    set path [makeFile [trims_table [string repeat 0 64] {{tt 3 47 -80} {ss 12 46 -80}}] trims_pins.csv]
+    set recorded [lin_ota_bench::read_trims $path 16 64]
+    set pins {}
+    foreach corner {tt ss} {
+        lassign [lin_ota_bench::start_codes $recorded $corner $corner short 16 32] bal rc
+        set channel [open [file join $scratch pins_start.ctl] w]
+        puts -nonewline $channel [lin_ota_bench::start_script [list lin_root $root lin_bal_start $bal \
+            lin_rc_start $rc lin_bal_bits 4 lin_rc_bits 6]]
+        close $channel
+        set run [spice::run lin_codes_pins]
+        lappend pins [lmap bit {0 1 2 3} { format %.1f [spice::figure $run bal${bit}_v] }]
+    }
+    set pins
+} -result {{1.8 1.8 0.0 0.0} {0.0 0.0 1.8 1.8}}
+
+# the decks the runner writes
+
+test decks-header {every deck the runner writes includes signoff's header first, and the reference its own cell} -body {
+    set decks [lin_ota_bench::decks $root /h/header.spice /n/lin.spice /r/ref_ota.spice]
+    set found {}
+    dict for {name text} $decks {
+        set lines [split $text \n]
+        lappend found $name [lindex $lines 1] [expr {[string first {$ROOT} $text] < 0}]
+    }
+    set found
+} -result {reference {.include "/h/header.spice"} 1 lin_ota {.include "/h/header.spice"} 1}
+
+test decks-reference-alone {the lin_ota deck holds no reference, and the reference deck no lin_ota} -body {
+    set decks [lin_ota_bench::decks $root /h/header.spice /n/lin.spice /r/ref_ota.spice]
+    list [regexp -line {^Xref } [dict get $decks lin_ota]] [regexp -line {^Xdut } [dict get $decks reference]] \
+        [string match "*/n/lin.spice*/r/ref_ota.spice*" [dict get $decks reference]] \
+        [string match "*/r/ref_ota.spice*" [dict get $decks lin_ota]] [string match "*/n/lin.spice*" [dict get $decks lin_ota]]
+} -result {0 0 1 0 1}
+
+test decks-source {the source resistance reaches both decks, 0 by default, and a negative or garbled one fails} -body {
+    set plain [lin_ota_bench::decks $root /h/header.spice /n/lin.spice /r/ref_ota.spice]
+    set fifty [lin_ota_bench::decks $root /h/header.spice /n/lin.spice /r/ref_ota.spice 50]
+    list [regexp -line {^Vsp INPS INP 0$} [dict get $plain lin_ota]] \
+        [regexp -line {^Rsn INNS INN 50$} [dict get $fifty lin_ota]] \
+        [regexp -line {^Rspr RINPS RINP 50$} [dict get $fifty reference]] \
+        [string match {*RSOURCE*} [dict values $fifty]] \
+        [catch {lin_ota_bench::decks $root /h /n /r -1}] [catch {lin_ota_bench::decks $root /h /n /r 50ohm}]
+} -result {1 1 1 0 1 1}
+
+test binding-rows {the short form's stop takes the binding rows' limits from the limits file} -body {
+    dict values [lin_ota_bench::binding $root]
+} -result {-58 10}
 
 set required_log ""
 foreach name $lin_ota_bench::required { append required_log "$name = 1\n" }
@@ -386,13 +539,14 @@ proc short_tt_run {} {
 
 set limits [lucidgmc::limits::read [file join $root signoff lin_ota.limits.toml]]
 
-test bench-short-tt {the short form at tt measures every row, each transient on KLU} -body {
+test bench-short-tt {the short form at tt measures every row at the recorded pair alone, each transient on KLU} -body {
     set run [short_tt_run]
-    list [dict get $run status] [spice::figure $run transients] [spice::figure $run klu_transients] \
+    list [dict get $run status] [spice::figure $run recorded_pair_only] \
+        [spice::figure $run transients] [spice::figure $run klu_transients] \
         [expr {[spice::figure $run im3_dbc] <= -58}] [expr {[spice::figure $run im3_improvement_db] >= 10}] \
         [expr {[spice::figure $run vn_10meg_nv] <= 40}] [expr {[spice::figure $run aux_cmfb_peak_db] <= -6}] \
         [expr {[spice::figure $run pm_deg] >= [lucidgmc::limits::bound $limits cmfb_pm min]}]
-} -result {0 3 3 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1}
 
 test bench-cmfb-peak-sizing {the aux CMFB peak at tt agrees with the sizing stage's within 1.5 dB} -body {
     set network [lindex [lucidgmc::read_settings test [file join $root design lin_ota.sizes.tcl] network] 0]
@@ -406,6 +560,13 @@ test bench-solvers {KLU and the default solver give the same IM3 within 0.05 dB}
     list [dict get $run status] [spice::near [spice::figure $run im3_klu_dbc] [spice::figure $run im3_sparse_dbc] 0.05] \
         [regexp -all -line {^Using KLU} [dict get $run output]] [regexp -all -line {^Using SPARSE} [dict get $run output]]
 } -result {0 ok 1 1}
+
+test bench-step {near the IM3 row the bench's step reads within 0.02 dB of a sixteenth of the sample interval} -body {
+    set run [spice::run lin_ota_step $kit_init]
+    set bench [spice::figure $run im3_bench_dbc]
+    list [dict get $run status] [expr {abs($bench + 58.0) <= 4.0}] \
+        [spice::near $bench [spice::figure $run im3_fine_dbc] 0.02]
+} -result {0 1 ok}
 
 # what each code does, from the AC run of every code
 

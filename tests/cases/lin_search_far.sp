@@ -2,14 +2,16 @@
 .include $ROOT/tests/cases/lin_search.inc
 .control
 set lin_test_root = $ROOT
-set lin_full = 0
-set lin_fixed = 0
+set lin_mode = 1
 set lin_sweep = 0
-set lin_bal_start = 12
+set lin_bal_start = 7
 set lin_rc_start = 32
+set lin_ref_im3 = -50
+set lin_im3_most = -100
+set lin_gain_least = 10
 set stub_shape = 1
-set stub_bal = 2
-set stub_rc = 32
+set stub_bal = 7
+set stub_rc = 20
 source $ROOT/tests/cases/lin_search_base.ctl
 .endc
 .end

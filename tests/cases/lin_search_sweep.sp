@@ -2,11 +2,13 @@
 .include $ROOT/tests/cases/lin_search.inc
 .control
 set lin_test_root = $ROOT
-set lin_full = 1
-set lin_fixed = 0
+set lin_mode = 3
 set lin_sweep = 1
 set lin_bal_start = 8
 set lin_rc_start = 32
+set lin_ref_im3 = -50
+set lin_im3_most = -100
+set lin_gain_least = 10
 set stub_shape = 3
 set stub_bal = 5
 set stub_rc = 40

@@ -1,0 +1,18 @@
+* code search test: meets
+.include $ROOT/tests/cases/lin_search.inc
+.control
+set lin_test_root = $ROOT
+set lin_mode = 1
+set lin_sweep = 0
+set lin_bal_start = 7
+set lin_rc_start = 32
+set lin_ref_im3 = -48
+set lin_im3_most = -58
+set lin_gain_least = 10
+set stub_shape = 6
+set stub_bal = 7
+set stub_rc = 32
+set stub_level = -58
+source $ROOT/tests/cases/lin_search_base.ctl
+.endc
+.end

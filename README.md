@@ -28,10 +28,15 @@ when missing, so run them as root there):
     make          # netlists, layout and sign-off of the default design (ref_ota)
     make test     # unit tests, then the sign-off of ref_ota and lin_ota, the open items and a pass/fail count
 
-`make netlist` rewrites the committed netlists in cells/ after a change of design/*.sizes.tcl, and
-`make layout` writes build/gds/*.gds. Nothing under build/ is committed. `make lin-full` runs the
-full code search of `lin_ota` at the five corners outside CI (about seven minutes), whose best codes
-go into design/lin_ota.trims.csv, from which CI's short search starts. `make sweep` measures `lin_ota`
+`make` and `make test` share what they build: the netlists, the layout, the checks of the charts
+and sizes, and the sign-off of `ref_ota` stand until a tracked file changes, so `make test` after
+`make` signs `ref_ota` off once. `make netlist` rewrites the committed netlists in cells/ after a
+change of design/*.sizes.tcl, and `make layout` writes build/gds/*.gds. Nothing under build/ is
+committed. `make lin-full` runs the search of `lin_ota` over both codes at the five corners outside
+CI (91 s on eight cores) and writes design/lin_ota.trims.csv, whose balance code every
+run of the bench holds while it searches the Rc code. The table names a digest of its sources, and
+the tests fail a stale one. `tclsh benches/fault_study.tcl rc` runs the three planted `lin_ota`
+faults at the five corners with the Rc search, outside CI. `make sweep` measures `lin_ota`
 beside `ref_ota` over input amplitude and tone frequency at tt, also outside CI (76 s with
 `SWEEP_WORKERS=4` on this machine), and draws doc/sweep_amplitude.png and doc/sweep_frequency.png.
 

@@ -142,10 +142,13 @@ turns the phase back).
 ## Testbench
 
 `benches/lin_ota.sp` is signoff's bench `ota`. signoff runs it through `benches/lin_ota.tcl`, a
-command bench, because a deck cannot learn which corner it runs at and the short form starts from
-that corner's recorded codes. The runner writes the deck around signoff's header and the lin_ota
-netlist, adds the rebuilt `ref_ota` netlist, writes the start codes beside it and runs ngspice once.
-One run measures every row at the codes its own search finds and prints each figure once.
+command bench, because a deck cannot learn which corner it runs at and every run starts from that
+corner's recorded codes. The runner writes two decks, each around signoff's header, so that both
+run at the corner and mismatch sample of the run. The first, `benches/lin_ota_ref.sp`, drives
+`ref_ota` (the rebuilt netlist, on the `gmc_ota` and `gmc_bias` of the lin_ota netlist) as
+lin_ota is driven and measures its IM3 once. The second holds lin_ota alone, reads the reference's
+IM3, the start codes and the binding rows' limits from a start file beside it, and measures every
+row at the codes its own search finds. Each figure is printed once.
 
 | figure | meaning |
 |---|---|
@@ -155,7 +158,9 @@ One run measures every row at the codes its own search finds and prints each fig
 | `aux_cmfb_peak_db` | peak gain of the aux CMFB loop, which stays below unity |
 | `im3_bB_rR` | IM3 at balance code B and Rc code R, once per pair run |
 | `bal_best`, `rc_best`, `im3_dbc` | the best pair and its IM3 |
-| `ref_im3_dbc`, `im3_improvement_db` | a `ref_ota` driven alike in the same transient, and the difference |
+| `ref_im3_dbc`, `im3_improvement_db` | `ref_ota` driven alike in its own deck at the same corner, and the difference |
+| `recorded_pair_only` | 1 when the short form's recorded pair met every binding row and ran alone |
+| `rsource_ohm` | the source resistance in series with each input of both blocks (`SIGNOFF_RSOURCE`, 0 in CI) |
 | `vn_10meg_nv` | input-referred noise at 10 MHz at the best pair |
 | `transients`, `klu_transients` | transients run, and those that ran on KLU, which must be all |
 
@@ -179,34 +184,79 @@ nan or inf fails the run too.
 
 ### The search
 
-The short form runs in CI. It starts from the corner's codes in design/lin_ota.trims.csv, runs the
-balance code and its two neighbours at the recorded Rc code, and stops when the centre is best.
-When a neighbour is best it runs the range's end code on that side and then bisects the bracket
-around the best code, at most four transients more, so it never stops short of the end code. A
-best code at the end is reported as `bal_at_end = 1` with a line saying so. A mismatch sample runs
-the recorded pair alone, and a later code must be strictly better to replace an earlier one.
+Every run holds the balance code recorded for its process corner in design/lin_ota.trims.csv and
+searches the Rc code alone, so that each row is met "with the best Rc code per corner", as the
+specification words it. A crossing takes the code of its process corner, and so does a fault: a
+defect in a copy of the design does not get to choose k2 again. `LIN_OTA_FORM` picks the search:
 
-The full form runs outside CI (`make lin-full`). Near the null both IM3 products, taken as phasors
+| form | used for | transients |
+|---|---|---|
+| `short` | CI: every corner, sample and fault | the recorded pair; where it misses a binding row, its two Rc neighbours, and when one of them is better, the range's end code on that side and at most three bisections toward the best, 1 to 7 |
+| `rc` | outside CI: faults, crossings and source impedance | every eighth Rc code and code 63, then the best code's neighbours at 4, 2 and 1 codes, about 15 |
+| `both` | `make lin-full` on the healthy design | the phasor step below (at most 8), every balance code at the best Rc code, then the `rc` search at the best balance code, about 35; at tt also every code of both lines through the best pair |
+| `fixed` | studies | the recorded pair alone |
+
+A search can only lower IM3, so a recorded pair that meets the binding rows (IM3 at most −58 dBc,
+improvement at least 10 dB, read from signoff/lin_ota.limits.toml) gives an upper bound of the
+best Rc code's IM3, and the short form stops there and says so (`recorded_pair_only = 1`). Every
+healthy corner and sample stops there. A fault run misses its row at the recorded pair, so it
+always runs the neighbours and, where they fall away, the end code and the bisection. The end
+code is always run, because a search cut short on the falling side would make a fault look
+caught. A later code must be strictly better to replace an earlier one.
+
+The `both` form's first step uses the IM3 products as phasors. Near the null both products, taken
 against the tones, move linearly with the codes, so from the start pair it runs one balance step
 and one Rc step of four codes, solves the least-squares step to the null of all four real parts,
 takes it twice from the best pair so far and spends what is left of its eight transients on the
-best pair's neighbours. At tt it then runs every balance code at the best Rc code and every Rc code
-at the best balance code. Its best pairs are recorded in design/lin_ota.trims.csv.
+best pair's neighbours.
+
+### The trims table
+
+`make lin-full` runs the `both` form at the five corners on the healthy schematic at typical
+passives and writes design/lin_ota.trims.csv through `benches/lin_ota_trims.tcl`. Per corner the
+table takes the pair with the deepest IM3 of every pair the run measured, and a tie goes to the
+balance code nearer the middle of its range, then to the Rc code nearer the middle of its own.
+The table names the sizes file and a SHA-256 digest of what the codes were found on: both sizes
+files, the five netlists that the lin_ota transient reads, and `benches/lin_ota.sp` with the
+scripts that set the codes and run the transient. The writer takes the digest before the runs
+and refuses to write if the sources changed meanwhile. No target that CI or a fault's build runs
+writes the table, and `trims-committed` in `tests/lin_ota.test` fails a table that is missing a
+corner, garbled or stale. The runner itself reads the table without the digest, because a fault's
+copy changes the sources by design.
+
+### The transient's step
+
+The two-tone transient (`benches/lin_ota_tran.ctl`, shared by both decks) takes 1024 samples over
+1 µs after 0.5 µs, and its maximum step is the sample interval (0.977 ns). The step was chosen by
+measurement on the schematic at tt, one transient of lin_ota alone on one core each:
+
+| maximum step | IM3 at (1, 47) (dBc) | IM3 at (4, 47) (dBc) | IM3 at (10, 47) (dBc) | time at (10, 47) (s) |
+|---|---|---|---|---|
+| 1/16 of the sample interval | −57.9741 | −61.4008 | −89.7704 | 19.5 |
+| 1/4 | −57.9742 | −61.4010 | −89.7702 | 7.6 |
+| 1/2 | −57.9739 | −61.4012 | −89.7699 | 5.6 |
+| 1 | −57.9748 | −61.4028 | −89.7534 | 4.7 |
+
+Near the −58 dBc row the step moves IM3 by less than 0.001 dB, and even at the null by 0.02 dB,
+against fault margins of 3.4 dB and more (Planted faults). `bench-step` holds the bench's step
+against a sixteenth of the sample interval at (1, 47) within 0.02 dB, and holds that the pair
+still lies within 4 dB of the row.
 
 ## Results
 
-Every row at the five corners on the schematic, from `signoff run signoff/lin_ota.toml` with the
-short form (SIGNOFF OPEN, every failing item being the missing layout). "IM3 at tt codes" is the
-same bench with both codes held at tt's pair (`LIN_OTA_FORM=fixed` and a trims file with (10, 47)
-at every corner, through `signoff sim ... --schematic --samples 0` in a copy of the tree), which
-is the design without its trims.
+Every row at the five corners on the schematic, from `signoff run signoff/lin_ota.toml` in its CI
+form (SIGNOFF OPEN, every failing item being the missing layout). At every corner the recorded
+pair met the binding rows and ran alone. "IM3 at tt codes" is the same bench with both codes held
+at tt's pair (`LIN_OTA_FORM=fixed` and a trims file with (10, 47) at every corner, through
+`signoff sim ... --schematic --samples 0` in a copy of the tree), which is the design without its
+trims.
 
 | corner | bal, rc | IM3 (dBc) | ref_ota IM3 (dBc) | improvement (dB) | IM3 at tt codes (dBc) | supply (mA) | noise (nV/√Hz) | CMFB PM (°) | aux loop peak (dB) | VCM current (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 10, 47 | −89.8 | −50.1 | 39.6 | −89.8 | 1.043 | 32.7 | 70.3 | −10.5 | −0.2 |
-| ss | 10, 46 | −88.1 | −50.5 | 37.6 | −86.1 | 1.058 | 32.6 | 70.0 | −10.6 | −0.5 |
-| ff | 9, 43 | −83.3 | −49.8 | 33.5 | −83.3 | 1.029 | 32.7 | 70.7 | −10.5 | 0.1 |
-| sf | 10, 43 | −84.4 | −50.0 | 34.4 | −82.4 | 1.041 | 32.6 | 70.1 | −10.6 | −2.2 |
+| ss | 10, 45 | −88.9 | −50.5 | 38.4 | −86.1 | 1.058 | 32.6 | 70.0 | −10.6 | −0.5 |
+| ff | 9, 43 | −83.4 | −49.8 | 33.6 | −83.2 | 1.029 | 32.7 | 70.7 | −10.5 | 0.1 |
+| sf | 10, 44 | −84.8 | −50.0 | 34.7 | −82.4 | 1.041 | 32.6 | 70.1 | −10.6 | −2.2 |
 | fs | 9, 43 | −84.8 | −50.3 | 34.5 | −82.3 | 1.052 | 32.7 | 70.7 | −10.6 | 1.9 |
 | limit | | ≤ −58 (−65 stretch) | | ≥ 10 | | ≤ 1.6 | ≤ 40 | ≥ 50 | ≤ −6 | recorded |
 
@@ -217,14 +267,15 @@ present one by ±0.7 % ("Sizing", What the new core costs). The VCM current was 
 the network chosen before the fold rule. The same change moved `ref_ota`'s output common mode from
 25 to 33 mV below VCM to 7 to 13 mV below it, extracted, because the PMOS sources' ratio is now
 rounded up ("Sizing", Sizes at tt). Which of the two changes lowered the VCM current was not
-measured. The supply current at tt is 1.043 mA
-against the plan's budget of 1.25 mA, and 1.30 mA with the 25 % rise of the low-resistor crossing,
-under the 1.6 mA row.
+measured. The supply current at tt is 1.043 mA against the plan's budget of 1.25 mA, and 1.30 mA
+with the 25 % rise of the low-resistor crossing, under the 1.6 mA row.
 
-The trims come from `make lin-full`, run twice. The first run started from the codes of the network
-chosen before the fold rule (7, 8 to 20) and found (9, 42) at tt, but at ss, ff, sf and fs its
-eight transients stopped at −71 to −72.6 dBc, far from the null. The second run started every
-corner from tt's (9, 42) and gave the pairs in the table. Its lines at tt, through the best pair:
+The table's pairs come from `make lin-full` (the `both` form, The trims table). On the network
+chosen before the fold rule the table held balance code 7 at every corner. The first run on the
+present network, started from those codes with the earlier full form of eight transients, found
+(9, 42) at tt but stopped at −71 to −72.6 dBc at ss, ff, sf and fs, far from the null, which is
+why the `both` form now runs the whole balance line and an Rc search after its phasor steps. The
+lines at tt through the best pair, from the run that wrote the table:
 
 | balance code at Rc 47 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -232,23 +283,21 @@ corner from tt's (9, 42) and gave the pairs in the table. Its lines at tt, throu
 
 | Rc code at balance 10 | 0 | 8 | 16 | 24 | 32 | 40 | 44 | 46 | 47 | 48 | 52 | 56 | 60 | 63 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| IM3 (dBc) | −72.5 | −73.5 | −74.5 | −75.6 | −77.4 | −80.7 | −84.8 | −89.2 | −89.8 | −89.5 | −81.8 | −75.5 | −70.7 | −67.9 |
+| IM3 (dBc) | −72.5 | −73.5 | −74.5 | −75.6 | −77.4 | −80.6 | −84.8 | −89.1 | −89.8 | −89.5 | −81.8 | −75.5 | −70.7 | −67.9 |
 
 One balance step is worth 12 to 14 dB next to the null, so the null is set by the balance code and
 the Rc code trims the last 17 dB. The Rc lever is weaker than on the network chosen before the
 fold rule, whose line ran from −77.9 dBc at code 0 to −62.1 dBc at code 63 around a deeper
 centre, because the tap's phase span is half as wide (Rc phase ladder).
 
-The short form's best agrees with the full form's at every corner, because it starts from the pairs
-the full form recorded and the centre is the best of the three it runs.
-
 ### Over mismatch
 
 signoff runs 30 mismatch samples at tt for the Monte Carlo row, and our own rows hold the
 specification's supply, noise and CMFB margin rows and our aux loop row in every one of them. A
-sample of the short form runs tt's recorded pair (10, 47) alone, so its IM3 is an upper bound of
-the best pair's. From the same `signoff run signoff/lin_ota.toml`
-(build/signoff/lin_ota/spec/values.csv and the samples' logs):
+sample runs the short form from tt's recorded pair (10, 47), which met the binding rows in all 30
+and ran alone, so each sample's IM3 is an upper bound of its best Rc code's. The reference runs in
+a deck of its own with the same seed, so its devices draw their own mismatch. From the same
+`signoff run signoff/lin_ota.toml` (build/signoff/lin_ota/spec/values.csv and the samples' logs):
 
 | figure | least | greatest | σ | row |
 |---|---|---|---|---|
@@ -257,7 +306,7 @@ the best pair's. From the same `signoff run signoff/lin_ota.toml`
 | CMFB phase margin | 68.9° (sample 8) | 71.3° | 0.8 % | ≥ 50° (`cmfb_pm_mc`) |
 | aux loop peak | −11.0 dB | −10.2 dB (sample 14) | | ≤ −6 dB (`aux_cmfb_peak_mc`) |
 | IM3 at tt's codes | −90.7 dBc | −65.9 dBc (sample 1) | median −76.0 dBc | 90 % at or under −55 dBc (stretch) |
-| improvement at tt's codes | 15.3 dB (sample 1) | | | |
+| improvement at tt's codes | 15.6 dB (sample 1) | | | |
 
 All 30 samples meet −55 dBc, so the stretch row `im3_mc_p90` is met (1.0 against 0.9), and all 30
 meet the binding −58 dBc and 10 dB as well. Before the fold rule the same run gave IM3 up to
@@ -266,6 +315,130 @@ to 1.45 mA (σ 13 %), a noise of 44.0 nV/√Hz in sample 14 and IM3 up to −50.
 samples at or under −55 dBc. The bias itself now spreads by σ 2.1 % in each OTA current
 ("Sizing", The bias spread). What is left is the main and aux OTAs' own mismatch and the
 resistors', which a search in every sample (step 6) can take out.
+
+### Planted faults
+
+Three faults are patches under tests/faults, each applied by signoff to a copy of the project,
+whose build rewrites the netlists from the patched sizes file. Each runs at the recorded balance
+code of its corner with the Rc code searched, because the design's k2 was chosen for the design as
+drawn.
+
+| fault | patch | must fail |
+|---|---|---|
+| `aux_half_width` | the aux pair (`in_aux`) at 2.5 µm fingers in place of 5 µm | improvement, at least 10 dB |
+| `k2_ratio_high` | the aux divider's input-side resistor (`k2_top`) at six units in place of five, both sides | IM3, at most −58 dBc |
+| `k2_ratio_low` | the same resistor at four units | IM3, at most −58 dBc |
+
+A whole number of units gives exactly ±20 %, and the divider's k2 moves from 0.444 to 0.400
+(−10 %) and 0.500 (+12.5 %). The full form's Rc search at the recorded balance code, on the
+schematic at every corner (`tclsh benches/fault_study.tcl rc`), gave:
+
+| fault | corner | balance, best Rc | IM3 (dBc) | improvement (dB) | fails its row by |
+|---|---|---|---|---|---|
+| `aux_half_width` | tt | 10, 31 | −47.2 | −2.9 | 12.9 dB |
+| | ss | 10, 35 | −47.2 | −3.3 | 13.3 dB |
+| | ff | 9, 31 | −47.1 | −2.7 | 12.7 dB |
+| | sf | 10, 31 | −47.1 | −2.9 | 12.9 dB |
+| | fs | 9, 31 | −47.1 | −3.1 | 13.1 dB |
+| `k2_ratio_high` | tt | 10, 36 | −54.5 | 4.3 | 3.5 dB |
+| | ss | 10, 36 | −54.6 | 4.1 | 3.4 dB |
+| | ff | 9, 35 | −53.7 | 3.9 | 4.3 dB |
+| | sf | 10, 36 | −54.0 | 4.0 | 4.0 dB |
+| | fs | 9, 36 | −54.1 | 3.9 | 3.9 dB |
+| `k2_ratio_low` | tt | 10, 63 | −51.6 | 1.5 | 6.4 dB |
+| | ss | 10, 63 | −52.2 | 1.7 | 5.8 dB |
+| | ff | 9, 63 | −51.7 | 2.0 | 6.3 dB |
+| | sf | 10, 63 | −52.0 | 1.9 | 6.0 dB |
+| | fs | 9, 63 | −52.1 | 1.8 | 5.9 dB |
+
+Every fault fails its row at every corner. Each fault's run in CI is one row of our own that
+repeats its binding row at the corner of the widest margin: `im3_improvement_ss` for the half-width
+pair, `im3_ff` for the resistor high and `im3_tt` for it low. The healthy design meets all three
+(38.4 dB, −83.4 and −89.8 dBc). In CI's `signoff run signoff/lin_ota.toml` the short form caught
+each with 7 transients: −3.29 dB at ss, −53.66 dBc at ff and −51.65 dBc at tt, within 0.02 dB of
+the full form. The low resistor's best Rc code is the range's end (63) at every corner, where the
+search runs the end code as it must.
+
+The margins are far wider than the plan's preview on the network before the fold rule (0.2 to
+2.4 dB). With the balance code searched too (`tclsh benches/fault_study.tcl both`, a study), the
+two k2 faults would reach the balance range's ends and come back close to the row:
+
+| fault | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| `aux_half_width`, IM3 / improvement | −48.0 / −2.1 | −48.0 / −2.5 | −48.1 / −1.7 | −47.9 / −2.1 | −48.1 / −2.2 |
+| `k2_ratio_high`, IM3 / improvement | −58.5 / 8.3 | −58.5 / 8.1 | −58.2 / 8.4 | −57.8 / 7.8 | −58.9 / 8.6 |
+| `k2_ratio_low`, IM3 / improvement | −59.7 / 9.6 | −60.9 / 10.5 | −58.8 / 9.0 | −60.6 / 10.6 | −59.3 / 9.0 |
+
+(dBc / dB, at balance 15 for the first two and balance 0 with Rc 63 for the third). So a search
+over both codes would re-cancel most of either k2 fault, as finding 18 warned, and only the
+improvement row would still see them at most corners. Holding the recorded balance code is what
+makes the IM3 row catch them.
+
+### Crossings
+
+The passive crossings and the two temperatures run outside CI with the `rc` form
+(`LIN_OTA_FORM=rc signoff sim signoff/lin_ota_crossings.toml ota --schematic --samples 0`), each at
+its process corner's recorded balance code with the Rc code searched:
+
+| corner | balance, best Rc | IM3 (dBc) | ref_ota IM3 (dBc) | improvement (dB) | supply (mA) | noise (nV/√Hz) | CMFB PM (°) | aux peak (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ss, R and C low | 10, 28 | −66.0 | −51.8 | 14.2 | 1.267 | 29.1 | 69.7 | −11.1 |
+| ss, R and C high | 10, 63 | −73.6 | −49.6 | 24.0 | 0.913 | 34.9 | 70.3 | −10.3 |
+| ff, R and C low | 9, 28 | −66.0 | −51.0 | 15.0 | 1.234 | 29.2 | 70.3 | −10.8 |
+| ff, R and C high | 9, 60 | −74.1 | −48.9 | 25.2 | 0.889 | 35.1 | 71.1 | −10.3 |
+| sf, R and C low | 10, 28 | −65.7 | −51.2 | 14.5 | 1.248 | 29.1 | 69.8 | −11.0 |
+| sf, R and C high | 10, 61 | −74.1 | −49.1 | 25.0 | 0.899 | 34.9 | 70.4 | −10.3 |
+| fs, R and C low | 9, 28 | −65.8 | −51.5 | 14.3 | 1.257 | 29.2 | 70.4 | −11.0 |
+| fs, R and C high | 9, 61 | −73.6 | −49.3 | 24.2 | 0.910 | 35.1 | 71.1 | −10.4 |
+| tt, −40 °C | 10, 35 | −60.2 | −46.4 | 13.8 | 0.853 | 27.1 | 70.5 | −11.1 |
+| tt, 85 °C | 10, 63 | −78.3 | −52.8 | 25.5 | 1.204 | 36.6 | 70.3 | −10.2 |
+
+Every binding row and our own rows hold at every crossing, the closest being IM3 at −40 °C
+(2.2 dB to spare) and the improvement there (3.8 dB). The stretch row of −65 dBc misses at
+−40 °C by 4.8 dB, and the low-resistor corners meet it by 0.7 to 1.0 dB. Two of the best Rc codes
+are the range's end (63).
+
+The crossings move the null in k2, not in phase. With the balance code held, the Rc line at the
+low-resistor corners is flat within about 1 dB from code 0 to 40, so no Rc code helps. With both
+codes searched (`LIN_OTA_FORM=both`, a study) every crossing reaches −86 to −96 dBc:
+
+| corner | balance, Rc (both codes) | IM3 (dBc) |
+|---|---|---|
+| ss, ff, sf, fs with R and C low | 15, 51; 13, 40; 15, 50; 14, 49 | −95.4, −87.1, −96.0, −92.5 |
+| ss, ff, sf, fs with R and C high | 7, 49; 6, 47; 7, 48; 6, 47 | −89.4, −86.3, −86.9, −89.3 |
+| tt at −40 °C, 85 °C | 15, 47; 7, 48 | −88.7, −94.9 |
+
+Low resistors and the cold move the null up by four or five balance codes, and high resistors and
+the heat down by three. At ss and sf with low resistors and at −40 °C the null sits at the top of
+the balance range (code 15), where IM3 falls by 15 to 16 dB from code 14, so low resistors at
+−40 °C, which was not run, would ask for a code past the range. The range was centred on the
+process corners' nulls at typical passives ("Balance ladder"). A balance code per crossing would
+need a measure of the resistors and the temperature on the chip, which this design does not
+have, so it keeps one code per process corner, and the binding rows hold with it.
+
+### Source resistance
+
+A resistor in series with each input of both blocks (`SIGNOFF_RSOURCE`, set by the corners of
+signoff/lin_ota_source.toml) at tt and at the worst crossing (tt at −40 °C), with the `rc` form:
+
+| point | source resistance per side (Ω) | balance, best Rc | IM3 (dBc) | improvement (dB) | noise (nV/√Hz) |
+|---|---|---|---|---|---|
+| tt | 0 | 10, 47 | −89.8 | 39.6 | 32.7 |
+| tt | 50 | 10, 55 | −85.4 | 35.2 | 34.1 |
+| tt | 125 | 10, 60 | −84.2 | 33.7 | 36.4 |
+| tt | 250 | 10, 63 | −78.6 | 27.8 | 40.5 |
+| tt, −40 °C | 0 | 10, 35 | −60.2 | 13.8 | 27.1 |
+| tt, −40 °C | 50 | 10, 37 | −63.0 | 16.5 | 28.6 |
+| tt, −40 °C | 125 | 10, 38 | −67.9 | 21.1 | 30.9 |
+| tt, −40 °C | 250 | 10, 43 | −78.4 | 31.3 | 34.6 |
+
+IM3 meets −58 dBc at every point and −65 dBc at every point of tt. At −40 °C the source resistance
+acts as about one balance code per 50 to 125 Ω, toward the cold's null, so IM3 improves with it
+and meets −65 dBc from 125 Ω. The Rc code moves to the end of its range at 250 Ω at tt. The noise,
+referred to the source, includes the source resistors and their division with the input
+resistance of 2.33 kΩ, and passes the 40 nV/√Hz row up to 125 Ω per side (36.4) and misses it at
+250 Ω by 0.5 nV/√Hz. So lin_ota allows 125 Ω per side for both IM3 rows and the noise row, against
+the 125 Ω and 50 Ω at −65 dBc that the ideal-cubic network of the second review gave.
 
 ### Noise split
 
@@ -400,45 +573,69 @@ Each point runs both transients, and the 16 points took 76 s on 4 workers of thi
 
 ### Run time
 
-On the schematic, five corners at once on eight cores of this machine, from the `deck_s` figure
-of each deck run:
+On the schematic, five corners at once on the eight cores of this machine, from the `deck_s`
+figure of each run (both decks, every analysis):
 
 | form | transients per corner | time per corner (s) | run |
 |---|---|---|---|
-| short (CI) | 3 | 23.7 to 25.3 | `signoff run signoff/lin_ota.toml` on the present sizes |
-| recorded pair alone (a mismatch sample) | 1 | 6.7 to 11.8 | the same run |
-| recorded pair alone at every corner | 1 | 6.6 to 8.8 | `LIN_OTA_FORM=fixed`, the Results table's tt codes |
-| full | 6 to 8 | 39.6 to 48.3 | `make lin-full` on the first sizes |
-| full at tt with both sweeps | 82 | 462 | the same |
+| short, recorded pair alone (every healthy corner) | 1 | 4.1 to 5.7 | `signoff run signoff/lin_ota.toml` |
+| short, a mismatch sample | 1 | 2.4 to 5.2 | the same run |
+| short, a fault's run | 7 | 8.8 to 9.3 | the same run |
+| rc, a fault at each corner | 12 to 15 | 13.9 to 17.9 | `tclsh benches/fault_study.tcl rc` |
+| both, at ss, ff, sf and fs | 31 or 32 | 37.8 to 39.0 | `make lin-full` |
+| both at tt with both lines | 79 | 89.9 | the same |
+| both, a fault at ss, ff, sf and fs | 33 to 37 | 41.5 to 49.3 | `tclsh benches/fault_study.tcl both` |
 
-A transient of `lin_ota` with its `ref_ota` costs 5 to 10 s on the schematic, and the rest of a
-run (operating point, four AC sweeps, noise and reading the models) 2 to 3 s. The whole
-`signoff run signoff/lin_ota.toml`, with the 30 mismatch samples beside the corners, took 55 s on
-eight cores, 54 s of it in the spec stage.
+A transient of `lin_ota` alone costs about 1 s on the schematic at the bench's step, and the rest
+of a run (the reference's deck, operating point, four AC sweeps, noise and reading the models)
+2 to 4 s. The whole `signoff run signoff/lin_ota.toml`, with the 30 mismatch samples and the three
+faults, took 38 s on eight cores, 24 s of it in the spec stage and 13 s in the faults.
 
-### CI time on the extracted netlist
+### CI time
 
-The CI pass runs 5 corners, 30 samples and the three simulated faults at 5 corners, 50 deck runs.
-The short form needs 3 transients per corner or fault and at most 4 more, and a sample needs 1, so
-a pass holds 90 to 170 transients. The extracted `ref_ota` ran its transient 46 times slower than
-its schematic under KLU (58 s against 1.27 s, "ref_ota: the reference OTA", Simulation time). At
-that ratio a `lin_ota` transient with its reference takes about 230 s, and 90 transients take about
-20,700 core-seconds, besides about 41 s outside the transients per run (2,050 core-seconds). That
-is about three times the 7,200 core-seconds of a 60-minute CI on 2 cores, before the `ref_ota`
-sign-off. With the supply pieces joined, the bound measured on `ref_ota` (13.9 times its
-schematic), the same pass still takes about 8,300 core-seconds. So the count does not fit as the
-schematic stands, and the plan's cuts in its order (fewer supply extraction nodes in the layout, a
-shorter settling time, our own extraction) are needed. The figure must come from one timed
-extracted run of the `lin_ota` deck once the layout exists (`lin_ota_plan:ci_time` in
-signoff/pending).
+The CI pass of `lin_ota` on the schematic, from `signoff run signoff/lin_ota.toml` on this machine:
+
+| part | deck runs | transients | core-seconds (sum of `deck_s`) |
+|---|---|---|---|
+| five corners, each at its recorded pair | 5 | 5 | 24.5 |
+| 30 mismatch samples, each at tt's recorded pair | 30 | 30 | 108.3 |
+| three faults, each at one corner with the Rc neighbours and the bisection | 3 | 21 | 27.4 |
+| the faults' rebuilds (netlists only) | | | under 1 each |
+| in all | 38 | 56 | about 160 |
+
+The whole run took 38 s on eight cores. Before the CI cuts of this step a pass held 90 to 170
+transients with the reference in every one of them, at a quarter of the sample interval.
+
+One whole deck run at tt with signoff's extracted `gmc_ota` and `gmc_bias` of `ref_ota` placed into
+the `lin_ota` schematic (the network and the ladders still schematic), as "Extracted OTAs in the
+lin_ota schematic" of the planning notes describes, gave on one core of this machine while other
+runs shared it:
+
+| form | transients | `deck_s` (s) | IM3 (dBc) |
+|---|---|---|---|
+| short (the recorded pair met the rows) | 1 | 48.6 | −75.3 at (10, 47) |
+| rc | 15 | 310.6 | −76.0 at (10, 43) |
+
+So a transient of `lin_ota` costs about 18.7 s with extracted OTAs, and the rest of a run (the
+reference's extracted deck, the operating point, the AC sweeps and noise) about 30 s. At those
+figures the extracted CI pass projects to 35 healthy runs of one transient (35 × 48.7 s, about
+1,700 core-seconds) and three fault runs of seven (3 × 161 s, about 480), some 2,200 core-seconds
+before the faults' rebuilds with layout and extraction, and before the extraction of the network
+and ladders adds nodes to the transient. That is under a third of the 7,200 core-seconds of a
+60-minute CI on 2 cores. The whole CI (`bash .ci/run`, both README commands) took 1,356 s on 2
+cores of this machine before these cuts, with `ref_ota` signed off twice. Note that the extracted
+OTAs move the null: the schematic's pair gives −75.3 dBc there against −89.8 dBc on the schematic,
+so the trims table must be found again on the extracted netlist once it exists
+(`lin_ota_plan:ci_time`).
 
 ## Open items
 
 Every row is held on the schematic only until the layout exists (step 7), so each stays in
-signoff/pending. The planted faults, the recorded balance code in every run, the crossings and the
-source-impedance sweep come next. Their previews were made on the network before the fold rule
-and must be run again on the present one, whose best Rc codes lie 16 to 20 codes under the top of
-the range. The improvement at 0.4 Vpp keeps 0.2 dB over our own goal, and at 29 and 30 MHz it is
-9.4 dB, which no goal covers. The reference in the bench is the schematic `ref_ota`, because
-signoff hands a command bench the netlist of its own cell only, and it must become the extracted
-one with the layout (`lin_ota_plan:reference_view`).
+signoff/pending. The layout must also bring the LVS fault (the aux output opened), the ladder row
+of finding 27, the trims table found again on the extracted netlist, and the timed extracted CI
+pass. At the crossings the stretch row misses at −40 °C (`lin_ota_plan:crossing_stretch`), and the
+balance range's top is reached there and at the low-resistor corners. The improvement at 0.4 Vpp
+keeps 0.2 dB over our own goal, and at 29 and 30 MHz it is 9.4 dB, which no goal covers. The
+reference in the bench is the schematic `ref_ota`, because signoff hands a command bench the
+netlist of its own cell only, and it must become the extracted one with the layout
+(`lin_ota_plan:reference_view`).
