@@ -878,6 +878,39 @@ These were found by our own runs while building the fold rule of finding 21.
      - The trims table and "lin_ota: the linearized OTA", Results. The model's start is
        ``lucidgmc:tune`` in signoff/pending.
 
+Findings while building the faults and the CI form
+--------------------------------------------------
+
+These were found by our own runs while building the planted faults, the crossings and the source
+resistance of ``lin_ota``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 31 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A source resistor of 0 Ω in series with each input made ngspice (hsa mode) report
+       244 µA through each drive source, so the supply figure read 1.53 mA at tt in place of
+       1.04 mA and missed its row at one crossing, while IM3 did not move.
+     - serious
+     - At 0 Ω the runner writes a 0 V source in place of the resistor.
+     - decks-source (``tests/lin_ota.test``) and the supply of every run (1.043 mA at tt).
+   * - The search over both codes ran every code of both lines at every corner of the tt
+       process (the temperatures and the source-resistance points), about 80 transients each.
+     - minor
+     - The lines run at the corner named tt only.
+     - ``benches/lin_ota.tcl``. ``make lin-full`` ran 79 transients at tt and 31 or 32 elsewhere.
+   * - At the low-resistor crossings and at −40 °C the null moves four or five balance codes up,
+       to the top of the range, so with the recorded code held IM3 reaches only −60.2 dBc at
+       −40 °C, under the stretch row of −65 dBc.
+     - moderate
+     - None in the design yet. Every binding row holds at every crossing. The case is listed.
+     - ``signoff/lin_ota_crossings.toml`` ("lin_ota", Crossings) and
+       ``lin_ota_plan:crossing_stretch``.
+
 Findings while building ``ref_ota``
 -----------------------------------
 

@@ -622,8 +622,10 @@ figures the extracted CI pass projects to 35 healthy runs of one transient (35 �
 1,700 core-seconds) and three fault runs of seven (3 × 161 s, about 480), some 2,200 core-seconds
 before the faults' rebuilds with layout and extraction, and before the extraction of the network
 and ladders adds nodes to the transient. That is under a third of the 7,200 core-seconds of a
-60-minute CI on 2 cores. The whole CI (`bash .ci/run`, both README commands) took 1,356 s on 2
-cores of this machine before these cuts, with `ref_ota` signed off twice. Note that the extracted
+60-minute CI on 2 cores. The whole CI (`bash .ci/run`, both README commands, on a clean clone
+with an empty HOME on 2 cores of this machine) took 1,356 s before these cuts, with `ref_ota`
+signed off twice, and 851 s after them, where the `lin_ota` sign-off spent 72 s in its spec stage
+and 22 s in its faults. Note that the extracted
 OTAs move the null: the schematic's pair gives −75.3 dBc there against −89.8 dBc on the schematic,
 so the trims table must be found again on the extracted netlist once it exists
 (`lin_ota_plan:ci_time`).
