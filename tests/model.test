@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {runs network model} {
+foreach part {sizes runs charts im3check network trims model model_network} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root tests known_misses.tcl]
@@ -106,6 +106,46 @@ check model-cubic-large {at the bench's 50 mV per tone the third-order output ag
     }
     lmap item $result { expr {$item eq "ok"} }
 } {1 1 1}
+
+# the committed design's pieces
+
+set fake_design [dict create base $base rc_values [lrepeat 64 2659.0] k2_values [lrepeat 16 0.4444] source_ohm 1742.0]
+
+test model-codes-range {the last codes are taken, and a code just past either ladder's end is refused} -body {
+    list [dict get [lucidgmc::model::at_codes $fake_design 15 63] rc] \
+        [catch {lucidgmc::model::at_codes $fake_design 16 0}] [catch {lucidgmc::model::at_codes $fake_design -1 0}] \
+        [catch {lucidgmc::model::at_codes $fake_design 0 64}] [catch {lucidgmc::model::at_codes $fake_design 0 seven}]
+} -result {2659.0 1 1 1 1}
+
+test model-codes-divider {a balance code sets k2 at the divider's source resistance} -body {
+    set net [lucidgmc::model::at_codes $fake_design 3 10]
+    set top [dict get $net top]
+    set bottom [dict get $net bottom]
+    list [near [expr {$bottom / ($top + $bottom)}] 0.4444 1e-12] [near [expr {$top * $bottom / ($top + $bottom)}] 1742.0 1e-9]
+} -result {ok ok}
+
+test model-deepest {the deepest pair wins in either order, a tie keeps the earlier, and none fails} -body {
+    list [lucidgmc::model::deepest {{7 37} -85.4 {10 47} -62.0}] [lucidgmc::model::deepest {{10 47} -62.0 {7 37} -85.4}] \
+        [lucidgmc::model::deepest {{9 40} -70.0 {8 40} -70.0}] [catch {lucidgmc::model::deepest {}}]
+} -result {{{7 37} -85.4} {{7 37} -85.4} {{9 40} -70.0} 1}
+
+test model-transconductance {a delay turns the phase by 2 pi f tau and keeps the magnitude} -body {
+    set gm [lucidgmc::model::transconductance {2e-3 1e-10} 10e6]
+    list [near [lucidgmc::model::magnitude $gm] 2e-3 1e-15] \
+        [near [expr {atan2([lindex $gm 1], [lindex $gm 0])}] [expr {-2.0 * acos(-1.0) * 10e6 * 1e-10}] 1e-12]
+} -result {ok ok}
+
+# the pair's k3 against the charts' own pair formula at one point, 3/4 c3 A^2 with k3 = 4 c3
+test model-pair-hand {the pair's k3 gives the IM3 of the charts' pair formula at the same row} -body {
+    set op {vds_main 1.17 vbs_main -0.27 vgs_main 0.63}
+    set k3 [lucidgmc::model::pair_k3 charts tt $op main]
+    set row [lucidgmc::charts::point charts nfet_01v8_lvt tt 0.5 0.9 0.27 vgs 0.63]
+    near [expr {0.75 * $k3 / 4.0 * 0.02 ** 2}] [lucidgmc::im3check::predict pair $row 0.02] 1e-12
+} -result ok
+
+test model-pair-no-chart {a chart folder without the pair's device fails} -body {
+    lucidgmc::model::pair_k3 [file join build tests nokit_charts] tt {vds_main 1.17 vbs_main -0.27 vgs_main 0.63} main
+} -returnCodes error -match glob -result {*nokit_charts*}
 
 # input
 

@@ -71,14 +71,25 @@ proc lucidgmc::model::solve_linear {matrix rhs} {
     return $x
 }
 
+# An OTA's transconductance at F: a real gm, or {gm delay} whose phase lags by 2 pi f delay, as
+# the folded cascode's inner poles make it do near the tones
+proc lucidgmc::model::transconductance {gm f} {
+    if {[llength $gm] == 1} { return [c $gm] }
+    lassign $gm magnitude delay
+    set phase [expr {-2.0 * acos(-1.0) * $f * $delay}]
+    return [c [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
+}
+
 proc lucidgmc::model::check {net} {
     variable keys
     foreach key $keys {
         if {![dict exists $net $key]} {
             error "model: the network has no $key"
         }
-        if {![string is double -strict [dict get $net $key]]} {
-            error "model: $key is not a number: '[dict get $net $key]'"
+        foreach value [dict get $net $key] {
+            if {![string is double -strict $value]} {
+                error "model: $key is not a number: '[dict get $net $key]'"
+            }
         }
     }
     foreach key {r1 r2 r rs top bottom rc rl} {
@@ -131,10 +142,10 @@ proc lucidgmc::model::node_voltages {net f vin {inject {}}} {
     }
 
     # the OTAs: gm v(gate) into their output node, so -gm in the output's row
-    foreach {gate output gm} [list a x $gm_a m out $gm_m] {
+    foreach {gate output gm} [list a x [transconductance $gm_a $f] m out [transconductance $gm_m $f]] {
         set i $at($output)
         set j $at($gate)
-        lset matrix $i $j [sub [lindex $matrix $i $j] [c $gm]]
+        lset matrix $i $j [sub [lindex $matrix $i $j] $gm]
     }
 
     dict for {node current} $inject {
@@ -166,7 +177,7 @@ proc lucidgmc::model::two_tone {net f1 f2 amp} {
             set v1 [dict get $low $gate]
             set v2 [dict get $high $gate]
             set cube [mul [mul $v1 $v1] [conj $v2]]
-            dict set currents $output [scale $cube [expr {0.75 * $gm * $k3}]]
+            dict set currents $output [scale [mul $cube [transconductance $gm $f3]] [expr {0.75 * $k3}]]
         }
         lappend products [dict get [node_voltages $net $f3 [c 0] $currents] out]
     }

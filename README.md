@@ -36,7 +36,9 @@ committed. `make lin-full` runs the search of `lin_ota` over both codes at the f
 CI (91 s on eight cores) and writes design/lin_ota.trims.csv, whose balance code every
 run of the bench holds while it searches the Rc code. The table names a digest of its sources, and
 the tests fail a stale one. `tclsh benches/fault_study.tcl rc` runs the three planted `lin_ota`
-faults at the five corners with the Rc search, outside CI. `make sweep` measures `lin_ota`
+faults at the five corners with the Rc search, outside CI. `./lucid-gmc model tt ss ff sf fs` prints
+the cancellation model's IM3 and best codes at each corner beside the recorded ones (design note
+"The cancellation model of lin_ota"). `make sweep` measures `lin_ota`
 beside `ref_ota` over input amplitude and tone frequency at tt, also outside CI (76 s with
 `SWEEP_WORKERS=4` on this machine), and draws doc/sweep_amplitude.png and doc/sweep_frequency.png.
 

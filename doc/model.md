@@ -1,0 +1,113 @@
+# The cancellation model of lin_ota
+
+The model predicts lin_ota's two-tone IM3 at every pair of trim codes from the network alone, so
+that the tool can say where the null lies before ngspice searches for it. It solves the
+differential half circuit by nodal analysis at the tone and product frequencies and takes the
+third-order output by the Volterra kernels of the two paths (`lib/lucidgmc/model.tcl`), on a
+network built from the committed sizes, the kit and one ngspice operating point at the corner
+(`lib/lucidgmc/model_network.tcl`). `lucid-gmc model CORNER...` prints, per corner, the model's IM3
+at the recorded pair, its best Rc code at the recorded balance code and its deepest pair.
+
+## The half circuit
+
+Per side the input reaches the tap `t` through R1/2 and the main gate `m` through another R1/2, Rc
+and C run from `t` to ground, R2 runs from `m` to the opposite aux output, and the aux divider runs
+from the input to the aux gate `a` and on to ground. In the half circuit the opposite node is the
+negative of the own one, so R2 stamps +1/R2 into the off-diagonal terms where an ordinary
+resistor stamps −1/R2. The aux output `x` carries R and the cell's own output admittance, and the
+main output carries the bench's 1 kΩ and 1 pF per side with the same admittance. The gates carry
+the pair devices' Cgg. The balance ladder keeps the divider's source resistance Rsrc at every code,
+so a code enters as k2 alone, with top = Rsrc/k2 and bottom = Rsrc/(1 − k2). Rc at each code is the
+ladder's own value, segments and switches, from the ladders stage.
+
+Each OTA puts i = G v (1 + k3 v²) into its output for a half-circuit gate voltage v. For a pair of
+differential transfer i_d = a1 v_d (1 + c3 v_d²) and v_d = 2v, k3 = 4 c3, and with the ideal-tail
+pair formula of the charts
+
+  c3 = (gm3/ID / gm/ID − 3 (gm2/ID / gm/ID)²) / 24,
+
+read at the pair device's VGS and VSB from the operating point. G is the device's gm times the share
+that reaches the cell's output (0.963 at tt, from the cell's short-circuit transconductance at
+10 MHz), and it lags by the cell's own phase at 10 MHz (0.71° at tt), taken as a delay.
+
+## The kernels
+
+For tones of phasors V1 and V2 at a gate, the cube's product at 2f1 − f2 is (3/4) V1² V2*. The
+first-order solution at f1 and f2 gives both gates' phasors. The aux OTA's product current
+(3/4) G k3 a1² a2* enters `x`, and the main OTA's (3/4) G k3 m1² m2* enters the output. The network
+solved at 2f1 − f2 with the input at zero carries the first through R2 into `m`, where the main
+OTA's linear G turns it into output current, and adds the second. The same with the tones swapped
+gives 2f2 − f1, and IM3 is the larger product over the smaller tone at the output, as the bench's
+FFT reads it. At low frequency, with no capacitance and the aux cubic off, this reduces to
+(3/4) k3 (α A/2)² for the main OTA alone (`model-kernel-hand`), and the main gate's weight at 1 Hz
+is the sizing stage's α (`model-low-frequency`).
+
+The dissertation's ideal relation k1 − u·k2 = k2·u^(1/3) leaves out R2's load on the aux output and
+the input's feed-through to it. On the present network it asks for k2 = 0.202 where the loaded
+network's null lies at 0.4446 ("Sizing", The first lin_ota network), so only the full solution
+is used. Its Rc condition of Section 2.3 assumes one pole in each path. Here the aux path also
+lags by the cell's own phase, and the model takes that in as G's delay.
+
+## Against ngspice with cubic OTAs
+
+With each OTA a behavioral cubic source in ngspice (`tests/model.test`, the cube written as a
+product), the model agrees within 0.5 dB at 10 mV per tone at three settings, near the null and
+with Rc and the divider moved off it (`model-cubic-ngspice`). At the bench's 50 mV per tone it
+misses by 2.8 to 9.6 dB, because the fifth order of one cubic acting on the other reaches the
+products, which kernels of third order leave out. That case is a listed miss
+(`model-cubic-large`).
+
+## Against the schematic at five corners
+
+From `./lucid-gmc model tt ss ff sf fs` beside the trims table of `make lin-full`, at 50 mV per
+tone:
+
+| corner | recorded pair (ngspice) | ngspice IM3 (dBc) | model IM3 there (dBc) | model's best Rc at that balance | model's deepest pair |
+|---|---|---|---|---|---|
+| tt | 10, 47 | −89.8 | −68.0 | 61 (−74.2 dBc) | 7, 37 (−85.4 dBc) |
+| ss | 10, 45 | −88.9 | −68.5 | 60 (−74.8 dBc) | 7, 36 (−81.7 dBc) |
+| ff | 9, 43 | −83.4 | −70.8 | 56 (−75.9 dBc) | 7, 37 (−87.2 dBc) |
+| sf | 10, 44 | −84.8 | −69.4 | 59 (−75.3 dBc) | 8, 38 (−86.5 dBc) |
+| fs | 9, 43 | −84.8 | −69.9 | 58 (−75.4 dBc) | 7, 37 (−90.5 dBc) |
+
+The model puts the null two or three balance codes (1.3 to 2 % of k2) and six to ten Rc codes
+under ngspice's, so it misses our own target of one balance code. Its reference OTA, one cell
+behind the 1/3 divider, gives (3/4)|k3|(A/6)² = −49.5 dBc at tt against ngspice's −50.13, within the
+2 dB target. Two parts of the circuit are left out and are the likely reasons: the fifth-order
+terms, which at 50 mV per tone move a null by a few percent of k2 even in the behavioral network,
+and the cell's nonlinearity beyond its input pair (the folding node and the output conductance at
+the aux output's swing). The tune and report stages, which would start ngspice's search from the
+model's pair, are not built (`lucidgmc:tune`, `lucidgmc:report`).
+
+## Sensitivity at tt
+
+A main/aux transconductance mismatch and an Rc error at the recorded pair (10, 47), as Section 2.5
+studies them. ngspice runs a copy of the netlists outside the product, with the aux cell's tail
+width set by an operating point to give the aux pair 0.90 to 1.10 of the main pair's gm, and the Rc
+ladder's segment lengths scaled. The model scales the aux G and the Rc values.
+
+| aux / main gm | ngspice IM3 (dBc) | ngspice best Rc at balance 10 | model IM3 (dBc) |
+|---|---|---|---|
+| 0.90 | −59.6 | 31 (−60.1 dBc) | −58.4 |
+| 0.95 | −65.8 | 38 (−66.7 dBc) | −67.5 |
+| 1.00 | −89.8 | 47 | −68.0 |
+| 1.05 | −65.2 | 63 (−73.4 dBc) | −58.3 |
+| 1.10 | −59.2 | 63 (−62.9 dBc) | −53.7 |
+
+A 5 % mismatch costs 24 dB in ngspice, and the Rc code gives little of it back, because it moves
+phase and the mismatch is in magnitude. The balance code takes it up, at codes 14 and 6 for −5 % and
++5 % (−82.2 and −82.4 dBc), and at −10 % it reaches the range's top (15, −69.1 dBc).
+
+| segment length | Rc at code 47 (Ω) | ngspice IM3 (dBc) | model IM3, Rc scaled as the length (dBc) |
+|---|---|---|---|
+| 0.8 | 2461 | −88.6 | −69.4 |
+| 0.9 | 2560 | −89.6 | −68.6 |
+| 1.0 | 2659 | −89.8 | −68.0 |
+| 1.1 | 2758 | −89.3 | −67.5 |
+| 1.2 | 2857 | −87.6 | −67.2 |
+
+A ±20 % change of segment length moves Rc at code 47 by only ±7.4 %, because the segments' heads
+and the switches do not scale, and costs at most 2.1 dB. The model's column scales every Rc value
+by the length ratio, a wider change than the ladder's, and because its null lies elsewhere its
+slope is not the schematic's. The ngspice columns come from one-off runs of copies of the netlists
+on this machine, and the model's from `lucidgmc::model` at tt with the same changes.
