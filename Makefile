@@ -16,7 +16,7 @@ SOURCES := $(shell git ls-files 2>/dev/null || find . -path ./build -prune -o -t
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup cells netlist layout charts chart-check im3check sizes sizes-check signoff lin-full sweep test clean
+.PHONY: all setup cells netlist layout charts chart-check im3check sizes sizes-check signoff tune sweep test clean
 
 all: signoff
 
@@ -86,12 +86,11 @@ build/signoff/%.out: build/.cells build/.layout build/.chart-check build/.sizes-
 	signoff run signoff/$*.toml | tee $@.part
 	mv $@.part $@
 
-# lin_ota's search over both codes at the five corners on the schematic, outside CI, which writes
-# design/lin_ota.trims.csv by its rule; no target that CI or a fault's build runs comes here
-lin-full: cells
-	digest=$$(tclsh benches/lin_ota_trims.tcl --digest) && \
-	LIN_OTA_FORM=both signoff sim signoff/lin_ota.toml ota --schematic --samples 0 && \
-	tclsh benches/lin_ota_trims.tcl build/signoff/lin_ota.sim.ota/spec/ota $$digest
+# The tune stage, outside CI: the model's best pair per corner starts the search over both codes at
+# the five corners on the schematic, which writes design/lin_ota.trims.csv by its rule; no target
+# that CI or a fault's build runs comes here
+tune: cells
+	./lucid-gmc tune
 
 # lin_ota's IM3 beside ref_ota over amplitude and tone frequency at tt outside CI, plotted into doc/
 sweep: cells

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Each planted lin_ota fault in a copy of the tree, at the five corners on the schematic, with the
-# search that LIN_OTA_FORM names (rc by default, or both). Outside CI; the copies and the table go to
-# build/fault_study/FORM/.
+# search that LIN_OTA_FORM names (rc by default, or both), or with the cancellation model (model).
+# Outside CI; the copies and the table go to build/fault_study/FORM/.
 #
 #   tclsh benches/fault_study.tcl [FORM] [FAULT ...]
 
@@ -58,11 +58,41 @@ proc fault_study::read_corner {folder} {
     return $found
 }
 
+# the model's lines per corner in a patched copy, which keeps its own netlists and sizes
+proc fault_study::model {root copy fault} {
+    exec patch -p1 -d $copy -i [file join $root tests faults $fault.patch] >@ stdout
+    exec make -C $copy cells >@ stdout 2>@ stderr
+    set here [pwd]
+    cd $copy
+    try {
+        set text [exec tclsh lucid-gmc model tt ss ff sf fs 2>@ stderr]
+    } finally {
+        cd $here
+    }
+    return [lsearch -all -inline -regexp [split $text \n] {^(tt|ss|ff|sf|fs) }]
+}
+
 proc fault_study::main {form faults} {
     global root
     variable figures
     set out [file join $root build fault_study $form]
     file mkdir $out
+    if {$form eq "model"} {
+        set lines {}
+        foreach fault $faults {
+            set copy [file join $out $fault]
+            copy_tree $root $copy
+            foreach line [model $root $copy $fault] {
+                lappend lines "$fault $line"
+                puts "$fault $line"
+            }
+        }
+        set channel [open [file join $out summary.txt] w]
+        puts $channel [join $lines \n]
+        close $channel
+        puts "fault study: wrote [file join $out summary.txt]"
+        return
+    }
     set rows [list "fault,corner,[join $figures ,]"]
     foreach fault $faults {
         set copy [file join $out $fault]
@@ -82,8 +112,8 @@ proc fault_study::main {form faults} {
 
 set form [expr {[llength $argv] > 0 ? [lindex $argv 0] : "rc"}]
 set chosen [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : $fault_study::faults}]
-if {$form ni {rc both short fixed}} {
-    puts stderr "fault study: FORM must be rc, both, short or fixed"
+if {$form ni {rc both short fixed model}} {
+    puts stderr "fault study: FORM must be rc, both, short, fixed or model"
     exit 2
 }
 if {[catch {fault_study::main $form $chosen} message]} {

@@ -4,7 +4,7 @@
 #
 # signoff runs this once per corner and sample with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 # SIGNOFF_CORNER and SIGNOFF_PROCESS set. LIN_OTA_FORM picks the search: short (CI), rc (the full
-# form's Rc search), both (both codes, and at tt every code of both lines, for make lin-full) or
+# form's Rc search), both (both codes, and at tt every code of both lines, for the tune stage) or
 # fixed (the recorded pair alone). LIN_OTA_TRIMS names another trims file. The figures go to
 # stdout as "name = value".
 

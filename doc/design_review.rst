@@ -658,8 +658,8 @@ measurement.
      - The table takes per corner the healthy design's deepest IM3 over both codes at typical
        passives, a tie to the code nearer the middle, and names the sizes file and a digest of
        the sources. No build target that CI or a fault runs writes it.
-     - ``make lin-full`` writes it through ``benches/lin_ota_trims.tcl`` and
-       ``lucidgmc::trims``. trims-pick-deeper, trims-pick-tie, trims-pick-equal-distance,
+     - ``make tune`` (``lucid-gmc tune``) writes it through ``lucidgmc::trims``, starting from the
+       model's deepest pair. trims-pick-deeper, trims-pick-tie, trims-pick-equal-distance,
        trims-check-stale, trims-check-missing-row, trims-check-garbled-row, trims-committed and
        trims-balance-pins (``tests/lin_ota.test``).
    * - 26
@@ -667,8 +667,9 @@ measurement.
      - moderate
      - Predict at the recorded balance code with the best Rc code, and print the search over
        both codes beside it.
-     - The simulated side is built: both tables are in "lin_ota", Planted faults. The model's
-       prediction is step 5 (``lucidgmc:fault_prediction``).
+     - Both simulated tables are in "lin_ota", Planted faults, and the model's prediction at the
+       recorded code with both codes beside it in "The cancellation model of lin_ota", Faults
+       predicted (``tclsh benches/fault_study.tcl model``).
    * - 27
      - No row drives the balance ladder away from its recorded code, so a layout error in a
        branch would pass every check.

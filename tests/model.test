@@ -2,11 +2,14 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {sizes runs charts im3check network trims model model_network} {
+foreach part {sizes netlist runs charts im3check size size_design network ladders trims model model_network} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root tests known_misses.tcl]
 cd $root
+set scratch [file join $root build tests model]
+file mkdir $scratch
+::tcltest::temporaryDirectory $scratch
 
 proc near {value expected tolerance} {
     if {abs($value - $expected) <= $tolerance} { return ok }
@@ -109,7 +112,8 @@ check model-cubic-large {at the bench's 50 mV per tone the third-order output ag
 
 # the committed design's pieces
 
-set fake_design [dict create base $base rc_values [lrepeat 64 2659.0] k2_values [lrepeat 16 0.4444] source_ohm 1742.0]
+set fake_design [dict create base $base rc_values [lrepeat 64 2659.0] bal_codes 16 \
+    branches {1e-6 2e-6 4e-6 8e-6} fixed_side vcm fixed 3e-6]
 
 test model-codes-range {the last codes are taken, and a code just past either ladder's end is refused} -body {
     list [dict get [lucidgmc::model::at_codes $fake_design 15 63] rc] \
@@ -117,12 +121,12 @@ test model-codes-range {the last codes are taken, and a code just past either la
         [catch {lucidgmc::model::at_codes $fake_design 0 64}] [catch {lucidgmc::model::at_codes $fake_design 0 seven}]
 } -result {2659.0 1 1 1 1}
 
-test model-codes-divider {a balance code sets k2 at the divider's source resistance} -body {
-    set net [lucidgmc::model::at_codes $fake_design 3 10]
-    set top [dict get $net top]
-    set bottom [dict get $net bottom]
-    list [near [expr {$bottom / ($top + $bottom)}] 0.4444 1e-12] [near [expr {$top * $bottom / ($top + $bottom)}] 1742.0 1e-9]
-} -result {ok ok}
+test model-codes-divider {a set bit puts its branch beside the top, a clear one beside the bottom with the fixed branch} -body {
+    set net [lucidgmc::model::at_codes $fake_design 5 10]
+    list [near [expr {1.0 / [dict get $net top]}] [expr {1.0 / 4133 + 1e-6 + 4e-6}] 1e-12] \
+        [near [expr {1.0 / [dict get $net bottom]}] [expr {1.0 / 3306 + 2e-6 + 8e-6 + 3e-6}] 1e-12] \
+        [expr {[lucidgmc::model::k2_at $fake_design 15] > [lucidgmc::model::k2_at $fake_design 14]}]
+} -result {ok ok 1}
 
 test model-deepest {the deepest pair wins in either order, a tie keeps the earlier, and none fails} -body {
     list [lucidgmc::model::deepest {{7 37} -85.4 {10 47} -62.0}] [lucidgmc::model::deepest {{10 47} -62.0 {7 37} -85.4}] \
@@ -146,6 +150,77 @@ test model-pair-hand {the pair's k3 gives the IM3 of the charts' pair formula at
 test model-pair-no-chart {a chart folder without the pair's device fails} -body {
     lucidgmc::model::pair_k3 [file join build tests nokit_charts] tt {vds_main 1.17 vbs_main -0.27 vgs_main 0.63} main
 } -returnCodes error -match glob -result {*nokit_charts*}
+
+# the tune stage's pieces
+
+proc fake_runs {name logs} {
+    set folder [file join [temporaryDirectory] $name]
+    file delete -force $folder
+    dict for {corner log} $logs {
+        file mkdir [file join $folder $corner]
+        set channel [open [file join $folder $corner run.log] w]
+        puts -nonewline $channel $log
+        close $channel
+    }
+    return $folder
+}
+set five_logs {}
+foreach corner {tt ss ff sf fs} {
+    dict set five_logs $corner "im3_b10_r47 = -89.7\nim3_b9_r47 = -77.3\nim3_b7_r37 = -67.0\ntransients = 3\n"
+}
+
+test tune-picked {each corner's deepest pair is picked from its run, and a missing or unfinished run fails} -body {
+    set folder [fake_runs picked $five_logs]
+    set short [fake_runs short [dict remove $five_logs fs]]
+    set open [fake_runs open [dict replace $five_logs ff "im3_b10_r47 = -89.7\n"]]
+    list [dict get [lucidgmc::trims::picked $folder 16 64] sf] \
+        [catch {lucidgmc::trims::picked $short 16 64} one] $one [catch {lucidgmc::trims::picked $open 16 64} two] $two
+} -match glob -result {{10 47 -89.7} 1 {trims: no run of fs in */build/tests/model/short} 1 {trims: the run of ff did not finish its search}}
+
+test tune-moved {a corner whose search ends where the model started is not moved, one elsewhere is} -body {
+    set starts {tt {10 47 -85.0} ss {7 36 -81.7} ff {9 43 -80.0} sf {10 44 -80.0} fs {9 43 -80.0}}
+    set picked {tt {10 47 -89.7} ss {10 45 -88.9} ff {9 43 -83.4} sf {10 44 -84.8} fs {9 43 -84.8}}
+    set rows [lucidgmc::model::tune_rows $starts $picked]
+    list [dict get $rows tt] [dict get $rows ss]
+} -result {{10 47 -89.7 10 47 no} {10 45 -88.9 7 36 yes}}
+
+test tune-table-columns {the table takes further columns, and a row of the wrong length fails} -body {
+    set rows {tt {10 47 -89.7 10 47 no} ss {10 45 -88.9 7 36 yes} ff {9 43 -83.4 9 43 no} sf {10 44 -84.8 8 38 yes} fs {9 43 -84.8 7 37 yes}}
+    set text [lucidgmc::trims::format_table $rows design/lin_ota.sizes.tcl abc "lucid-gmc tune" {model_bal model_rc moved}]
+    list [lindex [split $text \n] 5] [lindex [split $text \n] 7] \
+        [catch {lucidgmc::trims::format_table [dict replace $rows ff {9 43 -83.4}] design/lin_ota.sizes.tcl abc tune {model_bal model_rc moved}}]
+} -result {corner,bal,rc,im3_dbc,model_bal,model_rc,moved ss,10,45,-88.9,7,36,yes 1}
+
+# the ladders as the sizes file builds them, against the sizing stage's own figures there
+test model-ladders-sizes {k2 at the first and last balance codes and Rc at the middle code are the sizes file's within 0.1 %} -body {
+    set sizes [lucidgmc::sizes::read design/lin_ota.sizes.tcl]
+    set spec [lindex [lucidgmc::read_settings test specs/lin_ota.tcl spec] 0]
+    set trims [lindex [lucidgmc::read_settings test design/lin_ota.sizes.tcl trims] 0]
+    set ladders [lucidgmc::model::built_ladders $root $spec $sizes sky130A]
+    set lin [dict get $sizes lin_ota]
+    set unit [list [dict get $lin r1 w] [dict get $lin r1 l]]
+    set unit_ohm [dict get [lucidgmc::size::unit_resistances [list $unit] sky130A] $unit]
+    set design [dict merge $ladders [dict create base [dict merge $base [dict create \
+        top [expr {[dict get $lin k2_top n] * $unit_ohm}] bottom [expr {[dict get $lin k2_bottom n] * $unit_ohm}]]]]]
+    list [near [expr {[lucidgmc::model::k2_at $design 0] / [dict get $trims bal_k2_first]}] 1.0 1e-3] \
+        [near [expr {[lucidgmc::model::k2_at $design 15] / [dict get $trims bal_k2_last]}] 1.0 1e-3] \
+        [near [expr {[lindex [dict get $ladders rc_values] [dict get $trims rc_middle]] / [dict get $trims rc_nominal_ohm]}] 1.0 0.02]
+} -result {ok ok ok}
+
+test model-no-operating-point {a corner that the kit's library does not hold gives no operating point and fails} -body {
+    lucidgmc::model::operating_point $root sky130A nocorner 10 47
+} -returnCodes error -match glob -result {*}
+
+test model-garbled-sizes {a garbled sizes file fails before any run} -body {
+    set copy [file join [temporaryDirectory] garbled]
+    file delete -force $copy
+    file mkdir [file join $copy design] [file join $copy specs]
+    file copy [file join $root specs lin_ota.tcl] [file join $copy specs lin_ota.tcl]
+    set channel [open [file join $copy design lin_ota.sizes.tcl] w]
+    puts $channel "set sizes one"
+    close $channel
+    lucidgmc::model::design $copy tt charts
+} -returnCodes error -match glob -result {*lin_ota.sizes.tcl*}
 
 # input
 

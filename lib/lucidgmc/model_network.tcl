@@ -95,10 +95,10 @@ proc lucidgmc::model::design {root corner charts} {
     set unit_ohm [dict get [lucidgmc::size::unit_resistances [list $unit] $kit] $unit]
     set top [expr {[dict get $lin k2_top n] * $unit_ohm}]
     set bottom [expr {[dict get $lin k2_bottom n] * $unit_ohm}]
-    set ladders [lucidgmc::ladders::design [dict get $spec trims] $kit $vdd $vcm $top $bottom]
+    set ladders [built_ladders $root $spec $sizes $kit]
 
     lassign [dict get [lucidgmc::trims::read [file join $root design lin_ota.trims.csv] \
-        [llength [dict get $ladders balance values]] [llength [dict get $ladders rc values]]] rows $corner] bal rc
+        [dict get $ladders bal_codes] [llength [dict get $ladders rc_values]]] rows $corner] bal rc
     set op [operating_point $root $kit $corner $bal $rc]
     set w [expr {2.0 * acos(-1.0) * $frequency}]
     set y_out [div [c 1] [c [dict get $op zout_re] [dict get $op zout_im]]]
@@ -119,38 +119,110 @@ proc lucidgmc::model::design {root corner charts} {
     set base [dict create \
         r1 [expr {[dict get $lin r1 n] * $unit_ohm}] r2 [expr {[dict get $lin r2 n] * $unit_ohm}] \
         r [expr {[dict get $lin r_aux n] * $unit_ohm}] rs [expr {1.0 / $g_out}] \
-        top $top bottom $bottom rc 0 c [dict get $ladders rc farad] \
+        top $top bottom $bottom rc 0 c [dict get $ladders c] \
         cm [dict get $op cgg_main] ca [dict get $op cgg_aux] cx $c_out \
         rl [expr {1.0 / (1.0 / $load_ohm + $g_out)}] cl [expr {$load_farad + $c_out}] \
         gm_m [list [expr {[dict get $op gm_main] * $fold}] $delay] \
         gm_a [list [expr {[dict get $op gm_aux] * $fold}] $delay] \
         k3_m [pair_k3 $charts $corner $op main] k3_a [pair_k3 $charts $corner $op aux]]
-    return [dict create base $base rc_values [dict get $ladders rc values] \
-        k2_values [dict get $ladders balance values] source_ohm [dict get $ladders balance source_ohm] \
-        unit_ohm $unit_ohm op $op]
+    return [dict merge $ladders [dict create base $base unit_ohm $unit_ohm op $op]]
 }
 
-# The network at codes BAL and RC
+# Both ladders as the sizes file builds them, with the kit's resistor lines and switch fingers: Rc
+# at every code, the capacitor, and each balance branch's conductance with the fixed branch. A
+# fault copy's divider changes, its ladders do not.
+proc lucidgmc::model::built_ladders {root spec sizes kit} {
+    variable vdd
+    variable vcm
+    set lin [dict get $sizes lin_ota]
+    set trims [lindex [lucidgmc::read_settings model [file join $root design lin_ota.sizes.tcl] trims] 0]
+    set figures [lucidgmc::ladders::kit_figures [dict get $spec trims] $kit $vdd $vcm]
+
+    set bits [dict get $trims rc_bits]
+    set finger [dict get $figures rc_switch_ohm]
+    set rc_values [rc_values [lucidgmc::ladders::ohm_at [dict get $figures rc] [dict get $lin rc_segment l]] \
+        $finger $bits]
+    set cap [dict get $lin rc_cap]
+    set farad [expr {[dict get $cap n] * [dict get $figures farad_per_um2] * [dict get $cap w] * [dict get $cap l]}]
+
+    set bal_bits [dict get $trims bal_bits]
+    set piece [lucidgmc::ladders::ohm_at [dict get $figures balance] [dict get $lin bal_unit l]]
+    set bal_finger [dict get $figures balance_switch_ohm]
+    set branches {}
+    for {set bit 0} {$bit < $bal_bits} {incr bit} {
+        lappend branches [expr {1.0 / ((1 << ($bal_bits - 1 - $bit)) * $piece + $bal_finger / (1 << $bit))}]
+    }
+    set fixed_side [dict get $trims bal_fixed]
+    set fixed 0.0
+    if {$fixed_side ne "none"} {
+        set fixed [expr {1.0 / ([dict get $lin bal_fixed n] * $piece)}]
+    }
+    return [dict create rc_values $rc_values branches $branches fixed_side $fixed_side fixed $fixed \
+        bal_codes [expr {1 << $bal_bits}] c $farad rc_line [dict get $figures rc] \
+        rc_length [dict get $lin rc_segment l] rc_finger $finger rc_bits $bits]
+}
+
+# Rc at every code: bit k is 2^k segments, shorted where it is set by a switch of 2^(bits-1-k)
+# fingers
+proc lucidgmc::model::rc_values {segment finger bits} {
+    set values {}
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        set ohm 0.0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set series [expr {(1 << $bit) * $segment}]
+            if {$code & (1 << $bit)} {
+                set switch [expr {$finger / (1 << ($bits - 1 - $bit))}]
+                set series [expr {$series * $switch / ($series + $switch)}]
+            }
+            set ohm [expr {$ohm + $series}]
+        }
+        lappend values $ohm
+    }
+    return $values
+}
+
+# The network at codes BAL and RC: each balance branch from the aux gate to the input where its bit
+# is set, else to VCM, beside the divider's own top and bottom
 proc lucidgmc::model::at_codes {design bal rc} {
     set rc_values [dict get $design rc_values]
-    set k2_values [dict get $design k2_values]
-    if {![string is integer -strict $bal] || $bal < 0 || $bal >= [llength $k2_values]} {
-        error "model: balance code $bal lies outside 0 to [expr {[llength $k2_values] - 1}]"
+    set codes [dict get $design bal_codes]
+    if {![string is integer -strict $bal] || $bal < 0 || $bal >= $codes} {
+        error "model: balance code $bal lies outside 0 to [expr {$codes - 1}]"
     }
     if {![string is integer -strict $rc] || $rc < 0 || $rc >= [llength $rc_values]} {
         error "model: Rc code $rc lies outside 0 to [expr {[llength $rc_values] - 1}]"
     }
-    set k2 [lindex $k2_values $bal]
-    set source [dict get $design source_ohm]
-    return [dict merge [dict get $design base] [dict create rc [lindex $rc_values $rc] \
-        top [expr {$source / $k2}] bottom [expr {$source / (1.0 - $k2)}]]]
+    set base [dict get $design base]
+    set g_top [expr {1.0 / [dict get $base top]}]
+    set g_bottom [expr {1.0 / [dict get $base bottom]}]
+    set bit 0
+    foreach g [dict get $design branches] {
+        if {$bal & (1 << $bit)} {
+            set g_top [expr {$g_top + $g}]
+        } else {
+            set g_bottom [expr {$g_bottom + $g}]
+        }
+        incr bit
+    }
+    switch -- [dict get $design fixed_side] {
+        input { set g_top [expr {$g_top + [dict get $design fixed]}] }
+        vcm { set g_bottom [expr {$g_bottom + [dict get $design fixed]}] }
+    }
+    return [dict merge $base [dict create rc [lindex $rc_values $rc] top [expr {1.0 / $g_top}] \
+        bottom [expr {1.0 / $g_bottom}]]]
+}
+
+# k2 at code BAL
+proc lucidgmc::model::k2_at {design bal} {
+    set net [at_codes $design $bal 0]
+    return [expr {[dict get $net bottom] / ([dict get $net top] + [dict get $net bottom])}]
 }
 
 # IM3 at every pair of codes, as a dict of {bal rc} to dBc
 proc lucidgmc::model::surface {design amp {bals {}} {rcs {}}} {
     variable frequency
     if {$bals eq {}} {
-        for {set code 0} {$code < [llength [dict get $design k2_values]]} {incr code} { lappend bals $code }
+        for {set code 0} {$code < [dict get $design bal_codes]} {incr code} { lappend bals $code }
     }
     if {$rcs eq {}} {
         for {set code 0} {$code < [llength [dict get $design rc_values]]} {incr code} { lappend rcs $code }
@@ -183,7 +255,7 @@ proc lucidgmc::model::deepest {found} {
 # the deepest pair over both codes, and the IM3 at the recorded pair
 proc lucidgmc::model::corner {root corner charts {amp 0.05}} {
     set design [design $root $corner $charts]
-    set ranges [list [llength [dict get $design k2_values]] [llength [dict get $design rc_values]]]
+    set ranges [list [dict get $design bal_codes] [llength [dict get $design rc_values]]]
     lassign [dict get [lucidgmc::trims::read [file join $root design lin_ota.trims.csv] {*}$ranges] rows $corner] bal rc
     set found [surface $design $amp]
     set line [dict create]
@@ -200,4 +272,99 @@ proc lucidgmc::model::corner_text {result} {
     return [format "%-4s recorded %2d, %2d: %7.2f dBc; best Rc at balance %2d: %2d, %7.2f dBc; deepest pair %2d, %2d: %7.2f dBc" \
         [dict get $result corner] {*}[dict get $result recorded] [dict get $result recorded_im3] \
         [lindex $rc_pair 0] [lindex $rc_pair 1] $rc_im3 {*}$pair $pair_im3]
+}
+
+# The tune stage: the model's deepest pair per corner starts the search over both codes on the
+# healthy schematic at the five corners, whose deepest pair by the table's rule is recorded with
+# the model's start and whether the search moved it. The sources must not change meanwhile.
+proc lucidgmc::model::tune {root charts} {
+    set before [lucidgmc::trims::digest $root]
+    set folder [file join $root build tune]
+    file mkdir $folder
+
+    set starts [dict create]
+    foreach corner $lucidgmc::trims::corners {
+        set result [corner $root $corner $charts]
+        lassign [dict get $result best_pair] pair im3
+        dict set starts $corner [concat $pair [format %.4f $im3]]
+        puts "tune: $corner model's deepest pair [join $pair {, }], [format %.2f $im3] dBc"
+    }
+    set start_path [file join $folder start.csv]
+    set channel [open $start_path w]
+    puts -nonewline $channel [lucidgmc::trims::format_table $starts design/lin_ota.sizes.tcl $before \
+        "lucid-gmc tune (the model's start)"]
+    close $channel
+
+    set here [pwd]
+    cd $root
+    try {
+        catch {exec env LIN_OTA_FORM=both LIN_OTA_TRIMS=$start_path signoff sim signoff/lin_ota.toml ota \
+            --schematic --samples 0 > [file join $folder sim.out] 2>@1}
+    } finally {
+        cd $here
+    }
+    set channel [open [file join $folder sim.out]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^Not a sign-off\.} $text]} {
+        error "tune: signoff sim did not finish; see [file join $folder sim.out]"
+    }
+    if {[lucidgmc::trims::digest $root] ne $before} {
+        error "tune: the sources changed while the codes were searched; run the tune stage again"
+    }
+    set ranges [lin_ota_ranges $root]
+    set picked [lucidgmc::trims::picked [file join $root build signoff lin_ota.sim.ota spec ota] {*}$ranges]
+    return [tune_rows $starts $picked]
+}
+
+# The table's rows: the picked pair and its IM3, the model's start and whether the search moved it
+proc lucidgmc::model::tune_rows {starts picked} {
+    set rows [dict create]
+    foreach corner $lucidgmc::trims::corners {
+        lassign [dict get $picked $corner] bal rc im3
+        lassign [dict get $starts $corner] model_bal model_rc
+        set moved [expr {$bal != $model_bal || $rc != $model_rc ? "yes" : "no"}]
+        dict set rows $corner [list $bal $rc $im3 $model_bal $model_rc $moved]
+    }
+    return $rows
+}
+
+proc lucidgmc::model::lin_ota_ranges {root} {
+    set trims [lindex [lucidgmc::read_settings model [file join $root design lin_ota.sizes.tcl] trims] 0]
+    return [list [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]]
+}
+
+proc lucidgmc::model::write_table {root rows} {
+    set text [lucidgmc::trims::format_table $rows design/lin_ota.sizes.tcl [lucidgmc::trims::digest $root] \
+        "lucid-gmc tune" {model_bal model_rc moved}]
+    set path [file join $root design lin_ota.trims.csv]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# The report: per corner the model beside the table, at the recorded balance code and over both
+proc lucidgmc::model::report {root charts} {
+    set ranges [lin_ota_ranges $root]
+    set table [dict get [lucidgmc::trims::read [file join $root design lin_ota.trims.csv] {*}$ranges] rows]
+    set channel [open [file join $root design lin_ota.trims.csv]]
+    set im3 [dict create]
+    foreach line [split [read $channel] \n] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] in $lucidgmc::trims::corners} { dict set im3 [lindex $fields 0] [lindex $fields 3] }
+    }
+    close $channel
+    set lines [list "corner  recorded  ngspice  model at it  model's best Rc there  model's deepest pair" \
+        "        bal, rc   (dBc)    (dBc)        (code, dBc)            (bal, rc, dBc)"]
+    foreach corner $lucidgmc::trims::corners {
+        set result [corner $root $corner $charts]
+        lassign [dict get $table $corner] bal rc
+        lassign [dict get $result best_rc] rc_pair rc_im3
+        lassign [dict get $result best_pair] pair pair_im3
+        lappend lines [format "%-6s  %2d, %2d   %7.2f  %7.2f      %2d, %7.2f            %2d, %2d, %7.2f" \
+            $corner $bal $rc [dict get $im3 $corner] [dict get $result recorded_im3] \
+            [lindex $rc_pair 1] $rc_im3 {*}$pair $pair_im3]
+    }
+    return [join $lines \n]
 }

@@ -68,8 +68,9 @@ proc lucidgmc::trims::before {key other} {
     return 0
 }
 
-# The table: the generator's note, the sizes file and the digest, then corner, bal, rc and IM3
-proc lucidgmc::trims::format_table {rows sizes digest generator} {
+# The table: the generator's note, the sizes file and the digest, then corner, bal, rc and IM3, and
+# the values of any further COLUMNS after them
+proc lucidgmc::trims::format_table {rows sizes digest generator {columns {}}} {
     variable corners
     set lines [list \
         "# lin_ota trim codes per corner, written by $generator; do not edit" \
@@ -77,15 +78,42 @@ proc lucidgmc::trims::format_table {rows sizes digest generator} {
         "# a tie going to the balance code nearer the middle of its range" \
         "# sizes: $sizes" \
         "# digest: $digest" \
-        "corner,bal,rc,im3_dbc"]
+        [join [concat {corner bal rc im3_dbc} $columns] ,]]
     foreach corner $corners {
         if {![dict exists $rows $corner]} {
             error "trims: no codes for $corner"
         }
-        lassign [dict get $rows $corner] bal rc im3
-        lappend lines "$corner,$bal,$rc,$im3"
+        set values [dict get $rows $corner]
+        if {[llength $values] != 3 + [llength $columns]} {
+            error "trims: the row of $corner has [llength $values] values, not [expr {3 + [llength $columns]}]"
+        }
+        lappend lines [join [concat $corner $values] ,]
     }
     return "[join $lines \n]\n"
+}
+
+# Per corner of FOLDER's runs the pair that the rule picks from every pair its run.log reports
+proc lucidgmc::trims::picked {folder bal_codes rc_codes} {
+    variable corners
+    set rows [dict create]
+    foreach corner $corners {
+        if {![file readable [file join $folder $corner run.log]]} {
+            error "trims: no run of $corner in $folder"
+        }
+        set log [lucidgmc::runs::log [file join $folder $corner]]
+        if {![regexp -line {^transients = \d+} $log]} {
+            error "trims: the run of $corner did not finish its search"
+        }
+        set pairs [pairs $log]
+        foreach pair $pairs {
+            lassign $pair bal rc
+            if {$bal >= $bal_codes || $rc >= $rc_codes} {
+                error "trims: $corner: pair $bal, $rc lies outside the ranges"
+            }
+        }
+        dict set rows $corner [pick $pairs $bal_codes $rc_codes]
+    }
+    return $rows
 }
 
 # Rows of corner to {bal rc}, and the sizes file and digest the header names. Every code must lie
@@ -152,7 +180,7 @@ proc lucidgmc::trims::check {root path bal_codes rc_codes} {
         error "$path: found on [dict get $table notes sizes], not design/lin_ota.sizes.tcl"
     }
     if {[dict get $table notes digest] ne [digest $root]} {
-        error "$path: stale, the sources changed since the codes were found (make lin-full)"
+        error "$path: stale, the sources changed since the codes were found (make tune)"
     }
     return $table
 }

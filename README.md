@@ -32,15 +32,17 @@ when missing, so run them as root there):
 and sizes, and the sign-off of `ref_ota` stand until a tracked file changes, so `make test` after
 `make` signs `ref_ota` off once. `make netlist` rewrites the committed netlists in cells/ after a
 change of design/*.sizes.tcl, and `make layout` writes build/gds/*.gds. Nothing under build/ is
-committed. `make lin-full` runs the search of `lin_ota` over both codes at the five corners outside
-CI (91 s on eight cores) and writes design/lin_ota.trims.csv, whose balance code every
-run of the bench holds while it searches the Rc code. The table names a digest of its sources, and
-the tests fail a stale one. `tclsh benches/fault_study.tcl rc` runs the three planted `lin_ota`
-faults at the five corners with the Rc search, outside CI. `./lucid-gmc model tt ss ff sf fs` prints
-the cancellation model's IM3 and best codes at each corner beside the recorded ones (design note
-"The cancellation model of lin_ota"). `make sweep` measures `lin_ota`
-beside `ref_ota` over input amplitude and tone frequency at tt, also outside CI (76 s with
-`SWEEP_WORKERS=4` on this machine), and draws doc/sweep_amplitude.png and doc/sweep_frequency.png.
+committed.
+
+Outside CI:
+
+| command | what it does |
+|---|---|
+| `make tune` | the tune stage of `lin_ota` (3.6 minutes on eight cores): the cancellation model's deepest pair at each corner starts the search over both codes, and the stage writes design/lin_ota.trims.csv, whose balance code every run of the bench holds while it searches the Rc code; the table names a digest of its sources, and the tests fail a stale one |
+| `./lucid-gmc model tt ss ff sf fs`, `./lucid-gmc report` | the cancellation model's IM3 and best codes at each corner, alone or beside the trims table (design note "The cancellation model of lin_ota") |
+| `tclsh benches/model_sensitivity.tcl` | the gm-mismatch and Rc-error study of that note, with doc/model_sensitivity.png |
+| `tclsh benches/fault_study.tcl rc`, `both` or `model` | the three planted `lin_ota` faults at the five corners, with the Rc search, the search over both codes or the model |
+| `make sweep` | `lin_ota` beside `ref_ota` over input amplitude and tone frequency at tt (76 s with `SWEEP_WORKERS=4`), drawing doc/sweep_amplitude.png and doc/sweep_frequency.png |
 
 `make charts` rebuilds every gm/ID, gm2 and gm3 table in charts/ from specs/charts.tcl (three
 devices at five corners, under a minute on eight cores) and draws doc/charts/*.png. `make sizes`

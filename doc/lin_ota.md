@@ -193,7 +193,7 @@ defect in a copy of the design does not get to choose k2 again. `LIN_OTA_FORM` p
 |---|---|---|
 | `short` | CI: every corner, sample and fault | the recorded pair; where it misses a binding row, its two Rc neighbours, and when one of them is better, the range's end code on that side and at most three bisections toward the best, 1 to 7 |
 | `rc` | outside CI: faults, crossings and source impedance | every eighth Rc code and code 63, then the best code's neighbours at 4, 2 and 1 codes, about 15 |
-| `both` | `make lin-full` on the healthy design | the phasor step below (at most 8), every balance code at the best Rc code, then the `rc` search at the best balance code, about 35; at tt also every code of both lines through the best pair |
+| `both` | the tune stage (`make tune`) on the healthy design | the phasor step below (at most 8), every balance code at the best Rc code, then the `rc` search at the best balance code, about 35; at tt also every code of both lines through the best pair |
 | `fixed` | studies | the recorded pair alone |
 
 A search can only lower IM3, so a recorded pair that meets the binding rows (IM3 at most −58 dBc,
@@ -212,17 +212,23 @@ best pair's neighbours.
 
 ### The trims table
 
-`make lin-full` runs the `both` form at the five corners on the healthy schematic at typical
-passives and writes design/lin_ota.trims.csv through `benches/lin_ota_trims.tcl`. Per corner the
-table takes the pair with the deepest IM3 of every pair the run measured, and a tie goes to the
-balance code nearer the middle of its range, then to the Rc code nearer the middle of its own.
-The table names the sizes file and a SHA-256 digest of what the codes were found on: both sizes
-files, the five netlists that the lin_ota transient reads, and `benches/lin_ota.sp` with the
-scripts that set the codes and run the transient. The writer takes the digest before the runs
-and refuses to write if the sources changed meanwhile. No target that CI or a fault's build runs
-writes the table, and `trims-committed` in `tests/lin_ota.test` fails a table that is missing a
-corner, garbled or stale. The runner itself reads the table without the digest, because a fault's
-copy changes the sources by design.
+`make tune` (`lucid-gmc tune`) writes design/lin_ota.trims.csv. The cancellation model's deepest
+pair at each corner ("The cancellation model of lin_ota") starts the `both` form at the five
+corners on the healthy schematic at typical passives. Per corner the table then takes the pair
+with the deepest IM3 of every pair the run measured, and a tie goes to the balance code nearer the
+middle of its range, then to the Rc code nearer the middle of its own. The table also records the
+model's start and whether the search moved it. It names the sizes file and a SHA-256 digest of
+what the codes were found on: both sizes files, the five netlists that the lin_ota transient
+reads, and `benches/lin_ota.sp` with the scripts that set the codes and run the transient. The
+stage takes the digest before the runs and refuses to write if the sources changed meanwhile. No
+target that CI or a fault's build runs writes the table, and `trims-committed` in
+`tests/lin_ota.test` fails a table that is missing a corner, garbled or stale. The runner itself
+reads the table without the digest, because a fault's copy changes the sources by design.
+
+The tune stage moved every corner's start: the model puts the null two or three balance codes
+under the schematic's, and the search reached (10, 47), (10, 45), (9, 43), (10, 44) and (9, 43),
+the pairs that the search from the previous table had found, in 82 transients at tt and 33 to 36
+at the other corners (3.6 minutes in all on eight cores, `make tune`).
 
 ### The transient's step
 
@@ -270,7 +276,7 @@ rounded up ("Sizing", Sizes at tt). Which of the two changes lowered the VCM cur
 measured. The supply current at tt is 1.043 mA against the plan's budget of 1.25 mA, and 1.30 mA
 with the 25 % rise of the low-resistor crossing, under the 1.6 mA row.
 
-The table's pairs come from `make lin-full` (the `both` form, The trims table). On the network
+The table's pairs come from the `both` form (The trims table). On the network
 chosen before the fold rule the table held balance code 7 at every corner. The first run on the
 present network, started from those codes with the earlier full form of eight transients, found
 (9, 42) at tt but stopped at −71 to −72.6 dBc at ss, ff, sf and fs, far from the null, which is
@@ -582,7 +588,7 @@ figure of each run (both decks, every analysis):
 | short, a mismatch sample | 1 | 2.4 to 5.2 | the same run |
 | short, a fault's run | 7 | 8.8 to 9.3 | the same run |
 | rc, a fault at each corner | 12 to 15 | 13.9 to 17.9 | `tclsh benches/fault_study.tcl rc` |
-| both, at ss, ff, sf and fs | 31 or 32 | 37.8 to 39.0 | `make lin-full` |
+| both, at ss, ff, sf and fs | 31 or 32 | 37.8 to 39.0 | the `both` form from the previous table |
 | both at tt with both lines | 79 | 89.9 | the same |
 | both, a fault at ss, ff, sf and fs | 33 to 37 | 41.5 to 49.3 | `tclsh benches/fault_study.tcl both` |
 

@@ -6,7 +6,10 @@ differential half circuit by nodal analysis at the tone and product frequencies 
 third-order output by the Volterra kernels of the two paths (`lib/lucidgmc/model.tcl`), on a
 network built from the committed sizes, the kit and one ngspice operating point at the corner
 (`lib/lucidgmc/model_network.tcl`). `lucid-gmc model CORNER...` prints, per corner, the model's IM3
-at the recorded pair, its best Rc code at the recorded balance code and its deepest pair.
+at the recorded pair, its best Rc code at the recorded balance code and its deepest pair, and
+`lucid-gmc report` prints the same beside the trims table. The tune stage (`make tune`) starts the
+search over both codes from the model's deepest pair ("lin_ota: the linearized OTA", The trims
+table). The predicted IM3 is compared with ngspice and never used as a pass mark.
 
 ## The half circuit
 
@@ -59,7 +62,7 @@ products, which kernels of third order leave out. That case is a listed miss
 
 ## Against the schematic at five corners
 
-From `./lucid-gmc model tt ss ff sf fs` beside the trims table of `make lin-full`, at 50 mV per
+From `./lucid-gmc model tt ss ff sf fs` beside the trims table of the tune stage, at 50 mV per
 tone:
 
 | corner | recorded pair (ngspice) | ngspice IM3 (dBc) | model IM3 there (dBc) | model's best Rc at that balance | model's deepest pair |
@@ -76,38 +79,74 @@ behind the 1/3 divider, gives (3/4)|k3|(A/6)² = −49.5 dBc at tt against ngspi
 2 dB target. Two parts of the circuit are left out and are the likely reasons: the fifth-order
 terms, which at 50 mV per tone move a null by a few percent of k2 even in the behavioral network,
 and the cell's nonlinearity beyond its input pair (the folding node and the output conductance at
-the aux output's swing). The tune and report stages, which would start ngspice's search from the
-model's pair, are not built (`lucidgmc:tune`, `lucidgmc:report`).
+the aux output's swing). So the tune stage's search moved every corner's start, and it took 33 to
+36 transients at ss to fs to reach the table's pairs.
+
+## Faults predicted
+
+Each planted fault in a patched copy of the tree, with the model built from the copy's own sizes and
+netlists (`tclsh benches/fault_study.tcl model`), at the recorded balance code with the Rc code
+searched, beside the full form's Rc search in ngspice ("lin_ota: the linearized OTA", Planted
+faults), and over both codes beside the same search in ngspice:
+
+| fault | corner | model at the recorded code: best Rc, IM3 (dBc) | ngspice: best Rc, IM3 (dBc) | model over both codes | ngspice over both codes |
+|---|---|---|---|---|---|
+| `aux_half_width` | tt | 34, −46.7 | 31, −47.2 | 15, 34, −47.5 | 15, 31, −48.0 |
+| | ss | 34, −46.6 | 35, −47.2 | 15, 34, −47.4 | 15, 35, −48.0 |
+| | ff | 34, −46.7 | 31, −47.1 | 15, 34, −47.7 | 15, 31, −48.1 |
+| | sf | 34, −46.9 | 31, −47.1 | 15, 34, −47.7 | 15, 31, −47.9 |
+| | fs | 34, −46.4 | 31, −47.1 | 15, 34, −47.4 | 15, 35, −48.1 |
+| `k2_ratio_high` | tt | 35, −55.1 | 36, −54.5 | 15, 35, −60.3 | 15, 31, −58.5 |
+| | ss | 35, −55.1 | 36, −54.6 | 15, 35, −60.2 | 15, 37, −58.5 |
+| | ff | 35, −54.3 | 35, −53.7 | 15, 35, −60.2 | 15, 36, −58.2 |
+| | sf | 35, −55.0 | 36, −54.0 | 15, 35, −59.8 | 15, 36, −57.8 |
+| | fs | 35, −54.4 | 36, −54.1 | 15, 35, −60.5 | 15, 36, −58.9 |
+| `k2_ratio_low` | tt | 63, −49.4 | 63, −51.6 | 0, 63, −56.1 | 0, 63, −59.7 |
+| | ss | 63, −49.7 | 63, −52.2 | 0, 63, −56.5 | 0, 63, −60.9 |
+| | ff | 63, −49.7 | 63, −51.7 | 0, 63, −55.9 | 0, 63, −58.8 |
+| | sf | 63, −49.9 | 63, −52.0 | 0, 63, −56.8 | 0, 63, −60.6 |
+| | fs | 63, −49.6 | 63, −52.1 | 0, 63, −55.7 | 0, 63, −59.3 |
+
+At the recorded code the model predicts every fault caught at every corner, as ngspice finds. It
+is within 0.7 dB of ngspice for the half-width pair and within 1.0 dB for the resistor high, and
+2.0 to 2.5 dB above ngspice for the resistor low, a little over our own 2 dB target, because the
+fifth-order terms weigh more where the null is far off. Over both codes the model finds the same
+ends of the balance range as ngspice, and it too shows that searching the balance code would
+re-cancel part of either k2 fault. No fault is predicted to survive, so none is listed.
 
 ## Sensitivity at tt
 
 A main/aux transconductance mismatch and an Rc error at the recorded pair (10, 47), as Section 2.5
-studies them. ngspice runs a copy of the netlists outside the product, with the aux cell's tail
-width set by an operating point to give the aux pair 0.90 to 1.10 of the main pair's gm, and the Rc
-ladder's segment lengths scaled. The model scales the aux G and the Rc values.
+studies them, from `tclsh benches/model_sensitivity.tcl` (outside CI). ngspice runs copies of the
+netlists under build/sensitivity, never the product, with the aux cell's tail width scaled to give
+the aux pair about 0.90 to 1.10 of the main pair's gm (read from each run's operating point), and
+with the Rc ladder's segment lengths scaled. The model scales the aux G by the same gm ratio and
+rebuilds the Rc ladder at the scaled segment length.
 
-| aux / main gm | ngspice IM3 (dBc) | ngspice best Rc at balance 10 | model IM3 (dBc) |
+| aux / main gm | ngspice IM3 (dBc) | model IM3 (dBc) |
+|---|---|---|
+| 0.900 | −59.6 | −58.4 |
+| 0.950 | −65.7 | −67.4 |
+| 1.000 | −89.8 | −68.0 |
+| 1.050 | −65.2 | −58.3 |
+| 1.100 | −59.2 | −53.7 |
+
+| segment length | Rc at code 47 (Ω) | ngspice IM3 (dBc) | model IM3 (dBc) |
 |---|---|---|---|
-| 0.90 | −59.6 | 31 (−60.1 dBc) | −58.4 |
-| 0.95 | −65.8 | 38 (−66.7 dBc) | −67.5 |
-| 1.00 | −89.8 | 47 | −68.0 |
-| 1.05 | −65.2 | 63 (−73.4 dBc) | −58.3 |
-| 1.10 | −59.2 | 63 (−62.9 dBc) | −53.7 |
-
-A 5 % mismatch costs 24 dB in ngspice, and the Rc code gives little of it back, because it moves
-phase and the mismatch is in magnitude. The balance code takes it up, at codes 14 and 6 for −5 % and
-+5 % (−82.2 and −82.4 dBc), and at −10 % it reaches the range's top (15, −69.1 dBc).
-
-| segment length | Rc at code 47 (Ω) | ngspice IM3 (dBc) | model IM3, Rc scaled as the length (dBc) |
-|---|---|---|---|
-| 0.8 | 2461 | −88.6 | −69.4 |
-| 0.9 | 2560 | −89.6 | −68.6 |
+| 0.8 | 2460 | −88.6 | −68.4 |
+| 0.9 | 2560 | −89.6 | −68.2 |
 | 1.0 | 2659 | −89.8 | −68.0 |
-| 1.1 | 2758 | −89.3 | −67.5 |
-| 1.2 | 2857 | −87.6 | −67.2 |
+| 1.1 | 2758 | −89.3 | −67.8 |
+| 1.2 | 2856 | −87.6 | −67.6 |
 
-A ±20 % change of segment length moves Rc at code 47 by only ±7.4 %, because the segments' heads
-and the switches do not scale, and costs at most 2.1 dB. The model's column scales every Rc value
-by the length ratio, a wider change than the ladder's, and because its null lies elsewhere its
-slope is not the schematic's. The ngspice columns come from one-off runs of copies of the netlists
-on this machine, and the model's from `lucidgmc::model` at tt with the same changes.
+![IM3 against gm mismatch and Rc error](model_sensitivity.png)
+
+A 5 % mismatch costs 24 dB in ngspice. The Rc code gives little of it back, because it moves phase
+and the mismatch is in magnitude: a search of all 64 Rc codes at balance 10 reached −66.7 dBc at
+−5 % and −73.4 dBc at +5 % (at code 63, the range's end), while the balance code takes it up, at
+codes 14 and 6 (−82.2 and −82.4 dBc), and at −10 % reaches the range's top (15, −69.1 dBc). These
+searches were one-off runs of the same copies on this machine. A ±20 % change of segment length
+moves Rc at code 47 by only ±7.4 %, because the segments' heads and the switches do not scale, and
+costs at most 2.1 dB. The model, whose null lies two or three balance codes away, follows the
+mismatch curve within 1.7 dB on the low side and 5.5 to 6.9 dB off it on the high side,
+and its Rc curve is flat, because away from its own null the residue it sees is one of magnitude.
