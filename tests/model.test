@@ -54,7 +54,11 @@ proc cubic_deck {net amp} {
     dict with net {}
     set lines [list "* model test: lin_ota network with cubic behavioral OTAs"]
     lappend lines "Vt1 sig t1 dc 0 sin(0 $amp 10Meg)" "Vt2 t1 0 dc 0 sin(0 $amp 11Meg)"
-    lappend lines "Ep inp 0 sig 0 0.5" "En inn 0 sig 0 -0.5"
+    if {[dict exists $net rsource]} {
+        lappend lines "Ep inps 0 sig 0 0.5" "En inns 0 sig 0 -0.5" "Rsrcp inps inp $rsource" "Rsrcn inns inn $rsource"
+    } else {
+        lappend lines "Ep inp 0 sig 0 0.5" "En inn 0 sig 0 -0.5"
+    }
     foreach side {p n} other {n p} {
         lappend lines "R1a$side in$side t$side [expr {$r1 / 2.0}]" "R1b$side t$side m$side [expr {$r1 / 2.0}]"
         lappend lines "Rc$side t$side c$side $rc" "C$side c$side 0 $c" "R2$side m$side x$other $r2"
@@ -80,20 +84,20 @@ proc cubic_im3 {folder} {
 
 # At 10 mV per tone the fifth order of one cubic acting on the other lies some 50 dB under the
 # third, so the kernels alone must agree. At the bench's 50 mV it does not (model-cubic-large).
-test model-cubic-ngspice {the third-order output agrees with ngspice within 0.5 dB at three settings} -body {
+test model-cubic-ngspice {the third-order output agrees with ngspice within 0.5 dB at three settings and with a source resistance} -body {
     set jobs {}
-    set settings {null {} rc {rc 1500} both {top 4000 rc 4000}}
+    set settings {null {} rc {rc 1500} both {top 4000 rc 4000} source {rsource 125}}
     foreach {name changes} $settings {
         lappend jobs [dict create name $name deck [cubic_deck [dict merge $base $changes] 0.01] collect cubic_im3]
     }
-    set found [lucidgmc::runs::batches test $jobs [file join build runs tests model] 3]
+    set found [lucidgmc::runs::batches test $jobs [file join build runs tests model] 4]
     set result {}
     foreach {name changes} $settings simulated $found {
         set predicted [dict get [lucidgmc::model::two_tone [dict merge $base $changes] 10e6 11e6 0.01] im3_dbc]
         lappend result [near $predicted $simulated 0.5]
     }
     set result
-} -result {ok ok ok}
+} -result {ok ok ok ok}
 
 check model-cubic-large {at the bench's 50 mV per tone the third-order output agrees with ngspice within 0.5 dB at three settings} {
     set jobs {}
@@ -207,6 +211,10 @@ test model-ladders-sizes {k2 at the first and last balance codes and Rc at the m
         [near [expr {[lindex [dict get $ladders rc_values] [dict get $trims rc_middle]] / [dict get $trims rc_nominal_ohm]}] 1.0 0.02]
 } -result {ok ok ok}
 
+test model-reference-hand {the reference's IM3 is 3/4 k3 of a sixth of the tone squared} -body {
+    near [lucidgmc::model::reference_im3 -64 0.05] [expr {20.0 * log10(0.75 * 64 * (0.05 / 6.0) ** 2)}] 1e-12
+} -result ok
+
 test model-no-operating-point {a corner that the kit's library does not hold gives no operating point and fails} -body {
     lucidgmc::model::operating_point $root sky130A nocorner 10 47
 } -returnCodes error -match glob -result {*}
@@ -228,9 +236,10 @@ test model-missing {a network without one of its values fails} -body {
     lucidgmc::model::two_tone [dict remove $base cx] 10e6 11e6 0.05
 } -returnCodes error -result {model: the network has no cx}
 
-test model-garbled {a value that is no number, or a resistor that is not positive, fails} -body {
+test model-garbled {a value that is no number, a resistor that is not positive or a negative source resistance fails} -body {
     list [catch {lucidgmc::model::two_tone [dict replace $base rc 2k7] 10e6 11e6 0.05} one] $one \
-        [catch {lucidgmc::model::two_tone [dict replace $base r2 0] 10e6 11e6 0.05} two] $two
-} -result {1 {model: rc is not a number: '2k7'} 1 {model: r2 must be positive}}
+        [catch {lucidgmc::model::two_tone [dict replace $base r2 0] 10e6 11e6 0.05} two] $two \
+        [catch {lucidgmc::model::two_tone [dict replace $base rsource -1] 10e6 11e6 0.05}]
+} -result {1 {model: rc is not a number: '2k7'} 1 {model: r2 must be positive} 1}
 
 cleanupTests

@@ -65,7 +65,7 @@ proc lucidgmc::ladders::kit_figures {trims kit vdd vcm} {
         list [lucidgmc::size::read_printed 2 switch $folder] [lucidgmc::size::read_printed 1 farad $folder]
     }}}
     set job [dict create name ladders deck "[join $lines \n]\n" collect $collect]
-    lassign [lindex [lucidgmc::runs::batches size [list $job] [file join build runs size] 1] 0] switches farads
+    lassign [lindex [lucidgmc::runs::batches size [list $job] $lucidgmc::size::run_folder 1] 0] switches farads
 
     set figures [dict create farad_per_um2 [lindex $farads 0] \
         rc_switch_ohm [expr {abs([lindex $switches 0])}] balance_switch_ohm [expr {abs([lindex $switches 1])}]]

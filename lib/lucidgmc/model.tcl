@@ -97,6 +97,12 @@ proc lucidgmc::model::check {net} {
             error "model: $key must be positive"
         }
     }
+    if {[dict exists $net rsource]} {
+        set rsource [dict get $net rsource]
+        if {![string is double -strict $rsource] || $rsource < 0} {
+            error "model: rsource must be a number of ohms of at least 0, not '$rsource'"
+        }
+    }
 }
 
 # Node voltages of the half circuit at F (Hz) for an input of VIN (complex) and currents INJECT
@@ -105,28 +111,40 @@ proc lucidgmc::model::check {net} {
 # output, the aux divider (top, bottom) from the input to the aux gate a and on to ground, R and
 # the aux cell's sense resistor Rs from the aux output x to ground, the gate capacitances cm and
 # ca, the aux output's cx, and the load rl with cl at the main output. The OTAs put gm v into x
-# and into the output.
+# and into the output. An optional rsource lies between the source and each input pin.
 proc lucidgmc::model::node_voltages {net f vin {inject {}}} {
     variable nodes
+    set rsource [expr {[dict exists $net rsource] ? [dict get $net rsource] : 0.0}]
     dict with net {}
     set w [expr {2.0 * acos(-1.0) * $f}]
-    set n [llength $nodes]
-    foreach node $nodes { set at($node) [lsearch $nodes $node] }
+
+    # a source resistance puts the pins p between the source and the network
+    set pin in
+    set all $nodes
+    if {$rsource > 0} {
+        set pin p
+        lappend all p
+    }
+    set n [llength $all]
+    foreach node $all { set at($node) [lsearch $all $node] }
     set matrix [lrepeat $n [lrepeat $n [c 0]]]
     set rhs [lrepeat $n [c 0]]
 
     # each branch's admittance y from node a to ground, to the input, or to node b, whose
     # mirror on the other side it reaches where sign is -1
     set branches [list \
-        t in [c [expr {2.0 / $r1}]] 1 \
+        t $pin [c [expr {2.0 / $r1}]] 1 \
         t m [c [expr {2.0 / $r1}]] 1 \
         t ground [div [c 1] [add [c $rc] [div [c 1] [c 0 [expr {$w * $c}]]]]] 1 \
         m x [c [expr {1.0 / $r2}]] -1 \
         m ground [c 0 [expr {$w * $cm}]] 1 \
-        a in [c [expr {1.0 / $top}]] 1 \
+        a $pin [c [expr {1.0 / $top}]] 1 \
         a ground [c [expr {1.0 / $bottom}] [expr {$w * $ca}]] 1 \
         x ground [c [expr {1.0 / $r + 1.0 / $rs}] [expr {$w * $cx}]] 1 \
         out ground [c [expr {1.0 / $rl}] [expr {$w * $cl}]] 1]
+    if {$rsource > 0} {
+        lappend branches p in [c [expr {1.0 / $rsource}]] 1
+    }
     foreach {a b y sign} $branches {
         set i $at($a)
         lset matrix $i $i [add [lindex $matrix $i $i] $y]
@@ -153,7 +171,7 @@ proc lucidgmc::model::node_voltages {net f vin {inject {}}} {
     }
     set x [solve_linear $matrix $rhs]
     set result [dict create]
-    foreach node $nodes {
+    foreach node $all {
         dict set result $node [lindex $x $at($node)]
     }
     return $result

@@ -92,10 +92,16 @@ proc lucidgmc::model::design {root corner charts} {
             error "model: $group is not of the network's unit"
         }
     }
-    set unit_ohm [dict get [lucidgmc::size::unit_resistances [list $unit] $kit] $unit]
+    set kept $lucidgmc::size::run_folder
+    set lucidgmc::size::run_folder [file join $root build runs model]
+    try {
+        set unit_ohm [dict get [lucidgmc::size::unit_resistances [list $unit] $kit] $unit]
+        set ladders [built_ladders $root $spec $sizes $kit]
+    } finally {
+        set lucidgmc::size::run_folder $kept
+    }
     set top [expr {[dict get $lin k2_top n] * $unit_ohm}]
     set bottom [expr {[dict get $lin k2_bottom n] * $unit_ohm}]
-    set ladders [built_ladders $root $spec $sizes $kit]
 
     lassign [dict get [lucidgmc::trims::read [file join $root design lin_ota.trims.csv] \
         [dict get $ladders bal_codes] [llength [dict get $ladders rc_values]]] rows $corner] bal rc
@@ -263,15 +269,21 @@ proc lucidgmc::model::corner {root corner charts {amp 0.05}} {
         if {[lindex $pair 0] == $bal} { dict set line $pair $value }
     }
     return [dict create corner $corner recorded [list $bal $rc] recorded_im3 [dict get $found [list $bal $rc]] \
-        best_rc [deepest $line] best_pair [deepest $found] design $design]
+        best_rc [deepest $line] best_pair [deepest $found] design $design \
+        reference_im3 [reference_im3 [dict get $design base k3_m] $amp]]
+}
+
+# ref_ota's IM3: one cell behind its 1/3 divider, so each gate sees a sixth of the tone per side
+proc lucidgmc::model::reference_im3 {k3 amp} {
+    return [expr {20.0 * log10(0.75 * abs($k3) * ($amp / 6.0) ** 2)}]
 }
 
 proc lucidgmc::model::corner_text {result} {
     lassign [dict get $result best_rc] rc_pair rc_im3
     lassign [dict get $result best_pair] pair pair_im3
-    return [format "%-4s recorded %2d, %2d: %7.2f dBc; best Rc at balance %2d: %2d, %7.2f dBc; deepest pair %2d, %2d: %7.2f dBc" \
+    return [format "%-4s recorded %2d, %2d: %7.2f dBc; best Rc at balance %2d: %2d, %7.2f dBc; deepest pair %2d, %2d: %7.2f dBc; ref_ota %7.2f dBc" \
         [dict get $result corner] {*}[dict get $result recorded] [dict get $result recorded_im3] \
-        [lindex $rc_pair 0] [lindex $rc_pair 1] $rc_im3 {*}$pair $pair_im3]
+        [lindex $rc_pair 0] [lindex $rc_pair 1] $rc_im3 {*}$pair $pair_im3 [dict get $result reference_im3]]
 }
 
 # The tune stage: the model's deepest pair per corner starts the search over both codes on the
@@ -355,16 +367,16 @@ proc lucidgmc::model::report {root charts} {
         if {[lindex $fields 0] in $lucidgmc::trims::corners} { dict set im3 [lindex $fields 0] [lindex $fields 3] }
     }
     close $channel
-    set lines [list "corner  recorded  ngspice  model at it  model's best Rc there  model's deepest pair" \
-        "        bal, rc   (dBc)    (dBc)        (code, dBc)            (bal, rc, dBc)"]
+    set lines [list "corner  recorded  ngspice  model at it  model's best Rc there  model's deepest pair  model's ref_ota" \
+        "        bal, rc   (dBc)    (dBc)        (code, dBc)            (bal, rc, dBc)        (dBc)"]
     foreach corner $lucidgmc::trims::corners {
         set result [corner $root $corner $charts]
         lassign [dict get $table $corner] bal rc
         lassign [dict get $result best_rc] rc_pair rc_im3
         lassign [dict get $result best_pair] pair pair_im3
-        lappend lines [format "%-6s  %2d, %2d   %7.2f  %7.2f      %2d, %7.2f            %2d, %2d, %7.2f" \
+        lappend lines [format "%-6s  %2d, %2d   %7.2f  %7.2f      %2d, %7.2f            %2d, %2d, %7.2f        %7.2f" \
             $corner $bal $rc [dict get $im3 $corner] [dict get $result recorded_im3] \
-            [lindex $rc_pair 1] $rc_im3 {*}$pair $pair_im3]
+            [lindex $rc_pair 1] $rc_im3 {*}$pair $pair_im3 [dict get $result reference_im3]]
     }
     return [join $lines \n]
 }

@@ -1,6 +1,9 @@
 # Sizing stage: resistor units, the bias, each role's width and current, operating points and headroom
 
-namespace eval lucidgmc::size {}
+namespace eval lucidgmc::size {
+    # where the stage's own ngspice runs go; the model moves it to a folder of its own
+    variable run_folder [file join build runs size]
+}
 
 # resistors
 
@@ -33,7 +36,7 @@ proc lucidgmc::size::measure_units {name units kit section {more {}}} {
     lappend lines ".endc" ".end"
     set job [dict create name $name deck "[join $lines \n]\n" \
         collect [list [namespace current]::read_printed [llength $units] ohm]]
-    return [lindex [lucidgmc::runs::batches size [list $job] [file join build runs size] 1] 0]
+    return [lindex [lucidgmc::runs::batches size [list $job] $lucidgmc::size::run_folder 1] 0]
 }
 
 # The COUNT values printed as PREFIX_1 ... PREFIX_COUNT, each once.

@@ -21,7 +21,9 @@ resistor stamps −1/R2. The aux output `x` carries R and the cell's own output 
 main output carries the bench's 1 kΩ and 1 pF per side with the same admittance. The gates carry
 the pair devices' Cgg. The balance ladder keeps the divider's source resistance Rsrc at every code,
 so a code enters as k2 alone, with top = Rsrc/k2 and bottom = Rsrc/(1 − k2). Rc at each code is the
-ladder's own value, segments and switches, from the ladders stage.
+ladder's own value, segments and switches, as the sizes file builds them. A source resistance
+(`rsource`) can sit between the source and each input pin, and the model with 125 Ω agrees with
+ngspice as the rest does (`model-cubic-ngspice`).
 
 Each OTA puts i = G v (1 + k3 v²) into its output for a half-circuit gate voltage v. For a pair of
 differential transfer i_d = a1 v_d (1 + c3 v_d²) and v_d = 2v, k3 = 4 c3, and with the ideal-tail
@@ -62,25 +64,25 @@ products, which kernels of third order leave out. That case is a listed miss
 
 ## Against the schematic at five corners
 
-From `./lucid-gmc model tt ss ff sf fs` beside the trims table of the tune stage, at 50 mV per
-tone:
+From `./lucid-gmc report`, the model beside the trims table of the tune stage, at 50 mV per tone,
+with ref_ota's IM3 from `signoff run signoff/lin_ota.toml`:
 
-| corner | recorded pair (ngspice) | ngspice IM3 (dBc) | model IM3 there (dBc) | model's best Rc at that balance | model's deepest pair |
-|---|---|---|---|---|---|
-| tt | 10, 47 | −89.8 | −68.0 | 61 (−74.2 dBc) | 7, 37 (−85.4 dBc) |
-| ss | 10, 45 | −88.9 | −68.5 | 60 (−74.8 dBc) | 7, 36 (−81.7 dBc) |
-| ff | 9, 43 | −83.4 | −70.8 | 56 (−75.9 dBc) | 7, 37 (−87.2 dBc) |
-| sf | 10, 44 | −84.8 | −69.4 | 59 (−75.3 dBc) | 8, 38 (−86.5 dBc) |
-| fs | 9, 43 | −84.8 | −69.9 | 58 (−75.4 dBc) | 7, 37 (−90.5 dBc) |
+| corner | recorded pair (ngspice) | ngspice IM3 (dBc) | model IM3 there (dBc) | model's best Rc at that balance | model's deepest pair | ref_ota, ngspice / model (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 10, 47 | −89.8 | −68.0 | 61 (−74.2 dBc) | 7, 37 (−85.4 dBc) | −50.1 / −49.6 |
+| ss | 10, 45 | −88.9 | −68.5 | 60 (−74.8 dBc) | 7, 36 (−81.7 dBc) | −50.5 / −49.7 |
+| ff | 9, 43 | −83.4 | −70.8 | 56 (−75.9 dBc) | 7, 37 (−87.2 dBc) | −49.8 / −49.4 |
+| sf | 10, 44 | −84.8 | −69.4 | 59 (−75.3 dBc) | 8, 38 (−86.5 dBc) | −50.0 / −49.7 |
+| fs | 9, 43 | −84.8 | −69.9 | 58 (−75.4 dBc) | 7, 37 (−90.5 dBc) | −50.3 / −49.4 |
 
-The model puts the null two or three balance codes (1.3 to 2 % of k2) and six to ten Rc codes
-under ngspice's, so it misses our own target of one balance code. Its reference OTA, one cell
-behind the 1/3 divider, gives (3/4)|k3|(A/6)² = −49.5 dBc at tt against ngspice's −50.13, within the
-2 dB target. Two parts of the circuit are left out and are the likely reasons: the fifth-order
-terms, which at 50 mV per tone move a null by a few percent of k2 even in the behavioral network,
-and the cell's nonlinearity beyond its input pair (the folding node and the output conductance at
-the aux output's swing). So the tune stage's search moved every corner's start, and it took 33 to
-36 transients at ss to fs to reach the table's pairs.
+The model puts the null two or three balance codes (1.3 to 2 % of k2) and six to ten Rc codes under
+ngspice's, so it misses our own target of one balance code. Its reference OTA, one cell behind the
+1/3 divider, gives (3/4)|k3|(A/6)², within 0.3 to 0.9 dB of ngspice at every corner and so within
+our own 2 dB target. Two parts of the circuit are left out and are the likely reasons: the
+fifth-order terms, which at 50 mV per tone move a null by a few percent of k2 even in the behavioral
+network, and the cell's nonlinearity beyond its input pair (the folding node and the output
+conductance at the aux output's swing). So the tune stage's search moved every corner's start, and
+it took 33 to 36 transients at ss to fs to reach the table's pairs.
 
 ## Faults predicted
 
