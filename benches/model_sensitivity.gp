@@ -12,9 +12,9 @@ set multiplot layout 2,1 title 'lin\_ota at tt at its recorded codes, two tones 
 set xlabel 'aux pair gm over main pair gm'
 set ylabel 'IM3 (dBc)'
 plot folder.'/gm.csv' using 2:3 every ::1 with linespoints ls 1 title 'ngspice', \
-     folder.'/gm.csv' using 2:4 every ::1 with linespoints ls 2 title 'model (third order)'
+     folder.'/gm.csv' using 2:4 every ::1 with linespoints ls 2 title 'model (steady state, polynomials to the seventh order)'
 set key top left
 set xlabel 'Rc segment length over its own'
 plot folder.'/rc.csv' using 1:3 every ::1 with linespoints ls 1 title 'ngspice', \
-     folder.'/rc.csv' using 1:4 every ::1 with linespoints ls 2 title 'model (third order)'
+     folder.'/rc.csv' using 1:4 every ::1 with linespoints ls 2 title 'model (steady state, polynomials to the seventh order)'
 unset multiplot

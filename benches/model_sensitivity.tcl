@@ -7,7 +7,7 @@
 #   tclsh benches/model_sensitivity.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {sizes netlist runs charts limits spread size size_design size_spread size_noise size_report size_fold network ladders trims model model_network} {
+foreach part {sizes netlist runs charts limits spread size size_design size_spread size_noise size_report size_fold network ladders trims model model_network model_steady} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 
@@ -122,7 +122,8 @@ proc sensitivity::main {root} {
             dict set changed rc_values [lucidgmc::model::rc_values [lucidgmc::ladders::ohm_at [dict get $design rc_line] \
                 [expr {[dict get $design rc_length] * $scale}]] [dict get $design rc_finger] [dict get $design rc_bits]]
         }
-        set model [dict get [lucidgmc::model::two_tone [lucidgmc::model::at_codes $changed $bal $rc] 10e6 11e6 0.05] im3_dbc]
+        set model [dict get [lucidgmc::model::steady [lucidgmc::model::at_codes $changed $bal $rc] 1e6 10 11 0.05 \
+            [dict get $design odd_a] [dict get $design odd_m]] im3_dbc]
         if {$kind eq "gm"} {
             lappend gm_rows [format "%s,%.4f,%.2f,%.2f" $scale $ratio $im3 $model]
         } else {

@@ -545,8 +545,8 @@ Findings 18 to 20 of "Design review of the plan", raised by one reviewer against
        the tool records which corners catch each. The design is not weakened.
      - ``k2_ratio_high`` and ``k2_ratio_low`` in ``signoff/lin_ota.toml`` put ``k2_top`` at six
        and four units. At the recorded balance code with the Rc code searched, every corner
-       catches both, by 3.4 to 4.3 dB and 5.8 to 6.4 dB (``tclsh benches/fault_study.tcl rc``,
-       "lin_ota", Planted faults). CI runs each at its widest corner (``im3_ff``, ``im3_tt``).
+       catches both, by 3.4 to 4.0 dB and 5.8 to 6.8 dB (``tclsh benches/fault_study.tcl rc``,
+       "lin_ota", Planted faults). CI runs each at its widest corner (``im3_sf``, ``im3_ff``).
    * - 19
      - A trim on R cannot reach the null at ff and sf (+9 to 12 % of R) and lifts the aux CMFB
        loop above −6 dB.
@@ -618,9 +618,9 @@ Findings 21 to 24 of "Design review of the plan", raised by one reviewer against
      - For each simulated fault a row of our own repeats the binding row's figure and limit at the
        corner where the full form shows it failing by the widest margin, with ``corners`` and a
        reason, and the fault names that row. The healthy design meets it too.
-     - ``im3_improvement_ss``, ``im3_ff`` and ``im3_tt`` in ``signoff/lin_ota.toml``, each with
+     - ``im3_improvement_ss``, ``im3_sf`` and ``im3_ff`` in ``signoff/lin_ota.toml``, each with
        ``corners`` and its reason, named by the three faults' ``fails``. The healthy design meets
-       them at 38.4 dB, −83.4 dBc and −89.8 dBc. A CI pass runs 56 transients on the schematic
+       them at 38.4 dB, −84.8 dBc and −85.7 dBc. A CI pass runs 56 transients on the schematic
        ("lin_ota", CI time).
    * - 24
      - A reference moved into a deck of its own but loaded from the ``lin_ota`` deck's control
@@ -911,6 +911,44 @@ resistance of ``lin_ota``.
      - None in the design yet. Every binding row holds at every crossing. The case is listed.
      - ``signoff/lin_ota_crossings.toml`` ("lin_ota", Crossings) and
        ``lin_ota_plan:crossing_stretch``.
+
+Findings while building the cancellation model
+----------------------------------------------
+
+These were found by our own runs while building the model, the tune stage and the report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 31 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Third-order kernels alone put the null two or three balance codes under the schematic's at
+       every corner, and missed cubic behavioral OTAs in ngspice by 2.8 to 9.6 dB at 50 mV per
+       tone, because the fifth order of one cubic acting on the other reaches the products.
+     - serious
+     - The network is feedforward from the input to the aux gate, the main gate and the output, so
+       the model solves the periodic steady state with each OTA an odd polynomial to the seventh
+       order fitted to the charts' pair current. Its best balance code is now ngspice's at every
+       corner.
+     - model-steady-ngspice (within 0.5 dB at 50 mV per tone), model-cubic-large (the kernels'
+       listed miss), model-pair-fit, and "The cancellation model of lin_ota", Against the
+       schematic.
+   * - The table's search had stopped at ff at (9, 43), −83.4 dBc. Started from the model's pair, it
+       found (10, 50) at −85.7 dBc, which moved the corners where the k2 faults fail by the widest
+       margin.
+     - moderate
+     - The tune stage starts from the model's pair. The fault rows follow the widest corners:
+       ``im3_sf`` for the resistor high and ``im3_ff`` for it low.
+     - The trims table, ``tclsh benches/fault_study.tcl rc`` and the faults check of
+       ``signoff run signoff/lin_ota.toml``.
+   * - A model run beside the sizing stage shared its ngspice folder (build/runs/size), and one
+       run read the other's log.
+     - minor
+     - The model's kit runs go to build/runs/model.
+     - ``lucidgmc::size::run_folder``, set by ``lucidgmc::model::design``.
 
 Findings while building ``ref_ota``
 -----------------------------------

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {sizes netlist runs charts im3check size size_design network ladders trims model model_network} {
+foreach part {sizes netlist runs charts im3check size size_design size_fold network ladders trims model model_network model_steady} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root tests known_misses.tcl]
@@ -113,6 +113,48 @@ check model-cubic-large {at the bench's 50 mV per tone the third-order output ag
     }
     lmap item $result { expr {$item eq "ok"} }
 } {1 1 1}
+
+# the model to every order: the same decks at the bench's 50 mV per tone, where the kernels alone
+# miss (model-cubic-large) and the steady state takes in every order of both polynomials
+test model-steady-ngspice {the steady-state model agrees with ngspice within 0.5 dB at 50 mV per tone at four settings} -body {
+    set jobs {}
+    set settings {null {} rc {rc 1500} both {top 4000 rc 4000} source {rsource 125}}
+    foreach {name changes} $settings {
+        lappend jobs [dict create name steady_$name deck [cubic_deck [dict merge $base $changes] 0.05] collect cubic_im3]
+    }
+    set found [lucidgmc::runs::batches test $jobs [file join build runs tests model] 4]
+    set result {}
+    foreach {name changes} $settings simulated $found {
+        set predicted [dict get [lucidgmc::model::steady [dict merge $base $changes] 1e6 10 11 0.05 {-60} {-60}] im3_dbc]
+        lappend result [near $predicted $simulated 0.5]
+    }
+    set result
+} -result {ok ok ok ok}
+
+test model-steady-kernels {at 10 mV per tone the steady state and the kernels agree within 0.3 dB} -body {
+    set net [dict merge $base {top 4000 rc 4000}]
+    near [dict get [lucidgmc::model::steady $net 1e6 10 11 0.01 {-60} {-60}] im3_dbc] \
+        [dict get [lucidgmc::model::two_tone $net 10e6 11e6 0.01] im3_dbc] 0.3
+} -result ok
+
+test model-fft {a cosine at bin 3 gives its phasor there and nothing at its neighbours, and a length that is no power of two fails} -body {
+    set samples {}
+    for {set i 0} {$i < 64} {incr i} { lappend samples [expr {0.5 * cos(2.0 * acos(-1.0) * 3 * $i / 64 + 0.3)}] }
+    set bins [lucidgmc::model::phasors $samples]
+    set three [dict get $bins 3]
+    list [near [lucidgmc::model::magnitude $three] 0.5 1e-12] [near [expr {atan2([lindex $three 1], [lindex $three 0])}] 0.3 1e-12] \
+        [expr {[lucidgmc::model::magnitude [dict get $bins 2]] < 1e-12}] \
+        [near [lindex [lucidgmc::model::waveform [dict create 3 [lucidgmc::model::c 0.5]] 64] 0] 0.5 1e-12] \
+        [catch {lucidgmc::model::fft [lrepeat 6 {0 0}] -1}]
+} -result {ok ok 1 ok 1}
+
+# the fitted pair polynomial against the charts' own third-order formula at the same point
+test model-pair-fit {the fitted k3 lies within 5 % of the pair formula's, and k5 has the opposite sign} -body {
+    set op {vgs_main 0.6304 vds_main 1.166 vbs_main -0.2697 id_main 1.1858e-4}
+    set odd [lucidgmc::model::pair_odd charts tt $op main]
+    set k3 [lucidgmc::model::pair_k3 charts tt $op main]
+    list [expr {abs([lindex $odd 0] / $k3 - 1.0) < 0.05}] [expr {[lindex $odd 1] * $k3 < 0}]
+} -result {1 1}
 
 # the committed design's pieces
 

@@ -131,7 +131,8 @@ proc lucidgmc::model::design {root corner charts} {
         gm_m [list [expr {[dict get $op gm_main] * $fold}] $delay] \
         gm_a [list [expr {[dict get $op gm_aux] * $fold}] $delay] \
         k3_m [pair_k3 $charts $corner $op main] k3_a [pair_k3 $charts $corner $op aux]]
-    return [dict merge $ladders [dict create base $base unit_ohm $unit_ohm op $op]]
+    return [dict merge $ladders [dict create base $base unit_ohm $unit_ohm op $op \
+        odd_m [pair_odd $charts $corner $op main] odd_a [pair_odd $charts $corner $op aux]]]
 }
 
 # Both ladders as the sizes file builds them, with the kit's resistor lines and switch fingers: Rc
@@ -236,8 +237,13 @@ proc lucidgmc::model::surface {design amp {bals {}} {rcs {}}} {
     set found [dict create]
     foreach bal $bals {
         foreach rc $rcs {
-            dict set found [list $bal $rc] [dict get [two_tone [at_codes $design $bal $rc] $frequency \
-                [expr {$frequency * 1.1}] $amp] im3_dbc]
+            set net [at_codes $design $bal $rc]
+            if {[dict exists $design odd_m]} {
+                set im3 [dict get [steady $net 1e6 10 11 $amp [dict get $design odd_a] [dict get $design odd_m]] im3_dbc]
+            } else {
+                set im3 [dict get [two_tone $net $frequency [expr {$frequency * 1.1}] $amp] im3_dbc]
+            }
+            dict set found [list $bal $rc] $im3
         }
     }
     return $found

@@ -38,7 +38,7 @@ Outside CI:
 
 | command | what it does |
 |---|---|
-| `make tune` | the tune stage of `lin_ota` (3.6 minutes on eight cores): the cancellation model's deepest pair at each corner starts the search over both codes, and the stage writes design/lin_ota.trims.csv, whose balance code every run of the bench holds while it searches the Rc code; the table names a digest of its sources, and the tests fail a stale one |
+| `make tune` | the tune stage of `lin_ota` (6.1 minutes on eight cores): the cancellation model's deepest pair at each corner starts the search over both codes, and the stage writes design/lin_ota.trims.csv, whose balance code every run of the bench holds while it searches the Rc code; the table names a digest of its sources, and the tests fail a stale one |
 | `./lucid-gmc model tt ss ff sf fs`, `./lucid-gmc report` | the cancellation model's IM3 and best codes at each corner, alone or beside the trims table (design note "The cancellation model of lin_ota") |
 | `tclsh benches/model_sensitivity.tcl` | the gm-mismatch and Rc-error study of that note, with doc/model_sensitivity.png |
 | `tclsh benches/fault_study.tcl rc`, `both` or `model` | the three planted `lin_ota` faults at the five corners, with the Rc search, the search over both codes or the model |

@@ -90,8 +90,8 @@ tap to ground and an ideal balance resistor at each aux gate, at tt. At the best
 capacitor. That study was made on the first network. The tap lies halfway along R1, so the
 span of phase that the ladder gives the tap grows with R1: 6.5° on the network with R1 of two
 units, and 3.4° on the present one, with R1 of one unit (−0.68° at code 0 to −4.10° at code 63,
-from `bench-codes-ac`). The best Rc codes now run from 43 to 47 (x from 0.71 to 0.60), leaving 16
-to 20 codes, about 1.2° of phase, above them.
+from `bench-codes-ac`). The best Rc codes now run from 43 to 50 (x from 0.71 to 0.51), leaving 13
+to 20 codes, 0.9° to 1.5° of phase, above them.
 
 ### Balance ladder
 
@@ -118,7 +118,7 @@ A range of −4.1 % to +3.8 % gave steps of 0.55 %, but its 94 kΩ pieces moved 
 by 0.103° over the codes, over the 0.1° that `bench-codes-ac-limits` holds. The range of −5.1 % to
 +4.7 % has 75 kΩ pieces and moves it by 0.082°. On the network chosen before the fold rule every
 corner's best code was 7, k2 = 0.4420 (−0.5 % of the units' 0.4444). On the present network the
-best codes are 9 (ff, fs) and 10 (tt, ss, sf), k2 = 0.4478 and 0.4507 (+0.8 and +1.4 %), so the
+best codes are 9 (fs) and 10 (tt, ss, ff, sf), k2 = 0.4478 and 0.4507 (+0.8 and +1.4 %), so the
 range now leaves 9 or 10 codes (5.9 to 6.5 % of k2) below the null and 5 or 6 codes (3.2 to 3.9 %)
 above it. The plan's planted k2 faults move k2 by 11 to 14 %, well past either end.
 
@@ -225,10 +225,11 @@ target that CI or a fault's build runs writes the table, and `trims-committed` i
 `tests/lin_ota.test` fails a table that is missing a corner, garbled or stale. The runner itself
 reads the table without the digest, because a fault's copy changes the sources by design.
 
-The tune stage moved every corner's start: the model puts the null two or three balance codes
-under the schematic's, and the search reached (10, 47), (10, 45), (9, 43), (10, 44) and (9, 43),
-the pairs that the search from the previous table had found, in 82 transients at tt and 33 to 36
-at the other corners (3.6 minutes in all on eight cores, `make tune`).
+The model's deepest pairs lie on the balance code that the search then recorded at every corner,
+and six to twelve Rc codes under it ("The cancellation model of lin_ota"), so the search moved
+every start in its Rc code. At tt, ss, sf and fs it reached the pairs that the search from
+the previous table had found. At ff, starting from the model's (10, 38), it found (10, 50) at
+−85.7 dBc, 2.3 dB deeper than the previous (9, 43), which the previous start had not reached.
 
 ### The transient's step
 
@@ -261,12 +262,12 @@ trims.
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 10, 47 | −89.8 | −50.1 | 39.6 | −89.8 | 1.043 | 32.7 | 70.3 | −10.5 | −0.2 |
 | ss | 10, 45 | −88.9 | −50.5 | 38.4 | −86.1 | 1.058 | 32.6 | 70.0 | −10.6 | −0.5 |
-| ff | 9, 43 | −83.4 | −49.8 | 33.6 | −83.2 | 1.029 | 32.7 | 70.7 | −10.5 | 0.1 |
+| ff | 10, 50 | −85.7 | −49.8 | 35.9 | −83.2 | 1.029 | 32.6 | 70.7 | −10.5 | 0.1 |
 | sf | 10, 44 | −84.8 | −50.0 | 34.7 | −82.4 | 1.041 | 32.6 | 70.1 | −10.6 | −2.2 |
 | fs | 9, 43 | −84.8 | −50.3 | 34.5 | −82.3 | 1.052 | 32.7 | 70.7 | −10.6 | 1.9 |
 | limit | | ≤ −58 (−65 stretch) | | ≥ 10 | | ≤ 1.6 | ≤ 40 | ≥ 50 | ≤ −6 | recorded |
 
-Only the Rc code moves much (43 to 47), and the balance code between 9 and 10. Without its trims
+Only the Rc code moves much (43 to 50), and the balance code between 9 and 10. Without its trims
 the design keeps −82.3 dBc at every corner. The first sizes needed balance codes 4 to 11 and gave
 −63.7 to −66.0 dBc at tt's codes, because their bias moved Gm·R by ±3.6 % over process and the
 present one by ±0.7 % ("Sizing", What the new core costs). The VCM current was 4.9 to 11.6 µA on
@@ -343,27 +344,28 @@ schematic at every corner (`tclsh benches/fault_study.tcl rc`), gave:
 |---|---|---|---|---|---|
 | `aux_half_width` | tt | 10, 31 | −47.2 | −2.9 | 12.9 dB |
 | | ss | 10, 35 | −47.2 | −3.3 | 13.3 dB |
-| | ff | 9, 31 | −47.1 | −2.7 | 12.7 dB |
+| | ff | 10, 31 | −47.2 | −2.6 | 12.6 dB |
 | | sf | 10, 31 | −47.1 | −2.9 | 12.9 dB |
 | | fs | 9, 31 | −47.1 | −3.1 | 13.1 dB |
 | `k2_ratio_high` | tt | 10, 36 | −54.5 | 4.3 | 3.5 dB |
 | | ss | 10, 36 | −54.6 | 4.1 | 3.4 dB |
-| | ff | 9, 35 | −53.7 | 3.9 | 4.3 dB |
+| | ff | 10, 35 | −54.3 | 4.5 | 3.7 dB |
 | | sf | 10, 36 | −54.0 | 4.0 | 4.0 dB |
 | | fs | 9, 36 | −54.1 | 3.9 | 3.9 dB |
 | `k2_ratio_low` | tt | 10, 63 | −51.6 | 1.5 | 6.4 dB |
 | | ss | 10, 63 | −52.2 | 1.7 | 5.8 dB |
-| | ff | 9, 63 | −51.7 | 2.0 | 6.3 dB |
+| | ff | 10, 63 | −51.2 | 1.4 | 6.8 dB |
 | | sf | 10, 63 | −52.0 | 1.9 | 6.0 dB |
 | | fs | 9, 63 | −52.1 | 1.8 | 5.9 dB |
 
 Every fault fails its row at every corner. Each fault's run in CI is one row of our own that
 repeats its binding row at the corner of the widest margin: `im3_improvement_ss` for the half-width
-pair, `im3_ff` for the resistor high and `im3_tt` for it low. The healthy design meets all three
-(38.4 dB, −83.4 and −89.8 dBc). In CI's `signoff run signoff/lin_ota.toml` the short form caught
-each with 7 transients: −3.29 dB at ss, −53.66 dBc at ff and −51.65 dBc at tt, within 0.02 dB of
-the full form. The low resistor's best Rc code is the range's end (63) at every corner, where the
-search runs the end code as it must.
+pair, `im3_sf` for the resistor high and `im3_ff` for it low. The healthy design meets all three
+(38.4 dB, −84.8 and −85.7 dBc). The tune stage's new code at ff moved the widest corners of both
+k2 faults, from ff to sf for the resistor high and from tt to ff for it low, and the rows moved
+with them. In CI's `signoff run signoff/lin_ota.toml` the short form caught each with 7 transients,
+within 0.05 dB of the full form. The low resistor's best Rc code is the range's end (63) at every
+corner, where the search runs the end code as it must.
 
 The margins are far wider than the plan's preview on the network before the fold rule (0.2 to
 2.4 dB). With the balance code searched too (`tclsh benches/fault_study.tcl both`, a study), the
@@ -390,8 +392,8 @@ its process corner's recorded balance code with the Rc code searched:
 |---|---|---|---|---|---|---|---|---|
 | ss, R and C low | 10, 28 | −66.0 | −51.8 | 14.2 | 1.267 | 29.1 | 69.7 | −11.1 |
 | ss, R and C high | 10, 63 | −73.6 | −49.6 | 24.0 | 0.913 | 34.9 | 70.3 | −10.3 |
-| ff, R and C low | 9, 28 | −66.0 | −51.0 | 15.0 | 1.234 | 29.2 | 70.3 | −10.8 |
-| ff, R and C high | 9, 60 | −74.1 | −48.9 | 25.2 | 0.889 | 35.1 | 71.1 | −10.3 |
+| ff, R and C low | 10, 28 | −68.4 | −51.0 | 17.4 | 1.234 | 29.4 | 70.3 | −10.8 |
+| ff, R and C high | 10, 63 | −72.4 | −48.9 | 23.5 | 0.889 | 34.8 | 71.1 | −10.3 |
 | sf, R and C low | 10, 28 | −65.7 | −51.2 | 14.5 | 1.248 | 29.1 | 69.8 | −11.0 |
 | sf, R and C high | 10, 61 | −74.1 | −49.1 | 25.0 | 0.899 | 34.9 | 70.4 | −10.3 |
 | fs, R and C low | 9, 28 | −65.8 | −51.5 | 14.3 | 1.257 | 29.2 | 70.4 | −11.0 |
@@ -401,12 +403,14 @@ its process corner's recorded balance code with the Rc code searched:
 
 Every binding row and our own rows hold at every crossing, the closest being IM3 at −40 °C
 (2.2 dB to spare) and the improvement there (3.8 dB). The stretch row of −65 dBc misses at
-−40 °C by 4.8 dB, and the low-resistor corners meet it by 0.7 to 1.0 dB. Two of the best Rc codes
-are the range's end (63).
+−40 °C by 4.8 dB, and the low-resistor corners of ss, sf and fs meet it by 0.7 to 1.0 dB. Three of
+the best Rc codes are the range's end (63). The ff rows are from a second run after the tune stage
+moved ff's recorded code to (10, 50), and the others are the same in both runs.
 
 The crossings move the null in k2, not in phase. With the balance code held, the Rc line at the
 low-resistor corners is flat within about 1 dB from code 0 to 40, so no Rc code helps. With both
-codes searched (`LIN_OTA_FORM=both`, a study) every crossing reaches −86 to −96 dBc:
+codes searched (`LIN_OTA_FORM=both`, a study, run with the previous table) every crossing reaches
+−86 to −96 dBc:
 
 | corner | balance, Rc (both codes) | IM3 (dBc) |
 |---|---|---|

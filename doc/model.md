@@ -2,9 +2,10 @@
 
 The model predicts lin_ota's two-tone IM3 at every pair of trim codes from the network alone, so
 that the tool can say where the null lies before ngspice searches for it. It solves the
-differential half circuit by nodal analysis at the tone and product frequencies and takes the
-third-order output by the Volterra kernels of the two paths (`lib/lucidgmc/model.tcl`), on a
-network built from the committed sizes, the kit and one ngspice operating point at the corner
+differential half circuit by nodal analysis, gives the third-order output by the Volterra kernels
+of the two paths (`lib/lucidgmc/model.tcl`) and the output to every order by the periodic steady
+state (`lib/lucidgmc/model_steady.tcl`), which the commands use, on a network built from the
+committed sizes, the kit and one ngspice operating point at the corner
 (`lib/lucidgmc/model_network.tcl`). `lucid-gmc model CORNER...` prints, per corner, the model's IM3
 at the recorded pair, its best Rc code at the recorded balance code and its deepest pair, and
 `lucid-gmc report` prints the same beside the trims table. The tune stage (`make tune`) starts the
@@ -19,9 +20,10 @@ from the input to the aux gate `a` and on to ground. In the half circuit the opp
 negative of the own one, so R2 stamps +1/R2 into the off-diagonal terms where an ordinary
 resistor stamps −1/R2. The aux output `x` carries R and the cell's own output admittance, and the
 main output carries the bench's 1 kΩ and 1 pF per side with the same admittance. The gates carry
-the pair devices' Cgg. The balance ladder keeps the divider's source resistance Rsrc at every code,
-so a code enters as k2 alone, with top = Rsrc/k2 and bottom = Rsrc/(1 − k2). Rc at each code is the
-ladder's own value, segments and switches, as the sizes file builds them. A source resistance
+the pair devices' Cgg. Each balance branch runs from the aux gate to the input where its bit is
+set and to ground (VCM) where it is clear, beside the divider's own units, so a code moves k2 and
+leaves the aux gate's source resistance alone. Rc at each code is the ladder's own value, segments
+and switches, as the sizes file builds them. A source resistance
 (`rsource`) can sit between the source and each input pin, and the model with 125 Ω agrees with
 ngspice as the rest does (`model-cubic-ngspice`).
 
@@ -53,6 +55,25 @@ network's null lies at 0.4446 ("Sizing", The first lin_ota network), so only the
 is used. Its Rc condition of Section 2.3 assumes one pole in each path. Here the aux path also
 lags by the cell's own phase, and the model takes that in as G's delay.
 
+## To every order
+
+The kernels stop at the third order, and at the bench's 50 mV per tone the fifth order of one
+cubic acting on the other moves the null by a few percent of k2. The network needs no
+approximation to take that in, because it is feedforward: the aux gate sees the input (and, with
+a source resistance, the aux current through the pins), the main gate sees the input and the aux
+current, and the output sees the main current. `lib/lucidgmc/model_steady.tcl` therefore takes each
+OTA as a memoryless odd polynomial i = G (v + k3 v³ + k5 v⁵ + k7 v⁷) and solves the periodic
+steady state on the tones' 1 MHz grid with 512 samples. It forms the aux gate's waveform, the aux
+current's spectrum by FFT, the main gate's spectrum through the network with that current at x,
+the main current's spectrum by FFT, and the output through the load. With a source resistance the
+aux current is iterated to its fixed point. One pair of codes takes about 30 ms in Tcl.
+
+The polynomial of each pair is fitted by least squares to the charts' large-signal pair current
+(the fold rule's `pair_signal`, with VDS held at 0.9 V) up to 80 mV per side at the device's
+operating point. At tt the fit gives k3 = −62.0 V⁻² against the pair formula's −64.0 V⁻²
+(`model-pair-fit` holds them within 5 %), and k5 = +2480 V⁻⁴, the sign of a tanh. `lucid-gmc
+model`, `report` and `tune` use this form.
+
 ## Against ngspice with cubic OTAs
 
 With each OTA a behavioral cubic source in ngspice (`tests/model.test`, the cube written as a
@@ -60,61 +81,68 @@ product), the model agrees within 0.5 dB at 10 mV per tone at three settings, ne
 with Rc and the divider moved off it (`model-cubic-ngspice`). At the bench's 50 mV per tone it
 misses by 2.8 to 9.6 dB, because the fifth order of one cubic acting on the other reaches the
 products, which kernels of third order leave out. That case is a listed miss
-(`model-cubic-large`).
+(`model-cubic-large`). The steady state agrees with ngspice within 0.5 dB at 50 mV per tone at the
+same four settings (`model-steady-ngspice`), and with the kernels within 0.3 dB at 10 mV
+(`model-steady-kernels`).
 
 ## Against the schematic at five corners
 
-From `./lucid-gmc report`, the model beside the trims table of the tune stage, at 50 mV per tone,
-with ref_ota's IM3 from `signoff run signoff/lin_ota.toml`:
+From `./lucid-gmc model tt ss ff sf fs` (the steady state), beside the trims table of the tune
+stage, at 50 mV per tone, with ref_ota's IM3 from `signoff run signoff/lin_ota.toml`:
 
 | corner | recorded pair (ngspice) | ngspice IM3 (dBc) | model IM3 there (dBc) | model's best Rc at that balance | model's deepest pair | ref_ota, ngspice / model (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 10, 47 | −89.8 | −68.0 | 61 (−74.2 dBc) | 7, 37 (−85.4 dBc) | −50.1 / −49.6 |
-| ss | 10, 45 | −88.9 | −68.5 | 60 (−74.8 dBc) | 7, 36 (−81.7 dBc) | −50.5 / −49.7 |
-| ff | 9, 43 | −83.4 | −70.8 | 56 (−75.9 dBc) | 7, 37 (−87.2 dBc) | −49.8 / −49.4 |
-| sf | 10, 44 | −84.8 | −69.4 | 59 (−75.3 dBc) | 8, 38 (−86.5 dBc) | −50.0 / −49.7 |
-| fs | 9, 43 | −84.8 | −69.9 | 58 (−75.4 dBc) | 7, 37 (−90.5 dBc) | −50.3 / −49.4 |
+| tt | 10, 47 | −89.8 | −82.0 | 38 (−83.1 dBc) | 10, 38 (−83.1 dBc) | −50.1 / −49.6 |
+| ss | 10, 45 | −88.9 | −83.7 | 38 (−85.6 dBc) | 10, 38 (−85.6 dBc) | −50.5 / −49.7 |
+| ff | 10, 50 | −85.7 | −79.1 | 38 (−83.3 dBc) | 10, 38 (−83.3 dBc) | −49.8 / −49.4 |
+| sf | 10, 44 | −84.8 | −81.0 | 37 (−87.5 dBc) | 10, 37 (−87.5 dBc) | −50.0 / −49.7 |
+| fs | 9, 43 | −84.8 | −82.1 | 37 (−87.6 dBc) | 9, 37 (−87.6 dBc) | −50.3 / −49.4 |
 
-The model puts the null two or three balance codes (1.3 to 2 % of k2) and six to ten Rc codes under
-ngspice's, so it misses our own target of one balance code. Its reference OTA, one cell behind the
-1/3 divider, gives (3/4)|k3|(A/6)², within 0.3 to 0.9 dB of ngspice at every corner and so within
-our own 2 dB target. Two parts of the circuit are left out and are the likely reasons: the
-fifth-order terms, which at 50 mV per tone move a null by a few percent of k2 even in the behavioral
-network, and the cell's nonlinearity beyond its input pair (the folding node and the output
-conductance at the aux output's swing). So the tune stage's search moved every corner's start, and
-it took 33 to 36 transients at ss to fs to reach the table's pairs.
+The model's best balance code is ngspice's at every corner, so it meets our own target of one
+balance code. The kernels alone had put it two or three codes under, and the difference is the
+fifth-order term of the pairs. At ff the model's start led the tune stage to (10, 50), 2.3 dB
+deeper than the (9, 43) that the search from the previous table had recorded. The model's best Rc
+code lies six to twelve codes under ngspice's at every corner, so it sees less lag in the aux path
+than the schematic has, probably from the folded cascode's inner poles, which it takes as one delay
+measured at 10 MHz on a cell with its outputs shorted. Its IM3 at the recorded pair is 2.7 to 7.8 dB
+above ngspice's, as the null it sees lies at another Rc code. Its reference OTA, one cell behind
+the 1/3 divider, gives (3/4)|k3|(A/6)², within 0.3 to 0.9 dB of ngspice at every corner and so
+within our own 2 dB target. The tune stage starts ngspice's search from the model's deepest pair
+("lin_ota: the linearized OTA", The trims table).
 
 ## Faults predicted
 
 Each planted fault in a patched copy of the tree, with the model built from the copy's own sizes and
 netlists (`tclsh benches/fault_study.tcl model`), at the recorded balance code with the Rc code
 searched, beside the full form's Rc search in ngspice ("lin_ota: the linearized OTA", Planted
-faults), and over both codes beside the same search in ngspice:
+faults), and over both codes beside the same search in ngspice. The ff rows at the recorded code are
+at the tune stage's (10, 50), and the columns over both codes are from the runs with the previous
+table:
 
 | fault | corner | model at the recorded code: best Rc, IM3 (dBc) | ngspice: best Rc, IM3 (dBc) | model over both codes | ngspice over both codes |
 |---|---|---|---|---|---|
 | `aux_half_width` | tt | 34, −46.7 | 31, −47.2 | 15, 34, −47.5 | 15, 31, −48.0 |
-| | ss | 34, −46.6 | 35, −47.2 | 15, 34, −47.4 | 15, 35, −48.0 |
-| | ff | 34, −46.7 | 31, −47.1 | 15, 34, −47.7 | 15, 31, −48.1 |
-| | sf | 34, −46.9 | 31, −47.1 | 15, 34, −47.7 | 15, 31, −47.9 |
-| | fs | 34, −46.4 | 31, −47.1 | 15, 34, −47.4 | 15, 35, −48.1 |
-| `k2_ratio_high` | tt | 35, −55.1 | 36, −54.5 | 15, 35, −60.3 | 15, 31, −58.5 |
-| | ss | 35, −55.1 | 36, −54.6 | 15, 35, −60.2 | 15, 37, −58.5 |
-| | ff | 35, −54.3 | 35, −53.7 | 15, 35, −60.2 | 15, 36, −58.2 |
-| | sf | 35, −55.0 | 36, −54.0 | 15, 35, −59.8 | 15, 36, −57.8 |
-| | fs | 35, −54.4 | 36, −54.1 | 15, 35, −60.5 | 15, 36, −58.9 |
-| `k2_ratio_low` | tt | 63, −49.4 | 63, −51.6 | 0, 63, −56.1 | 0, 63, −59.7 |
-| | ss | 63, −49.7 | 63, −52.2 | 0, 63, −56.5 | 0, 63, −60.9 |
-| | ff | 63, −49.7 | 63, −51.7 | 0, 63, −55.9 | 0, 63, −58.8 |
-| | sf | 63, −49.9 | 63, −52.0 | 0, 63, −56.8 | 0, 63, −60.6 |
-| | fs | 63, −49.6 | 63, −52.1 | 0, 63, −55.7 | 0, 63, −59.3 |
+| | ss | 34, −46.9 | 35, −47.2 | 15, 34, −47.6 | 15, 35, −48.0 |
+| | ff | 34, −46.5 | 31, −47.2 | 15, 34, −47.3 | 15, 31, −48.1 |
+| | sf | 34, −46.4 | 31, −47.1 | 15, 34, −47.1 | 15, 31, −47.9 |
+| | fs | 34, −46.8 | 31, −47.1 | 15, 34, −47.7 | 15, 35, −48.1 |
+| `k2_ratio_high` | tt | 35, −54.2 | 36, −54.5 | 15, 35, −58.2 | 15, 31, −58.5 |
+| | ss | 35, −54.6 | 36, −54.6 | 15, 35, −58.5 | 15, 37, −58.5 |
+| | ff | 35, −53.8 | 35, −54.3 | 15, 35, −57.7 | 15, 36, −58.2 |
+| | sf | 35, −53.6 | 36, −54.0 | 15, 35, −57.4 | 15, 36, −57.8 |
+| | fs | 35, −54.0 | 36, −54.1 | 15, 35, −58.7 | 15, 36, −58.9 |
+| `k2_ratio_low` | tt | 63, −51.5 | 63, −51.6 | 0, 63, −59.6 | 0, 63, −59.7 |
+| | ss | 63, −52.0 | 63, −52.2 | 0, 63, −60.2 | 0, 63, −60.9 |
+| | ff | 63, −51.1 | 63, −51.2 | 0, 63, −59.2 | 0, 63, −58.8 |
+| | sf | 63, −51.7 | 63, −52.0 | 0, 63, −60.3 | 0, 63, −60.6 |
+| | fs | 63, −52.0 | 63, −52.1 | 0, 63, −59.3 | 0, 63, −59.3 |
 
-At the recorded code the model predicts every fault caught at every corner, as ngspice finds. It
-is within 0.7 dB of ngspice for the half-width pair and within 1.0 dB for the resistor high, and
-2.0 to 2.5 dB above ngspice for the resistor low, a little over our own 2 dB target, because the
-fifth-order terms weigh more where the null is far off. Over both codes the model finds the same
-ends of the balance range as ngspice, and it too shows that searching the balance code would
-re-cancel part of either k2 fault. No fault is predicted to survive, so none is listed.
+At the recorded code the model predicts every fault caught at every corner, as ngspice finds, and
+it is within 0.8 dB of ngspice for the half-width pair, 0.6 dB for the resistor high and 0.3 dB
+for the resistor low, inside our own 2 dB target. With the kernels alone the resistor low came out
+2.0 to 2.5 dB off. Over both codes the model finds the same ends of the balance range as ngspice
+and nearly the same IM3, so it too shows that searching the balance code would re-cancel most of
+either k2 fault. No fault is predicted to survive, so none is listed.
 
 ## Sensitivity at tt
 
@@ -127,19 +155,19 @@ rebuilds the Rc ladder at the scaled segment length.
 
 | aux / main gm | ngspice IM3 (dBc) | model IM3 (dBc) |
 |---|---|---|
-| 0.900 | −59.6 | −58.4 |
-| 0.950 | −65.7 | −67.4 |
-| 1.000 | −89.8 | −68.0 |
-| 1.050 | −65.2 | −58.3 |
-| 1.100 | −59.2 | −53.7 |
+| 0.900 | −59.6 | −56.5 |
+| 0.950 | −65.7 | −62.4 |
+| 1.000 | −89.8 | −82.0 |
+| 1.050 | −65.2 | −62.1 |
+| 1.100 | −59.2 | −56.0 |
 
 | segment length | Rc at code 47 (Ω) | ngspice IM3 (dBc) | model IM3 (dBc) |
 |---|---|---|---|
-| 0.8 | 2460 | −88.6 | −68.4 |
-| 0.9 | 2560 | −89.6 | −68.2 |
-| 1.0 | 2659 | −89.8 | −68.0 |
-| 1.1 | 2758 | −89.3 | −67.8 |
-| 1.2 | 2856 | −87.6 | −67.6 |
+| 0.8 | 2460 | −88.6 | −80.9 |
+| 0.9 | 2560 | −89.6 | −81.5 |
+| 1.0 | 2659 | −89.8 | −82.0 |
+| 1.1 | 2758 | −89.3 | −82.3 |
+| 1.2 | 2856 | −87.6 | −82.6 |
 
 ![IM3 against gm mismatch and Rc error](model_sensitivity.png)
 
@@ -149,6 +177,7 @@ and the mismatch is in magnitude: a search of all 64 Rc codes at balance 10 reac
 codes 14 and 6 (−82.2 and −82.4 dBc), and at −10 % reaches the range's top (15, −69.1 dBc). These
 searches were one-off runs of the same copies on this machine. A ±20 % change of segment length
 moves Rc at code 47 by only ±7.4 %, because the segments' heads and the switches do not scale, and
-costs at most 2.1 dB. The model, whose null lies two or three balance codes away, follows the
-mismatch curve within 1.7 dB on the low side and 5.5 to 6.9 dB off it on the high side,
-and its Rc curve is flat, because away from its own null the residue it sees is one of magnitude.
+costs at most 2.1 dB. The model follows the mismatch curve 3.0 to 3.3 dB above ngspice at ±5 % and
+±10 %, and at the null it reads 7.8 dB shallower. Its IM3 improves with longer segments, because
+its own best Rc code at balance 10 is 38, whose Rc is higher than code 47's, so a longer segment
+moves code 47 toward the model's null.
