@@ -119,7 +119,7 @@ proc sensitivity::main {root} {
             set gm [dict get $design base gm_a]
             dict set changed base gm_a [list [expr {[lindex $gm 0] * $ratio}] [lindex $gm 1]]
         } else {
-            dict set changed rc_values [lucidgmc::model::rc_values [lucidgmc::ladders::ohm_at [dict get $design rc_line] \
+            dict set changed rc_values [lucidgmc::ladders::rc_values [lucidgmc::ladders::ohm_at [dict get $design rc_line] \
                 [expr {[dict get $design rc_length] * $scale}]] [dict get $design rc_finger] [dict get $design rc_bits]]
         }
         set model [dict get [lucidgmc::model::steady [lucidgmc::model::at_codes $changed $bal $rc] 1e6 10 11 0.05 \

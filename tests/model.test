@@ -37,8 +37,8 @@ test model-solve {a small complex system solves, and a singular one fails} -body
         [catch {lucidgmc::model::solve_linear [list [list [$c 1] [$c 2]] [list [$c 2] [$c 4]]] [list [$c 1] [$c 1]]}]
 } -result {{1.000000 1.000000 1.500000 0.500000} 1}
 
-# the third-order kernel by hand: with the aux cubic off and no capacitance, only the main OTA
-# distorts, and its products over its tones are 3/4 k3 (alpha amp/2)^2
+# the third-order kernel against its closed form: with the aux cubic off and no capacitance, only
+# the main OTA distorts, and its products over its tones are 3/4 k3 (alpha amp/2)^2
 test model-kernel-hand {the main OTA's own product at low frequency agrees with the hand figure} -body {
     set net [dict merge $base {c 1e-18 cm 0 ca 0 cx 0 cl 0 k3_a 0}]
     set alpha [dict get [lucidgmc::network::solve {r1 827 r2 827 r 1653 rs 9768 top 4133 bottom 3306} \

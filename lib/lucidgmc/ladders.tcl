@@ -109,11 +109,25 @@ proc lucidgmc::ladders::rc_design {trims figures} {
     set length [length_for $line [expr {[dict get $rc lsb] * $nominal}]]
     set segment [ohm_at $line $length]
 
-    # Rc at each code, a set bit shorting its segments through its switch
     set finger [dict get $figures rc_switch_ohm]
     set codes [expr {1 << $bits}]
+    set values [rc_values $segment $finger $bits]
+    set middle 0
+    for {set code 1} {$code < $codes} {incr code} {
+        if {abs([lindex $values $code] - $nominal) < abs([lindex $values $middle] - $nominal)} {
+            set middle $code
+        }
+    }
+    return [dict create caps $caps farad $farad nominal $nominal length $length segment $segment \
+        values $values middle $middle switch_share [expr {$finger / (1 << ($bits - 1)) / $segment}] \
+        lsb_share [expr {([lindex $values 0] - [lindex $values 1]) / $nominal}]]
+}
+
+# Rc at every code: bit k is 2^k segments, shorted where it is set by a switch of 2^(bits-1-k)
+# fingers
+proc lucidgmc::ladders::rc_values {segment finger bits} {
     set values {}
-    for {set code 0} {$code < $codes} {incr code} {
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
         set ohm 0.0
         for {set bit 0} {$bit < $bits} {incr bit} {
             set series [expr {(1 << $bit) * $segment}]
@@ -125,15 +139,7 @@ proc lucidgmc::ladders::rc_design {trims figures} {
         }
         lappend values $ohm
     }
-    set middle 0
-    for {set code 1} {$code < $codes} {incr code} {
-        if {abs([lindex $values $code] - $nominal) < abs([lindex $values $middle] - $nominal)} {
-            set middle $code
-        }
-    }
-    return [dict create caps $caps farad $farad nominal $nominal length $length segment $segment \
-        values $values middle $middle switch_share [expr {$finger / (1 << ($bits - 1)) / $segment}] \
-        lsb_share [expr {([lindex $values 0] - [lindex $values 1]) / $nominal}]]
+    return $values
 }
 
 # Balance: binary branches from the aux gate, each switched to the input or to VCM, so that the

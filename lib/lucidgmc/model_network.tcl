@@ -147,7 +147,7 @@ proc lucidgmc::model::built_ladders {root spec sizes kit} {
 
     set bits [dict get $trims rc_bits]
     set finger [dict get $figures rc_switch_ohm]
-    set rc_values [rc_values [lucidgmc::ladders::ohm_at [dict get $figures rc] [dict get $lin rc_segment l]] \
+    set rc_values [lucidgmc::ladders::rc_values [lucidgmc::ladders::ohm_at [dict get $figures rc] [dict get $lin rc_segment l]] \
         $finger $bits]
     set cap [dict get $lin rc_cap]
     set farad [expr {[dict get $cap n] * [dict get $figures farad_per_um2] * [dict get $cap w] * [dict get $cap l]}]
@@ -169,24 +169,6 @@ proc lucidgmc::model::built_ladders {root spec sizes kit} {
         rc_length [dict get $lin rc_segment l] rc_finger $finger rc_bits $bits]
 }
 
-# Rc at every code: bit k is 2^k segments, shorted where it is set by a switch of 2^(bits-1-k)
-# fingers
-proc lucidgmc::model::rc_values {segment finger bits} {
-    set values {}
-    for {set code 0} {$code < (1 << $bits)} {incr code} {
-        set ohm 0.0
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set series [expr {(1 << $bit) * $segment}]
-            if {$code & (1 << $bit)} {
-                set switch [expr {$finger / (1 << ($bits - 1 - $bit))}]
-                set series [expr {$series * $switch / ($series + $switch)}]
-            }
-            set ohm [expr {$ohm + $series}]
-        }
-        lappend values $ohm
-    }
-    return $values
-}
 
 # The network at codes BAL and RC: each balance branch from the aux gate to the input where its bit
 # is set, else to VCM, beside the divider's own top and bottom
