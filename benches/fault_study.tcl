@@ -20,12 +20,23 @@ proc fault_study::copy_tree {root copy} {
         file copy [file join $root $path] [file join $copy $path]
     }
     file mkdir [file join $copy build]
-    close [open [file join $copy build .setup] w]
+}
+
+# the fault's patch on a fresh copy and its netlists rebuilt, as the fault's build in signoff does
+proc fault_study::plant {root copy fault} {
+    copy_tree $root $copy
+    exec patch -p1 -d $copy -i [file join $root tests faults $fault.patch] >@ stdout
+    set here [pwd]
+    cd $copy
+    try {
+        exec tclsh lucid-gmc netlist design/ref_ota.sizes.tcl design/lin_ota.sizes.tcl build/cells >@ stdout 2>@ stderr
+    } finally {
+        cd $here
+    }
 }
 
 proc fault_study::run {root copy fault form} {
-    exec patch -p1 -d $copy -i [file join $root tests faults $fault.patch] >@ stdout
-    exec make -C $copy cells >@ stdout 2>@ stderr
+    plant $root $copy $fault
     set here [pwd]
     cd $copy
     try {
@@ -60,8 +71,7 @@ proc fault_study::read_corner {folder} {
 
 # the model's lines per corner in a patched copy, which keeps its own netlists and sizes
 proc fault_study::model {root copy fault} {
-    exec patch -p1 -d $copy -i [file join $root tests faults $fault.patch] >@ stdout
-    exec make -C $copy cells >@ stdout 2>@ stderr
+    plant $root $copy $fault
     set here [pwd]
     cd $copy
     try {
@@ -81,7 +91,6 @@ proc fault_study::main {form faults} {
         set lines {}
         foreach fault $faults {
             set copy [file join $out $fault]
-            copy_tree $root $copy
             foreach line [model $root $copy $fault] {
                 lappend lines "$fault $line"
                 puts "$fault $line"
@@ -96,7 +105,6 @@ proc fault_study::main {form faults} {
     set rows [list "fault,corner,[join $figures ,]"]
     foreach fault $faults {
         set copy [file join $out $fault]
-        copy_tree $root $copy
         run $root $copy $fault $form
         foreach corner {tt ss ff sf fs} {
             set values [read_corner [file join $copy build signoff lin_ota.sim.ota spec ota $corner]]

@@ -29,15 +29,7 @@ proc lin_ota_bench::read_trims {path bal_codes rc_codes} {
 # rc_bits, bal_bits and rc_middle of the sizes file's trims, with the code counts they give
 proc lin_ota_bench::code_ranges {} {
     variable root
-    set trims [lindex [lucidgmc::read_settings bench [file join $root design lin_ota.sizes.tcl] trims] 0]
-    foreach key {rc_bits bal_bits rc_middle} {
-        if {![dict exists $trims $key] || ![string is integer -strict [dict get $trims $key]]} {
-            error "design/lin_ota.sizes.tcl: trims has no whole number $key"
-        }
-    }
-    dict set trims rc_codes [expr {1 << [dict get $trims rc_bits]}]
-    dict set trims bal_codes [expr {1 << [dict get $trims bal_bits]}]
-    return $trims
+    return [lucidgmc::trims::ranges $root]
 }
 
 # The start pair: the corner's own codes, else its process's. Only the search over both codes may

@@ -218,6 +218,13 @@ test trims-check-garbled-row {a garbled row fails} -body {
     lucidgmc::trims::check $root $path 16 64
 } -returnCodes error -match glob -result {*garbled row 'ff,nine,43,-83.3'}
 
+test trims-im3-column {the IM3 column reads per corner, and one that is no number is a garbled row} -body {
+    set path [makeFile [trims_table [string repeat 0 64] $all_rows] trims_im3.csv]
+    set bad [makeFile [trims_table [string repeat 0 64] [lreplace $all_rows 1 1 {ss 10 46 deep}]] trims_im3_bad.csv]
+    list [dict get [lucidgmc::trims::read $path 16 64] im3 fs] [catch {lucidgmc::trims::read $bad 16 64} message] \
+        [string match {*garbled row 'ss,10,46,deep'} $message]
+} -result {-84.8 1 1}
+
 test trims-check-no-digest {a table that names no digest fails} -body {
     set path [makeFile "# sizes: design/lin_ota.sizes.tcl\ncorner,bal,rc\ntt,10,47\nss,10,46\nff,9,43\nsf,10,43\nfs,9,43\n" trims_nodigest.csv]
     lucidgmc::trims::check $root $path 16 64

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {sizes netlist runs charts im3check size size_design size_fold network ladders trims model model_network model_steady} {
+foreach part {sizes netlist runs charts im3check size size_design size_fold network ladders trims model model_network model_steady tune} {
     source [file join $root lib lucidgmc $part.tcl]
 }
 source [file join $root tests known_misses.tcl]

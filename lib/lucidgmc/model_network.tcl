@@ -106,6 +106,7 @@ proc lucidgmc::model::design {root corner charts} {
     lassign [dict get [lucidgmc::trims::read [file join $root design lin_ota.trims.csv] \
         [dict get $ladders bal_codes] [llength [dict get $ladders rc_values]]] rows $corner] bal rc
     set op [operating_point $root $kit $corner $bal $rc]
+    dict set ladders recorded [list $bal $rc]
     set w [expr {2.0 * acos(-1.0) * $frequency}]
     set y_out [div [c 1] [c [dict get $op zout_re] [dict get $op zout_im]]]
     set g_out [lindex $y_out 0]
@@ -249,8 +250,7 @@ proc lucidgmc::model::deepest {found} {
 # the deepest pair over both codes, and the IM3 at the recorded pair
 proc lucidgmc::model::corner {root corner charts {amp 0.05}} {
     set design [design $root $corner $charts]
-    set ranges [list [dict get $design bal_codes] [llength [dict get $design rc_values]]]
-    lassign [dict get [lucidgmc::trims::read [file join $root design lin_ota.trims.csv] {*}$ranges] rows $corner] bal rc
+    lassign [dict get $design recorded] bal rc
     set found [surface $design $amp]
     set line [dict create]
     dict for {pair value} $found {
@@ -272,99 +272,4 @@ proc lucidgmc::model::corner_text {result} {
     return [format "%-4s recorded %2d, %2d: %7.2f dBc; best Rc at balance %2d: %2d, %7.2f dBc; deepest pair %2d, %2d: %7.2f dBc; ref_ota %7.2f dBc" \
         [dict get $result corner] {*}[dict get $result recorded] [dict get $result recorded_im3] \
         [lindex $rc_pair 0] [lindex $rc_pair 1] $rc_im3 {*}$pair $pair_im3 [dict get $result reference_im3]]
-}
-
-# The tune stage: the model's deepest pair per corner starts the search over both codes on the
-# healthy schematic at the five corners, whose deepest pair by the table's rule is recorded with
-# the model's start and whether the search moved it. The sources must not change meanwhile.
-proc lucidgmc::model::tune {root charts} {
-    set before [lucidgmc::trims::digest $root]
-    set folder [file join $root build tune]
-    file mkdir $folder
-
-    set starts [dict create]
-    foreach corner $lucidgmc::trims::corners {
-        set result [corner $root $corner $charts]
-        lassign [dict get $result best_pair] pair im3
-        dict set starts $corner [concat $pair [format %.4f $im3]]
-        puts "tune: $corner model's deepest pair [join $pair {, }], [format %.2f $im3] dBc"
-    }
-    set start_path [file join $folder start.csv]
-    set channel [open $start_path w]
-    puts -nonewline $channel [lucidgmc::trims::format_table $starts design/lin_ota.sizes.tcl $before \
-        "lucid-gmc tune (the model's start)"]
-    close $channel
-
-    set here [pwd]
-    cd $root
-    try {
-        catch {exec env LIN_OTA_FORM=both LIN_OTA_TRIMS=$start_path signoff sim signoff/lin_ota.toml ota \
-            --schematic --samples 0 > [file join $folder sim.out] 2>@1}
-    } finally {
-        cd $here
-    }
-    set channel [open [file join $folder sim.out]]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^Not a sign-off\.} $text]} {
-        error "tune: signoff sim did not finish; see [file join $folder sim.out]"
-    }
-    if {[lucidgmc::trims::digest $root] ne $before} {
-        error "tune: the sources changed while the codes were searched; run the tune stage again"
-    }
-    set ranges [lin_ota_ranges $root]
-    set picked [lucidgmc::trims::picked [file join $root build signoff lin_ota.sim.ota spec ota] {*}$ranges]
-    return [tune_rows $starts $picked]
-}
-
-# The table's rows: the picked pair and its IM3, the model's start and whether the search moved it
-proc lucidgmc::model::tune_rows {starts picked} {
-    set rows [dict create]
-    foreach corner $lucidgmc::trims::corners {
-        lassign [dict get $picked $corner] bal rc im3
-        lassign [dict get $starts $corner] model_bal model_rc
-        set moved [expr {$bal != $model_bal || $rc != $model_rc ? "yes" : "no"}]
-        dict set rows $corner [list $bal $rc $im3 $model_bal $model_rc $moved]
-    }
-    return $rows
-}
-
-proc lucidgmc::model::lin_ota_ranges {root} {
-    set trims [lindex [lucidgmc::read_settings model [file join $root design lin_ota.sizes.tcl] trims] 0]
-    return [list [expr {1 << [dict get $trims bal_bits]}] [expr {1 << [dict get $trims rc_bits]}]]
-}
-
-proc lucidgmc::model::write_table {root rows} {
-    set text [lucidgmc::trims::format_table $rows design/lin_ota.sizes.tcl [lucidgmc::trims::digest $root] \
-        "lucid-gmc tune" {model_bal model_rc moved}]
-    set path [file join $root design lin_ota.trims.csv]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-# The report: per corner the model beside the table, at the recorded balance code and over both
-proc lucidgmc::model::report {root charts} {
-    set ranges [lin_ota_ranges $root]
-    set table [dict get [lucidgmc::trims::read [file join $root design lin_ota.trims.csv] {*}$ranges] rows]
-    set channel [open [file join $root design lin_ota.trims.csv]]
-    set im3 [dict create]
-    foreach line [split [read $channel] \n] {
-        set fields [split $line ,]
-        if {[lindex $fields 0] in $lucidgmc::trims::corners} { dict set im3 [lindex $fields 0] [lindex $fields 3] }
-    }
-    close $channel
-    set lines [list "corner  recorded  ngspice  model at it  model's best Rc there  model's deepest pair  model's ref_ota" \
-        "        bal, rc   (dBc)    (dBc)        (code, dBc)            (bal, rc, dBc)        (dBc)"]
-    foreach corner $lucidgmc::trims::corners {
-        set result [corner $root $corner $charts]
-        lassign [dict get $table $corner] bal rc
-        lassign [dict get $result best_rc] rc_pair rc_im3
-        lassign [dict get $result best_pair] pair pair_im3
-        lappend lines [format "%-6s  %2d, %2d   %7.2f  %7.2f      %2d, %7.2f            %2d, %2d, %7.2f        %7.2f" \
-            $corner $bal $rc [dict get $im3 $corner] [dict get $result recorded_im3] \
-            [lindex $rc_pair 1] $rc_im3 {*}$pair $pair_im3 [dict get $result reference_im3]]
-    }
-    return [join $lines \n]
 }

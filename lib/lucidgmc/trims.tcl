@@ -15,6 +15,19 @@ namespace eval lucidgmc::trims {
     variable corners {tt ss ff sf fs}
 }
 
+# rc_bits, bal_bits and rc_middle of the sizes file's trims, with the code counts they give
+proc lucidgmc::trims::ranges {root} {
+    set trims [lindex [lucidgmc::read_settings trims [file join $root design lin_ota.sizes.tcl] trims] 0]
+    foreach key {rc_bits bal_bits rc_middle} {
+        if {![dict exists $trims $key] || ![string is integer -strict [dict get $trims $key]]} {
+            error "design/lin_ota.sizes.tcl: trims has no whole number $key"
+        }
+    }
+    dict set trims rc_codes [expr {1 << [dict get $trims rc_bits]}]
+    dict set trims bal_codes [expr {1 << [dict get $trims bal_bits]}]
+    return $trims
+}
+
 proc lucidgmc::trims::digest {root} {
     variable sources
     set lines {}
@@ -33,7 +46,7 @@ proc lucidgmc::trims::pairs {log} {
     set found {}
     foreach line [split $log \n] {
         if {![regexp {^im3_b(\d+)_r(\d+) = (\S+)\s*$} $line -> bal rc im3]} continue
-        if {![string is double -strict $im3] || [string tolower $im3] in {nan inf -inf}} {
+        if {![lucidgmc::runs::finite $im3]} {
             error "trims: IM3 of pair $bal, $rc is not a number: '$im3'"
         }
         lappend found [list [scan $bal %d] [scan $rc %d] $im3]
@@ -116,8 +129,9 @@ proc lucidgmc::trims::picked {folder bal_codes rc_codes} {
     return $rows
 }
 
-# Rows of corner to {bal rc}, and the sizes file and digest the header names. Every code must lie
-# in its range, every row must read, and no corner may appear twice.
+# Rows of corner to {bal rc}, the IM3 column where the table has one, and the sizes file and
+# digest the header names. Every code must lie in its range, every row must read, and no corner
+# may appear twice.
 proc lucidgmc::trims::read {path bal_codes rc_codes} {
     if {![file readable $path]} {
         error "cannot read $path"
@@ -127,6 +141,7 @@ proc lucidgmc::trims::read {path bal_codes rc_codes} {
     close $channel
 
     set rows [dict create]
+    set im3 [dict create]
     set notes [dict create]
     set header 0
     foreach line $lines {
@@ -145,10 +160,14 @@ proc lucidgmc::trims::read {path bal_codes rc_codes} {
             set header 1
             continue
         }
-        lassign $fields corner bal rc
+        lassign $fields corner bal rc value
         if {![regexp {^[a-z0-9_]+$} $corner] || ![string is integer -strict $bal] || ![string is integer -strict $rc]
-                || $bal < 0 || $bal >= $bal_codes || $rc < 0 || $rc >= $rc_codes} {
+                || $bal < 0 || $bal >= $bal_codes || $rc < 0 || $rc >= $rc_codes
+                || ($value ne "" && ![lucidgmc::runs::finite $value])} {
             error "$path: garbled row '$line'"
+        }
+        if {$value ne ""} {
+            dict set im3 $corner $value
         }
         if {[dict exists $rows $corner]} {
             error "$path: corner $corner is recorded twice"
@@ -158,7 +177,7 @@ proc lucidgmc::trims::read {path bal_codes rc_codes} {
     if {!$header} {
         error "$path: no header row"
     }
-    return [dict create rows $rows notes $notes]
+    return [dict create rows $rows im3 $im3 notes $notes]
 }
 
 # A table fit for the healthy tree: every corner recorded, the sizes file named and the digest of

@@ -8,7 +8,8 @@ state (`lib/lucidgmc/model_steady.tcl`), which the commands use, on a network bu
 committed sizes, the kit and one ngspice operating point at the corner
 (`lib/lucidgmc/model_network.tcl`). `lucid-gmc model CORNER...` prints, per corner, the model's IM3
 at the recorded pair, its best Rc code at the recorded balance code and its deepest pair, and
-`lucid-gmc report` prints the same beside the trims table. The tune stage (`make tune`) starts the
+`lucid-gmc report` prints the same beside the trims table. The tune stage (`make tune`,
+`lib/lucidgmc/tune.tcl`) starts the
 search over both codes from the model's deepest pair ("lin_ota: the linearized OTA", The trims
 table). The predicted IM3 is compared with ngspice and never used as a pass mark.
 
