@@ -1,17 +1,16 @@
 # The cancellation model of lin_ota
 
 The model predicts lin_ota's two-tone IM3 at every pair of trim codes from the network alone, so
-that the tool can say where the null lies before ngspice searches for it. It solves the
-differential half circuit by nodal analysis, gives the third-order output by the Volterra kernels
-of the two paths (`lib/lucidgmc/model.tcl`) and the output to every order by the periodic steady
-state (`lib/lucidgmc/model_steady.tcl`), which the commands use, on a network built from the
-committed sizes, the kit and one ngspice operating point at the corner
-(`lib/lucidgmc/model_network.tcl`). `lucid-gmc model CORNER...` prints, per corner, the model's IM3
-at the recorded pair, its best Rc code at the recorded balance code and its deepest pair, and
-`lucid-gmc report` prints the same beside the trims table. The tune stage (`make tune`,
-`lib/lucidgmc/tune.tcl`) starts the
-search over both codes from the model's deepest pair ("lin_ota: the linearized OTA", The trims
-table). The predicted IM3 is compared with ngspice and never used as a pass mark.
+that the tool can say where the null lies before ngspice searches for it. It solves the differential
+half circuit by nodal analysis, gives the third-order output by the Volterra kernels of the two
+paths (`lib/lucidgmc/model.tcl`) and the output to every order by the periodic steady state
+(`lib/lucidgmc/model_steady.tcl`), which the commands use, on a network built from the committed
+sizes, the kit and one ngspice operating point at the corner (`lib/lucidgmc/model_network.tcl`).
+`lucid-gmc model CORNER...` prints, per corner, the model's IM3 at the recorded pair, its best Rc
+code at the recorded balance code and its deepest pair, and `lucid-gmc report` prints the same
+beside the trims table. The tune stage (`make tune`, `lib/lucidgmc/tune.tcl`) starts the search over
+both codes from the model's deepest pair ("lin_ota: the linearized OTA", The trims table). The
+predicted IM3 is compared with ngspice and never used as a pass mark.
 
 ## The half circuit
 
