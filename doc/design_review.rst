@@ -31,19 +31,22 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - serious
      - The tool solves the whole network by nodal analysis, and a tcltest case holds it against
        the ideal-cubic network in ngspice.
-     - Not built yet. Step 5, ``lucidgmc:model``. The two-tone measurement it will use exists
-       and is held against a cubic of known a3 in ``tests/twotone.test``.
+     - ``tests/network.test`` holds the nodal solution against ngspice on the same resistors with
+       ideal cubic OTAs (network-sim-1, and network-sim-3 for the null at 5 mV per tone), and
+       ``tests/model.test`` does the same for the cancellation model's IM3 (model-cubic-ngspice,
+       model-steady-ngspice, "The cancellation model of lin_ota", Against ngspice with cubic
+       OTAs).
    * - 2
      - In an AC sweep of the first plan's network, Rc from 1 Ω to 1.13 kΩ at the shared gate node
        left the aux path's phase at −2.27° (10.5 MHz) and moved only its magnitude (−17 %).
      - serious
      - Rc sits on the direct path only, in a branch with no low-frequency current. The tool
        prints each code's phase and balance shift.
-     - ``rc_ladder`` hangs a series Rc and C from the tap of R1 to ground. At tt every Rc code
-       moves the tap's phase at 10 MHz (−0.64° at code 0 to −4.06° at code 63) and the main
-       gate's weight at 1 kHz by under 1e-6 % (``tests/lin_ota.test`` bench-codes-ac, "lin_ota:
-       the linearized OTA", What each code does). The tool's own per-code print is step 5
-       (``lucidgmc:tune``).
+     - ``rc_ladder`` hangs a series Rc and C from the tap of R1 to ground, and at tt every Rc code
+       moves the tap's phase at 10 MHz while the main gate's weight at 1 kHz changes by under
+       1e-6 % (bench-codes-ac, "lin_ota: the linearized OTA", What each code does). The sizing
+       stage prints each ladder's range and step (bench-codes-ac-ladder-report) but no phase per
+       code, and ``signoff/pending`` has no row for that print.
    * - 3
      - The Rc search re-cancelled the planted faults. With k2 off by 20 % it reached −68.5 dBc,
        and the half-width aux pair gave a 25 dB improvement.
@@ -51,11 +54,11 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - The ladder has no balance reach, and its range comes from the spread of the best code over
        corners and mismatch with a stated margin. The model predicts each fault at the best
        reachable code, and a fault predicted to survive is listed as a miss.
-     - The Rc code has no balance reach (bench-codes-ac). The balance trim's range comes from the
-       best codes of the full search at the five corners (4 to 11 of 0 to 15) and leaves 3.2 % of
-       k2 beyond each end ("lin_ota", Balance ladder). The planted faults are the next issue and
-       the prediction step 5 (``lin_ota_plan:fault_aux_half_width``, ``lin_ota_plan:fault_k2_high``,
-       ``lin_ota_plan:fault_k2_low``, ``lucidgmc:fault_prediction``).
+     - The Rc code has no balance reach (bench-codes-ac), and the balance range is set from the
+       full search at the five corners ("lin_ota: the linearized OTA", Balance ladder). The
+       three planted faults fail their rows at every corner with the balance code held and the Rc
+       code searched ("lin_ota", Planted faults), and the model predicts each within 0.8 dB with
+       none surviving ("The cancellation model of lin_ota", Faults predicted).
    * - 4
      - The requirements name an opened aux-to-main output join that must fail LVS, and the first
        plan had two faults.
@@ -69,11 +72,11 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - serious
      - The sizes file sizes the main and aux pairs apart, the generators draw what it says, and
        every fault's build regenerates netlists and GDS.
-     - For ``ref_ota``, ``tests/netlist.test`` (netlist-follows-sizes, netlist-committed) and
-       the ``[[rebuilt]]`` check of ``signoff/ref_ota.toml``. The sizes file sizes ``in_main`` and
-       ``in_aux`` apart, and an aux pair unlike the main one gets a cell of its own
-       (netlist-lin-aux-differs). The fault builds are the next issue
-       (``lin_ota_plan:fault_aux_half_width``).
+     - ``tests/netlist.test`` (netlist-follows-sizes, netlist-committed, and
+       netlist-lin-aux-differs for an aux pair unlike ``in_main``) and the ``[[rebuilt]]`` check
+       of ``signoff/ref_ota.toml``. Each ``lin_ota`` fault's build in ``signoff/lin_ota.toml``
+       rewrites the netlists from the patched sizes file, and the GDS joins it with the layout
+       (``lin_ota_plan:layout``).
    * - 6
      - At 0.65 mA per core and 0.2 mA of bias the reference drew 0.85 mA against 0.8 mA, and the
        constant-gm bias puts ``lin_ota`` near 1.84 mA at the low-resistor corner.
@@ -81,16 +84,11 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - Budgets at tt of 1.25 mA (``lin_ota``), 0.62 mA (``ref_ota``), 0.52 mA per core and
        0.10 mA of bias, with the supply current run at the low-resistor crossing. A fixed bias
        was rejected because Gm·R would then move by ±14 %.
-     - For ``ref_ota``, the supply row of ``benches/ref_ota.sp`` at the five corners of
-       ``signoff/ref_ota.toml``, and the crossings of ``signoff/ref_ota_crossings.toml``, run once
-       on the extracted netlist (worst 0.743 mA at ss with low resistors, "ref_ota: the reference
-       OTA", Crossings and temperature). The sizing stage holds its predicted currents to the
-       budgets of ``specs/ref_ota.tcl`` and ``specs/lin_ota.tcl`` and the 1.25 rise to the supply
-       rows, and refuses a design that breaks one (``tests/size.test`` size-budget-1 to 3,
-       size-core-3). Predicted 0.577 mA for ``ref_ota`` and 1.085 mA for ``lin_ota`` at tt ("Sizing",
-       Sizes at tt). ``signoff/lin_ota.toml`` holds the ``lin_ota`` row on the schematic at the five
-       corners (1.03 to 1.17 mA). The extracted row and the crossings are open
-       (``lin_ota:spec:idd``, ``lin_ota_plan:crossings``).
+     - The supply rows of ``signoff/ref_ota.toml`` and ``signoff/lin_ota.toml`` and both crossings
+       runs, whose worst cases at ss with low resistors are 0.666 mA extracted ("Sizing", ref_ota
+       with the tool's sizes) and 1.267 mA on the schematic ("lin_ota: the linearized OTA",
+       Crossings). The sizing stage refuses a design over a budget or the 1.25 rise
+       (size-budget-1 to 3), and the extracted ``lin_ota`` row is open (``lin_ota:spec:idd``).
    * - 7
      - Two test OTAs at 0.53 mA each gave 50.0 nV/√Hz at 10 MHz (40.8 from the transistors, 32.8
        from the resistors), and flicker noise still showed at 10 MHz.
@@ -98,16 +96,12 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - A noise split in the budgets (28 and 25 nV/√Hz, 37.5 in all at tt), sizing for noise
        first, k1 and k2 chosen by the tool, and the noise simulated at the crossings before
        layout.
-     - For ``ref_ota``, the noise row of ``benches/ref_ota.sp`` in ``signoff/ref_ota.toml``. The
-       split is now 27, 24 and 36.5 nV/√Hz (finding 16). The sizing stage predicts the noise from
-       each fold-node device's simulated drain noise, flicker included, and holds it within 15 %
-       of ``.noise`` (size-core-5: 29.6 against 29.9 nV/√Hz). It sizes the pair from its trade of
-       noise against IM3 and picks k1 and k2 under the split (``tests/network.test``
-       network-budget-1 to 3; the first network predicts 24.8, 22.1 and 33.8 nV/√Hz). On the
-       schematic ``lin_ota`` gives 32.7 to 34.0 nV/√Hz at the five corners, and
-       ``benches/lin_ota_noise.tcl`` splits it into 24.9, 21.1 and 33.3 nV/√Hz at tt ("lin_ota",
-       Noise split). The extracted row and the crossings are open (``lin_ota:spec:noise``,
-       ``lin_ota_plan:crossings``).
+     - The noise rows of ``signoff/ref_ota.toml`` and ``signoff/lin_ota.toml``, the sizing
+       stage's prediction held to ``.noise`` within 15 % (size-core-5) and its split of 27, 24 and
+       36.5 nV/√Hz (network-budget-1 to 3, finding 16). ``lin_ota`` meets the split on the
+       schematic at the five corners and the 40 nV/√Hz row at every crossing ("lin_ota: the
+       linearized OTA", Noise split and Crossings), and the extracted row is open
+       (``lin_ota:spec:noise``).
    * - 8
      - A noise deck in its own run folder cannot learn the code that the two-tone search found,
        and printing ``im3_dbc`` at every searched code judges the worst code.
@@ -125,25 +119,22 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - serious
      - 60 minutes, 50 deck runs, at most 6 transients per search, the slowdown measured on the
        first block, and a narrower mismatch search if needed.
-     - ``.ci/run`` prints the CI time. The extracted ``ref_ota`` (R and C) runs a two-tone
-       transient 100 times slower than its schematic with the stock ngspice that CI runs, 126 s
-       against 1.27 s ("ref_ota: the reference OTA", Simulation time), so the plan's 50
-       ``lin_ota`` deck runs do not fit as planned. On the schematic the ``lin_ota`` sign-off runs
-       its 5 corners, 30 samples and 3 faults in 38 s. One deck run with extracted OTAs, timed,
-       projects the extracted pass to about 2,200 core-seconds ("lin_ota: the linearized OTA",
-       CI time). It stays open until the ``lin_ota`` layout is extracted
-       (``lin_ota_plan:ci_time``).
+     - ``.ci/run`` prints the CI time. The extracted ``ref_ota`` runs a two-tone transient 100
+       times slower than its schematic in CI's ngspice ("ref_ota: the reference OTA", Simulation
+       time), and one timed deck run with extracted OTAs projects the extracted ``lin_ota`` pass
+       to about 2,200 core-seconds ("lin_ota: the linearized OTA", CI time). It stays open until
+       the ``lin_ota`` layout is extracted (``lin_ota_plan:ci_time``).
    * - 10
      - The crossings of passives against transistors were missing, so the worst supply case
        (ss with low resistors, +27 %) was never run.
      - serious
      - The five process corners run in CI, and the crossings run once outside CI with
        ``signoff sim``. A crossing that fails is mended and kept as a corner, or listed.
-     - ``signoff/ref_ota.toml`` (five corners) and ``signoff/ref_ota_crossings.toml``, whose run
-       on the extracted netlist met every binding row with the hand sizes ("ref_ota: the
-       reference OTA", Crossings and temperature) and again with the sizing stage's ("Sizing",
-       ref_ota with the tool's sizes; worst supply 0.748 mA at ss with low resistors). For ``lin_ota``, not built yet
-       (``lin_ota_plan:crossings``).
+     - ``signoff/ref_ota_crossings.toml`` (extracted) and ``signoff/lin_ota_crossings.toml``
+       (schematic), run outside CI with ``signoff sim``, meet every binding row ("Sizing", ref_ota
+       with the tool's sizes, and "lin_ota: the linearized OTA", Crossings). Still open are the
+       ``lin_ota`` stretch row at −40 °C (``lin_ota_plan:crossing_stretch``) and the ``lin_ota``
+       crossings on the extracted netlist, which wait for its layout (``lin_ota_plan:layout``).
    * - 11
      - The summing network and a k2 divider give ``lin_ota`` about 1.5 kΩ of differential input
        resistance. An integrator node driving two inputs then has a DC gain of 0.4 and a Q of at
@@ -151,8 +142,10 @@ against the first plan, and "lucid-gmc architecture" (the plan) now carries each
      - serious (later work)
      - The tool reports the input resistance, and the biquad compensates it within its own
        budget. Case 2 of the second review narrows this to input buffers.
-     - Not built yet. Step 5 reports the resistance (``lucidgmc:report``) and step 8 builds the
-       biquad (``biquad:input_buffers``).
+     - The sizing stage prints every candidate network's input resistance and writes the chosen
+       one's to the sizes file (``rin_ohm``, "Sizing", The first lin_ota network), held against
+       ngspice within 0.1 % by network-sim-1. The biquad's side, now the input buffers of case 2,
+       is open until step 8 (``biquad:input_buffers``).
    * - 12
      - Release 3, the review table, ``tests/cases/``, ``tests/fixtures/`` and the ban on ``m=``
        in our own subcircuits were missing from the first plan.
@@ -195,8 +188,10 @@ before the biquad is built.
      - ``lin_ota`` allows at most 125 Ω per side of source impedance. The biquad buffers each
        ``lin_ota`` input and drops the negative-conductance option. This is an architecture
        change.
-     - Not built yet. Step 4 repeats the sweep on the schematic (``lin_ota:source_impedance``),
-       step 8 builds the buffers (``biquad:input_buffers`` and ``biquad:spec:im3``). The case is
+     - ``signoff/lin_ota_source.toml`` repeats the sweep on the schematic, where at tt
+       ``lin_ota`` meets both IM3 rows and the noise row up to 125 Ω per side ("lin_ota: the
+       linearized OTA", Source resistance). The buffers are open until step 8
+       (``biquad:input_buffers``, ``biquad:spec:im3``), and the case is
        ``tests/cases/review_source_impedance.sp`` and ``review_integrator_node.sp``.
 
 The ideal-cubic network
@@ -218,7 +213,8 @@ every product is below −160 dBc.
 Note that the balanced network does not cancel completely. It leaves −65.3 dBc, which is fifth
 order (the main OTA's cubic acting on its predistorted gate voltage), since it falls to
 −89.6 dBc when both tones are halved. This is right at the −65 dBc stretch row. In the ideal
-model the term grows with the square of a3, and the cancellation model of step 5 must carry it.
+model the term grows with the square of a3, and the cancellation model carries it by solving the
+periodic steady state ("The cancellation model of lin_ota", To every order).
 
 Case 1. Bias tuning of the biquad
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -483,14 +479,11 @@ changes after ``ref_ota`` was signed off.
      - R goes to VCM, the network sets the aux output common mode, the loop-gain script gets a
        defined result for such a loop (its peak gain) and a row of our own holds it at or below
        −6 dB.
-     - The sizing stage predicts the aux loop's peak gain for every candidate network, from the
-       CMFB transconductance (0.382 mS, held against the reference loop's unity frequency in
-       size-core-6) into R in parallel with R1 + R2, and takes none above −6 dB
-       (network-budget-4). The first network predicts −10.0 dB. ``benches/loopgain.ctl`` reports
-       a loop that never reaches unity by its peak gain (``tests/loopgain.test``, cases just
-       above and just below 0 dB and either side of −6 dB), and the row ``aux_cmfb_peak`` of
-       ``signoff/lin_ota.toml`` holds it: −10.7 to −11.1 dB on the schematic, while the main loop
-       has 70.4° to 72.0°.
+     - The sizing stage predicts the aux loop's peak for every candidate network and takes none
+       above −6 dB (network-budget-4, with the CMFB transconductance held in size-core-6).
+       ``benches/loopgain.ctl`` reports a loop that never reaches unity by its peak gain
+       (``tests/loopgain.test``), and the row ``aux_cmfb_peak`` of ``signoff/lin_ota.toml`` holds
+       it at −10.5 to −10.6 dB on the schematic ("lin_ota: the linearized OTA", Results).
    * - 15
      - ``option klu`` is lost at every ``reset``, so 5 of 6 transients of a search ran on the
        default solver without a message.
@@ -503,15 +496,17 @@ changes after ``ref_ota`` was signed off.
        transient at tt (bench-solvers). See also the two ngspice traps below.
    * - 16
      - The budget of 37.5 nV/√Hz times √1.14 is 40.04 at the high-resistor crossing, and the
-       transistor share at the dissertation's point was 27.2 on the schematic against 28.
+       transistor share at the point of Section 2.2.3 of "Linearization and Efficiency
+       Enhancement Techniques for RF and Baseband Analog Circuits" (R2 = 2·R1, u = 1) was 27.2 on
+       the schematic against 28.
      - minor
      - At tt on the extracted netlist the total is at most 36.5 nV/√Hz, 27 from transistors and
        24 from resistors, and the sizing stage sizes to that.
      - ``specs/lin_ota.tcl`` holds the split, and the sizing stage refuses a network over it
-       (network-budget-1 to 3), keeping 8 nV/√Hz of the resistor share for the Rc network. At the
-       dissertation's point as built it predicts 26.2, 31.6 and 41.6 nV/√Hz, which the chosen
-       network (24.8, 22.1, 33.8) avoids ("Sizing", The first lin_ota network). The extracted row
-       is not built yet (step 7, ``lin_ota:spec:noise``).
+       (network-budget-1 to 3), keeping 8 nV/√Hz of the resistor share for the Rc network. The
+       point of the dissertation, Section 2.2.3, misses the split as built and the chosen network
+       meets it ("Sizing", The first lin_ota network), and the extracted row is open (step 7,
+       ``lin_ota:spec:noise``).
    * - 17
      - The aux common-mode imbalance flows into VCM through R (2.2 to 11.6 µA over the corners),
        and a first network that leaves out the aux cell's sense resistors has u 9.3 % low.
@@ -521,7 +516,7 @@ changes after ``ref_ota`` was signed off.
      - The network solution puts the aux cell's 9.77 kΩ sense resistor from each aux output to
        VCM, so u counts it, and ``tests/network.test`` holds that solution against the same
        network in ngspice (network-sim-1 to 3). The bench prints ``ivcm_ua``, recorded by the
-       stretch row ``ivcm`` against the port table's 12 µA: −0.9 to 6.9 µA on the schematic.
+       stretch row ``ivcm`` against the port table's 12 µA: −2.2 to 1.9 µA on the schematic.
 
 Review of the balance trim
 --------------------------
@@ -589,16 +584,12 @@ Findings 21 to 24 of "Design review of the plan", raised by one reviewer against
      - moderate
      - The extra current goes into the fixed sources, the CMFB keeps its own small pair, and the
        sizing stage holds the aux loop's predicted peak at or below −7 dB at tt.
-     - The fold rule of the sizing stage ("Sizing", The folding current) holds every input pair
-       at or under 0.8 of its folding branch at 0.4 Vpp at every corner: 0.556 to 0.566 in
-       ``ref_ota``, at most 0.662 at ``lin_ota``'s main gate and 0.741 at its aux gate with the
-       balance code at the top (ff). The extra current is in the sinks and the fixed PMOS sources
-       (``src_p``), and the CMFB still drives only MC1 and MC2 (``src_c``). The chosen network
-       predicts −10.1 dB for the aux loop, −10.5 to −10.6 dB on the schematic (``aux_cmfb_peak``)
-       and −10.2 dB at worst over the 30 samples (``aux_cmfb_peak_mc``), all from
-       ``signoff run signoff/lin_ota.toml``. ``tests/size.test`` holds the rule (fold-*, and
-       fold-network-weight for the network's two gates), and ``tests/network.test`` the committed
-       network's −10.08 dB against the spec's −7 dB (network-sizes-3).
+     - The fold rule ("Sizing", The folding current) holds every input pair at or under 0.8 of
+       its folding branch at 0.4 Vpp at every corner, with the extra current in the sinks and the
+       fixed PMOS sources (``src_p``) while the CMFB drives only MC1 and MC2 (``src_c``).
+       ``tests/size.test`` holds the rule (fold-\*, fold-network-weight), network-sizes-3 the
+       committed network's −10.08 dB against −7 dB, and ``aux_cmfb_peak`` and
+       ``aux_cmfb_peak_mc`` the schematic's −10.5 to −10.6 dB and −10.2 dB at worst.
    * - 22
      - A third- and fifth-order residue nulled at 0.2 Vpp gives −49.6 to −51.3 dBc at 0.4 Vpp
        even with the folding branch fully fed, so −58 dBc at 0.4 Vpp is out of reach of the fold
@@ -629,11 +620,10 @@ Findings 21 to 24 of "Design review of the plan", raised by one reviewer against
      - serious
      - The runner writes the reference's deck around the same ``$SIGNOFF_HEADER`` as the
        ``lin_ota`` deck, and a test holds that every deck it writes includes it.
-     - ``benches/lin_ota_ref.sp``, written by ``lin_ota_bench::decks`` around the header that the
-       ``lin_ota`` deck gets. decks-header and decks-reference-alone (``tests/lin_ota.test``)
-       hold that both decks carry the header on their first include and that each holds only
-       its own block. The reference's IM3 per corner agrees with the shared deck's within
-       0.002 dB.
+     - ``benches/lin_ota_ref.sp``, written by ``lin_ota_bench::decks`` around the ``lin_ota``
+       deck's header, and decks-header and decks-reference-alone (``tests/lin_ota.test``), which
+       hold that both decks include the header first and each holds only its own block. The
+       reference's IM3 per corner agrees with the shared deck's within 0.002 dB.
 
 Review of the balance code held per corner and of the transient's step
 -----------------------------------------------------------------------
@@ -821,8 +811,10 @@ These were found by our own runs on the schematic.
      - minor
      - None in the core. The balance trim takes up the shift at each corner, and the crossings of
        ``lin_ota`` run the full search.
-     - ``tests/cases/study_gm_r.tcl`` ("Sizing", What the new core costs). The ``lin_ota``
-       crossings are not built yet (``lin_ota_plan:crossings``).
+     - ``tests/cases/study_gm_r.tcl`` ("Sizing", What the new core costs), and
+       ``signoff/lin_ota_crossings.toml``, where every binding row holds with each process
+       corner's balance code and the Rc code searched (finding 25, "lin_ota: the linearized OTA",
+       Crossings). The stretch row's miss at −40 °C is ``lin_ota_plan:crossing_stretch``.
 
 Findings while sizing for the core's swing
 ------------------------------------------
@@ -876,8 +868,8 @@ These were found by our own runs while building the fold rule of finding 21.
      - moderate
      - A second ``make lin-full`` started every corner from tt's best pair of the first (9, 42),
        and found −83.3 to −89.8 dBc. The tune stage of step 5 starts from the model's best pair.
-     - The trims table and "lin_ota: the linearized OTA", Results. The model's start is
-       ``lucidgmc:tune`` in signoff/pending.
+     - The trims table, which ``make tune`` now writes from the model's deepest pair at each
+       corner ("lin_ota: the linearized OTA", The trims table).
 
 Findings while building the faults and the CI form
 --------------------------------------------------
@@ -903,7 +895,8 @@ resistance of ``lin_ota``.
        process (the temperatures and the source-resistance points), about 80 transients each.
      - minor
      - The lines run at the corner named tt only.
-     - ``benches/lin_ota.tcl``. ``make lin-full`` ran 79 transients at tt and 31 or 32 elsewhere.
+     - ``benches/lin_ota.tcl``, whose ``both`` form ran 79 transients at tt and 31 or 32 elsewhere
+       ("lin_ota: the linearized OTA", Run time).
    * - At the low-resistor crossings and at −40 °C the null moves four or five balance codes up,
        to the top of the range, so with the recorded code held IM3 reaches only −60.2 dBc at
        −40 °C, under the stretch row of −65 dBc.

@@ -49,11 +49,15 @@ FFT reads it. At low frequency, with no capacitance and the aux cubic off, this 
 (3/4) k3 (α A/2)² for the main OTA alone (`model-kernel-hand`), and the main gate's weight at 1 Hz
 is the sizing stage's α (`model-low-frequency`).
 
-The dissertation's ideal relation k1 − u·k2 = k2·u^(1/3) leaves out R2's load on the aux output and
-the input's feed-through to it. On the present network it asks for k2 = 0.202 where the loaded
-network's null lies at 0.4446 ("Sizing", The first lin_ota network), so only the full solution
-is used. Its Rc condition of Section 2.3 assumes one pole in each path. Here the aux path also
-lags by the cell's own phase, and the model takes that in as G's delay.
+The ideal relation k1 − u·k2 = k2·u^(1/3) is the condition under which the cubic terms of Eq. (2.2)
+cancel, in Section 2.2.3 of "Linearization and Efficiency Enhancement Techniques for RF and
+Baseband Analog Circuits", and at u = 1 it gives that section's k2 = k1/2. It leaves out R2's load
+on the aux output and the input's feed-through to it. On the present network it asks for
+k2 = 0.202 where the loaded network's null lies at 0.4446 ("Sizing", The first lin_ota network),
+so only the full solution is used. The Rc condition of the dissertation, Section 2.3 (Eq. (2.15)),
+takes each OTA as a transconductance without delay, so the only lag it equalizes is that of the
+resistors and capacitances around the OTAs, their port capacitances included. Here the aux path
+also lags by the cell's own phase, and the model takes that in as G's delay.
 
 ## To every order
 
@@ -147,6 +151,7 @@ either k2 fault. No fault is predicted to survive, so none is listed.
 ## Sensitivity at tt
 
 A main/aux transconductance mismatch and an Rc error at the recorded pair (10, 47), as Section 2.5
+of "Linearization and Efficiency Enhancement Techniques for RF and Baseband Analog Circuits"
 studies them, from `tclsh benches/model_sensitivity.tcl` (outside CI). ngspice runs copies of the
 netlists under build/sensitivity, never the product, with the aux cell's tail width scaled to give
 the aux pair about 0.90 to 1.10 of the main pair's gm (read from each run's operating point), and
