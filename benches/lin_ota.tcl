@@ -100,7 +100,7 @@ proc lin_ota_bench::decks {root header netlist reference {rsource 0}} {
             lappend lines ".include \"$include\""
         }
         foreach line [lrange $body 1 end] {
-            lappend lines [source_line $line $rsource]
+            lappend lines [root_line [source_line $line $rsource]]
         }
         dict set decks $name [string map [list {$ROOT} $root] [join $lines \n]]
     }
@@ -119,11 +119,20 @@ proc lin_ota_bench::source_line {line rsource} {
     return "R$name $from $to $rsource"
 }
 
-# The start file the deck sources, one variable a line
+# A set line of the decks that names a file under $ROOT becomes setcs. ngspice lowercases the whole
+# of a set line as it reads it, quoted values too, which loses a root that holds capitals. The line
+# is rewritten here rather than in benches/lin_ota.sp, because that file is part of the trims
+# table's digest.
+proc lin_ota_bench::root_line {line} {
+    regsub {^set (\w+) = \$ROOT/} $line {setcs \1 = $ROOT/}
+}
+
+# The start file the deck sources, one variable a line, each as setcs for the same reason, since
+# lin_root may hold capitals
 proc lin_ota_bench::start_script {settings} {
     set text "*ng_script\n"
     foreach {name value} $settings {
-        append text "set $name = $value\n"
+        append text "setcs $name = $value\n"
     }
     return $text
 }

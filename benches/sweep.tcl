@@ -98,7 +98,8 @@ proc sweep::deck {point bal rc ranges} {
     dict with point {
         lappend head [format ".param tone_peak=%.6g tone_low=%.6g tone_high=%.6g" [expr {$vpp / 4.0}] \
             [expr {$low * 1e6}] [expr {$high * 1e6}]]
-        set settings [list "set sweep_root = $root" \
+        # setcs, because set would lowercase a root that holds capitals
+        set settings [list "setcs sweep_root = $root" \
             "set lin_bal_bits = [dict get $ranges bal_bits]" "set lin_rc_bits = [dict get $ranges rc_bits]" \
             "let lin_bal = $bal" "let lin_rc = $rc" \
             "set sweep_low_bin = $low" "set sweep_high_bin = $high" \

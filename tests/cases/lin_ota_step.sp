@@ -16,7 +16,7 @@ let lin_bal = 1
 let lin_rc = 47
 source $ROOT/benches/lin_ota_codes.ctl
 option klu
-set lin_root = $ROOT
+setcs lin_root = $ROOT
 source $ROOT/benches/lin_ota_tran.ctl
 source $ROOT/benches/twotone.ctl
 echo im3_bench_dbc = $twotone_im3_dbc

@@ -1,7 +1,7 @@
 * code search test: rc
 .include $ROOT/tests/cases/lin_search.inc
 .control
-set lin_test_root = $ROOT
+setcs lin_test_root = $ROOT
 set lin_mode = 2
 set lin_sweep = 0
 set lin_bal_start = 7

@@ -19,7 +19,7 @@ Vbal2 bal2 0 0
 Vbal3 bal3 0 0
 
 .control
-set sweep_root = $ROOT
+setcs sweep_root = $ROOT
 set lin_bal_bits = 4
 set lin_rc_bits = 6
 let lin_bal = 7
