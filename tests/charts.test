@@ -64,7 +64,7 @@ proc drop_line {index text} {
 
 test charts-plan-1 {the committed plan reads, with every device the designs use} -body {
     lsort [dict keys [dict get [lucidgmc::charts::read_plan specs/charts.tcl] devices]]
-} -result {nfet_01v8 nfet_01v8_lvt pfet_01v8}
+} -result {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
 
 test charts-plan-2 {every transistor length of every sizes file has a chart} -body {
     set plan [lucidgmc::charts::read_plan specs/charts.tcl]
@@ -107,7 +107,7 @@ test charts-plan-6 {an unknown corner fails with its name} -body {
 
 test charts-plan-7 {an unknown device fails with its name} -body {
     lucidgmc::charts::read_plan [plan_with device "nfet_01v8_lvt \{" "nfet_99 \{"]
-} -returnCodes error -result {charts: unknown device 'nfet_99' (known: nfet_01v8 nfet_01v8_lvt pfet_01v8)}
+} -returnCodes error -result {charts: unknown device 'nfet_99' (known: nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt)}
 
 test charts-plan-8 {a table step that is no whole number of sweep steps fails} -body {
     lucidgmc::charts::read_plan [plan_with step "table_step 0.01" "table_step 0.0105"]

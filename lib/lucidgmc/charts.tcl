@@ -89,7 +89,7 @@ proc lucidgmc::charts::read_plan {path} {
 # +1 for an nfet, -1 for a pfet; any other device fails
 proc lucidgmc::charts::polarity {device} {
     if {[catch {lucidgmc::sizes::kind $device} kind] || $kind ne "mos"} {
-        error "charts: unknown device '$device' (known: nfet_01v8 nfet_01v8_lvt pfet_01v8)"
+        error "charts: unknown device '$device' (known: nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt)"
     }
     return [expr {[string match p* $device] ? -1 : 1}]
 }

@@ -73,7 +73,7 @@ proc lucidgmc::sizes::read {path} {
 
 proc lucidgmc::sizes::kind {device} {
     switch -glob -- $device {
-        nfet_01v8 - nfet_01v8_lvt - pfet_01v8 { return mos }
+        nfet_01v8 - nfet_01v8_lvt - pfet_01v8 - pfet_01v8_lvt { return mos }
         res_high_po { return res }
         cap_mim_m3_1 { return cap }
         default { error "sizes: unknown device '$device'" }
@@ -105,6 +105,20 @@ proc lucidgmc::sizes::check {path cell group entry} {
     } elseif {![string is integer -strict [dict get $entry n]]} {
         error "sizes: $path: $cell $group n must be a whole number"
     }
+    if {$kind eq "res" && [dict exists $entry strings]
+            && (![string is integer -strict [dict get $entry strings]] || [dict get $entry strings] < 1)} {
+        error "sizes: $path: $cell $group strings must be a whole number of at least 1"
+    }
+}
+
+# Parallel strings of a resistor entry, each of its n units in series
+proc lucidgmc::sizes::strings {entry} {
+    return [expr {[dict exists $entry strings] ? [dict get $entry strings] : 1}]
+}
+
+# Resistance of a resistor entry whose unit is UNIT_OHM
+proc lucidgmc::sizes::ohms {entry unit_ohm} {
+    return [expr {double([dict get $entry n]) * $unit_ohm / [strings $entry]}]
 }
 
 proc lucidgmc::sizes::get {sizes cell group} {
