@@ -94,8 +94,8 @@ setplot $lin_setup
 * is given here, because ngspice 45 ignores `option` inside a sourced script, and the search never
 * resets the circuit, which would drop it.
 option klu
-set lin_point = $ROOT/benches/lin_ota_point.ctl
-set lin_measure = $ROOT/benches/lin_ota_measure.ctl
+setcs lin_point = $ROOT/benches/lin_ota_point.ctl
+setcs lin_measure = $ROOT/benches/lin_ota_measure.ctl
 source $ROOT/benches/lin_ota_search.ctl
 echo bal_best = $lin_bal_best
 echo rc_best = $lin_rc_best

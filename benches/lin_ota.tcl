@@ -100,7 +100,7 @@ proc lin_ota_bench::decks {root header netlist reference {rsource 0}} {
             lappend lines ".include \"$include\""
         }
         foreach line [lrange $body 1 end] {
-            lappend lines [root_line [source_line $line $rsource]]
+            lappend lines [source_line $line $rsource]
         }
         dict set decks $name [string map [list {$ROOT} $root] [join $lines \n]]
     }
@@ -117,14 +117,6 @@ proc lin_ota_bench::source_line {line rsource} {
         return "V$name $from $to 0"
     }
     return "R$name $from $to $rsource"
-}
-
-# A set line of the decks that names a file under $ROOT becomes setcs. ngspice lowercases the whole
-# of a set line as it reads it, quoted values too, which loses a root that holds capitals. The line
-# is rewritten here rather than in benches/lin_ota.sp, because that file is part of the trims
-# table's digest.
-proc lin_ota_bench::root_line {line} {
-    regsub {^set (\w+) = \$ROOT/} $line {setcs \1 = $ROOT/}
 }
 
 # The start file the deck sources, one variable a line, each as setcs for the same reason, since

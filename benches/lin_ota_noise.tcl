@@ -17,7 +17,7 @@ namespace eval lin_ota_noise {
         {R1}                        {xdut.xr1}
         {R2}                        {xdut.xr2}
         {R to VCM}                  {xdut.xrx}
-        {aux divider}               {xdut.xrt xdut.xrbp xdut.xrbn xdut.xrf}
+        {aux divider}               {xdut.xrt xdut.xrb xdut.xrf}
         {balance ladder}            {xdut.xbl m.xdut.xbl}
         {Rc network}                {xdut.xrc m.xdut.xrc}
         {load}                      {load}

@@ -7,8 +7,8 @@ XMP1 f1 vbp VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=130 nf=13
 XMP2 f2 vbp VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=130 nf=13
 XMC1 f1 cmfb_i VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=15 nf=3
 XMC2 f2 cmfb_i VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=15 nf=3
-XMPC1 OUTN vbpc f1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=55 nf=11
-XMPC2 OUTP vbpc f2 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=55 nf=11
+XMPC1 OUTN vbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=16
+XMPC2 OUTP vbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=16
 XMNC1 OUTN vbnc n1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4
 XMNC2 OUTP vbnc n2 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4
 XMN1 n1 vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=67.2 nf=8

@@ -13,18 +13,26 @@ XRCP cp VSS rc0 rc1 rc2 rc3 rc4 rc5 rc_ladder
 XR2P_1 mp xn VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRXP_1 xp RXP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRXP_2 RXP_1 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTP_1 INP RTP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTP_2 RTP_1 RTP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTP_3 RTP_2 RTP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTP_4 RTP_3 RTP_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTP_5 RTP_4 ap VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBP_1 ap RBP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBP_2 RBP_1 RBP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBP_3 RBP_2 RBP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBP_4 RBP_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRFP_1 ap RFP_1 VSS sky130_fd_pr__res_high_po_0p35 L=74.12
-XRFP_2 RFP_1 RFP_2 VSS sky130_fd_pr__res_high_po_0p35 L=74.12
-XRFP_3 RFP_2 VCM VSS sky130_fd_pr__res_high_po_0p35 L=74.12
+XRTAP_1 INP RTAP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTAP_2 RTAP_1 RTAP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTAP_3 RTAP_2 RTAP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTAP_4 RTAP_3 RTAP_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTAP_5 RTAP_4 ap VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBP_1 INP RTBP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBP_2 RTBP_1 RTBP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBP_3 RTBP_2 RTBP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBP_4 RTBP_3 RTBP_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBP_5 RTBP_4 ap VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBAP_1 ap RBAP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBAP_2 RBAP_1 RBAP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBAP_3 RBAP_2 RBAP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBAP_4 RBAP_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBBP_1 ap RBBP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBBP_2 RBBP_1 RBBP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBBP_3 RBBP_2 RBBP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBBP_4 RBBP_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRFP_1 INP RFP_1 VSS sky130_fd_pr__res_high_po_0p35 L=35.8
+XRFP_2 RFP_1 ap VSS sky130_fd_pr__res_high_po_0p35 L=35.8
 XBLP ap INP VCM VDD VSS bal0 bal1 bal2 bal3 bal_ladder
 * side N
 XR1AN_1 INN tn VSS sky130_fd_pr__res_high_po_2p85 L=6
@@ -39,18 +47,26 @@ XRCN cn VSS rc0 rc1 rc2 rc3 rc4 rc5 rc_ladder
 XR2N_1 mn xp VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRXN_1 xn RXN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
 XRXN_2 RXN_1 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTN_1 INN RTN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTN_2 RTN_1 RTN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTN_3 RTN_2 RTN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTN_4 RTN_3 RTN_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTN_5 RTN_4 an VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBN_1 an RBN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBN_2 RBN_1 RBN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBN_3 RBN_2 RBN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBN_4 RBN_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRFN_1 an RFN_1 VSS sky130_fd_pr__res_high_po_0p35 L=74.12
-XRFN_2 RFN_1 RFN_2 VSS sky130_fd_pr__res_high_po_0p35 L=74.12
-XRFN_3 RFN_2 VCM VSS sky130_fd_pr__res_high_po_0p35 L=74.12
+XRTAN_1 INN RTAN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTAN_2 RTAN_1 RTAN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTAN_3 RTAN_2 RTAN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTAN_4 RTAN_3 RTAN_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTAN_5 RTAN_4 an VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBN_1 INN RTBN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBN_2 RTBN_1 RTBN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBN_3 RTBN_2 RTBN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBN_4 RTBN_3 RTBN_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRTBN_5 RTBN_4 an VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBAN_1 an RBAN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBAN_2 RBAN_1 RBAN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBAN_3 RBAN_2 RBAN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBAN_4 RBAN_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBBN_1 an RBBN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBBN_2 RBBN_1 RBBN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBBN_3 RBBN_2 RBBN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRBBN_4 RBBN_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
+XRFN_1 INN RFN_1 VSS sky130_fd_pr__res_high_po_0p35 L=35.8
+XRFN_2 RFN_1 an VSS sky130_fd_pr__res_high_po_0p35 L=35.8
 XBLN an INN VCM VDD VSS bal0 bal1 bal2 bal3 bal_ladder
 * OTAs and bias
 XM VDD VSS mp mn OUTP OUTN VCM cmfb_mo cmfb_mi vbn vbp vbpc vbnc gmc_ota

@@ -11,7 +11,7 @@ set charts {
     vds        {0.2 0.3 0.9}
     vsb        {0 0.3}
     devices {
-        nfet_01v8_lvt {{l 0.5 w 5} {l 1 w 5} {l 0.35 w 5} {l 4 w 5}}
+        nfet_01v8_lvt {{l 0.5 w 5} {l 1 w 5} {l 0.35 w 5} {l 4 w 26.8}}
         nfet_01v8     {{l 1 w 5} {l 0.5 w 5} {l 2 w 5} {l 0.15 w 5}}
         pfet_01v8     {{l 1 w 5} {l 0.5 w 5} {l 20 w 0.42} {l 0.15 w 5} {l 2 w 5}}
         pfet_01v8_lvt {{l 0.5 w 5} {l 1 w 5}}

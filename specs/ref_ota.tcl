@@ -19,7 +19,7 @@ set spec {
     fold         {max_input 0.4 most 0.8 weights {ref_ota 0.3333 lin_ota 0.49}
                   tail {17 18 19 20 21 22 23} sink {6 7 8 9 10 11 12}}
     budgets      {gmc_ota_ma 0.52 bias_ma 0.10 total_ma 0.62 low_r_rise 1.25}
-    bias         {ib_ua 14 k {4 8 16} spread 0.022}
+    bias         {ib_ua 14 k {4 8 16 32} spread 0.022}
     trade        {gm_id {10 12 14 16 18 20 22}}
 
     gmc_ota {
@@ -27,7 +27,7 @@ set spec {
         tail     {device nfet_01v8 l 2 w 8.4 vds 0.27 vsb 0}
         src_p    {device pfet_01v8 l 2 w 10 vds 0.355 vsb 0}
         src_c    {device pfet_01v8 l 0.5 w 5 ratio 3 vds 0.355 vsb 0}
-        casc_p   {device pfet_01v8 l 0.5 w 5 gm_id 10.6 vds 0.55 vsb 0.355}
+        casc_p   {device pfet_01v8_lvt l 0.5 w 5 gm_id 10.6 vds 0.55 vsb 0.355}
         casc_n   {device nfet_01v8 l 0.5 w 5 gm_id 12.5 vds 0.6 vsb 0.27}
         sink     {device nfet_01v8 l 2 w 8.4 vds 0.27 vsb 0}
         cm_in    {device nfet_01v8_lvt l 0.5 w 2 gm_id 15 vds 0.38 vsb 0.24}
@@ -36,19 +36,19 @@ set spec {
         cm_sense {device res_high_po w 1.41 l 20 n 2}
     }
     gmc_bias {
-        core_n   {device nfet_01v8 l 2 w 10 gm_id 16 vds 0.67 vsb 0}
-        core_nk  {device nfet_01v8 l 2 w 10 vds 0.44}
+        core_n   {device nfet_01v8_lvt l 4 w 26.8 gm_id 13.5 vds 0.67 vsb 0}
+        core_nk  {device nfet_01v8_lvt l 4 w 26.8 vds 0.44}
         core_p   {device pfet_01v8 l 2 w 10 gm_id 6.8 vds 0.9 vsb 0}
-        res      {device res_high_po w 1.41 l 5.6}
+        res      {device res_high_po w 1.41 l 5.25}
         out_p    {device pfet_01v8 l 2 w 10 ratio 1 vds 0.9 vsb 0}
         diode_n  {device nfet_01v8 l 2 w 8.4 gm_id 12 vds 0.8 vsb 0}
-        casc_pd  {device pfet_01v8 l 1 nf 1 vds 0.9 source_vds 0.38}
+        casc_pd  {device pfet_01v8_lvt l 1 nf 1 vds 0.9 source_vds 0.38}
         casc_nd  {device nfet_01v8 l 2 nf 1 vds 0.9 sink_vds 0.27}
         start_pu {device pfet_01v8 w 0.42 l 20 nf 1}
         start_dn {device nfet_01v8_lvt w 2 l 0.5 nf 2}
         start_in {device nfet_01v8 w 1 l 1 nf 1}
     }
     ref_ota {
-        divider  {device res_high_po w 1.41 l 8 n 1 dummies 2}
+        divider  {device res_high_po w 2.85 l 8 n 1 dummies 2}
     }
 }

@@ -247,7 +247,7 @@ test model-ladders-sizes {k2 at the first and last balance codes and Rc at the m
     set unit [list [dict get $lin r1 w] [dict get $lin r1 l]]
     set unit_ohm [dict get [lucidgmc::size::unit_resistances [list $unit] sky130A] $unit]
     set design [dict merge $ladders [dict create base [dict merge $base [dict create \
-        top [expr {[dict get $lin k2_top n] * $unit_ohm}] bottom [expr {[dict get $lin k2_bottom n] * $unit_ohm}]]]]]
+        top [lucidgmc::sizes::ohms [dict get $lin k2_top] $unit_ohm] bottom [lucidgmc::sizes::ohms [dict get $lin k2_bottom] $unit_ohm]]]]]
     list [near [expr {[lucidgmc::model::k2_at $design 0] / [dict get $trims bal_k2_first]}] 1.0 1e-3] \
         [near [expr {[lucidgmc::model::k2_at $design 15] / [dict get $trims bal_k2_last]}] 1.0 1e-3] \
         [near [expr {[lindex [dict get $ladders rc_values] [dict get $trims rc_middle]] / [dict get $trims rc_nominal_ohm]}] 1.0 0.02]

@@ -81,7 +81,7 @@ test size-spec-1 {the committed specs read} -body {
 } -result {ref_ota lin_ota}
 
 test size-spec-2 {a spec without its bias fails} -body {
-    lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_bias.tcl "bias         {ib_ua 14 k {4 8 16} spread 0.022}" ""]
+    lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_bias.tcl "bias         {ib_ua 14 k {4 8 16 32} spread 0.022}" ""]
 } -returnCodes error -match glob -result {size: *no_bias.tcl: no bias}
 
 test size-spec-3 {a charted role without its gm/ID fails} -body {
@@ -459,8 +459,8 @@ test spread-shortfall {a predicted spread just past the spec's is a shortfall, o
 } -result {{} {{gmc_ota.sink spread 2.21 % over its 2.20 %}}}
 
 test spread-spec-k {a K that is no whole number of 2 or more fails, and so does a spec without its spread} -body {
-    list [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl k_half.tcl "k {4 8 16}" "k {4 8.5 16}"]} one] $one \
-        [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl k_one.tcl "k {4 8 16}" "k {1}"]} two] \
+    list [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl k_half.tcl "k {4 8 16 32}" "k {4 8.5 16 32}"]} one] $one \
+        [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl k_one.tcl "k {4 8 16 32}" "k {1}"]} two] \
         [catch {lucidgmc::size::read_spec [edited specs/ref_ota.tcl no_spread.tcl " spread 0.022" ""]} three] $three
 } -returnCodes ok -match glob -result {1 {*K must be a whole number of 2 or more, not '8.5'} 1 1 {*bias has no spread}}
 

@@ -100,8 +100,8 @@ proc lucidgmc::model::design {root corner charts} {
     } finally {
         set lucidgmc::size::run_folder $kept
     }
-    set top [expr {[dict get $lin k2_top n] * $unit_ohm}]
-    set bottom [expr {[dict get $lin k2_bottom n] * $unit_ohm}]
+    set top [lucidgmc::sizes::ohms [dict get $lin k2_top] $unit_ohm]
+    set bottom [lucidgmc::sizes::ohms [dict get $lin k2_bottom] $unit_ohm]
 
     lassign [dict get [lucidgmc::trims::read [file join $root design lin_ota.trims.csv] \
         [dict get $ladders bal_codes] [llength [dict get $ladders rc_values]]] rows $corner] bal rc

@@ -39,18 +39,27 @@ proc lucidgmc::netlist::resistor {sizes cell group name from to} {
     return [resistor_of [lucidgmc::sizes::get $sizes $cell $group] "$cell $group" $name $from $to]
 }
 
+# A resistor of several parallel strings has them lettered A, B and so on after its first letter
+# pair, so RTP becomes RTAP and RTBP.
 proc lucidgmc::netlist::resistor_of {entry label name from to} {
     if {[dict get $entry device] ne "res_high_po"} {
         error "netlist: $label is not a res_high_po"
     }
     set model [resistor_model [dict get $entry w]]
     set units [dict get $entry n]
+    set strings [lucidgmc::sizes::strings $entry]
     set lines {}
-    set node $from
-    for {set unit 1} {$unit <= $units} {incr unit} {
-        set next [expr {$unit == $units ? $to : "${name}_$unit"}]
-        lappend lines "X${name}_$unit $node $next VSS $model L=[number [dict get $entry l]]"
-        set node $next
+    for {set string 0} {$string < $strings} {incr string} {
+        set string_name $name
+        if {$strings > 1} {
+            set string_name [string range $name 0 1][format %c [expr {65 + $string}]][string range $name 2 end]
+        }
+        set node $from
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            set next [expr {$unit == $units ? $to : "${string_name}_$unit"}]
+            lappend lines "X${string_name}_$unit $node $next VSS $model L=[number [dict get $entry l]]"
+            set node $next
+        }
     }
     return [join $lines \n]
 }

@@ -5,7 +5,7 @@ namespace eval lucidgmc::network {
     variable boltzmann 1.380649e-23
     variable top_keys {design kit core limits max_input budgets unit search candidates trims}
     variable budget_keys {lin_ota_ma low_r_rise transistors_nv resistors_nv rc_reserve_nv total_nv
-        extracted_rise cmfb_peak_db k2_error}
+        extracted_rise crossing_rise cmfb_peak_db k2_error}
 }
 
 # The differential half circuit at low frequency. Nodes: m (main gate), a (aux gate), x (aux
@@ -123,7 +123,8 @@ proc lucidgmc::network::cmfb_peak_db {net g_cmfb} {
 }
 
 # One candidate network from unit counts, with every figure the search weighs.
-proc lucidgmc::network::candidate {counts unit_ohm rs gm g_cmfb ota load_ohm most_divider} {
+# The aux divider is STRINGS parallel strings of top and bottom units each.
+proc lucidgmc::network::candidate {counts unit_ohm rs gm g_cmfb ota load_ohm most_divider {strings 1}} {
     lassign $counts n1 n2 nr
     set net [dict create r1 [expr {$n1 * $unit_ohm}] r2 [expr {$n2 * $unit_ohm}] \
         r [expr {$nr * $unit_ohm}] rs $rs top 1.0 bottom 1.0]
@@ -133,8 +134,8 @@ proc lucidgmc::network::candidate {counts unit_ohm rs gm g_cmfb ota load_ohm mos
         return {}
     }
     lassign [divider $k2 $most_divider] top bottom k2_error
-    dict set net top [expr {$top * $unit_ohm}]
-    dict set net bottom [expr {$bottom * $unit_ohm}]
+    dict set net top [expr {double($top) * $unit_ohm / $strings}]
+    dict set net bottom [expr {double($bottom) * $unit_ohm / $strings}]
     set figures [analyse $net $gm]
     # the built divider's k2 and the alpha it gives
     set k2_built [expr {double($bottom) / ($top + $bottom)}]
@@ -162,9 +163,14 @@ proc lucidgmc::network::meets {candidate budgets {fold {}}} {
             return 0
         }
     }
+    set total_most [dict get $budgets total_nv]
+    if {[dict exists $budgets row_nv]} {
+        set total_most [expr {min($total_most, [dict get $budgets row_nv]
+            / ([dict get $budgets extracted_rise] * [dict get $budgets crossing_rise]))}]
+    }
     return [expr {[dict get $noise transistors] <= [dict get $budgets transistors_nv]
         && [dict get $noise resistors] <= [resistor_room $budgets]
-        && [dict get $noise total] <= [dict get $budgets total_nv]
+        && [dict get $noise total] <= $total_most
         && [dict get $candidate cmfb_db] <= [dict get $budgets cmfb_peak_db]
         && [dict get $candidate k2_error] <= [dict get $budgets k2_error]}]
 }
@@ -181,6 +187,10 @@ proc lucidgmc::network::read_spec {path} {
     if {![dict exists $spec search alpha_spread] || ![string is double -strict [dict get $spec search alpha_spread]]} {
         error "size: $path: search needs alpha_spread"
     }
+    if {![dict exists $spec search divider_strings] || ![string is integer -strict [dict get $spec search divider_strings]]
+            || [dict get $spec search divider_strings] < 1} {
+        error "size: $path: search needs a whole number divider_strings of at least 1"
+    }
     if {![lucidgmc::spread::positive [dict get $spec max_input]]} {
         error "size: $path: max_input is not a positive number"
     }
@@ -192,12 +202,13 @@ proc lucidgmc::network::read_spec {path} {
 proc lucidgmc::network::search {spec unit_ohm rs gm g_cmfb ota load_ohm {fold {}}} {
     set most [dict get $spec search most]
     set most_divider [dict get $spec search most_divider]
+    set strings [dict get $spec search divider_strings]
     set budgets [dict get $spec budgets]
     set all {}
     for {set n1 1} {$n1 <= $most} {incr n1} {
         for {set n2 1} {$n2 <= $most} {incr n2} {
             for {set nr 1} {$nr <= $most} {incr nr} {
-                set candidate [candidate [list $n1 $n2 $nr] $unit_ohm $rs $gm $g_cmfb $ota $load_ohm $most_divider]
+                set candidate [candidate [list $n1 $n2 $nr] $unit_ohm $rs $gm $g_cmfb $ota $load_ohm $most_divider $strings]
                 if {$candidate eq {}} continue
                 dict set candidate meets [meets $candidate $budgets $fold]
                 lappend all $candidate
@@ -323,6 +334,8 @@ proc lucidgmc::network::linearized {spec_path out_path} {
     set fold [dict create high [dict get $spec trims balance high] weight [lucidgmc::size::largest_weight \
         [dict get $core fold_setups] $max_input [dict get $core_fold most]]]
 
+    # the noise row, at the worst crossing and after extraction, bounds the total too
+    dict set spec budgets row_nv [lucidgmc::limits::bound $limits noise max]
     set found [search $spec $unit_ohm $rs $gm $g_cmfb [dict get $core ota] $load_ohm $fold]
     set chosen [dict get $found chosen]
     if {$chosen eq {}} {
@@ -340,11 +353,13 @@ proc lucidgmc::network::linearized {spec_path out_path} {
         supply [list $total_ma [dict get $budgets lin_ota_ma] [expr {$total_ma <= [dict get $budgets lin_ota_ma]}]] \
         low_r [list [expr {$total_ma * [dict get $budgets low_r_rise]}] $idd_limit \
             [expr {$total_ma * [dict get $budgets low_r_rise] <= $idd_limit}]] \
-        noise [list [expr {[dict get $chosen noise total] * [dict get $budgets extracted_rise]}] $noise_limit \
-            [expr {[dict get $chosen noise total] * [dict get $budgets extracted_rise] <= $noise_limit}]]]
+        noise [list [expr {[dict get $chosen noise total] * [dict get $budgets extracted_rise]
+                * [dict get $budgets crossing_rise]}] $noise_limit \
+            [expr {[dict get $chosen noise total] * [dict get $budgets extracted_rise]
+                * [dict get $budgets crossing_rise] <= $noise_limit}]]]
     set failed {}
     dict for {name check} $checks {
-        if {![lindex $check 2]} { lappend failed $name }
+        if {![lindex $check 2]} { lappend failed [format "%s (%.3f of %.3f)" $name {*}[lrange $check 0 1]] }
     }
     if {$failed ne {}} {
         error "size: $spec_path: the chosen network fails [join $failed {, }]"
@@ -381,8 +396,9 @@ proc lucidgmc::network::linearized {spec_path out_path} {
     # trims
     lassign [dict get $chosen counts] n1 n2 nr top bottom
     set vdd [dict get [lucidgmc::limits::corners $limits] tt vdd]
+    set strings [dict get $spec search divider_strings]
     set ladders [lucidgmc::ladders::design [dict get $spec trims] [dict get $spec kit] \
-        $vdd [dict get $core_spec vcm] [expr {$top * $unit_ohm}] [expr {$bottom * $unit_ohm}]]
+        $vdd [dict get $core_spec vcm] [dict get $chosen net top] [dict get $chosen net bottom]]
     lappend lines "" {*}[dict get $ladders lines]
 
     # the fold rule at the main gate and at the aux gate at the balance range's top
@@ -412,9 +428,12 @@ proc lucidgmc::network::linearized {spec_path out_path} {
         w [dict get $pair_size w] l [dict get $pair l] nf [dict get $pair_size nf]]]
     set more [list "    lin_ota \{" \
         [format "        %-11s%s" in_main $pair_entry] [format "        %-11s%s" in_aux $pair_entry]]
-    foreach {group count} [list r1 $n1 r2 $n2 r_aux $nr k2_top $top k2_bottom $bottom] {
-        lappend more [format "        %-11s%s" $group [lucidgmc::size::entry_text [dict create \
-            device res_high_po w [dict get $spec unit w] l [dict get $spec unit l] n $count]]]
+    foreach {group count parallel} [list r1 $n1 1 r2 $n2 1 r_aux $nr 1 k2_top $top $strings k2_bottom $bottom $strings] {
+        set entry [dict create device res_high_po w [dict get $spec unit w] l [dict get $spec unit l] n $count]
+        if {$parallel > 1} {
+            dict set entry strings $parallel
+        }
+        lappend more [format "        %-11s%s" $group [lucidgmc::size::entry_text $entry]]
     }
     dict for {group entry} [dict get $ladders entries] {
         lappend more [format "        %-11s%s" $group [lucidgmc::size::entry_text $entry]]

@@ -6,7 +6,7 @@ namespace eval lucidgmc::size {}
 
 proc lucidgmc::size::entry_text {entry} {
     set fields {}
-    foreach key {device w l nf n dummies} {
+    foreach key {device w l nf n strings dummies} {
         if {[dict exists $entry $key]} {
             set value [dict get $entry $key]
             lappend fields $key [expr {[string is double -strict $value] ? [format %g $value] : $value}]

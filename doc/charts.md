@@ -33,7 +33,7 @@ BSIM4's parameter check finds a negative PCLM (−0.00102) in it.
 
 | setting in specs/charts.tcl | value |
 |---|---|
-| devices and sizes (W/L, µm) | nfet_01v8_lvt 5/0.5, 5/1, 5/0.35; nfet_01v8 5/1, 5/0.5, 5/2, 5/0.15; pfet_01v8 5/1, 5/0.5, 0.42/20, 5/0.15 (the short lengths are the trim switches and inverters of lin_ota) |
+| devices and sizes (W/L, µm) | nfet_01v8_lvt 5/0.5, 5/1, 5/0.35, 26.8/4; nfet_01v8 5/1, 5/0.5, 5/2, 5/0.15; pfet_01v8 5/1, 5/0.5, 0.42/20, 5/0.15, 5/2; pfet_01v8_lvt 5/0.5, 5/1 (the short lengths are the trim switches and inverters of lin_ota, 26.8/4 the bias core at its own finger width, whose model bin is not the 5 µm one) |
 | corners | tt, ss, ff, sf, fs |
 | VDS | 0.2 V, 0.3 V, 0.9 V |
 | VSB | 0 V, 0.3 V |
@@ -68,7 +68,7 @@ current is the source-referred magnitude (VSG, VSD, VBS and the source-to-drain 
 | `rows` | the number of rows of the curve |
 
 gm1, gm2 and gm3 are the first three derivatives of ID with respect to VGS. The Taylor
-coefficients are gm1, gm2/2 and gm3/6, and the dissertation writes the Taylor coefficients under
+coefficients are gm1, gm2/2 and gm3/6, and "Linearization and Efficiency Enhancement Techniques for RF and Baseband Analog Circuits" (Chapter II) writes the Taylor coefficients under
 the names gm2 and gm3, so its formulas are converted before use. For two tones of amplitude A at
 the gate of a single device the tables predict IM3 = gm3·A²/(8·gm1). For a pair with an ideal tail
 and A across the gates, the source node moves with the even-order current and the prediction is
