@@ -18,7 +18,7 @@ set sizes {
         core_n   {device nfet_01v8_lvt w 26.8 l 4 nf 1}
         core_nk  {device nfet_01v8_lvt w 26.8 l 4 nf 32}
         core_p   {device pfet_01v8 w 10 l 2 nf 1}
-        res      {device res_high_po w 1.41 l 5.25 n 7}
+        res      {device res_high_po w 1.41 l 5.28 n 7}
         out_p    {device pfet_01v8 w 10 l 2 nf 1}
         diode_n  {device nfet_01v8 w 8.4 l 2 nf 1}
         casc_pd  {device pfet_01v8_lvt w 1.55 l 1 nf 1}
@@ -48,7 +48,7 @@ set sizes {
 
 # the network as the sizing stage saw it: Geff over the pair's gm (alpha), k1 and u of the
 # loaded network, k2 as built
-set network {alpha 0.4018 k1 0.7305 u 0.7396 k2 0.4444 geff_ms 0.7798 rin_ohm 2015 cmfb_peak_db -10.07}
+set network {alpha 0.4032 k1 0.7305 u 0.7365 k2 0.4444 geff_ms 0.7792 rin_ohm 2018 cmfb_peak_db -10.11}
 
 # the trims: Rc code nearest x = 1 and its Rc, k2 at the first and last balance codes
 set trims {rc_bits 6 rc_middle 32 rc_nominal_ohm 4454 bal_bits 4 bal_fixed input bal_k2_first 0.4314 bal_k2_last 0.4756}

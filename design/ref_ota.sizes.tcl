@@ -18,7 +18,7 @@ set sizes {
         core_n   {device nfet_01v8_lvt w 26.8 l 4 nf 1}
         core_nk  {device nfet_01v8_lvt w 26.8 l 4 nf 32}
         core_p   {device pfet_01v8 w 10 l 2 nf 1}
-        res      {device res_high_po w 1.41 l 5.25 n 7}
+        res      {device res_high_po w 1.41 l 5.28 n 7}
         out_p    {device pfet_01v8 w 10 l 2 nf 1}
         diode_n  {device nfet_01v8 w 8.4 l 2 nf 1}
         casc_pd  {device pfet_01v8_lvt w 1.55 l 1 nf 1}

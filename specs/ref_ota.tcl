@@ -39,7 +39,7 @@ set spec {
         core_n   {device nfet_01v8_lvt l 4 w 26.8 gm_id 13.5 vds 0.67 vsb 0}
         core_nk  {device nfet_01v8_lvt l 4 w 26.8 vds 0.44}
         core_p   {device pfet_01v8 l 2 w 10 gm_id 6.8 vds 0.9 vsb 0}
-        res      {device res_high_po w 1.41 l 5.25}
+        res      {device res_high_po w 1.41 l 5.28}
         out_p    {device pfet_01v8 l 2 w 10 ratio 1 vds 0.9 vsb 0}
         diode_n  {device nfet_01v8 l 2 w 8.4 gm_id 12 vds 0.8 vsb 0}
         casc_pd  {device pfet_01v8_lvt l 1 nf 1 vds 0.9 source_vds 0.38}
