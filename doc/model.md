@@ -16,16 +16,17 @@ predicted IM3 is compared with ngspice and never used as a pass mark.
 
 Per side the input reaches the tap `t` through R1/2 and the main gate `m` through another R1/2, Rc
 and C run from `t` to ground, R2 runs from `m` to the opposite aux output, and the aux divider runs
-from the input to the aux gate `a` and on to ground. In the half circuit the opposite node is the
-negative of the own one, so R2 stamps +1/R2 into the off-diagonal terms where an ordinary
-resistor stamps −1/R2. The aux output `x` carries R and the cell's own output admittance, and the
-main output carries the bench's 1 kΩ and 1 pF per side with the same admittance. The gates carry
-the pair devices' Cgg. Each balance branch runs from the aux gate to the input where its bit is
-set and to ground (VCM) where it is clear, beside the divider's own units, so a code moves k2 and
-leaves the aux gate's source resistance alone. Rc at each code is the ladder's own value, segments
-and switches, as the sizes file builds them. A source resistance
-(`rsource`) can sit between the source and each input pin, and the model with 125 Ω agrees with
-ngspice as the rest does (`model-cubic-ngspice`).
+from the input to the aux gate `a` and on to ground. The divider is built as two equal strings in
+parallel, which the model takes as one divider of half their resistance. In the half circuit the
+opposite node is the negative of the own one, so R2 stamps +1/R2 into the off-diagonal terms where
+an ordinary resistor stamps −1/R2. The aux output `x` carries R and the cell's own output
+admittance, and the main output carries the bench's 1 kΩ and 1 pF per side with the same admittance.
+The gates carry the pair devices' Cgg. Each balance branch runs from the aux gate to the input where
+its bit is set and to ground (VCM) where it is clear, beside the divider's own units, so a code
+moves k2 and leaves the aux gate's source resistance alone. Rc at each code is the ladder's own
+value, segments and switches, as the sizes file builds them. A source resistance (`rsource`) can sit
+between the source and each input pin, and the model with 125 Ω agrees with ngspice as the rest does
+(`model-cubic-ngspice`).
 
 Each OTA puts i = G v (1 + k3 v²) into its output for a half-circuit gate voltage v. For a pair of
 differential transfer i_d = a1 v_d (1 + c3 v_d²) and v_d = 2v, k3 = 4 c3, and with the ideal-tail
@@ -34,8 +35,10 @@ pair formula of the charts
   c3 = (gm3/ID / gm/ID − 3 (gm2/ID / gm/ID)²) / 24,
 
 read at the pair device's VGS and VSB from the operating point. G is the device's gm times the share
-that reaches the cell's output (0.963 at tt, from the cell's short-circuit transconductance at
-10 MHz), and it lags by the cell's own phase at 10 MHz (0.71° at tt), taken as a delay.
+that reaches the cell's output (0.966 at tt, from the cell's short-circuit transconductance at
+10 MHz), and it lags by the cell's own phase at 10 MHz (0.61° at tt), taken as a delay. Both figures
+at tt are read from the model's network of the present design, built as `lucid-gmc model tt` builds
+it.
 
 ## The kernels
 
@@ -53,7 +56,7 @@ The ideal relation k1 − u·k2 = k2·u^(1/3) is the condition under which the c
 cancel, in Section 2.2.3 of "Linearization and Efficiency Enhancement Techniques for RF and
 Baseband Analog Circuits", and at u = 1 it gives that section's k2 = k1/2. It leaves out R2's load
 on the aux output and the input's feed-through to it. On the present network it asks for
-k2 = 0.202 where the loaded network's null lies at 0.4446 ("Sizing", The first lin_ota network),
+k2 = 0.202 where the loaded network's null lies at 0.4455 ("Sizing", The first lin_ota network),
 so only the full solution is used. The Rc condition of the dissertation, Section 2.3 (Eq. (2.15)),
 takes each OTA as a transconductance without delay, so the only lag it equalizes is that of the
 resistors and capacitances around the OTAs, their port capacitances included. Here the aux path
@@ -61,22 +64,24 @@ also lags by the cell's own phase, and the model takes that in as G's delay.
 
 ## To every order
 
-The kernels stop at the third order, and at the bench's 50 mV per tone the fifth order of one
-cubic acting on the other moves the null by a few percent of k2. The network needs no
-approximation to take that in, because it is feedforward: the aux gate sees the input (and, with
-a source resistance, the aux current through the pins), the main gate sees the input and the aux
-current, and the output sees the main current. `lib/lucidgmc/model_steady.tcl` therefore takes each
-OTA as a memoryless odd polynomial i = G (v + k3 v³ + k5 v⁵ + k7 v⁷) and solves the periodic
-steady state on the tones' 1 MHz grid with 512 samples. It forms the aux gate's waveform, the aux
-current's spectrum by FFT, the main gate's spectrum through the network with that current at x,
-the main current's spectrum by FFT, and the output through the load. With a source resistance the
-aux current is iterated to its fixed point. One pair of codes takes about 30 ms in Tcl.
+The kernels stop at the third order, and at the bench's 50 mV per tone the fifth order of one cubic
+acting on the other moves the null by a few percent of k2. The network needs no approximation to
+take that in, because it is feedforward: the aux gate sees the input (and, with a source resistance,
+the aux current through the pins), the main gate sees the input and the aux current, and the output
+sees the main current. `lib/lucidgmc/model_steady.tcl` therefore takes each OTA as a memoryless odd
+polynomial i = G (v + k3 v³ + k5 v⁵ + k7 v⁷) and solves the periodic steady state on the tones'
+1 MHz grid with 512 samples. It forms the aux gate's waveform, the aux current's spectrum by FFT,
+the main gate's spectrum through the network with that current at x, the main current's spectrum by
+FFT, and the output through the load. With a source resistance the aux current is iterated to its
+fixed point. One pair of codes took 66 ms in Tcl in a one-off timing of the 64 Rc codes at balance 6
+at tt, on a shared and busy machine (commit 950d77e had recorded about 30 ms). A corner's 1024 pairs
+therefore take a little over a minute, and `lucid-gmc report` took 8.5 minutes for the five corners.
 
-The polynomial of each pair is fitted by least squares to the charts' large-signal pair current
-(the fold rule's `pair_signal`, with VDS held at 0.9 V) up to 80 mV per side at the device's
-operating point. At tt the fit gives k3 = −62.0 V⁻² against the pair formula's −64.0 V⁻²
-(`model-pair-fit` holds them within 5 %), and k5 = +2480 V⁻⁴, the sign of a tanh. `lucid-gmc
-model`, `report` and `tune` use this form.
+The polynomial of each pair is fitted by least squares to the charts' large-signal pair current (the
+fold rule's `pair_signal`, with VDS held at 0.9 V) up to 80 mV per side at the device's operating
+point. At tt on the present design the fit gives k3 = −61.8 V⁻² against the pair formula's −63.8 V⁻²
+(`model-pair-fit` holds them within 5 %), and k5 = +2460 V⁻⁴, the sign of a tanh. `lucid-gmc model`,
+`report` and `tune` use this form.
 
 ## Against ngspice with cubic OTAs
 
@@ -89,100 +94,125 @@ products, which kernels of third order leave out. That case is a listed miss
 same four settings (`model-steady-ngspice`), and with the kernels within 0.3 dB at 10 mV
 (`model-steady-kernels`).
 
+These tests hold a fixed network close to the design of commit 950d77e (Rc of 2659 Ω, that
+design's code 47), so they do not follow the present sizes. The figures of this section were
+measured on that commit, and the tests were not rerun for the present design.
+
 ## Against the schematic at five corners
 
-From `./lucid-gmc model tt ss ff sf fs` (the steady state), beside the trims table of the tune
-stage, at 50 mV per tone, with ref_ota's IM3 from `signoff run signoff/lin_ota.toml`:
+The table is from `./lucid-gmc report` (the steady state), which prints the model beside the
+trims table of the tune stage, at 50 mV per tone. ref_ota's ngspice IM3 is read from `signoff run
+signoff/lin_ota.toml` on the present design, which was not rerun for this note.
 
 | corner | recorded pair (ngspice) | ngspice IM3 (dBc) | model IM3 there (dBc) | model's best Rc at that balance | model's deepest pair | ref_ota, ngspice / model (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 10, 47 | −89.8 | −82.0 | 38 (−83.1 dBc) | 10, 38 (−83.1 dBc) | −50.1 / −49.6 |
-| ss | 10, 45 | −88.9 | −83.7 | 38 (−85.6 dBc) | 10, 38 (−85.6 dBc) | −50.5 / −49.7 |
-| ff | 10, 50 | −85.7 | −79.1 | 38 (−83.3 dBc) | 10, 38 (−83.3 dBc) | −49.8 / −49.4 |
-| sf | 10, 44 | −84.8 | −81.0 | 37 (−87.5 dBc) | 10, 37 (−87.5 dBc) | −50.0 / −49.7 |
-| fs | 9, 43 | −84.8 | −82.1 | 37 (−87.6 dBc) | 9, 37 (−87.6 dBc) | −50.3 / −49.4 |
+| tt | 6, 32 | −89.1 | −84.8 | 25 (−91.2 dBc) | 6, 25 (−91.2 dBc) | −50.1 / −49.6 |
+| ss | 6, 31 | −83.7 | −84.9 | 27 (−85.6 dBc) | 6, 27 (−85.6 dBc) | −50.5 / −49.7 |
+| ff | 5, 31 | −87.3 | −78.1 | 31 (−78.1 dBc) | 6, 26 (−87.4 dBc) | −49.8 / −49.4 |
+| sf | 6, 31 | −88.1 | −82.1 | 29 (−82.3 dBc) | 7, 15 (−83.1 dBc) | −50.0 / −49.7 |
+| fs | 6, 32 | −82.6 | −82.3 | 24 (−85.3 dBc) | 6, 24 (−85.3 dBc) | −50.3 / −49.4 |
 
-The model's best balance code is ngspice's at every corner, so it meets our own target of one
-balance code. The kernels alone had put it two or three codes under, and the difference is the
-fifth-order term of the pairs. At ff the model's start led the tune stage to (10, 50), 2.3 dB
-deeper than the (9, 43) that the search from the previous table had recorded. The model's best Rc
-code lies six to twelve codes under ngspice's at every corner, so it sees less lag in the aux path
-than the schematic has, probably from the folded cascode's inner poles, which it takes as one delay
-measured at 10 MHz on a cell with its outputs shorted. Its IM3 at the recorded pair is 2.7 to 7.8 dB
-above ngspice's, as the null it sees lies at another Rc code. Its reference OTA, one cell behind
-the 1/3 divider, gives (3/4)|k3|(A/6)², within 0.3 to 0.9 dB of ngspice at every corner and so
-within our own 2 dB target. The tune stage starts ngspice's search from the model's deepest pair
-("lin_ota: the linearized OTA", The trims table).
+The model's best balance code is ngspice's at tt, ss and fs and one code above it at ff and sf, so
+it still meets our own target of one balance code. On commit 950d77e the kernels alone had put it
+two or three codes under, and the difference was the fifth-order term of the pairs. The search over
+both codes moved off the model's start at every corner (the trims table's `moved` column). At tt, ss
+and fs it kept the balance code and moved Rc up by four to eight codes. At ff it took one balance
+code down and five Rc codes up, and at sf one balance code down and sixteen Rc codes up, where the
+model's surface is shallow (its deepest pair lies only about 1 dB under its IM3 at the recorded
+pair). On commit 950d77e the model's start at ff had led the tune stage to a pair 2.3 dB deeper than
+the one that the search from the table before had recorded.
+
+At the recorded balance code the model's best Rc code lies four to eight codes under ngspice's at
+tt, ss and fs and two under at sf. A lower code has more Rc and gives the direct path less lag, so
+the model sees less lag in the aux path than the schematic has, probably from the folded cascode's
+inner poles, which it takes as one delay measured at 10 MHz on a cell with its outputs shorted. At
+ff the model's best Rc at balance 5 is the recorded 31, but its null lies at balance 6 and the line
+at balance 5 reaches only −78.1 dBc. Its IM3 at the recorded pair therefore runs from 1.2 dB under
+ngspice's (ss) to 9.2 dB above it (ff), with 0.3 dB at fs, 4.2 dB at tt and 6.1 dB at sf. The depth
+of its own null is closer. At its deepest pair the model reads within 2.8 dB of ngspice's recorded
+IM3 at tt, ss, ff and fs (deeper at all four), and 5.0 dB shallower at sf. Its reference OTA, one
+cell behind the 1/3 divider, gives (3/4)|k3|(A/6)², within 0.3 to 0.9 dB of ngspice at every corner
+and so within our own 2 dB target. The tune stage starts ngspice's search from the model's deepest
+pair ("lin_ota: the linearized OTA", The trims table).
 
 ## Faults predicted
 
-Each planted fault in a patched copy of the tree, with the model built from the copy's own sizes and
-netlists (`tclsh benches/fault_study.tcl model`), at the recorded balance code with the Rc code
-searched, beside the full form's Rc search in ngspice ("lin_ota: the linearized OTA", Planted
-faults), and over both codes beside the same search in ngspice. The ff rows at the recorded code are
-at the tune stage's (10, 50), and the columns over both codes are from the runs with the previous
-table:
+Each planted fault is applied to a patched copy of the tree, with the model built from the copy's
+own sizes and netlists (`tclsh benches/fault_study.tcl model`). The model is read at the recorded
+balance code with the Rc code searched, beside the full form's Rc search in ngspice (`tclsh
+benches/fault_study.tcl rc`, "lin_ota: the linearized OTA", Planted faults), and over both codes
+beside the same search in ngspice (`tclsh benches/fault_study.tcl both`). Every run holds the
+present trims table, so the recorded balance code is 6 (5 at ff). The two ngspice studies were
+run on the present design and read from their summaries for this note:
 
 | fault | corner | model at the recorded code: best Rc, IM3 (dBc) | ngspice: best Rc, IM3 (dBc) | model over both codes | ngspice over both codes |
 |---|---|---|---|---|---|
-| `aux_half_width` | tt | 34, −46.7 | 31, −47.2 | 15, 34, −47.5 | 15, 31, −48.0 |
-| | ss | 34, −46.9 | 35, −47.2 | 15, 34, −47.6 | 15, 35, −48.0 |
-| | ff | 34, −46.5 | 31, −47.2 | 15, 34, −47.3 | 15, 31, −48.1 |
-| | sf | 34, −46.4 | 31, −47.1 | 15, 34, −47.1 | 15, 31, −47.9 |
-| | fs | 34, −46.8 | 31, −47.1 | 15, 34, −47.7 | 15, 35, −48.1 |
-| `k2_ratio_high` | tt | 35, −54.2 | 36, −54.5 | 15, 35, −58.2 | 15, 31, −58.5 |
-| | ss | 35, −54.6 | 36, −54.6 | 15, 35, −58.5 | 15, 37, −58.5 |
-| | ff | 35, −53.8 | 35, −54.3 | 15, 35, −57.7 | 15, 36, −58.2 |
-| | sf | 35, −53.6 | 36, −54.0 | 15, 35, −57.4 | 15, 36, −57.8 |
-| | fs | 35, −54.0 | 36, −54.1 | 15, 35, −58.7 | 15, 36, −58.9 |
-| `k2_ratio_low` | tt | 63, −51.5 | 63, −51.6 | 0, 63, −59.6 | 0, 63, −59.7 |
-| | ss | 63, −52.0 | 63, −52.2 | 0, 63, −60.2 | 0, 63, −60.9 |
-| | ff | 63, −51.1 | 63, −51.2 | 0, 63, −59.2 | 0, 63, −58.8 |
-| | sf | 63, −51.7 | 63, −52.0 | 0, 63, −60.3 | 0, 63, −60.6 |
-| | fs | 63, −52.0 | 63, −52.1 | 0, 63, −59.3 | 0, 63, −59.3 |
+| `aux_half_width` | tt | 34, −46.7 | 31, −47.2 | 15, 34, −48.1 | 15, 31, −48.7 |
+| | ss | 34, −46.9 | 35, −47.1 | 15, 34, −48.2 | 15, 31, −48.6 |
+| | ff | 34, −46.4 | 31, −47.1 | 15, 34, −48.0 | 15, 31, −48.9 |
+| | sf | 34, −46.4 | 31, −47.1 | 15, 34, −47.8 | 15, 31, −48.6 |
+| | fs | 34, −46.9 | 31, −47.3 | 15, 34, −48.3 | 15, 31, −48.8 |
+| `k2_ratio_high` | tt | 34, −54.1 | 35, −54.3 | 15, 34, −63.9 | 15, 31, −64.3 |
+| | ss | 34, −54.3 | 36, −54.3 | 15, 34, −63.7 | 15, 36, −63.9 |
+| | ff | 34, −53.2 | 35, −53.7 | 15, 34, −63.8 | 15, 35, −64.5 |
+| | sf | 34, −53.6 | 35, −54.0 | 15, 34, −62.8 | 15, 35, −63.3 |
+| | fs | 35, −54.4 | 36, −54.6 | 15, 34, −64.6 | 15, 36, −65.0 |
+| `k2_ratio_low` | tt | 63, −51.7 | 63, −51.8 | 0, 63, −55.9 | 0, 63, −56.0 |
+| | ss | 63, −52.3 | 63, −52.5 | 0, 63, −56.6 | 0, 63, −57.0 |
+| | ff | 63, −51.8 | 63, −51.8 | 0, 63, −55.3 | 0, 63, −55.1 |
+| | sf | 63, −51.8 | 63, −52.1 | 0, 63, −56.1 | 0, 63, −56.4 |
+| | fs | 63, −51.7 | 63, −51.7 | 0, 63, −55.8 | 0, 63, −55.8 |
 
-At the recorded code the model predicts every fault caught at every corner, as ngspice finds, and
-it is within 0.8 dB of ngspice for the half-width pair, 0.6 dB for the resistor high and 0.3 dB
-for the resistor low, inside our own 2 dB target. With the kernels alone the resistor low came out
-2.0 to 2.5 dB off. Over both codes the model finds the same ends of the balance range as ngspice
-and nearly the same IM3, so it too shows that searching the balance code would re-cancel most of
-either k2 fault. No fault is predicted to survive, so none is listed.
+At the recorded code the model predicts every fault caught at every corner, as ngspice finds. It
+is within 0.7 dB of ngspice for the half-width pair, 0.6 dB for the resistor high and 0.3 dB for
+the resistor low, inside our own 2 dB target, and it reads the same Rc code (63) for the resistor
+low. On commit 950d77e the kernels alone had put the resistor low 2.0 to 2.5 dB off. Over both
+codes the model finds the same ends of the balance range as ngspice at every corner, and its IM3
+is within 0.9 dB of ngspice's. It therefore shows what ngspice shows. A search of the balance code
+would re-cancel the resistor-high fault to −62.8 to −64.6 dBc, under the −58 dBc IM3 row, while
+the resistor-low fault would stay above that row at −55.3 to −56.6 dBc. The bench holds the
+recorded balance code, so no fault is predicted to survive it, and none is listed.
 
 ## Sensitivity at tt
 
-A main/aux transconductance mismatch and an Rc error at the recorded pair (10, 47), as Section 2.5
+A main/aux transconductance mismatch and an Rc error at the recorded pair (6, 32), as Section 2.5
 of "Linearization and Efficiency Enhancement Techniques for RF and Baseband Analog Circuits"
 studies them, from `tclsh benches/model_sensitivity.tcl` (outside CI). ngspice runs copies of the
 netlists under build/sensitivity, never the product, with the aux cell's tail width scaled to give
-the aux pair about 0.90 to 1.10 of the main pair's gm (read from each run's operating point), and
-with the Rc ladder's segment lengths scaled. The model scales the aux G by the same gm ratio and
+the aux pair 0.90 to 1.10 of the main pair's gm (read from each run's operating point), and with
+the Rc ladder's segment lengths scaled. The model scales the aux G by the same gm ratio and
 rebuilds the Rc ladder at the scaled segment length.
 
 | aux / main gm | ngspice IM3 (dBc) | model IM3 (dBc) |
 |---|---|---|
-| 0.900 | −59.6 | −56.5 |
-| 0.950 | −65.7 | −62.4 |
-| 1.000 | −89.8 | −82.0 |
+| 0.900 | −59.7 | −56.7 |
+| 0.950 | −66.0 | −62.7 |
+| 1.000 | −89.1 | −84.8 |
 | 1.050 | −65.2 | −62.1 |
-| 1.100 | −59.2 | −56.0 |
+| 1.100 | −59.3 | −56.0 |
 
-| segment length | Rc at code 47 (Ω) | ngspice IM3 (dBc) | model IM3 (dBc) |
+| segment length | Rc at code 32 (Ω) | ngspice IM3 (dBc) | model IM3 (dBc) |
 |---|---|---|---|
-| 0.8 | 2460 | −88.6 | −80.9 |
-| 0.9 | 2560 | −89.6 | −81.5 |
-| 1.0 | 2659 | −89.8 | −82.0 |
-| 1.1 | 2758 | −89.3 | −82.3 |
-| 1.2 | 2856 | −87.6 | −82.6 |
+| 0.8 | 4113 | −86.4 | −82.8 |
+| 0.9 | 4302 | −87.7 | −83.8 |
+| 1.0 | 4492 | −89.1 | −84.8 |
+| 1.1 | 4681 | −88.4 | −86.0 |
+| 1.2 | 4870 | −87.5 | −87.5 |
 
-![IM3 against gm mismatch and Rc error](model_sensitivity.png)
+The figure below was drawn by the same run of `tclsh benches/model_sensitivity.tcl`.
 
-A 5 % mismatch costs 24 dB in ngspice. The Rc code gives little of it back, because it moves phase
-and the mismatch is in magnitude: a search of all 64 Rc codes at balance 10 reached −66.7 dBc at
-−5 % and −73.4 dBc at +5 % (at code 63, the range's end), while the balance code takes it up, at
-codes 14 and 6 (−82.2 and −82.4 dBc), and at −10 % reaches the range's top (15, −69.1 dBc). These
-searches were one-off runs of the same copies on this machine. A ±20 % change of segment length
-moves Rc at code 47 by only ±7.4 %, because the segments' heads and the switches do not scale, and
-costs at most 2.1 dB. The model follows the mismatch curve 3.0 to 3.3 dB above ngspice at ±5 % and
-±10 %, and at the null it reads 7.8 dB shallower. Its IM3 improves with longer segments, because
-its own best Rc code at balance 10 is 38, whose Rc is higher than code 47's, so a longer segment
-moves code 47 toward the model's null.
+![IM3 against gm mismatch and Rc error at tt at (6, 32), from benches/model_sensitivity.tcl](model_sensitivity.png)
+
+A 5 % mismatch costs 23 to 24 dB in ngspice. The Rc code gives little of it back, because it moves
+phase and the mismatch is in magnitude. This was measured on commit 950d77e at that design's pair
+(10, 47) and not repeated on the present design. There a search of all 64 Rc codes at balance 10
+reached −66.7 dBc at −5 % and −73.4 dBc at +5 % (at code 63, the range's end), while the balance
+code took it up, at codes 14 and 6 (−82.2 and −82.4 dBc), and at −10 % reached the range's top
+(15, −69.1 dBc). Those searches were one-off runs of the same copies.
+
+A ±20 % change of segment length moves Rc at code 32 by only ±8.4 %, because the segments' heads
+and the switches do not scale, and costs at most 2.6 dB. The model follows the mismatch curve 3.0
+to 3.3 dB above ngspice at ±5 % and ±10 %, and at the null it reads 4.2 dB shallower. Its IM3
+improves with longer segments, because its own best Rc code at balance 6 is 25 (5347 Ω), whose Rc
+is higher than code 32's, so a longer segment moves code 32 toward the model's null. At 1.2 times
+the segment length the two meet at −87.5 dBc.
