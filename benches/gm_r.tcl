@@ -10,9 +10,6 @@
 namespace eval gm_r {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pair msky130_fd_pr__nfet_01v8_lvt
-    # the units whose ratios to the network's unit the study prints: bias, balance, sense
-    variable units {bias {1.41 5.6} balance {0.35 74.12} sense {1.41 20}}
-    variable network_unit {2.85 6}
 }
 foreach part {sizes runs limits netlist} {
     source [file join $gm_r::root lib lucidgmc $part.tcl]
@@ -44,12 +41,23 @@ proc gm_r::header {corner} {
     return $lines
 }
 
+# One unit each of the network, the bias resistor, the balance ladder and the OTA's sense
+# resistor, as the committed sizes files draw them
+proc gm_r::units {} {
+    variable root
+    set lin [lucidgmc::sizes::read [file join $root design lin_ota.sizes.tcl]]
+    set result {}
+    foreach {cell group} {lin_ota r1 gmc_bias res lin_ota bal_unit gmc_ota cm_sense} {
+        set entry [lucidgmc::sizes::get $lin $cell $group]
+        lappend result [list [dict get $entry w] [dict get $entry l]]
+    }
+    return $result
+}
+
 proc gm_r::meters {} {
-    variable units
-    variable network_unit
     set lines [list "Vunit unit 0 0.1"]
     set index 0
-    foreach {name unit} [list network $network_unit {*}$units] {
+    foreach unit [units] {
         incr index
         lassign $unit width length
         lappend lines "Vm$index unit u$index 0" \

@@ -672,8 +672,8 @@ measurement.
      - At the null the coarse step reads 0.6 dB shallower, so a comparison held there fails.
      - moderate
      - The kept comparison runs at codes near the row.
-     - bench-step (``tests/lin_ota.test``) at codes (1, 47), −57.97 dBc, within 0.02 dB of a
-       sixteenth of the sample interval. At the present null the step moves IM3 by 0.02 dB.
+     - bench-step (``tests/lin_ota.test``) at codes (14, 32), −57.71 dBc, within 0.02 dB of a
+       sixteenth of the sample interval. At the present null the step moves IM3 by 0.04 dB.
    * - 29
      - The plan blamed u = 0.63 for the thin fault margins.
      - minor
@@ -681,6 +681,70 @@ measurement.
        feed-through as the likely reason.
      - On the present network (u = 0.739) the margins are 3.4 dB and more ("lin_ota", Planted
        faults).
+
+Review of the crossings
+-----------------------
+
+Finding 30 of "Design review of the plan", raised by one reviewer against the crossings that the
+plan ran. The fix widened the crossings to the whole range, and the mend went into the sizes,
+without a change of topology.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 29 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - At the recorded balance codes with the Rc code searched, ss at −40 °C and 1.62 V gave
+       −55.6 dBc and 9.1 dB, and each process corner at −40 °C with R and C low gave −56.2 to
+       −57.3 dBc and 8.9 to 9.8 dB, because the cold, the low resistors and the low supply move
+       Gm·R and with it the null.
+     - serious
+     - The crossings cover −40 to 85 °C and 1.62 to 1.98 V, and the bias holds Gm·R there: a
+       core in the pair's device, PMOS cascodes with room at 1.62 V, and a balance range centred
+       on the crossings' nulls.
+     - ``signoff/lin_ota_crossings.toml`` and ``signoff/ref_ota_crossings.toml`` (38 crossings),
+       where every binding row holds, and ``benches/gm_r.tcl`` for Gm·R ("lin_ota: the linearized
+       OTA", Crossings). The stretch row's misses are ``lin_ota_plan:crossing_stretch``.
+
+Findings while mending the crossings
+------------------------------------
+
+These were found by our own runs at the crossings of finding 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 31 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At 85 °C with resistors high the noise of ``lin_ota`` reached 40.2 to 40.4 nV/√Hz on the
+       schematic and that of ``ref_ota`` 40.7 to 41.1 nV/√Hz extracted, because Geff falls with
+       1/R and every source rises with T. The plan's budget had the high resistors only.
+     - serious
+     - The aux divider is two parallel strings and the reference's divider is drawn at 2.85 µm,
+       and the sizing stage holds the total times the extracted and crossing rises under the row.
+     - The noise row at every crossing ("lin_ota", Crossings, and "Sizing", ref_ota with the
+       tool's sizes), and the network's noise check of ``make sizes``.
+   * - At 1.62 V the NMOS that sinks the PMOS cascode's bias diode (MB7) left saturation at every
+       corner, the PMOS sources kept 25 mV at ss and −40 °C, and the OTA's fold share fell from
+       0.963 to 0.856, which moved Gm·R by −15 %.
+     - serious
+     - The PMOS cascodes and their bias diode are pfet_01v8_lvt, which raises the cascode gate by
+       about 0.35 V.
+     - The fold share and Gm·R of ``benches/gm_r.tcl`` at every crossing, and ``tests/gm_r.test``.
+   * - The core at K = 32 and L = 4 µm with 6.7 µm fingers drew ``ref_ota`` at 51223 µm², over its
+       30000 µm² row.
+     - serious
+     - The core takes 26.8 µm fingers, one for the diode and 32 for its K-times partner, charted
+       at that width because its model bin differs from the 5 µm one.
+     - The row ``ref_area`` of ``signoff/ref_ota.toml``.
 
 Repairs after the ``lin_ota`` schematic
 ---------------------------------------
@@ -806,15 +870,11 @@ These were found by our own runs on the schematic.
      - The row ``ref_area`` of ``signoff/ref_ota.toml``.
    * - The bias core moved from the pair's nfet_01v8_lvt to nfet_01v8 at L = 2 µm for its
        matching, so the pair's gm no longer follows 1/R exactly: Gm·R moves −3.9 to +2.8 % over the
-       process and passive crossings, against −4.0 to +3.7 % before (0.1 % over the passives
-       alone before, 3.9 % now).
+       process and passive crossings, against −4.0 to +3.7 % before.
      - minor
-     - None in the core. The balance trim takes up the shift at each corner, and the crossings of
-       ``lin_ota`` run the full search.
-     - ``tests/cases/study_gm_r.tcl`` ("Sizing", What the new core costs), and
-       ``signoff/lin_ota_crossings.toml``, where every binding row holds with each process
-       corner's balance code and the Rc code searched (finding 25, "lin_ota: the linearized OTA",
-       Crossings). The stretch row's miss at −40 °C is ``lin_ota_plan:crossing_stretch``.
+     - Superseded by finding 30. The core is the pair's nfet_01v8_lvt again, at L = 4 µm and
+       K = 32 for its matching.
+     - ``tclsh benches/gm_r.tcl`` ("lin_ota: the linearized OTA", Crossings).
 
 Findings while sizing for the core's swing
 ------------------------------------------

@@ -500,7 +500,9 @@ test spread-sensitivity-sim {the beta multiplier's threshold sensitivity agrees 
 
 test spread-report {the report gives the K trade, every current's parts and the samples} -body {
     set text [dict get $core text]
-    list [regexp {bias spread at tt} $text] [regexp -line {^\s+16\s.*chosen$} $text] \
+    set bias [dict get [lucidgmc::sizes::read design/ref_ota.sizes.tcl] gmc_bias]
+    set k [expr {[dict get $bias core_nk nf] / [dict get $bias core_n nf]}]
+    list [regexp {bias spread at tt} $text] [regexp -line "^\\s+$k\\s.*chosen\$" $text] \
         [regexp -line {^\s+gmc_ota\.tail\s+[0-9.]+%\s+[0-9.]+%\s+[0-9.]+$} $text]
 } -result {1 1 1}
 

@@ -12,8 +12,8 @@
 .control
 set lin_rc_bits = 6
 set lin_bal_bits = 4
-let lin_bal = 1
-let lin_rc = 47
+let lin_bal = 14
+let lin_rc = 32
 source $ROOT/benches/lin_ota_codes.ctl
 option klu
 setcs lin_root = $ROOT

@@ -38,12 +38,12 @@ Outside CI:
 
 | command | what it does |
 |---|---|
-| `make tune` | the tune stage of `lin_ota` (6.1 minutes on eight cores): the cancellation model's deepest pair at each corner starts the search over both codes, and the stage writes design/lin_ota.trims.csv, whose balance code every run of the bench holds while it searches the Rc code; the table names a digest of its sources, and the tests fail a stale one |
+| `make tune` | the tune stage of `lin_ota` (about 10 minutes on eight cores): the cancellation model's deepest pair at each corner starts the search over both codes, and the stage writes design/lin_ota.trims.csv, whose balance code every run of the bench holds while it searches the Rc code; the table names a digest of its sources, and the tests fail a stale one |
 | `./lucid-gmc model tt ss ff sf fs`, `./lucid-gmc report` | the cancellation model's IM3 and best codes at each corner, alone or beside the trims table (design note "The cancellation model of lin_ota") |
 | `tclsh benches/model_sensitivity.tcl` | the gm-mismatch and Rc-error study of that note, with doc/model_sensitivity.png |
 | `tclsh benches/fault_study.tcl rc`, `both` or `model` | the three planted `lin_ota` faults at the five corners, with the Rc search, the search over both codes or the model |
 | `tclsh benches/gm_r.tcl` | Gm·R of lin_ota's OTAs at every corner and crossing of signoff/lin_ota_crossings.toml, with the pair's gm, the fold share, the network's unit and the bias resistor's and balance units' ratios to it (design note "lin_ota: the linearized OTA", Crossings) |
-| `make sweep` | `lin_ota` beside `ref_ota` over input amplitude and tone frequency at tt (76 s with `SWEEP_WORKERS=4`), drawing doc/sweep_amplitude.png and doc/sweep_frequency.png |
+| `make sweep` | `lin_ota` beside `ref_ota` over input amplitude and tone frequency at tt (339 s with `SWEEP_WORKERS=2` while other runs shared the machine), drawing doc/sweep_amplitude.png and doc/sweep_frequency.png |
 
 `make charts` rebuilds every gm/ID, gm2 and gm3 table in charts/ from specs/charts.tcl (three
 devices at five corners, under a minute on eight cores) and draws doc/charts/*.png. `make sizes`

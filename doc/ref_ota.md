@@ -11,8 +11,8 @@ reference alone.
 
 | cell | devices |
 |---|---|
-| `gmc_ota` | nfet_01v8_lvt input pair (MIN1, MIN2) on an nfet_01v8 tail (MT); pfet_01v8 folding sources, a fixed part (MP1, MP2) and a CMFB part (MC1, MC2); pfet_01v8 cascodes (MPC1, MPC2); nfet_01v8 cascodes (MNC1, MNC2) on nfet_01v8 sinks (MN1, MN2); res_high_po output CM sense (RS1, RS2) into an nfet_01v8_lvt error amplifier (ME1, ME2, MET) with pfet_01v8 diode loads (ML1, ML2) |
-| `gmc_bias` | beta multiplier (MB1 to MB4) of nfet_01v8 and pfet_01v8 at L = 2 µm with K = 16 and a res_high_po resistor RB; output branches for vbn (MB5, MB6), vbpc (MB7, MB8) and vbnc (MB9, MB10); start-up (MS1 to MS3) |
+| `gmc_ota` | nfet_01v8_lvt input pair (MIN1, MIN2) on an nfet_01v8 tail (MT); pfet_01v8 folding sources, a fixed part (MP1, MP2) and a CMFB part (MC1, MC2); pfet_01v8_lvt cascodes (MPC1, MPC2); nfet_01v8 cascodes (MNC1, MNC2) on nfet_01v8 sinks (MN1, MN2); res_high_po output CM sense (RS1, RS2) into an nfet_01v8_lvt error amplifier (ME1, ME2, MET) with pfet_01v8 diode loads (ML1, ML2) |
+| `gmc_bias` | beta multiplier (MB1 to MB4) of nfet_01v8_lvt at L = 4 µm with K = 32 and pfet_01v8 at L = 2 µm, with a res_high_po resistor RB; output branches for vbn (MB5, MB6), vbpc (MB7 and the pfet_01v8_lvt diode MB8) and vbnc (MB9, MB10); start-up (MS1 to MS3) |
 | `ref_ota` | both cells, and per side two res_high_po units from the input to the gate node and one to VCM |
 
 The input pair is the low-threshold NMOS because the gates sit at VCM = 0.9 V and the
@@ -28,10 +28,13 @@ two ports through Tian's probe. Every other user joins them with a wire.
 
 The bias's resistor is res_high_po like the dividers, so the bias current follows 1/R. The first
 sizes put the core in the input pair's own nfet_01v8_lvt at L = 0.5 µm, where the pair's gm
-followed 1/R exactly, but its two small devices spread the current by σ 11 %. The core is now
-nfet_01v8 at L = 2 µm in weak inversion, which holds every OTA current to σ 2.2 % and keeps Gm·R
-within −3.9 to +2.8 % over the process and passive crossings ("Sizing: the core, bias and
-reference from the charts, and the first lin_ota network", The bias spread). At -40 °C the first
+followed 1/R exactly, but its two small devices spread the current by σ 11 %. A core of
+nfet_01v8 at L = 2 µm then held every OTA current to σ 2.1 %, but as another device than the pair
+it let Gm·R move −3.5 % at −40 °C and +2.3 % at 85 °C. The core is now the pair's nfet_01v8_lvt
+again, at L = 4 µm and K = 32, with 26.8 µm fingers, which holds the spread at σ 2.1 % and Gm·R
+within −3.7 to +1.9 % over every crossing of −40 to 85 °C and 1.62 to 1.98 V ("Sizing: the core,
+bias and reference from the charts, and the first lin_ota network", The bias spread, and
+"lin_ota: the linearized OTA", Crossings). At -40 °C the first
 start-up pull-down (an nfet_01v8) stayed below threshold in a low-current state that the start-up
 device itself sustained (3.4 µA instead of 58 µA). MS2 is therefore an nfet_01v8_lvt, which turns
 on as soon as the core conducts, and it still starts the present core in all 45 start-up runs.
@@ -98,8 +101,8 @@ heads on VSS) sit side by side above the OTA's inputs.
 | `gmc_bias` | 1243 | 121 |
 | `ref_ota` | 9480 (limit 30000) | 598 |
 
-These are the hand sizes. The present sizes take 7312, 4252 and 19087 µm², because the bias and
-every mirror of it moved to L = 2 µm for their matching.
+These are the hand sizes. The present sizes take 7148, 9780 and 25075 µm², because the bias and
+every mirror of it moved to L = 2 µm for their matching, and the bias core to K = 32 at L = 4 µm.
 
 The first layout routed the supplies like signals, on minimum-width tracks, and after extraction
 the NMOS current sources saw 24 mV of VSS drop. The tail then carried 272 µA instead of 323 µA and
@@ -125,18 +128,23 @@ signoff/ref_ota.toml`, SIGNOFF PASS, values from build/signoff/ref_ota/spec/valu
 
 | corner | idd (mA) | output CM error (mV) | PM (°) | IM3 (dBc) | noise (nV/√Hz) | bias after ramp at -40/27/85 °C (µA) |
 |---|---|---|---|---|---|---|
-| tt | 0.568 | -28.9 | 64.7 | -50.2 | 30.5 | 56.2 / 67.6 / 77.1 |
-| ss | 0.571 | -24.8 | 64.3 | -50.5 | 30.6 | 56.5 / 67.9 / 77.2 |
-| ff | 0.565 | -32.9 | 65.3 | -49.8 | 30.4 | 55.9 / 67.3 / 76.8 |
-| sf | 0.570 | -29.0 | 64.6 | -50.1 | 30.5 | 55.9 / 67.2 / 76.4 |
-| fs | 0.566 | -29.1 | 65.3 | -50.2 | 30.6 | 56.5 / 67.9 / 77.6 |
+| tt | 0.562 | -9.5 | 66.9 | -50.7 | 31.5 | 59.4 / 69.0 / 76.2 |
+| ss | 0.565 | -7.5 | 67.1 | -51.0 | 31.7 | 59.7 / 69.5 / 76.8 |
+| ff | 0.558 | -11.2 | 67.0 | -50.5 | 31.3 | 59.1 / 68.6 / 75.7 |
+| sf | 0.564 | -10.3 | 67.5 | -50.7 | 31.4 | 59.2 / 68.8 / 76.0 |
+| fs | 0.560 | -8.3 | 66.6 | -50.8 | 31.7 | 59.6 / 69.2 / 76.5 |
 | limit | ≤ 0.8 | ±50 (own row) | ≥ 50 | ≤ -45 (stretch) | ≤ 40 | 40 to 100 (own row) |
 
-The area is 19087 µm² of the 30000 µm² row (`gmc_ota` 7312 µm², `gmc_bias` 4252 µm²), the worst
-supply drop 1.37 mV on VSS and 3.94 mV on VDD, and the start-up ratio is 1 in all 15 runs. The
-planted fault `no_startup` is still caught. The schematic, the crossings and the prediction of
-each figure are in "Sizing: the core, bias and reference from the charts, and the first lin_ota
-network", ref_ota with the tool's sizes.
+The area is 25075 µm² of the 30000 µm² row (`gmc_ota` 7148 µm², `gmc_bias` 9780 µm²), the worst
+supply drop 1.40 mV on VSS and 3.54 mV on VDD, and the start-up ratio is 1 in all 15 runs. The
+planted fault `no_startup` is still caught. The figures are from the sign-off run of the sizes
+after the crossings mend, whose halved divider took the noise from 34.5 to 34.8 nV/√Hz down to
+31.3 to 31.7 nV/√Hz. The supply current rose from 0.552 to 0.558 mA to 0.558 to 0.565 mA
+extracted, while the schematic gives 0.557 mA at tt as before (`signoff sim signoff/ref_ota.toml
+ota --schematic --corner tt`), so the rise comes with the extraction of the new bias cell. Which
+part of its wiring moves the current was not measured. The schematic, the crossings and the
+prediction of each figure are in "Sizing: the core, bias and reference from the charts, and the
+first lin_ota network", ref_ota with the tool's sizes.
 
 ### The hand sizes
 
