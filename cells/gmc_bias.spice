@@ -18,6 +18,6 @@ XMB8 vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.55 nf=1
 XMB9 vbnc vbp VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1
 XMB10 vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 XMS1 su VSS VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1
-XMS2 su nb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=2
+XMS2 su nb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=8
 XMS3 vbp su nb1 VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
 .ends gmc_bias

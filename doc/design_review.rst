@@ -739,6 +739,16 @@ These were found by our own runs at the crossings of finding 30.
      - The PMOS cascodes and their bias diode are pfet_01v8_lvt, which raises the cascode gate by
        about 0.35 V.
      - The fold share and Gm·R of ``benches/gm_r.tcl`` at every crossing, and ``tests/gm_r.test``.
+   * - At 1.62 V and −40 °C the bias rested after the supply ramp at 9 µA (tt) and 7 to 12 µA (ss,
+       ff) instead of about 58 µA, and at tt its operating point did too. With the core's diode node
+       at 0.42 V the start-up pull-down MS2 stayed below threshold, so MS3 kept joining vbp to
+       that node and the core could not regenerate. The design before the mend rested at 1.8 µA
+       at ss.
+     - serious
+     - MS2 is ten times wider (eight fingers of 5/0.5 µm), so it turns the start-up off at a lower
+       node voltage, and the bias starts at every crossing.
+     - The rows ``bias_startup`` and ``bias_current`` of ``signoff/ref_ota.toml`` at every crossing
+       of ``signoff/ref_ota_crossings.toml`` (``signoff sim signoff/ref_ota_crossings.toml startup``).
    * - The core at K = 32 and L = 4 µm with 6.7 µm fingers drew ``ref_ota`` at 51223 µm², over its
        30000 µm² row.
      - serious

@@ -45,7 +45,7 @@ set spec {
         casc_pd  {device pfet_01v8_lvt l 1 nf 1 vds 0.9 source_vds 0.38}
         casc_nd  {device nfet_01v8 l 2 nf 1 vds 0.9 sink_vds 0.27}
         start_pu {device pfet_01v8 w 0.42 l 20 nf 1}
-        start_dn {device nfet_01v8_lvt w 2 l 0.5 nf 2}
+        start_dn {device nfet_01v8_lvt w 5 l 0.5 nf 8}
         start_in {device nfet_01v8 w 1 l 1 nf 1}
     }
     ref_ota {
