@@ -1,0 +1,119 @@
+# Supply bands and trunks, the cell summary and the GDS output, sourced by lib.tcl
+
+# Supply: a metal5 band along the bottom for the supply of the bottom row, one along the top
+# for the other, and from every plate a metal5 trunk straight to its band with via4 on the plate.
+proc lay::draw_supply {rows bases cell_top} {
+    variable state
+    variable band
+    variable wire5
+    variable via4
+    variable cells
+    lassign [dict get $state extent] left right
+    set first [lindex [dict get [lindex $rows 0] plans] 0]
+    if {[dict get $first kind] eq "block"} {
+        set bottom_net [dict get $first bands bottom]
+    } else {
+        set bottom_net [lindex [dict get $first plate] 0]
+    }
+    set top_net [expr {$bottom_net eq "VDD" ? "VSS" : "VDD"}]
+    set low_limit [expr {$band + $wire5}]
+    set high_limit [expr {$cell_top - $band - $wire5}]
+
+    rect metal5 $left 0 $right $band
+    rect metal5 $left [expr {$cell_top - $band}] $right $cell_top
+    set trunks {}
+
+    foreach row $rows base $bases {
+        foreach plan [dict get $row plans] {
+            set x0 [dict get $plan x]
+            set x1 [expr {$x0 + [dict get $plan w]}]
+            set y0 [expr {$base + [dict get $plan oy]}]
+            set y1 [expr {$y0 + [dict get $plan h]}]
+            if {[dict get $plan kind] eq "block"} {
+                # a block carries its own bands at its bottom and top edges
+                if {[dict get $plan bands bottom] ne $bottom_net} {
+                    fail "[dict get $plan name] has [dict get $plan bands bottom] along its bottom"
+                }
+                rect metal5 $x0 0 $x1 [expr {$y0 + $band}]
+                rect metal5 $x0 [expr {$y1 - $band}] $x1 $cell_top
+                continue
+            }
+            set net [lindex [dict get $plan plate] 0]
+            set t0 [expr {$x0 + 60}]
+            set t1 [expr {$x1 - 60}]
+            if {$t1 - $t0 < $wire5} {
+                set middle [expr {($x0 + $x1) / 2}]
+                set t0 [expr {$middle - $wire5 / 2}]
+                set t1 [expr {$middle + $wire5 / 2}]
+            }
+            if {$net eq $bottom_net} {
+                set from 0
+                set to [expr {min($y1 - 60, $high_limit)}]
+                set v0 [expr {$y0 + 24}]
+                set v1 [expr {$to - 24}]
+            } else {
+                set from [expr {max($y0 + 60, $low_limit)}]
+                set to $cell_top
+                set v0 [expr {$from + 24}]
+                set v1 [expr {min($y1, $cell_top - $band) - 24}]
+            }
+            set u0 [expr {max($t0, $x0) + 24}]
+            set u1 [expr {min($t1, $x1) - 24}]
+            if {$v1 - $v0 < $via4 || $u1 - $u0 < $via4} {
+                fail "[dict get $plan name]: no room for via4 between its plate and the $net trunk"
+            }
+            rect metal5 $t0 $from $t1 $to
+            rect via4 $u0 $v0 $u1 $v1
+            lappend trunks [list $t0 $t1 $from $to $net]
+        }
+    }
+
+    # Trunks of one net closer than metal5's 1.6 um spacing are joined across the gap; trunks of
+    # two nets that close are a placement fault.
+    set trunks [lsort -integer -index 0 $trunks]
+    for {set i 0} {$i < [llength $trunks]} {incr i} {
+        lassign [lindex $trunks $i] a0 a1 ay0 ay1 anet
+        for {set j [expr {$i + 1}]} {$j < [llength $trunks]} {incr j} {
+            lassign [lindex $trunks $j] b0 b1 by0 by1 bnet
+            set gap [expr {$b0 - $a1}]
+            set low [expr {max($ay0, $by0)}]
+            set high [expr {min($ay1, $by1)}]
+            if {$gap <= 0 || $gap >= 320 || $high <= $low} continue
+            if {$anet ne $bnet} {
+                fail "metal5 trunks of $anet and $bnet lie [expr {$gap * 0.005}] um apart"
+            }
+            rect metal5 $a1 $low $b0 $high
+        }
+    }
+
+    # supply labels on the bands, on the axis
+    foreach {net y0 y1} [list $bottom_net 0 $band $top_net [expr {$cell_top - $band}] $cell_top] {
+        box values -100i ${y0}i 100i ${y1}i
+        label $net c metal5
+        port make [dict get $state supply_label $net]
+    }
+    dict set state bands [dict create bottom $bottom_net top $top_net]
+}
+
+proc lay::save_cell {} {
+    variable state
+    variable cells
+    set cell [dict get $state cell]
+    lassign [dict get $state bbox] x0 y0 x1 y1
+    set area [expr {($x1 - $x0) * ($y1 - $y0) * 0.005 * 0.005}]
+    dict set cells $cell [dict create bbox [dict get $state bbox] ports_x [dict get $state ports_x] \
+                              ports [dict get $state ports] bands [dict get $state bands] area $area]
+    puts [format "layout: %s %.2f x %.2f um, %.0f um2" $cell \
+              [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}] $area]
+}
+
+# Magic 8.3 drops the RPM implant (86/20) of a resistor cell that it has written to GDS before
+# in the same session, so every GDS comes from a session of its own.
+proc lay::write_gds {} {
+    variable state
+    variable gds
+    set cell [dict get $state cell]
+    file mkdir $gds
+    load $cell
+    gds write [file join $gds $cell.gds]
+}
