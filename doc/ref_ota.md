@@ -37,7 +37,10 @@ bias and reference from the charts, and the first lin_ota network", The bias spr
 "lin_ota: the linearized OTA", Crossings). At -40 °C the first
 start-up pull-down (an nfet_01v8) stayed below threshold in a low-current state that the start-up
 device itself sustained (3.4 µA instead of 58 µA). MS2 is therefore an nfet_01v8_lvt, which turns
-on as soon as the core conducts, and it still starts the present core in all 45 start-up runs.
+on as soon as the core conducts. In eight fingers of 5/0.5 µm it starts the present core in all
+129 start-up runs of the crossings, where one finger left the bias at 7 to 12 µA at 1.62 V and
+−40 °C (design note "Sizing: the core, bias and reference from the charts, and the first lin_ota
+network", ref_ota with the tool's sizes).
 
 ## Hand calculation
 
@@ -101,7 +104,7 @@ heads on VSS) sit side by side above the OTA's inputs.
 | `gmc_bias` | 1243 | 121 |
 | `ref_ota` | 9480 (limit 30000) | 598 |
 
-These are the hand sizes. The present sizes take 7148, 9780 and 25075 µm², because the bias and
+These are the hand sizes. The present sizes take 7148, 10020 and 25412 µm², because the bias and
 every mirror of it moved to L = 2 µm for their matching, and the bias core to K = 32 at L = 4 µm.
 
 The first layout routed the supplies like signals, on minimum-width tracks, and after extraction
@@ -128,14 +131,14 @@ signoff/ref_ota.toml`, SIGNOFF PASS, values from build/signoff/ref_ota/spec/valu
 
 | corner | idd (mA) | output CM error (mV) | PM (°) | IM3 (dBc) | noise (nV/√Hz) | bias after ramp at -40/27/85 °C (µA) |
 |---|---|---|---|---|---|---|
-| tt | 0.562 | -9.5 | 66.9 | -50.7 | 31.5 | 59.4 / 69.0 / 76.2 |
+| tt | 0.562 | -9.4 | 66.9 | -50.7 | 31.5 | 59.4 / 69.0 / 76.2 |
 | ss | 0.565 | -7.5 | 67.1 | -51.0 | 31.7 | 59.7 / 69.5 / 76.8 |
 | ff | 0.558 | -11.2 | 67.0 | -50.5 | 31.3 | 59.1 / 68.6 / 75.7 |
-| sf | 0.564 | -10.3 | 67.5 | -50.7 | 31.4 | 59.2 / 68.8 / 76.0 |
-| fs | 0.560 | -8.3 | 66.6 | -50.8 | 31.7 | 59.6 / 69.2 / 76.5 |
+| sf | 0.564 | -10.2 | 67.5 | -50.7 | 31.4 | 59.2 / 68.8 / 76.0 |
+| fs | 0.560 | -8.2 | 66.6 | -50.8 | 31.7 | 59.6 / 69.3 / 76.5 |
 | limit | ≤ 0.8 | ±50 (own row) | ≥ 50 | ≤ -45 (stretch) | ≤ 40 | 40 to 100 (own row) |
 
-The area is 25075 µm² of the 30000 µm² row (`gmc_ota` 7148 µm², `gmc_bias` 9780 µm²), the worst
+The area is 25412 µm² of the 30000 µm² row (`gmc_ota` 7148 µm², `gmc_bias` 10020 µm²), the worst
 supply drop 1.40 mV on VSS and 3.54 mV on VDD, and the start-up ratio is 1 in all 15 runs. The
 planted fault `no_startup` is still caught. The figures are from the sign-off run of the sizes
 after the crossings mend, whose halved divider took the noise from 34.5 to 34.8 nV/√Hz down to

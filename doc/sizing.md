@@ -237,7 +237,8 @@ tail with the earlier core.
 
 The core's fingers are 26.8 µm wide and not 6.7 µm because of the area. With MB2 in 128 fingers of
 6.7 µm, `ref_ota` was drawn at 51223 µm² against its 30000 µm² row, and with 26.8 µm fingers it is
-25075 µm² (the row `ref_area` of signoff/ref_ota.toml).
+25075 µm², and 25412 µm² with the wider start-up pull-down (the row `ref_area` of
+signoff/ref_ota.toml).
 
 The stage tries each K on a pass from the charts alone and takes the least one that meets the
 spread. From `make sizes`, one sigma in %:
@@ -353,49 +354,80 @@ extracted:
 
 | corner | supply (mA) | noise (nV/√Hz) | CMFB PM (°) | IM3 (dBc) | output CM (mV) |
 |---|---|---|---|---|---|
-| tt | 0.556 / 0.555 | 33.89 / 34.66 | 69.0 / 64.9 | −50.13 / −50.54 | +0.7 / −10.0 |
-| ss | 0.562 / 0.558 | 33.97 / 34.81 | 69.0 / 64.6 | −50.49 / −50.86 | +1.7 / −6.6 |
-| ff | 0.549 / 0.552 | 33.84 / 34.52 | 69.3 / 65.4 | −49.79 / −50.25 | −0.3 / −13.3 |
-| sf | 0.550 / 0.556 | 33.92 / 34.56 | 68.8 / 64.7 | −50.03 / −50.51 | +8.1 / −9.5 |
-| fs | 0.560 / 0.553 | 33.90 / 34.79 | 69.7 / 65.5 | −50.25 / −50.59 | −6.9 / −10.7 |
+| tt | 0.557 / 0.562 | 30.58 / 31.51 | 71.6 / 66.9 | −50.14 / −50.75 | +1.7 / −9.4 |
+| ss | 0.563 / 0.565 | 30.72 / 31.72 | 71.7 / 67.1 | −50.47 / −51.03 | +1.5 / −7.5 |
+| ff | 0.550 / 0.558 | 30.47 / 31.32 | 71.6 / 67.0 | −49.83 / −50.48 | +2.1 / −11.2 |
+| sf | 0.553 / 0.564 | 30.57 / 31.39 | 71.8 / 67.5 | −50.03 / −50.69 | +8.0 / −10.2 |
+| fs | 0.560 / 0.560 | 30.63 / 31.67 | 71.5 / 66.6 | −50.29 / −50.83 | −4.1 / −8.2 |
 
-The area is 25075 µm² with the present core (limit 30000), and the worst supply drop 1.37 mV on VSS
-and 3.49 mV on VDD. The bias core's current hardly moves with the process corner, so the supply
-current moves by 2 % over the process corners, against 13 % with the first sizes. The noise rose
-from 30.5 nV/√Hz with the first fold current to 34.7 nV/√Hz after extraction, the price of the
-larger input (The folding current). The divider is now drawn at 2.85 µm instead of 1.41 µm, at the
+The area is 25412 µm² with the present core (limit 30000), and the worst supply drop 1.40 mV on VSS
+and 3.54 mV on VDD. The supply current moves by 2 % over the process corners, against 13 % with
+the first sizes. On the schematic it is within 3 µA of the design before the crossings mend
+(0.556 mA at tt then), while extracted it is 6 to 11 µA higher (0.555 mA at tt then), which comes
+with the new bias cell's wiring. The divider is now drawn at 2.85 µm instead of 1.41 µm, at the
 same length and so at half the resistance, because at 85 °C with the resistors high, one of the
 crossings of the wider range, the extracted noise with the 1.41 µm divider came to 40.7 to 41.1
-nV/√Hz against the 40 nV/√Hz row (`signoff sim signoff/ref_ota_crossings.toml ota`). The stage's
-predicted noise at tt falls with it from 33.7 to 30.4 nV/√Hz (the divider's part from 20.5 to 14.5).
-The output common mode sits 7 to 13 mV below VCM after extraction, against ±50 mV in our own row.
-The stage predicts the CMFB part 12 µA under the error amplifier's balanced current, and the longer
-PMOS sources read 4 % under the charts, which the loop takes out of MC1 and MC2. With the first fold
-current the part was predicted 5 µA short and the output sat 25 to 33 mV low.
+nV/√Hz against the 40 nV/√Hz row (`signoff sim signoff/ref_ota_crossings.toml ota`). The noise at
+tt fell with it from 34.7 to 31.5 nV/√Hz extracted, and extraction adds 3 % to the schematic's.
+The output common mode sits 8 to 11 mV below VCM after extraction, against ±50 mV in our own row.
 
-The crossings of passives against transistors and the two temperatures, on the extracted netlist
-(`signoff sim signoff/ref_ota_crossings.toml ota`):
+The 38 crossings of signoff/ref_ota_crossings.toml, the same as lin_ota's, on the extracted
+netlist (`signoff sim signoff/ref_ota_crossings.toml ota startup`):
 
-| corner | supply (mA) | output CM (mV) | CMFB PM (°) | IM3 (dBc) | noise (nV/√Hz) |
-|---|---|---|---|---|---|
-| ss, R and C low | 0.666 | −6.8 | 64.9 | −52.2 | 32.5 |
-| ss, R and C high | 0.483 | −7.0 | 64.6 | −49.9 | 36.9 |
-| ff, R and C low | 0.660 | −13.2 | 65.2 | −51.5 | 32.2 |
-| ff, R and C high | 0.478 | −13.5 | 65.7 | −49.3 | 36.6 |
-| sf, R and C low | 0.665 | −10.7 | 64.9 | −51.7 | 32.3 |
-| sf, R and C high | 0.482 | −9.4 | 64.8 | −49.6 | 36.6 |
-| fs, R and C low | 0.661 | −9.9 | 65.6 | −51.9 | 32.5 |
-| fs, R and C high | 0.479 | −11.3 | 65.6 | −49.6 | 36.8 |
-| tt, −40 °C | 0.455 | −12.4 | 65.3 | −46.8 | 29.9 |
-| tt, 85 °C | 0.638 | −7.5 | 64.9 | −53.2 | 38.7 |
+| process | °C | V | R and C | supply (mA) | output CM (mV) | CMFB PM (°) | IM3 (dBc) | noise (nV/√Hz) | VDD drop (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 1.8 | high | 0.410 | −10.2 | 68.9 | −46.3 | 28.4 | 2.51 |
+| tt | −40 | 1.8 | low | 0.577 | −11.0 | 67.9 | −48.4 | 25.0 | 3.50 |
+| tt | −40 | 1.8 | typical | 0.478 | −10.5 | 68.4 | −47.2 | 26.8 | 2.91 |
+| tt | 27 | 1.62 | typical | 0.554 | −9.7 | 68.7 | −50.7 | 31.7 | 3.39 |
+| tt | 27 | 1.8 | high | 0.480 | −9.2 | 67.3 | −49.7 | 33.4 | 2.93 |
+| tt | 27 | 1.8 | low | 0.683 | −9.6 | 66.7 | −52.2 | 29.4 | 4.21 |
+| tt | 27 | 1.98 | typical | 0.568 | −9.6 | 66.6 | −50.8 | 31.4 | 3.50 |
+| tt | 85 | 1.8 | high | 0.532 | −7.8 | 66.6 | −52.1 | 37.7 | 3.30 |
+| tt | 85 | 1.8 | low | 0.758 | −7.5 | 66.5 | −54.7 | 33.2 | 4.69 |
+| tt | 85 | 1.8 | typical | 0.623 | −7.8 | 66.4 | −53.2 | 35.6 | 3.87 |
+| ss | −40 | 1.62 | typical | 0.472 | −9.5 | 70.3 | −47.3 | 27.2 | 2.82 |
+| ss | −40 | 1.8 | high | 0.412 | −8.6 | 68.7 | −46.5 | 28.6 | 2.51 |
+| ss | −40 | 1.8 | low | 0.580 | −9.0 | 67.9 | −48.7 | 25.1 | 3.50 |
+| ss | −40 | 1.8 | typical | 0.480 | −8.8 | 68.3 | −47.4 | 27.0 | 2.91 |
+| ss | 27 | 1.8 | high | 0.483 | −7.4 | 67.3 | −50.0 | 33.6 | 2.94 |
+| ss | 27 | 1.8 | low | 0.686 | −7.4 | 67.1 | −52.5 | 29.6 | 4.19 |
+| ss | 85 | 1.8 | high | 0.536 | −5.9 | 66.7 | −52.3 | 38.0 | 3.31 |
+| ss | 85 | 1.8 | low | 0.762 | −4.9 | 67.1 | −55.1 | 33.5 | 4.64 |
+| ff | −40 | 1.8 | high | 0.407 | −11.8 | 69.2 | −46.1 | 28.3 | 2.51 |
+| ff | −40 | 1.8 | low | 0.574 | −12.7 | 67.9 | −48.2 | 24.8 | 3.49 |
+| ff | 27 | 1.8 | high | 0.477 | −10.8 | 67.5 | −49.5 | 33.2 | 2.91 |
+| ff | 27 | 1.8 | low | 0.679 | −11.6 | 66.5 | −51.9 | 29.2 | 4.20 |
+| ff | 85 | 1.62 | high | 0.522 | −9.3 | 68.1 | −51.7 | 37.7 | 3.23 |
+| ff | 85 | 1.62 | typical | 0.612 | −9.6 | 68.3 | −52.8 | 35.5 | 3.80 |
+| ff | 85 | 1.8 | high | 0.528 | −9.4 | 66.7 | −51.8 | 37.5 | 3.28 |
+| ff | 85 | 1.8 | low | 0.754 | −9.7 | 66.1 | −54.4 | 33.0 | 4.71 |
+| sf | −40 | 1.8 | high | 0.411 | −11.0 | 69.4 | −46.3 | 28.3 | 2.49 |
+| sf | −40 | 1.8 | low | 0.580 | −12.2 | 68.6 | −48.3 | 24.9 | 3.58 |
+| sf | 27 | 1.8 | high | 0.481 | −9.8 | 67.8 | −49.6 | 33.3 | 3.00 |
+| sf | 27 | 1.8 | low | 0.686 | −10.7 | 67.3 | −52.1 | 29.3 | 4.33 |
+| sf | 85 | 1.8 | high | 0.534 | −8.4 | 67.0 | −52.0 | 37.6 | 3.38 |
+| sf | 85 | 1.8 | low | 0.761 | −8.9 | 66.8 | −54.6 | 33.1 | 4.84 |
+| fs | −40 | 1.8 | high | 0.408 | −9.2 | 68.5 | −46.4 | 28.6 | 2.53 |
+| fs | −40 | 1.8 | low | 0.574 | −9.4 | 67.4 | −48.5 | 25.1 | 3.52 |
+| fs | 27 | 1.8 | high | 0.478 | −8.3 | 67.0 | −49.8 | 33.6 | 2.93 |
+| fs | 27 | 1.8 | low | 0.679 | −8.0 | 66.5 | −52.3 | 29.6 | 4.13 |
+| fs | 85 | 1.8 | high | 0.531 | −6.7 | 66.4 | −52.2 | 37.9 | 3.24 |
+| fs | 85 | 1.8 | low | 0.753 | −5.2 | 66.8 | −54.8 | 33.5 | 4.58 |
 
-Every binding row holds at every crossing. The worst supply current is 0.666 mA at ss with low
-resistors, 17 % under the row, because the core's current hardly moves with the process corner.
-The noise comes closest to its row at 85 °C (38.7 nV/√Hz) and with high resistors (36.9 nV/√Hz),
-where the first fold current gave 34.1 and 32.4. The start-up runs
-(`signoff sim signoff/ref_ota_crossings.toml startup`) are of the bias before the present core and
-its lvt cascode diode. In them the bias after the ramp stayed between 48.5 µA and 91.8 µA over the
-45 runs, and the start-up ratio was 1 in all of them.
+Every binding row and our own rows hold at every crossing. The supply current comes closest to its
+row at 85 °C with low resistors (0.762 mA at ss, 5 % under 0.8 mA), and the noise at 85 °C with
+high resistors (38.0 nV/√Hz at ss against 40). The VDD drop of our own row reaches 4.84 mV of its
+5 mV at sf, 85 °C and low resistors, where the supply current is highest. IM3 comes closest to the
+−45 dBc stretch row at −40 °C with high resistors (−46.1 dBc at ff). The output common mode stays
+between −12.7 and −4.9 mV.
+
+The start-up bench runs each crossing's process, passives and supply at −40, 27 and 85 °C, which
+is 129 runs. The start-up ratio is 1 in all of them, and the bias after the ramp stays between
+49.9 µA (ff, high resistors, 1.62 V, −40 °C) and 93.4 µA (ss, low resistors, 85 °C), inside the
+40 to 100 µA of our own row. With MS2 in one finger of 5/0.5 µm the bias rested at 7 to 12 µA
+after the ramp at 1.62 V and −40 °C. The core's diode node sat at 0.42 V there, MS2 stayed below
+threshold and MS3 kept joining vbp to that node, so MS2 now has eight fingers.
 
 ### Prediction against simulation
 
