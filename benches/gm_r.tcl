@@ -70,7 +70,7 @@ proc gm_r::meters {} {
 proc gm_r::operating_deck {corner cells} {
     variable pair
     set lines [list "* gm R of lin_ota at [dict get $corner name]" {*}[header $corner]]
-    foreach cell {gmc_ota gmc_bias rc_ladder bal_ladder lin_ota} {
+    foreach cell {gmc_ota gmc_bias lin_net rc_ladder bal_ladder lin_ota} {
         lappend lines ".include \"[file join $cells $cell.spice]\""
     }
     set core [core_device $cells]

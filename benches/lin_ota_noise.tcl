@@ -14,10 +14,10 @@ namespace eval lin_ota_noise {
         {aux OTA transistors}       {m.xdut.xa.}
         {aux OTA sense resistors}   {xdut.xa.}
         {bias}                      {m.xdut.xb. xdut.xb.}
-        {R1}                        {xdut.xr1}
-        {R2}                        {xdut.xr2}
-        {R to VCM}                  {xdut.xrx}
-        {aux divider}               {xdut.xrt xdut.xrb xdut.xrf}
+        {R1}                        {xdut.xn.xr1}
+        {R2}                        {xdut.xn.xr2}
+        {R to VCM}                  {xdut.xn.xrx}
+        {aux divider}               {xdut.xn.xrt xdut.xn.xrb xdut.xblp.xrf xdut.xbln.xrf}
         {balance ladder}            {xdut.xbl m.xdut.xbl}
         {Rc network}                {xdut.xrc m.xdut.xrc}
         {load}                      {load}
@@ -85,7 +85,7 @@ proc lin_ota_noise::deck {corner bal rc} {
     set lib [lucidgmc::charts::library sky130A]
     set lines [list "* lin_ota noise split at $corner, balance $bal, Rc $rc" ".lib \"$lib\" $corner" ".temp 27" \
         ".param vdd=1.8"]
-    foreach cell {gmc_ota gmc_bias rc_ladder bal_ladder lin_ota} {
+    foreach cell {gmc_ota gmc_bias lin_net rc_ladder bal_ladder lin_ota} {
         lappend lines ".include \"[file join $root build cells $cell.spice]\""
     }
     lappend lines ".include \"[file join $root benches lin_ota_dut.inc]\""

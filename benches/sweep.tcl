@@ -4,7 +4,7 @@
 namespace eval sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corner tt
-    variable cells {gmc_ota gmc_bias rc_ladder bal_ladder lin_ota ref_ota}
+    variable cells {gmc_ota gmc_bias lin_net rc_ladder bal_ladder lin_ota ref_ota}
 
     # Vpp differential at 10 and 11 MHz, and tone pairs in MHz at the standard 0.2 Vpp
     variable amplitudes {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.8}

@@ -1,5 +1,7 @@
 * bal_ladder, written by lucid-gmc netlist from design/lin_ota.sizes.tcl
 .subckt bal_ladder a IN VCM VDD VSS bal0 bal1 bal2 bal3
+XRF_1 IN RF_1 VSS sky130_fd_pr__res_high_po_0p35 L=35.8
+XRF_2 RF_1 a VSS sky130_fd_pr__res_high_po_0p35 L=35.8
 XRB0_1 a RB0_1 VSS sky130_fd_pr__res_high_po_0p35 L=35.8
 XRB0_2 RB0_1 RB0_2 VSS sky130_fd_pr__res_high_po_0p35 L=35.8
 XRB0_3 RB0_2 RB0_3 VSS sky130_fd_pr__res_high_po_0p35 L=35.8

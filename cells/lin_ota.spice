@@ -1,72 +1,9 @@
 * lin_ota, written by lucid-gmc netlist from design/lin_ota.sizes.tcl
 .subckt lin_ota VDD VSS INP INN OUTP OUTN VCM cmfb_mo cmfb_mi cmfb_ao cmfb_ai rc0 rc1 rc2 rc3 rc4 rc5 bal0 bal1 bal2 bal3
-* side P
-XR1AP_1 INP tp VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1APG_1 tp mp VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BP_1 INP tp VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BPG_1 tp mp VSS sky130_fd_pr__res_high_po_2p85 L=6
-XCRP_1 tp cp sky130_fd_pr__cap_mim_m3_1 W=20 L=22
-XCRP_2 tp cp sky130_fd_pr__cap_mim_m3_1 W=20 L=22
-XCRP_3 tp cp sky130_fd_pr__cap_mim_m3_1 W=20 L=22
-XCRP_4 tp cp sky130_fd_pr__cap_mim_m3_1 W=20 L=22
-XRCP cp VSS rc0 rc1 rc2 rc3 rc4 rc5 rc_ladder
-XR2P_1 mp xn VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRXP_1 xp RXP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRXP_2 RXP_1 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAP_1 INP RTAP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAP_2 RTAP_1 RTAP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAP_3 RTAP_2 RTAP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAP_4 RTAP_3 RTAP_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAP_5 RTAP_4 ap VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBP_1 INP RTBP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBP_2 RTBP_1 RTBP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBP_3 RTBP_2 RTBP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBP_4 RTBP_3 RTBP_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBP_5 RTBP_4 ap VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBAP_1 ap RBAP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBAP_2 RBAP_1 RBAP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBAP_3 RBAP_2 RBAP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBAP_4 RBAP_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBBP_1 ap RBBP_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBBP_2 RBBP_1 RBBP_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBBP_3 RBBP_2 RBBP_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBBP_4 RBBP_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRFP_1 INP RFP_1 VSS sky130_fd_pr__res_high_po_0p35 L=35.8
-XRFP_2 RFP_1 ap VSS sky130_fd_pr__res_high_po_0p35 L=35.8
+XN INP INN VCM VSS tp tn mp mn xp xn ap an lin_net
+XRCP tp VSS rc0 rc1 rc2 rc3 rc4 rc5 rc_ladder
 XBLP ap INP VCM VDD VSS bal0 bal1 bal2 bal3 bal_ladder
-* side N
-XR1AN_1 INN tn VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1ANG_1 tn mn VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BN_1 INN tn VSS sky130_fd_pr__res_high_po_2p85 L=6
-XR1BNG_1 tn mn VSS sky130_fd_pr__res_high_po_2p85 L=6
-XCRN_1 tn cn sky130_fd_pr__cap_mim_m3_1 W=20 L=22
-XCRN_2 tn cn sky130_fd_pr__cap_mim_m3_1 W=20 L=22
-XCRN_3 tn cn sky130_fd_pr__cap_mim_m3_1 W=20 L=22
-XCRN_4 tn cn sky130_fd_pr__cap_mim_m3_1 W=20 L=22
-XRCN cn VSS rc0 rc1 rc2 rc3 rc4 rc5 rc_ladder
-XR2N_1 mn xp VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRXN_1 xn RXN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRXN_2 RXN_1 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAN_1 INN RTAN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAN_2 RTAN_1 RTAN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAN_3 RTAN_2 RTAN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAN_4 RTAN_3 RTAN_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTAN_5 RTAN_4 an VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBN_1 INN RTBN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBN_2 RTBN_1 RTBN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBN_3 RTBN_2 RTBN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBN_4 RTBN_3 RTBN_4 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRTBN_5 RTBN_4 an VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBAN_1 an RBAN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBAN_2 RBAN_1 RBAN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBAN_3 RBAN_2 RBAN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBAN_4 RBAN_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBBN_1 an RBBN_1 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBBN_2 RBBN_1 RBBN_2 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBBN_3 RBBN_2 RBBN_3 VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRBBN_4 RBBN_3 VCM VSS sky130_fd_pr__res_high_po_2p85 L=6
-XRFN_1 INN RFN_1 VSS sky130_fd_pr__res_high_po_0p35 L=35.8
-XRFN_2 RFN_1 an VSS sky130_fd_pr__res_high_po_0p35 L=35.8
+XRCN tn VSS rc0 rc1 rc2 rc3 rc4 rc5 rc_ladder
 XBLN an INN VCM VDD VSS bal0 bal1 bal2 bal3 bal_ladder
 * OTAs and bias
 XM VDD VSS mp mn OUTP OUTN VCM cmfb_mo cmfb_mi vbn vbp vbpc vbnc gmc_ota

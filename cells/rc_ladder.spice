@@ -1,5 +1,9 @@
 * rc_ladder, written by lucid-gmc netlist from design/lin_ota.sizes.tcl
-.subckt rc_ladder top VSS rc0 rc1 rc2 rc3 rc4 rc5
+.subckt rc_ladder t VSS rc0 rc1 rc2 rc3 rc4 rc5
+XCR_1 t top sky130_fd_pr__cap_mim_m3_1 W=20 L=22
+XCR_2 t top sky130_fd_pr__cap_mim_m3_1 W=20 L=22
+XCR_3 t top sky130_fd_pr__cap_mim_m3_1 W=20 L=22
+XCR_4 t top sky130_fd_pr__cap_mim_m3_1 W=20 L=22
 XRS5_1 top RS5_1 VSS sky130_fd_pr__res_high_po_5p73 L=1.07
 XRS5_2 RS5_1 RS5_2 VSS sky130_fd_pr__res_high_po_5p73 L=1.07
 XRS5_3 RS5_2 RS5_3 VSS sky130_fd_pr__res_high_po_5p73 L=1.07

@@ -523,7 +523,7 @@ proc schematic_run {name form} {
     close $channel
     set netlist [file join $folder cells.spice]
     set channel [open $netlist w]
-    foreach cell {gmc_ota gmc_bias rc_ladder bal_ladder lin_ota} {
+    foreach cell {gmc_ota gmc_bias lin_net rc_ladder bal_ladder lin_ota} {
         set source [open [file join $root build cells $cell.spice]]
         puts $channel [read $source]
         close $source
@@ -731,10 +731,11 @@ test bench-codes-ac-ladder-report {the ladder figures the sizing stage prints ag
 
 test noise-groups {every source path falls in its group, an unknown one fails} -body {
     list [lin_ota_noise::group_of m.xdut.xm.xmin1.msky130_fd_pr__nfet_01v8_lvt] \
-        [lin_ota_noise::group_of xdut.xm.xrs1_1] [lin_ota_noise::group_of xdut.xrbp_1] \
+        [lin_ota_noise::group_of xdut.xm.xrs1_1] [lin_ota_noise::group_of xdut.xn.xrbap_1] \
+        [lin_ota_noise::group_of xdut.xblp.xrf_1] [lin_ota_noise::group_of xdut.xblp.xrb0_1] \
         [lin_ota_noise::group_of xdut.xrcp.xrs3_2] [lin_ota_noise::group_of load] \
         [catch {lin_ota_noise::group_of xdut.nokit_1}]
-} -result {{main OTA transistors} {main OTA sense resistors} {aux divider} {Rc network} load 1}
+} -result {{main OTA transistors} {main OTA sense resistors} {aux divider} {aux divider} {balance ladder} {Rc network} load 1}
 
 test noise-sum {sources that do not sum to the total fail} -body {
     set log "gain_10meg = 0.5\nonoise_spectrum = 5e-9\nonoise_rload = 3e-9\nonoise.m.xdut.xm.xmin1.msky130_fd_pr__nfet_01v8_lvt = 3e-9\n"

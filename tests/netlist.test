@@ -130,6 +130,9 @@ test netlist-no-multiplier {no instance carries m= or mult=} -body {
             if {[regexp -nocase {\s(m|mult)=} $line]} { lappend found [lindex $line 0] }
         }
     }
+    foreach line [split [lucidgmc::netlist::lin_net $lin_sizes] \n] {
+        if {[regexp -nocase {\s(m|mult)=} $line]} { lappend found [lindex $line 0] }
+    }
     set found
 } -result {}
 
@@ -180,26 +183,6 @@ test netlist-shared-cell {a cell that two sizes files give differently fails} -b
     lucidgmc::netlist::write [list [file join $root $design] $path] [::tcltest::makeDirectory shared]
 } -returnCodes error -match glob -result {netlist: gmc_ota from * differs from gmc_ota from *}
 
-test netlist-rc-binary {Rc bit k is 2^k segments under a switch of 2^(5-k) fingers, the MSB at the top} -body {
-    set text [lucidgmc::netlist::rc_ladder $lin_sizes $lin_trims]
-    set counts {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set segments [llength [lsearch -all -regexp [split $text \n] "^XRS${bit}_\\d+ "]]
-        lappend counts $segments [parameter [instance $text XM$bit] nf]
-    }
-    list $counts [lrange [instance $text XM5] 1 3] [lrange [instance $text XM0] 1 3]
-} -result {{1 32 2 16 4 8 8 4 16 2 32 1} {top rc5 b5} {b1 rc0 VSS}}
-
-test netlist-bal-binary {balance bit k is 2^(3-k) unit pieces, switched to the input or VCM by 2^k fingers} -body {
-    set text [lucidgmc::netlist::bal_ladder $lin_sizes $lin_trims]
-    set counts {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set pieces [llength [lsearch -all -regexp [split $text \n] "^XRB${bit}_\\d+ "]]
-        lappend counts $pieces [parameter [instance $text XMI$bit] nf] [parameter [instance $text XMV$bit] nf]
-    }
-    list $counts [lrange [instance $text XMI0] 1 3] [lrange [instance $text XMV0] 1 3] [lrange [instance $text XMP0] 1 3]
-} -result {{8 1 1 4 2 2 2 4 4 1 8 8} {s0 bal0 IN} {s0 nbal0 VCM} {nbal0 bal0 VDD}}
-
 # The ends and the unit count of the series chain of instances PREFIX_1 ... PREFIX_n
 proc chain {text prefix} {
     set units {}
@@ -217,8 +200,55 @@ proc chain {text prefix} {
     return [list [lindex [dict get $units 1] 0] [lindex [dict get $units $count] 1] $count]
 }
 
-test netlist-r1-tap {R1 is two strings joined at the tap, each half as many units as R1, so the tap sees half of R1} -body {
+test netlist-rc-binary {Rc bit k is 2^k segments under a switch of 2^(5-k) fingers, the MSB at the top} -body {
+    set text [lucidgmc::netlist::rc_ladder $lin_sizes $lin_trims]
+    set counts {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set segments [llength [lsearch -all -regexp [split $text \n] "^XRS${bit}_\\d+ "]]
+        lappend counts $segments [parameter [instance $text XM$bit] nf]
+    }
+    list $counts [lrange [instance $text XM5] 1 3] [lrange [instance $text XM0] 1 3]
+} -result {{1 32 2 16 4 8 8 4 16 2 32 1} {top rc5 b5} {b1 rc0 VSS}}
+
+test netlist-rc-caps {the Rc capacitors sit in the ladder cell, in parallel from the tap to the ladder's top} -body {
+    set text [lucidgmc::netlist::rc_ladder $lin_sizes $lin_trims]
+    set caps [lsearch -all -inline -regexp [split $text \n] {^XCR_\d+ }]
+    list [lrange [lindex [split $text \n] 0] 1 2] [llength $caps] [lsort -unique [lmap line $caps { lrange $line 1 3 }]]
+} -result [list {rc_ladder t} [dict get $lin_sizes lin_ota rc_cap n] {{t top sky130_fd_pr__cap_mim_m3_1}}]
+
+test netlist-bal-binary {balance bit k is 2^(3-k) unit pieces, switched to the input or VCM by 2^k fingers} -body {
+    set text [lucidgmc::netlist::bal_ladder $lin_sizes $lin_trims]
+    set counts {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set pieces [llength [lsearch -all -regexp [split $text \n] "^XRB${bit}_\\d+ "]]
+        lappend counts $pieces [parameter [instance $text XMI$bit] nf] [parameter [instance $text XMV$bit] nf]
+    }
+    list $counts [lrange [instance $text XMI0] 1 3] [lrange [instance $text XMV0] 1 3] [lrange [instance $text XMP0] 1 3]
+} -result {{8 1 1 4 2 2 2 4 4 1 8 8} {s0 bal0 IN} {s0 nbal0 VCM} {nbal0 bal0 VDD}}
+
+test netlist-bal-fixed {the fixed part of the balance branch sits in the ladder cell, on the side the trims name} -body {
+    set fixed [dict get $lin_sizes lin_ota bal_fixed n]
+    set result {}
+    foreach side {input vcm none} {
+        set text [lucidgmc::netlist::bal_ladder $lin_sizes [dict replace $lin_trims bal_fixed $side]]
+        lappend result [expr {[llength [lsearch -all -regexp [split $text \n] {^XRF_\d+ }]] ? [chain $text RF] : {}}]
+    }
+    set result
+} -result [list [list IN a [dict get $lin_sizes lin_ota bal_fixed n]] [list a VCM [dict get $lin_sizes lin_ota bal_fixed n]] {}]
+
+test netlist-lin-cells {lin_ota is the network, two Rc and two balance ladders, the two OTAs and the bias, and nothing else} -body {
     set text [lucidgmc::netlist::lin_ota $lin_sizes $lin_trims]
+    lsort [lmap line [lsearch -all -inline -regexp [split $text \n] {^X}] { lindex $line end }]
+} -result {bal_ladder bal_ladder gmc_bias gmc_ota gmc_ota lin_net rc_ladder rc_ladder}
+
+test netlist-net-sides {each side's network joins its input, tap, main gate, aux gate and the opposite aux output} -body {
+    set text [lucidgmc::netlist::lin_net $lin_sizes]
+    list [lrange [instance $text XR2P_1] 1 2] [lrange [instance $text XR2N_1] 1 2] \
+        [lrange [chain $text RXP] 0 1] [lrange [chain $text RTAP] 0 1] [lrange [chain $text RBBN] 0 1]
+} -result {{mp xn} {mn xp} {xp VCM} {INP ap} {an VCM}}
+
+test netlist-r1-tap {R1 is two strings joined at the tap, each half as many units as R1, so the tap sees half of R1} -body {
+    set text [lucidgmc::netlist::lin_net $lin_sizes]
     set n [dict get [lucidgmc::sizes::get $lin_sizes lin_ota r1] n]
     list [expr {[lmap name {R1AP R1APG R1BP R1BPG} { chain $text $name }]
         eq [list [list INP tp $n] [list tp mp $n] [list INP tp $n] [list tp mp $n]]}] $n
@@ -267,7 +297,7 @@ test netlist-committed {the committed netlists equal freshly written ones} -body
         cd $here
     }
     set differ {}
-    foreach cell {gmc_ota gmc_bias ref_ota rc_ladder bal_ladder lin_ota} {
+    foreach cell {gmc_ota gmc_bias ref_ota lin_net rc_ladder bal_ladder lin_ota} {
         set fresh [open [file join $folder $cell.spice]]
         set committed [open [file join $root cells $cell.spice]]
         if {[read $fresh] ne [read $committed]} { lappend differ $cell }

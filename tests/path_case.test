@@ -42,7 +42,7 @@ proc capital_bench {} {
     close $channel
     set netlist [file join $folder cells.spice]
     set channel [open $netlist w]
-    foreach cell {gmc_ota gmc_bias rc_ladder bal_ladder lin_ota} {
+    foreach cell {gmc_ota gmc_bias lin_net rc_ladder bal_ladder lin_ota} {
         set source [open [file join $tree build cells $cell.spice]]
         puts $channel [read $source]
         close $source

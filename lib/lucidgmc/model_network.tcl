@@ -17,7 +17,7 @@ proc lucidgmc::model::operating_point {root kit corner bal rc} {
     set lib [lucidgmc::charts::library $kit]
     set lines [list "* lucid-gmc model: operating point of lin_ota at $corner" ".lib \"$lib\" $corner" \
         ".temp 27" ".param vdd=1.8"]
-    foreach cell {gmc_ota gmc_bias rc_ladder bal_ladder lin_ota} {
+    foreach cell {gmc_ota gmc_bias lin_net rc_ladder bal_ladder lin_ota} {
         lappend lines ".include \"[file join $root build cells $cell.spice]\""
     }
     lappend lines ".include \"[file join $root benches lin_ota_dut.inc]\""

@@ -175,11 +175,13 @@ proc lucidgmc::netlist::times {entry field factor} {
     return [dict replace $entry $field [expr {$factor * [dict get $entry $field]}]]
 }
 
-# Bit k: 2^k segments in series, shorted by a switch of 2^(bits-1-k) fingers when rc<k> is high.
-# The MSB sits at the top, the LSB with its wide switch at VSS.
+# The Rc capacitors from the tap t to the ladder's top, then per bit k 2^k segments in series,
+# shorted by a switch of 2^(bits-1-k) fingers when rc<k> is high. The MSB sits at the top, the
+# LSB with its wide switch at VSS.
 proc lucidgmc::netlist::rc_ladder {sizes trims} {
     set bits [dict get $trims rc_bits]
-    set lines [list ".subckt rc_ladder top VSS [pins rc $bits]"]
+    set lines [list ".subckt rc_ladder t VSS [pins rc $bits]"]
+    lappend lines [capacitors $sizes lin_ota rc_cap CR t top]
     set segment [lucidgmc::sizes::get $sizes lin_ota rc_segment]
     set switch [lucidgmc::sizes::get $sizes lin_ota rc_switch]
     set node top
@@ -203,6 +205,13 @@ proc lucidgmc::netlist::bal_ladder {sizes trims} {
     set c lin_ota
     set bits [dict get $trims bal_bits]
     set lines [list ".subckt bal_ladder a IN VCM VDD VSS [pins bal $bits]"]
+
+    # the fixed part of the branch, to the input or to VCM
+    if {[dict get $trims bal_fixed] eq "input"} {
+        lappend lines [resistor $sizes $c bal_fixed RF IN a]
+    } elseif {[dict get $trims bal_fixed] eq "vcm"} {
+        lappend lines [resistor $sizes $c bal_fixed RF a VCM]
+    }
     set unit [lucidgmc::sizes::get $sizes $c bal_unit]
     set switch [lucidgmc::sizes::get $sizes $c bal_switch]
     for {set bit 0} {$bit < $bits} {incr bit} {
@@ -225,6 +234,33 @@ proc lucidgmc::netlist::gmc_ota_aux {sizes} {
         [gmc_ota $aux]]
 }
 
+# The resistor network of both sides: the direct path R1 to the main gate m, the summing resistor
+# R2 from m to the opposite aux output x, the aux load from x to VCM and the aux divider from the
+# input to the aux gate a
+proc lucidgmc::netlist::lin_net {sizes} {
+    set c lin_ota
+    set lines [list ".subckt lin_net INP INN VCM VSS tp tn mp mn xp xn ap an"]
+    set r1 [lucidgmc::sizes::get $sizes $c r1]
+    foreach side {P N} opposite {N P} {
+        set s [string tolower $side]
+        set o [string tolower $opposite]
+        lappend lines "* side $side"
+
+        # direct path, R1 as two strings joined at their middle
+        foreach string {A B} {
+            lappend lines [resistor_of $r1 "$c r1" R1${string}$side IN$side t$s]
+            lappend lines [resistor_of $r1 "$c r1" R1${string}${side}G t$s m$s]
+        }
+
+        lappend lines [resistor $sizes $c r2 R2$side m$s x$o]
+        lappend lines [resistor $sizes $c r_aux RX$side x$s VCM]
+        lappend lines [resistor $sizes $c k2_top RT$side IN$side a$s]
+        lappend lines [resistor $sizes $c k2_bottom RB$side a$s VCM]
+    }
+    lappend lines ".ends lin_net"
+    return [join $lines \n]
+}
+
 proc lucidgmc::netlist::lin_ota {sizes trims} {
     set c lin_ota
     set rc_gates [pins rc [dict get $trims rc_bits]]
@@ -243,37 +279,12 @@ proc lucidgmc::netlist::lin_ota {sizes trims} {
     }
     lappend lines ".subckt lin_ota VDD VSS INP INN OUTP OUTN VCM cmfb_mo cmfb_mi cmfb_ao cmfb_ai $rc_gates $bal_gates"
 
-    set r1 [lucidgmc::sizes::get $sizes $c r1]
-    foreach side {P N} opposite {N P} {
+    lappend lines "XN INP INN VCM VSS tp tn mp mn xp xn ap an lin_net"
+    foreach side {P N} {
         set s [string tolower $side]
-        set o [string tolower $opposite]
-
-        # direct path, R1 as two strings joined at their middle
-        lappend lines "* side $side"
-        foreach string {A B} {
-            lappend lines [resistor_of $r1 "$c r1" R1${string}$side IN$side t$s]
-            lappend lines [resistor_of $r1 "$c r1" R1${string}${side}G t$s m$s]
-        }
-
-        # Rc phase network from the tap
-        lappend lines [capacitors $sizes $c rc_cap CR$side t$s c$s]
-        lappend lines "XRC$side c$s VSS $rc_gates rc_ladder"
-
-        # summing and aux load
-        lappend lines [resistor $sizes $c r2 R2$side m$s x$o]
-        lappend lines [resistor $sizes $c r_aux RX$side x$s VCM]
-
-        # aux divider and its balance trim
-        lappend lines [resistor $sizes $c k2_top RT$side IN$side a$s]
-        lappend lines [resistor $sizes $c k2_bottom RB$side a$s VCM]
-        if {[dict get $trims bal_fixed] eq "input"} {
-            lappend lines [resistor $sizes $c bal_fixed RF$side IN$side a$s]
-        } elseif {[dict get $trims bal_fixed] eq "vcm"} {
-            lappend lines [resistor $sizes $c bal_fixed RF$side a$s VCM]
-        }
+        lappend lines "XRC$side t$s VSS $rc_gates rc_ladder"
         lappend lines "XBL$side a$s IN$side VCM VDD VSS $bal_gates bal_ladder"
     }
-
     lappend lines "* OTAs and bias"
     lappend lines "XM VDD VSS mp mn OUTP OUTN VCM cmfb_mo cmfb_mi vbn vbp vbpc vbnc gmc_ota"
     lappend lines "XA VDD VSS ap an xp xn VCM cmfb_ao cmfb_ai vbn vbp vbpc vbnc $aux_cell"
@@ -286,7 +297,7 @@ proc lucidgmc::netlist::lin_ota {sizes trims} {
 proc lucidgmc::netlist::cells_of {sizes} {
     set cells {gmc_ota gmc_bias}
     if {[dict exists $sizes ref_ota]} { lappend cells ref_ota }
-    if {[dict exists $sizes lin_ota]} { lappend cells rc_ladder bal_ladder lin_ota }
+    if {[dict exists $sizes lin_ota]} { lappend cells lin_net rc_ladder bal_ladder lin_ota }
     return $cells
 }
 

@@ -7,7 +7,8 @@ namespace eval lucidgmc::trims {
     # scripts that set the codes and measure IM3
     variable sources {
         design/lin_ota.sizes.tcl design/ref_ota.sizes.tcl
-        cells/gmc_ota.spice cells/gmc_bias.spice cells/rc_ladder.spice cells/bal_ladder.spice
+        cells/gmc_ota.spice cells/gmc_bias.spice cells/lin_net.spice cells/rc_ladder.spice
+        cells/bal_ladder.spice
         cells/lin_ota.spice
         benches/lin_ota.sp benches/lin_ota_codes.ctl benches/lin_ota_measure.ctl benches/lin_ota_tran.ctl
         benches/twotone.ctl

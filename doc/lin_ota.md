@@ -44,9 +44,14 @@ balance code, 0.754 (ff), both under the rule's 0.8.
 
 | cell | contents |
 |---|---|
-| `rc_ladder` | six binary res_high_po bits between `top` and VSS, each shorted by an nfet_01v8 switch (gates `rc0` to `rc5`) |
-| `bal_ladder` | four binary res_high_po branches from the aux gate, each switched to the input or to VCM by two nfet_01v8_lvt switches, with an inverter per bit (gates `bal0` to `bal3`) |
-| `lin_ota` | `gmc_ota` twice (XM main, XA aux), `gmc_bias`, the network above, per side the Rc capacitor and `rc_ladder` from the tap, and the balance branches |
+| `lin_net` | the network above for both sides, between the inputs, the taps `tp`/`tn`, the main gates `mp`/`mn`, the aux outputs `xp`/`xn` and the aux gates `ap`/`an` |
+| `rc_ladder` | the Rc capacitors from the tap `t` to the ladder's top, then six binary res_high_po bits down to VSS, each shorted by an nfet_01v8 switch (gates `rc0` to `rc5`) |
+| `bal_ladder` | the fixed part of the balance branch (two units from the input), and four binary res_high_po branches from the aux gate, each switched to the input or to VCM by two nfet_01v8_lvt switches, with an inverter per bit (gates `bal0` to `bal3`) |
+| `lin_ota` | `lin_net`, per side an `rc_ladder` on the tap and a `bal_ladder` on the aux gate, `gmc_ota` twice (XM main, XA aux) and `gmc_bias` |
+
+Each cell is one that the layout draws and LVS compares on its own, so the Rc capacitors sit in
+`rc_ladder` and the fixed balance part in `bal_ladder`, beside the pieces they are matched to,
+and the network of both sides is one cell so that its two sides can be interdigitated.
 
 | port | use |
 |---|---|
