@@ -30,15 +30,15 @@ set sizes {
     lin_ota {
         in_main    {device nfet_01v8_lvt w 5 l 0.5 nf 9}
         in_aux     {device nfet_01v8_lvt w 5 l 0.5 nf 9}
-        r1         {device res_high_po w 2.85 l 6 n 1}
-        r2         {device res_high_po w 2.85 l 6 n 1}
-        r_aux      {device res_high_po w 2.85 l 6 n 2}
-        k2_top     {device res_high_po w 2.85 l 6 n 5 strings 2}
-        k2_bottom  {device res_high_po w 2.85 l 6 n 4 strings 2}
+        r1         {device res_high_po w 2.85 l 6 n 1 dummies 2}
+        r2         {device res_high_po w 2.85 l 6 n 1 dummies 2}
+        r_aux      {device res_high_po w 2.85 l 6 n 2 dummies 2}
+        k2_top     {device res_high_po w 2.85 l 6 n 5 strings 2 dummies 2}
+        k2_bottom  {device res_high_po w 2.85 l 6 n 4 strings 2 dummies 2}
         rc_cap     {device cap_mim_m3_1 w 20 l 22 n 4}
-        rc_segment {device res_high_po w 5.73 l 1.07 n 1}
+        rc_segment {device res_high_po w 5.73 l 1.07 n 1 dummies 2}
         rc_switch  {device nfet_01v8 w 2 l 0.15 nf 1}
-        bal_unit   {device res_high_po w 0.35 l 35.8 n 1}
+        bal_unit   {device res_high_po w 0.35 l 35.8 n 1 dummies 2}
         bal_switch {device nfet_01v8_lvt w 5 l 0.35 nf 1}
         bal_inv_p  {device pfet_01v8 w 1 l 0.15 nf 1}
         bal_inv_n  {device nfet_01v8 w 0.5 l 0.15 nf 1}

@@ -3,7 +3,8 @@
 # the largest input in V peak to peak, differential. The total noise, times what extraction adds
 # (1.02 on ref_ota, at tt and at 85 C with resistors high) and what the worst crossing adds
 # (1.21, lin_ota at tt, 85 C with resistors high, over tt), must stay under the row. The aux divider is
-# two parallel strings, which halves its noise and costs input resistance.
+# two parallel strings, which halves its noise and costs input resistance. Every row of resistor
+# units, the network's and the ladders', ends in a dummy at each side.
 set spec {
     design     lin_ota
     kit        sky130A
@@ -12,7 +13,7 @@ set spec {
     max_input  0.4
     budgets    {lin_ota_ma 1.25 low_r_rise 1.25 transistors_nv 27 resistors_nv 24 rc_reserve_nv 8 total_nv 36.5
                 extracted_rise 1.03 crossing_rise 1.22 cmfb_peak_db -7 k2_error 0.005}
-    unit       {w 2.85 l 6}
+    unit       {w 2.85 l 6 dummies 2}
     search     {most 12 most_divider 24 alpha_spread 0.05 divider_strings 2}
     candidates {0.2 0.4 0.6 0.8 1.0 1.4}
     trims {

@@ -74,6 +74,12 @@ test sizes-zero-width {a width of zero fails} -body {
     lucidgmc::sizes::read $path
 } -returnCodes error -match glob -result {*w is not a positive number*}
 
+test sizes-odd-dummies {end dummies that cannot split between the two ends fail, an even count reads} -body {
+    set odd [write_sizes odd_dummies.tcl {set sizes {lin_ota {r1 {device res_high_po w 2.85 l 6 n 1 dummies 3}}}}]
+    set even [write_sizes even_dummies.tcl {set sizes {lin_ota {r1 {device res_high_po w 2.85 l 6 n 1 dummies 2}}}}]
+    list [catch {lucidgmc::sizes::read $odd} message] $message [dict get [lucidgmc::sizes::read $even] lin_ota r1 dummies]
+} -match glob -result {1 {*lin_ota r1 dummies must be an even whole number} 2}
+
 test sizes-fraction-fingers {a fractional finger count fails} -body {
     set path [write_sizes half_nf.tcl {set sizes {gmc_ota {in {device nfet_01v8_lvt w 5 l 0.5 nf 2.5}}}}]
     lucidgmc::sizes::read $path

@@ -96,6 +96,12 @@ test size-spec-5 {a lin_ota spec without its noise budget fails} -body {
     lucidgmc::network::read_spec [edited specs/lin_ota.tcl no_noise.tcl "transistors_nv 27 " ""]
 } -returnCodes error -match glob -result {*budgets has no transistors_nv}
 
+test size-spec-5a {a lin_ota spec without end dummies, or with an odd count, fails} -body {
+    list [catch {lucidgmc::network::read_spec [edited specs/lin_ota.tcl no_dummies.tcl " dummies 2\}" "\}"]} one] $one \
+        [catch {lucidgmc::network::read_spec [edited specs/lin_ota.tcl odd_dummies.tcl " dummies 2\}" " dummies 1\}"]} two] $two \
+        [dict get [lucidgmc::network::read_spec [edited specs/lin_ota.tcl no_ends.tcl " dummies 2\}" " dummies 0\}"]] unit dummies]
+} -match glob -result {1 {*unit has no dummies} 1 {*unit dummies must be an even whole number*} 0}
+
 test size-spec-6 {an unknown design fails} -body {
     lucidgmc::size::run [edited specs/ref_ota.tcl other.tcl "design       ref_ota" "design       biquad"] \
         [file join $scratch other.sizes.tcl]

@@ -178,7 +178,11 @@ proc lucidgmc::network::meets {candidate budgets {fold {}}} {
 proc lucidgmc::network::read_spec {path} {
     variable top_keys
     variable budget_keys
-    set spec [lucidgmc::read_dict size $path spec $top_keys [list budgets $budget_keys unit {w l}]]
+    set spec [lucidgmc::read_dict size $path spec $top_keys [list budgets $budget_keys unit {w l dummies}]]
+    set dummies [dict get $spec unit dummies]
+    if {![string is integer -strict $dummies] || $dummies < 0 || $dummies % 2} {
+        error "size: $path: unit dummies must be an even whole number, one half at each end of a row"
+    }
     foreach key {most most_divider} {
         if {![dict exists $spec search $key] || ![string is integer -strict [dict get $spec search $key]]} {
             error "size: $path: search needs a whole number $key"
@@ -433,9 +437,15 @@ proc lucidgmc::network::linearized {spec_path out_path} {
         if {$parallel > 1} {
             dict set entry strings $parallel
         }
+        dict set entry dummies [dict get $spec unit dummies]
         lappend more [format "        %-11s%s" $group [lucidgmc::size::entry_text $entry]]
     }
+
+    # the ladders' unit rows get the same end dummies; the fixed balance part shares bal_unit's row
     dict for {group entry} [dict get $ladders entries] {
+        if {$group in {rc_segment bal_unit}} {
+            dict set entry dummies [dict get $spec unit dummies]
+        }
         lappend more [format "        %-11s%s" $group [lucidgmc::size::entry_text $entry]]
     }
     lappend more "    \}"

@@ -105,6 +105,11 @@ proc lucidgmc::sizes::check {path cell group entry} {
     } elseif {![string is integer -strict [dict get $entry n]]} {
         error "sizes: $path: $cell $group n must be a whole number"
     }
+    if {$kind eq "res" && [dict exists $entry dummies]
+            && (![string is integer -strict [dict get $entry dummies]] || [dict get $entry dummies] < 0
+                || [dict get $entry dummies] % 2)} {
+        error "sizes: $path: $cell $group dummies must be an even whole number"
+    }
     if {$kind eq "res" && [dict exists $entry strings]
             && (![string is integer -strict [dict get $entry strings]] || [dict get $entry strings] < 1)} {
         error "sizes: $path: $cell $group strings must be a whole number of at least 1"
