@@ -71,14 +71,25 @@ proc lay::rect_all {rects dx dy} {
 
 # Sizes file
 
+# Both designs' sizes, one dict by cell. A cell that both give (gmc_ota, gmc_bias) must be the
+# same in each, as the netlist stage also holds.
 proc lay::sizes {} {
     variable root
     variable sizes_cache
     if {![info exists sizes_cache]} {
-        set path [file join $root design ref_ota.sizes.tcl]
-        if {[info exists ::env(SIZES)]} { set path [file join $root $::env(SIZES)] }
+        set paths [list [file join $root design ref_ota.sizes.tcl] [file join $root design lin_ota.sizes.tcl]]
+        if {[info exists ::env(SIZES)]} { set paths [list [file join $root $::env(SIZES)]] }
         uplevel #0 [list source [file join $root lib lucidgmc sizes.tcl]]
-        if {[catch {::lucidgmc::sizes::read $path} sizes_cache]} { fail $sizes_cache }
+        set sizes_cache [dict create]
+        foreach path $paths {
+            if {[catch {::lucidgmc::sizes::read $path} sizes]} { fail $sizes }
+            dict for {cell groups} $sizes {
+                if {[dict exists $sizes_cache $cell] && [dict get $sizes_cache $cell] ne $groups} {
+                    fail "$cell differs between the sizes files"
+                }
+                dict set sizes_cache $cell $groups
+            }
+        }
     }
     return $sizes_cache
 }
