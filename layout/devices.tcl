@@ -187,6 +187,13 @@ proc lay::plan_mos {item facing} {
         }
         set bars [dict create d $upper s [expr {$nf == 1 ? $upper : $lower}]]
         set centers [lmap c $columns {expr {([lindex $c 0] + [lindex $c 2]) / 2}}]
+        # A single short finger takes its vias a little outward, because pads on the contacts
+        # themselves would sit closer than the metal spacing.
+        set pitch [expr {[lindex $centers 1] - [lindex $centers 0]}]
+        if {$nf == 1 && $pitch - $pad2 < 28 && $pitch - $pad2 > 0} {
+            set nudge [expr {(28 + $pad2 - $pitch + 1) / 2}]
+            set centers [list [expr {[lindex $centers 0] - $nudge}] [expr {[lindex $centers 1] + $nudge}]]
+        }
         if {$nf == 1 && [lindex $centers 1] - [lindex $centers 0] - $pad2 < 28} {
             fail "$inst: l too short for split bars"
         }

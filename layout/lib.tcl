@@ -94,8 +94,10 @@ proc lay::sizes {} {
     return $sizes_cache
 }
 
+# The parts of lin_ota are sized under lin_ota's name, as the netlist stage writes them
 proc lay::size_of {cell group} {
     set all [sizes]
+    if {$cell in {lin_net rc_ladder bal_ladder}} { set cell lin_ota }
     if {![dict exists $all $cell $group]} { fail "no size for $cell $group" }
     set entry [dict get $all $cell $group]
     foreach key {device w l} {
@@ -279,6 +281,7 @@ proc lay::block {inst cell connections args} {
 
 source [file join [file dirname [info script]] devices.tcl]
 source [file join [file dirname [info script]] resistors.tcl]
+source [file join [file dirname [info script]] units.tcl]
 source [file join [file dirname [info script]] place.tcl]
 source [file join [file dirname [info script]] route.tcl]
 source [file join [file dirname [info script]] supply.tcl]

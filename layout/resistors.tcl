@@ -7,6 +7,7 @@ proc lay::plan_res {item facing usage} {
     variable supplies
     variable space3
     variable wire3
+    if {[dict exists $item order]} { return [plan_units $item $facing $usage] }
     set size [dict get $item size]
     set name [dict get $item name]
     set devices [dict get $item devices]
