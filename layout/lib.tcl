@@ -192,11 +192,8 @@ proc lay::metal_over {info contacts {only 0}} {
 proc lay::cell {cell ports body} {
     variable depth
     variable state
-    variable supplies
     if {[catch {
-        foreach supply $supplies {
-            if {$supply ni $ports} { fail "$cell has no $supply port" }
-        }
+        if {"VSS" ni $ports} { fail "$cell has no VSS port" }
         if {[lsearch [cellname list allcells] lay_scratch] < 0} {
             cellname create lay_scratch
         }

@@ -19,8 +19,10 @@ proc lay::draw_supply {rows bases cell_top} {
     set low_limit [expr {$band + $wire5}]
     set high_limit [expr {$cell_top - $band - $wire5}]
 
+    # a cell of resistors alone (lin_net) has no VDD, and so no band for it
+    set nets [lmap net [list $bottom_net $top_net] {expr {$net in [dict get $state ports] ? $net : [continue]}}]
     rect metal5 $left 0 $right $band
-    rect metal5 $left [expr {$cell_top - $band}] $right $cell_top
+    if {$top_net in $nets} { rect metal5 $left [expr {$cell_top - $band}] $right $cell_top }
     set trunks {}
 
     foreach row $rows base $bases {
@@ -39,6 +41,7 @@ proc lay::draw_supply {rows bases cell_top} {
                 continue
             }
             set net [lindex [dict get $plan plate] 0]
+            if {$net ni $nets} { fail "[dict get $plan name] needs $net, which the cell has no port for" }
             set t0 [expr {$x0 + 60}]
             set t1 [expr {$x1 - 60}]
             if {$t1 - $t0 < $wire5} {
@@ -88,6 +91,7 @@ proc lay::draw_supply {rows bases cell_top} {
 
     # supply labels on the bands, on the axis
     foreach {net y0 y1} [list $bottom_net 0 $band $top_net [expr {$cell_top - $band}] $cell_top] {
+        if {$net ni $nets} { continue }
         box values -100i ${y0}i 100i ${y1}i
         label $net c metal5
         port make [dict get $state supply_label $net]

@@ -28,12 +28,10 @@ proc lay::scaled {name factor devices args} {
 # Unit row. Unit k of a device runs from its node k to node k + 1, turned at every unit so that
 # each inner node sits at one end of the row. The heads of a net at one end are joined on a
 # metal2 lane above (or below) the row, reached by a metal1 riser from each head; nets that
-# leave the group get one pin on each lane they have. Dummy heads strap across to the ring.
+# leave the group get one pin on each lane they have.
 proc lay::plan_units {item facing usage} {
     variable supplies
     variable stub_pitch
-    variable ring_side
-    variable well_over
     set size [dict get $item size]
     set name [dict get $item name]
     set dummies [expr {[dict exists $size dummies] ? [dict get $size dummies] : 0}]
@@ -110,8 +108,12 @@ proc lay::plan_units {item facing usage} {
             lappend wanted [list $key [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]]
         }
     }
+    # A pin keeps a little more than the stub pitch from the next, because its pad is wider
+    # than a stub. Pins stay off the dummies, which carry the supply stacks.
     set pin_x [dict create]
     set taken {}
+    set first_x [lindex $centres [expr {$dummies / 2}]]
+    set last_x [lindex $centres end-[expr {$dummies / 2}]]
     foreach entry [lsort -integer -index 1 $wanted] {
         set key [lindex $entry 0]
         set xs [dict get $at $key]
@@ -121,10 +123,10 @@ proc lay::plan_units {item facing usage} {
         set found {}
         for {set step 0} {$step < 2000} {incr step} {
             set x [expr {$middle + ($step + 1) / 2 * 2 * ($step % 2 ? 1 : -1)}]
-            if {$x < $bx0 + 40 || $x > $bx1 - 40} { continue }
+            if {$x < $first_x || $x > $last_x} { continue }
             set free 1
             foreach other $taken {
-                if {abs($other - $x) < $stub_pitch} { set free 0; break }
+                if {abs($other - $x) < $stub_pitch + 10} { set free 0; break }
             }
             if {$free} { set found $x; break }
         }
@@ -189,24 +191,13 @@ proc lay::plan_units {item facing usage} {
         }
     }
 
-    # dummy heads strap across to the ring's metal1 on their side
-    set ring_x [expr {17 + $well_over}]
+    # dummy heads go straight up to the plate
     set content [list $x $y [expr {$x + $bx1 - $bx0}] [expr {$y + $top - $bottom}]]
-    set far [expr {[lindex $content 2] + $ring_side + 17}]
-    set last [expr {[llength $segments] - 1}]
-    for {set level 0} {$level < 2} {incr level} {
-        foreach {from step edge} [list 0 1 $ring_x $last -1 $far] {
-            set k $from
-            set reach {}
-            while {$k >= 0 && $k <= $last && [lindex $segments $k $level] eq "VSS"} {
-                set reach [lindex $columns $k $level]
-                incr k $step
-            }
-            if {$reach eq {}} { continue }
-            lassign $reach hx0 hy0 hx1 hy1
-            set inner [expr {$step > 0 ? $hx1 + $dx : $hx0 + $dx}]
-            lappend rects [list metal1 [expr {min($edge, $inner)}] [expr {$hy0 + $dy}] \
-                               [expr {max($edge, $inner)}] [expr {$hy1 + $dy}]]
+    foreach segment $segments column $columns {
+        foreach net $segment head $column {
+            if {$net ni $supplies} { continue }
+            lassign $head hx0 hy0 hx1 hy1
+            lappend rects {*}[stack [expr {($hx0 + $hx1) / 2 + $dx}] [expr {($hy0 + $hy1) / 2 + $dy}] m1 m4]
         }
     }
 

@@ -850,6 +850,48 @@ OTAs move the null: the schematic's pair gives −75.3 dBc there against −89.8
 so the trims table must be found again on the extracted netlist once it exists
 (`lin_ota_plan:ci_time`).
 
+## Layout
+
+`bal_ladder` and `lin_net` are drawn by layout/bal_ladder.tcl and layout/lin_net.tcl with the
+same row-and-channel library as `ref_ota`; `rc_ladder` and `lin_ota` are not drawn yet. Every
+resistor row is one generator call of unit segments with one dummy at each end (both heads on
+VSS), and its units are placed in the order the script gives (`lay::units`), so that the units of
+several devices can be interleaved. Unit k of a device runs from its node k to node k + 1 and
+every other unit is turned over, so each inner node sits at one end of the row. The heads of one
+net at one end are joined on a metal2 lane just outside the row, and only the nets that leave the
+group go on to the channel.
+
+In `bal_ladder` the fixed part and the four branches share one row of res_high_po_0p35 units, with
+RB3 in the middle and every other device spread in pairs about it, so that each branch and the
+fixed part have their centroid on the row's centre. The switch pairs sit beside it in binary
+weight (2^k fingers of bal_switch for bit k), then the four inverters of each kind. In `lin_net`
+each divider is a row of its own with the two sides interdigitated (P N N P), so that every side's
+units share one centroid. The k2 rows are on the cell's axis, with k2_bottom, r_aux and R2 facing
+up and R1 and k2_top facing down onto the same channel.
+
+| group | unit order, left to right, between the end dummies |
+|---|---|
+| bal_unit | RB2 RB0 RB1 RB0 RF RB0 RB1 RB0 RB3 RB0 RB1 RB0 RF RB0 RB1 RB0 RB2 |
+| r1 | R1AP R1AN R1ANG R1APG R1BPG R1BNG R1BN R1BP |
+| r2 | R2P R2N |
+| r_aux | RXP RXN RXN RXP |
+| k2_top | RTAP RTAN RTBN RTBP RTAP RTAN RTBN RTBP RTAP RTAN RTBN RTBP RTBP RTBN RTAN RTBP RTAP RTBN RTAN RTAP |
+| k2_bottom | RBAP RBAN RBBN RBBP RBAP RBAN RBBN RBBP RBBP RBBN RBAN RBAP RBBP RBBN RBAN RBAP |
+
+R2 has one unit per side, so its two sides cannot share a centroid. Elsewhere every side's units
+have their centroid on the row's centre, and so does every string of k2_bottom and r_aux. A
+k2_top string has five units among ten places of its side, so it can only come within 0.1 unit of
+the centre. In r1 the two parallel strings of a side sit at mirrored places, so only their pair
+is centred.
+
+| cell | size (µm) | area (µm²) |
+|---|---|---|
+| `bal_ladder` | 85.1 by 54.3 | 4622 |
+| `lin_net` | 122.3 by 42.5 | 5199 |
+
+Both cells pass DRC and LVS (`signoff run signoff/lin_ota.toml --only drc,lvs`). `lin_net` holds
+resistors only, and Magic's R and C extraction still works on it, so it keeps `parasitics = "rc"`.
+
 ## Open items
 
 Every row is held on the schematic only until the layout exists (step 7), so each stays in
