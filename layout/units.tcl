@@ -99,7 +99,7 @@ proc lay::plan_units {item facing usage} {
         }
     }
 
-    # pins, spread at least a stub pitch apart
+    # nets that leave the group, or join its two ends
     set wanted {}
     dict for {key xs} $at {
         lassign $key net level
@@ -108,6 +108,7 @@ proc lay::plan_units {item facing usage} {
             lappend wanted [list $key [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]]
         }
     }
+
     # A pin keeps a little more than the stub pitch from the next, because its pad is wider
     # than a stub. Pins stay off the dummies, which carry the supply stacks.
     set pin_x [dict create]
