@@ -94,8 +94,10 @@ proc lay::sizes {} {
     return $sizes_cache
 }
 
+# The parts of lin_ota are sized under lin_ota's name, as the netlist stage writes them
 proc lay::size_of {cell group} {
     set all [sizes]
+    if {$cell in {lin_net rc_ladder bal_ladder}} { set cell lin_ota }
     if {![dict exists $all $cell $group]} { fail "no size for $cell $group" }
     set entry [dict get $all $cell $group]
     foreach key {device w l} {
@@ -190,11 +192,8 @@ proc lay::metal_over {info contacts {only 0}} {
 proc lay::cell {cell ports body} {
     variable depth
     variable state
-    variable supplies
     if {[catch {
-        foreach supply $supplies {
-            if {$supply ni $ports} { fail "$cell has no $supply port" }
-        }
+        if {"VSS" ni $ports} { fail "$cell has no VSS port" }
         if {[lsearch [cellname list allcells] lay_scratch] < 0} {
             cellname create lay_scratch
         }
@@ -279,6 +278,7 @@ proc lay::block {inst cell connections args} {
 
 source [file join [file dirname [info script]] devices.tcl]
 source [file join [file dirname [info script]] resistors.tcl]
+source [file join [file dirname [info script]] units.tcl]
 source [file join [file dirname [info script]] place.tcl]
 source [file join [file dirname [info script]] route.tcl]
 source [file join [file dirname [info script]] supply.tcl]
