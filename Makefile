@@ -6,7 +6,7 @@ export PDK ?= sky130A
 
 DESIGN ?= ref_ota
 SIZES  := design/ref_ota.sizes.tcl design/lin_ota.sizes.tcl
-CELLS  := gmc_ota gmc_bias ref_ota
+CELLS  := gmc_ota gmc_bias ref_ota rc_ladder
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 # Every built view and the sign-off of the default design stand until a source changes, so that

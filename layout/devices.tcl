@@ -59,6 +59,7 @@ proc lay::kind_of {device} {
         nfet_* { return nmos }
         pfet_* { return pmos }
         res_high_po { return res }
+        cap_mim_m3_1 { return cap }
         default { fail "unsupported device $device" }
     }
 }
@@ -120,8 +121,9 @@ proc lay::mos_geometry {info nf} {
 }
 
 # Transistors: gate bar on m1 across the top pads, source bar low and drain bar high on m2
-# (split left and right for nf = 1). A source on the ring's supply gets a comb of m2 fingers
-# over its columns and a strip of via2 and via3 up to the plate instead of a pin.
+# (split left and right for nf = 1 where the columns leave room). A source on the ring's supply
+# gets a comb of m2 fingers over its columns and a strip of via2 and via3 up to the plate
+# instead of a pin. A device of several units is drawn as that many devices side by side.
 proc lay::plan_mos {item facing} {
     variable alloc_min
     variable device_gap
@@ -142,6 +144,20 @@ proc lay::plan_mos {item facing} {
     }
     set info [gencell sky130_fd_pr__[dict get $size device] $params]
     set geometry [mos_geometry $info $nf]
+
+    # At l = 0.15 the two columns of a single finger are too close for split bars, so such a
+    # device takes the two bars of a multi-finger one.
+    set centers [lmap c [dict get $geometry columns] {expr {([lindex $c 0] + [lindex $c 2]) / 2}}]
+    set split [expr {$nf == 1 && [lindex $centers 1] - [lindex $centers 0] - $pad2 >= 28}]
+    set devices {}
+    foreach {inst terminals} [dict get $item devices] {
+        set count [units_of $item $inst]
+        if {$count == 1} {
+            lappend devices $inst $terminals
+            continue
+        }
+        for {set k 1} {$k <= $count} {incr k} { lappend devices ${inst}_$k $terminals }
+    }
     lassign [dict get $info bbox] bx0 by0 bx1 by1
     set width [expr {$bx1 - $bx0}]
     set alloc [even [expr {max($width, $alloc_min)}]]
@@ -158,7 +174,7 @@ proc lay::plan_mos {item facing} {
 
     set index 0
     set previous_source ""
-    foreach {inst terminals} [dict get $item devices] {
+    foreach {inst terminals} $devices {
         if {[llength $terminals] != 3} { fail "$inst needs d g s, got $terminals" }
         lassign $terminals drain gate source
         if {$drain in $supplies} { fail "$inst: drain on $drain, list the supply as the source" }
@@ -175,7 +191,7 @@ proc lay::plan_mos {item facing} {
         set bottom [tcl::mathfunc::max {*}[lmap c $columns {lindex $c 1}]]
         set upper [list [expr {$top - 4 - $pad2}] [expr {$top - 4}]]
         set lower [list [expr {$bottom + 4}] [expr {$bottom + 4 + $pad2}]]
-        if {$nf > 1 && [lindex $upper 0] - [lindex $lower 1] < 28} {
+        if {!$split && [lindex $upper 0] - [lindex $lower 1] < 28} {
             fail "$inst: w too small for two bars"
         }
 
@@ -185,11 +201,8 @@ proc lay::plan_mos {item facing} {
         for {set i 0} {$i <= $nf} {incr i} {
             lappend roles [expr {($i + $shift) % 2 == 0 ? "s" : "d"}]
         }
-        set bars [dict create d $upper s [expr {$nf == 1 ? $upper : $lower}]]
+        set bars [dict create d $upper s [expr {$split ? $upper : $lower}]]
         set centers [lmap c $columns {expr {([lindex $c 0] + [lindex $c 2]) / 2}}]
-        if {$nf == 1 && [lindex $centers 1] - [lindex $centers 0] - $pad2 < 28} {
-            fail "$inst: l too short for split bars"
-        }
 
         # straps
         for {set i 0} {$i <= $nf} {incr i} {
@@ -198,10 +211,10 @@ proc lay::plan_mos {item facing} {
             set cy [expr {($y0 + $y1) / 2}]
             lappend rects [list metal1 [expr {$cx - $h1}] [expr {$cy - $h1}] [expr {$cx + $h1}] [expr {$cy + $h1}]]
             lappend rects [list via1 [expr {$cx - $v1}] [expr {$cy - $v1}] [expr {$cx + $v1}] [expr {$cy + $v1}]]
-            if {$nf == 1 && $i == 0} { lappend rects [list metal2 $a0 $y0 [expr {$cx + $h2}] $y1] }
-            if {$nf == 1 && $i == 1} { lappend rects [list metal2 [expr {$cx - $h2}] $y0 $a1 $y1] }
+            if {$split && $i == 0} { lappend rects [list metal2 $a0 $y0 [expr {$cx + $h2}] $y1] }
+            if {$split && $i == 1} { lappend rects [list metal2 [expr {$cx - $h2}] $y0 $a1 $y1] }
         }
-        if {$nf > 1} {
+        if {!$split} {
             lappend rects [list metal2 $a0 [lindex $upper 0] $a1 [lindex $upper 1]] \
                 [list metal2 $a0 [lindex $lower 0] $a1 [lindex $lower 1]]
         }
@@ -224,7 +237,7 @@ proc lay::plan_mos {item facing} {
         # comb fingers over the source columns of a supply, each with a column of via1 cuts;
         # they stop well short of the drain bar to keep its capacitance down
         if {$supply} {
-            set finger_top [expr {$nf == 1 ? [lindex $upper 1] : [lindex $upper 0] - 100}]
+            set finger_top [expr {$split ? [lindex $upper 1] : [lindex $upper 0] - 100}]
             set finger_bottom [lindex $lower 0]
             for {set i 0} {$i <= $nf} {incr i} {
                 if {[lindex $roles $i] ne "s" || $finger_top - $finger_bottom < $pad2 + 24} { continue }
@@ -237,16 +250,16 @@ proc lay::plan_mos {item facing} {
 
         # neighbours on one source net share their source bars, so that a pair's
         # differential current does not detour through its stubs and track
-        if {$nf > 1 && $source eq $previous_source} {
+        if {!$split && $source eq $previous_source} {
             lappend rects [list metal2 [expr {$a0 - $device_gap}] [lindex $lower 0] $a0 [lindex $lower 1]]
         }
-        set previous_source [expr {$nf > 1 ? $source : ""}]
+        set previous_source [expr {$split ? "" : $source}]
 
         if {!$supply} {
             lappend rects {*}[stack $sx $sy m2 m3]
             lappend pins [list $source $sx $sy $facing]
         } else {
-            if {$nf == 1} {
+            if {$split} {
                 lappend rects {*}[stack $sx $sy m2 m4]
             } else {
                 # the strip keeps clear of the drain stub

@@ -141,6 +141,8 @@ proc lay::gencell {device params} {
     delete
     file mkdir $work
     load $def
+    # the MIM generator leaves the last unit's box as FIXED_BBOX, which would offset an array
+    property FIXED_BBOX {}
     cellname filepath $def $work
     save
     load [dict get $state cell]
@@ -192,16 +194,18 @@ proc lay::cell {cell ports body} {
     variable state
     variable supplies
     if {[catch {
+        set present 0
         foreach supply $supplies {
-            if {$supply ni $ports} { fail "$cell has no $supply port" }
+            if {$supply in $ports} { set present 1 }
         }
+        if {!$present} { fail "$cell has no supply port" }
         if {[lsearch [cellname list allcells] lay_scratch] < 0} {
             cellname create lay_scratch
         }
         if {[lsearch [cellname list allcells] $cell] >= 0} { fail "cell $cell drawn twice" }
         cellname create $cell
         load $cell
-        set state [dict create cell $cell ports $ports rows {} bbox {}]
+        set state [dict create cell $cell ports $ports rows {} bbox {} sizes $cell]
         uplevel 1 $body
         finish
         if {$depth == 0} { write_gds }
@@ -224,6 +228,14 @@ proc lay::use {args} {
         incr depth -1
         if {$failed} { error $message }
     }
+}
+
+# sized_by CELL: the groups take their sizes from another cell's entry in the sizes file, as the
+# cells that the netlist splits off a design do
+proc lay::sized_by {cell} {
+    variable state
+    if {![dict exists [sizes] $cell]} { fail "no sizes for $cell" }
+    dict set state sizes $cell
 }
 
 # row ?down?: a row facing down sends its diffusion and resistor pins to the channel below it
@@ -256,15 +268,36 @@ proc lay::options {name given allowed} {
     return $result
 }
 
-# group NAME {INST {d g s} ...} for transistors, {INST {a b} ...} for resistors of n units.
-# Options: centre (the row is placed so that this group sits on the cell's axis) and
-# mirrored (the first device is drawn mirrored, for the right half of a split pair).
+# group NAME {INST {d g s} ...} for transistors, {INST {a b} ...} for resistors of n units and
+# for capacitors of n units in parallel. Options: centre (the row is placed so that this group
+# sits on the cell's axis), mirrored (the first device is drawn mirrored, for the right half of
+# a split pair), series (resistors run end to end in list order, for a ladder) and
+# units {INST COUNT ...}, which draws a device as COUNT units of the group's size instead of n:
+# in series for a resistor, in parallel for a transistor or a capacitor.
 proc lay::group {name devices args} {
     variable state
-    set size [size_of [dict get $state cell] $name]
-    set flags [options $name $args {centre mirrored}]
+    set size [size_of [dict get $state sizes] $name]
+    set units {}
+    set at [lsearch -exact $args units]
+    if {$at >= 0} {
+        set units [lindex $args [expr {$at + 1}]]
+        set args [lreplace $args $at [expr {$at + 1}]]
+    }
+    set flags [options $name $args {centre mirrored series}]
+    dict for {inst count} $units {
+        if {![dict exists $devices $inst]} { fail "$name: units for $inst, which is not in the group" }
+        if {![string is integer -strict $count] || $count < 1} { fail "$name: $inst has $count units" }
+    }
     add_item [dict create kind group name $name devices $devices size $size \
-                  centre [dict get $flags centre] flip [dict get $flags mirrored]]
+                  centre [dict get $flags centre] flip [dict get $flags mirrored] \
+                  series [dict get $flags series] units $units]
+}
+
+# units of one device: its own count, else the group's n, else one
+proc lay::units_of {item inst} {
+    if {[dict exists $item units $inst]} { return [dict get $item units $inst] }
+    set size [dict get $item size]
+    expr {[dict exists $size n] ? [dict get $size n] : 1}
 }
 
 proc lay::block {inst cell connections args} {
@@ -279,6 +312,7 @@ proc lay::block {inst cell connections args} {
 
 source [file join [file dirname [info script]] devices.tcl]
 source [file join [file dirname [info script]] resistors.tcl]
+source [file join [file dirname [info script]] capacitors.tcl]
 source [file join [file dirname [info script]] place.tcl]
 source [file join [file dirname [info script]] route.tcl]
 source [file join [file dirname [info script]] supply.tcl]

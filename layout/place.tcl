@@ -28,10 +28,12 @@ proc lay::finish {} {
             if {[dict get $item kind] eq "block"} {
                 if {$facing ne "up"} { fail "block [dict get $item name] in a row facing down" }
                 set plan [plan_block $item]
-            } elseif {[kind_of [dict get $item size device]] eq "res"} {
-                set plan [plan_res $item $facing $usage]
             } else {
-                set plan [plan_mos $item $facing]
+                switch [kind_of [dict get $item size device]] {
+                    res { set plan [plan_res $item $facing $usage] }
+                    cap { set plan [plan_cap $item $facing] }
+                    default { set plan [plan_mos $item $facing] }
+                }
             }
             dict set plan name [dict get $item name]
             dict set plan centre [dict get $item centre]

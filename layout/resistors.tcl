@@ -2,7 +2,8 @@
 
 # Resistor group: unit segments side by side in one generator call, dummies at both ends.
 # Each segment is turned so that a node it shares with the segment before sits on the same
-# end, where an m1 link joins the two heads; only the rest of the heads get pins.
+# end, where an m1 link joins the two heads; only the rest of the heads get pins. A series
+# group keeps every device in list order, so that a ladder's taps fall between its bits.
 proc lay::plan_res {item facing usage} {
     variable supplies
     variable space3
@@ -11,7 +12,6 @@ proc lay::plan_res {item facing usage} {
     set name [dict get $item name]
     set devices [dict get $item devices]
     if {![dict exists $size n]} { fail "$name has no n" }
-    set units [dict get $size n]
     set dummies [expr {[dict exists $size dummies] ? [dict get $size dummies] : 0}]
     if {$dummies % 2 != 0} { fail "$name: dummies must come in pairs, one set at each end" }
     set flip [dict get $item flip]
@@ -23,10 +23,11 @@ proc lay::plan_res {item facing usage} {
     foreach {inst ends} $devices {
         if {[llength $ends] != 2} { fail "$inst needs two ends, got $ends" }
         lassign $ends first last
+        set units [units_of $item $inst]
         set nodes [list $first]
         for {set k 1} {$k < $units} {incr k} { lappend nodes ${inst}_$k }
         lappend nodes $last
-        if {($index + $flip) % 2} { set nodes [lreverse $nodes] }
+        if {![dict get $item series] && ($index + $flip) % 2} { set nodes [lreverse $nodes] }
         for {set k 0} {$k < $units} {incr k} {
             lappend sequences [lrange $nodes $k [expr {$k + 1}]]
         }

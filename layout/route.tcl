@@ -29,6 +29,12 @@ proc lay::plan_routes {rows} {
             if {[dict get $plan kind] eq "block"} {
                 lappend obstacles [list $x 0 [expr {$x + [dict get $plan w]}] [dict get [lindex $rows $r] height]]
             }
+            if {[dict exists $plan keepout]} {
+                foreach box [dict get $plan keepout] {
+                    lassign $box x0 y0 x1 y1
+                    lappend obstacles [list [expr {$x + $x0}] [expr {$oy + $y0}] [expr {$x + $x1}] [expr {$oy + $y1}]]
+                }
+            }
             foreach rect [dict get $plan rects] {
                 lassign $rect layer x0 y0 x1 y1
                 if {$layer eq "metal3"} {

@@ -2,6 +2,8 @@
 
 # Supply: a metal5 band along the bottom for the supply of the bottom row, one along the top
 # for the other, and from every plate a metal5 trunk straight to its band with via4 on the plate.
+# A cell with one supply port has the bottom band only. Items without a plate (capacitors) get
+# no trunk.
 proc lay::draw_supply {rows bases cell_top} {
     variable state
     variable band
@@ -9,18 +11,21 @@ proc lay::draw_supply {rows bases cell_top} {
     variable via4
     variable cells
     lassign [dict get $state extent] left right
-    set first [lindex [dict get [lindex $rows 0] plans] 0]
+    foreach first [dict get [lindex $rows 0] plans] {
+        if {[dict get $first kind] eq "block" || [dict exists $first plate]} { break }
+    }
     if {[dict get $first kind] eq "block"} {
         set bottom_net [dict get $first bands bottom]
     } else {
         set bottom_net [lindex [dict get $first plate] 0]
     }
     set top_net [expr {$bottom_net eq "VDD" ? "VSS" : "VDD"}]
+    set top_band [expr {$top_net in [dict get $state ports]}]
     set low_limit [expr {$band + $wire5}]
-    set high_limit [expr {$cell_top - $band - $wire5}]
+    set high_limit [expr {$top_band ? $cell_top - $band - $wire5 : $cell_top}]
 
     rect metal5 $left 0 $right $band
-    rect metal5 $left [expr {$cell_top - $band}] $right $cell_top
+    if {$top_band} { rect metal5 $left [expr {$cell_top - $band}] $right $cell_top }
     set trunks {}
 
     foreach row $rows base $bases {
@@ -38,7 +43,9 @@ proc lay::draw_supply {rows bases cell_top} {
                 rect metal5 $x0 [expr {$y1 - $band}] $x1 $cell_top
                 continue
             }
+            if {![dict exists $plan plate]} { continue }
             set net [lindex [dict get $plan plate] 0]
+            if {$net ne $bottom_net && !$top_band} { fail "[dict get $plan name]: no $net band" }
             set t0 [expr {$x0 + 60}]
             set t1 [expr {$x1 - 60}]
             if {$t1 - $t0 < $wire5} {
@@ -88,6 +95,7 @@ proc lay::draw_supply {rows bases cell_top} {
 
     # supply labels on the bands, on the axis
     foreach {net y0 y1} [list $bottom_net 0 $band $top_net [expr {$cell_top - $band}] $cell_top] {
+        if {$net eq $top_net && !$top_band} { continue }
         box values -100i ${y0}i 100i ${y1}i
         label $net c metal5
         port make [dict get $state supply_label $net]
