@@ -3,7 +3,7 @@
 # Supply: a metal5 band along the bottom for the supply of the bottom row, one along the top
 # for the other, and from every plate a metal5 trunk straight to its band with via4 on the plate.
 # A cell with one supply port has the bottom band only. Items without a plate (capacitors) get
-# no trunk.
+# no trunk, and bands and trunks are cut around them.
 proc lay::draw_supply {rows bases cell_top} {
     variable state
     variable band
@@ -24,8 +24,26 @@ proc lay::draw_supply {rows bases cell_top} {
     set low_limit [expr {$band + $wire5}]
     set high_limit [expr {$top_band ? $cell_top - $band - $wire5 : $cell_top}]
 
-    rect metal5 $left 0 $right $band
-    if {$top_band} { rect metal5 $left [expr {$cell_top - $band}] $right $cell_top }
+    # We keep metal5 off the capacitor arrays, because a supply sheet over a MIM top plate would
+    # add its own capacitance to the plate's net.
+    set bare {}
+    foreach row $rows base $bases {
+        foreach plan [dict get $row plans] {
+            if {[dict get $plan kind] eq "block" || [dict exists $plan plate]} { continue }
+            set y0 [expr {$base + [dict get $plan oy]}]
+            lappend bare [list [dict get $plan x] $y0 [expr {[dict get $plan x] + [dict get $plan w]}] \
+                              [expr {$y0 + [dict get $plan h]}]]
+        }
+    }
+
+    set bands [list $bottom_net 0 $band]
+    if {$top_band} { lappend bands $top_net [expr {$cell_top - $band}] $cell_top }
+    set label_x {}
+    foreach {net y0 y1} $bands {
+        set pieces [cut_span $left $right $y0 $y1 $bare]
+        foreach piece $pieces { rect metal5 [lindex $piece 0] $y0 [lindex $piece 1] $y1 }
+        dict set label_x $net [label_place $pieces]
+    }
     set trunks {}
 
     foreach row $rows base $bases {
@@ -64,14 +82,20 @@ proc lay::draw_supply {rows bases cell_top} {
                 set v0 [expr {$from + 24}]
                 set v1 [expr {min($y1, $cell_top - $band) - 24}]
             }
-            set u0 [expr {max($t0, $x0) + 24}]
-            set u1 [expr {min($t1, $x1) - 24}]
-            if {$v1 - $v0 < $via4 || $u1 - $u0 < $via4} {
+            set joined 0
+            foreach piece [cut_span $t0 $t1 $from $to $bare] {
+                lassign $piece p0 p1
+                set u0 [expr {max($p0, $x0) + 24}]
+                set u1 [expr {min($p1, $x1) - 24}]
+                if {$v1 - $v0 < $via4 || $u1 - $u0 < $via4} { continue }
+                rect metal5 $p0 $from $p1 $to
+                rect via4 $u0 $v0 $u1 $v1
+                lappend trunks [list $p0 $p1 $from $to $net]
+                set joined 1
+            }
+            if {!$joined} {
                 fail "[dict get $plan name]: no room for via4 between its plate and the $net trunk"
             }
-            rect metal5 $t0 $from $t1 $to
-            rect via4 $u0 $v0 $u1 $v1
-            lappend trunks [list $t0 $t1 $from $to $net]
         }
     }
 
@@ -93,14 +117,49 @@ proc lay::draw_supply {rows bases cell_top} {
         }
     }
 
-    # supply labels on the bands, on the axis
-    foreach {net y0 y1} [list $bottom_net 0 $band $top_net [expr {$cell_top - $band}] $cell_top] {
-        if {$net eq $top_net && !$top_band} { continue }
-        box values -100i ${y0}i 100i ${y1}i
+    # supply labels on the bands, on the axis where the band is there
+    foreach {net y0 y1} $bands {
+        set x [dict get $label_x $net]
+        box values [expr {$x - 100}]i ${y0}i [expr {$x + 100}]i ${y1}i
         label $net c metal5
         port make [dict get $state supply_label $net]
     }
     dict set state bands [dict create bottom $bottom_net top $top_net]
+}
+
+# The pieces of metal5 from x0 to x1 between y0 and y1 that keep off the boxes, each at least
+# a wire wide
+proc lay::cut_span {x0 x1 y0 y1 boxes} {
+    variable wire5
+    set pieces [list [list $x0 $x1]]
+    foreach box $boxes {
+        lassign $box b0 c0 b1 c1
+        if {$c1 <= $y0 || $c0 >= $y1} { continue }
+        set cut {}
+        foreach piece $pieces {
+            lassign $piece p0 p1
+            if {$b1 <= $p0 || $b0 >= $p1} {
+                lappend cut $piece
+                continue
+            }
+            if {$b0 - $p0 >= $wire5} { lappend cut [list $p0 $b0] }
+            if {$p1 - $b1 >= $wire5} { lappend cut [list $b1 $p1] }
+        }
+        set pieces $cut
+    }
+    return $pieces
+}
+
+# x = 0 if a piece holds the axis, else the middle of the widest piece
+proc lay::label_place {pieces} {
+    set best {}
+    foreach piece $pieces {
+        lassign $piece p0 p1
+        if {$p0 <= -100 && $p1 >= 100} { return 0 }
+        if {$best eq {} || $p1 - $p0 > [lindex $best 1] - [lindex $best 0]} { set best $piece }
+    }
+    if {$best eq {}} { fail "no supply band left for a label" }
+    even [expr {([lindex $best 0] + [lindex $best 1]) / 2.0}]
 }
 
 proc lay::save_cell {} {
