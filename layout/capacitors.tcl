@@ -35,16 +35,17 @@ proc lay::plan_cap {item facing} {
     lassign [dict get $info bbox] bx0 by0 bx1 by1
 
     # The via3 pad of a top plate keeps 1.34 um plus margin from the MIM edge (capm.11), which
-    # lies 0.2 um outside the plate contact.
+    # lies 0.2 um outside the plate contact. The pad is the m3 of lay::stack under via3.
     set reach 400
+    set pad 65
     set up [expr {$facing eq "up"}]
     set contact_y0 [lindex $contacts 0 1]
     set contact_y1 [lindex $contacts 0 3]
     set pad_y [expr {$up ? $contact_y1 + $reach : $contact_y0 - $reach}]
     set edge_y [expr {$up ? $by1 - $wire3 / 2 : $by0 + $wire3 / 2}]
     set margin 100
-    set low [expr {$up ? $by0 : $pad_y - 65}]
-    set high [expr {$up ? $pad_y + 65 : $by1}]
+    set low [expr {$up ? $by0 : $pad_y - $pad}]
+    set high [expr {$up ? $pad_y + $pad : $by1}]
     set placement [list $margin [expr {$margin + $by0 - $low}] [dict get $info bbox] 0]
 
     set rects {}
@@ -72,8 +73,9 @@ proc lay::plan_cap {item facing} {
         }
     }
 
-    # risers keep off the plates, whose metal3 is the instance's own
-    set keepout [list [map_rect $placement [list $bx0 $low $bx1 $high]]]
+    # Risers keep off the plates, whose metal3 is the instance's own, and a riser beside the array
+    # stays 1.34 um from the MIM edge (capm.11).
+    set keepout [list [map_rect $placement [list [expr {$bx0 - 200}] $low [expr {$bx1 + 200}] $high]]]
     set instances [list [list [dict get $info def] [lindex $devices 0] $placement]]
     dict create kind group w [expr {$bx1 - $bx0 + 2 * $margin}] h [expr {$high - $low + 2 * $margin}] \
         rects $rects pins $pins instances $instances keepout $keepout

@@ -17,7 +17,7 @@ The second block is `lin_ota`, the linearized OTA itself: a main and an aux `gmc
 attenuation-predistortion network, with a 6-bit Rc phase ladder on the direct path and a 4-bit
 balance ladder on the aux divider. Its testbench searches both codes on the two-tone transient and
 measures every row at the pair it finds. It is built and signed off on the schematic so far, and
-its layout is a later step. The design note "lin_ota: the linearized OTA" gives the circuit, the
+of its layout only the Rc ladder cell is drawn. The design note "lin_ota: the linearized OTA" gives the circuit, the
 trims and the results at five corners.
 
 ## Use

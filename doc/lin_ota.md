@@ -8,7 +8,7 @@ third-order current cancels. Both OTAs are the `gmc_ota` cell of `ref_ota` on on
 every resistor of the network is a res_high_po unit, so the balance of the two paths holds to first
 order over process. Two trims take up what does not: the Rc phase ladder on the direct path and the
 balance ladder on the aux divider. Every figure below is from the schematic. The layout is step 7
-of the plan.
+of the plan, and only `rc_ladder` is drawn so far (Layout).
 
 ## Circuit
 
@@ -143,6 +143,26 @@ codes 0 and 15 must agree with `bal_k2_first` and `bal_k2_last` of the sizes fil
 planted faults in `tests/faults` swap balance bits 0 and 1 or Rc bits 4 and 5 in a copy of the
 built netlist, and the check must fail on both (codes 2, 6, 10 and 14 lower k2, and Rc code 32
 turns the phase back).
+
+## Layout
+
+Of the four cells, `rc_ladder` is drawn so far (layout/rc_ladder.tcl). It has two rows on one
+routing channel. The lower row holds the four Rc capacitors as one cap_mim_m3_1 array of six
+20 by 22 µm units, with a dummy at each end whose plates are tied together and to VSS, and
+beside it the six switches in bit order inside one p-tap guard ring. The upper row faces down
+onto the channel and holds the whole ladder as one res_high_po_5p73 array: 63 unit segments from
+the MSB at the left to the LSB at the right, with a dummy at each end. The capacitors thus sit
+under the MSB, near the ladder's top node that their bottom plates share, and the switches under
+bits 4 and 3, starting at the tap between bits 5 and 4.
+
+At l = 0.15 µm the kit's generator puts the gate contacts of a multi-finger device on both ends,
+so every switch is drawn as single-finger devices of 2/0.15 µm side by side (one for bit 5, 32 for
+bit 0), which LVS merges into the schematic's device. The metal5 supply band and trunks are cut
+around the MIM array, so that VSS does not load `t` through the top plates.
+
+| cell | size (µm) | area (µm²) |
+|---|---|---|
+| `rc_ladder` | 405.5 by 38.9 | 15775 |
 
 ## Testbench
 
