@@ -11,9 +11,14 @@ proc lay::draw_supply {rows bases cell_top} {
     variable via4
     variable cells
     lassign [dict get $state extent] left right
-    foreach first [dict get [lindex $rows 0] plans] {
-        if {[dict get $first kind] eq "block" || [dict exists $first plate]} { break }
+    set first {}
+    foreach plan [dict get [lindex $rows 0] plans] {
+        if {[dict get $plan kind] eq "block" || [dict exists $plan plate]} {
+            set first $plan
+            break
+        }
     }
+    if {$first eq {}} { fail "the bottom row has nothing on a supply" }
     if {[dict get $first kind] eq "block"} {
         set bottom_net [dict get $first bands bottom]
     } else {
