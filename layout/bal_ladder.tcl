@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 lay::cell bal_ladder {a IN VCM VDD VSS bal0 bal1 bal2 bal3} {
+    lay::sized_by lin_ota
     lay::row
 
     # Every branch and the fixed part are spread symmetrically about RB3 in the middle, so that

@@ -3,6 +3,8 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 lay::cell lin_net {INP INN VCM VSS tp tn mp mn xp xn ap an} {
+    lay::sized_by lin_ota
+
     # k2 bottom strings, the aux dividers and R2, facing the channel above
     lay::row
     lay::units r_aux {

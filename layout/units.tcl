@@ -5,7 +5,7 @@
 # the order lists, and the units of several devices can be interleaved.
 proc lay::units {name devices order args} {
     variable state
-    set size [size_of [dict get $state cell] $name]
+    set size [size_of [dict get $state sizes] $name]
     if {[kind_of [dict get $size device]] ne "res"} { fail "$name: a unit row takes resistors only" }
     set flags [options $name $args {centre}]
     add_item [dict create kind group name $name devices $devices size $size order $order \
@@ -16,7 +16,7 @@ proc lay::units {name devices order args} {
 # (or resistor units), for binary-weighted devices that share one size entry
 proc lay::scaled {name factor devices args} {
     variable state
-    set size [size_of [dict get $state cell] $name]
+    set size [size_of [dict get $state sizes] $name]
     set key [expr {[kind_of [dict get $size device]] eq "res" ? "n" : "nf"}]
     set base [expr {[dict exists $size $key] ? [dict get $size $key] : 1}]
     dict set size $key [expr {$base * $factor}]
