@@ -61,7 +61,8 @@ proc sensitivity::deck {root folder bal rc} {
     set lines [list "* lin_ota sensitivity point" \
         ".lib \"[lucidgmc::charts::library sky130A]\" tt" ".temp 27" ".param vdd=1.8"]
     foreach path [list [file join $root build cells gmc_ota.spice] [file join $folder gmc_ota_aux.spice] \
-            [file join $root build cells gmc_bias.spice] [file join $folder rc_ladder.spice] \
+            [file join $root build cells gmc_bias.spice] [file join $root build cells lin_net.spice] \
+            [file join $folder rc_ladder.spice] \
             [file join $root build cells bal_ladder.spice] [file join $folder lin_ota.spice] \
             [file join $root benches lin_ota_dut.inc]] {
         lappend lines ".include \"$path\""

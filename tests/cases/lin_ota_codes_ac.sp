@@ -5,6 +5,7 @@
 .param vdd=1.8
 .include $CELLS/gmc_ota.spice
 .include $CELLS/gmc_bias.spice
+.include $CELLS/lin_net.spice
 .include $CELLS/rc_ladder.spice
 .include $CELLS/bal_ladder.spice
 .include $CELLS/lin_ota.spice

@@ -5,6 +5,7 @@
 .param vdd=1.8
 .include $ROOT/build/cells/gmc_ota.spice
 .include $ROOT/build/cells/gmc_bias.spice
+.include $ROOT/build/cells/lin_net.spice
 .include $ROOT/build/cells/rc_ladder.spice
 .include $ROOT/build/cells/bal_ladder.spice
 .include $ROOT/build/cells/lin_ota.spice

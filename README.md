@@ -76,7 +76,7 @@ its reason, and `make test` prints that list.
 | charts/ | gm/ID, gm2 and gm3 tables written by `lucid-gmc charts` (committed) |
 | design/ | sizes files written by `lucid-gmc size` (committed) |
 | cells/ | SPICE netlists written by `lucid-gmc netlist` (committed, rebuilt in CI) |
-| layout/ | Magic Tcl generators, one per cell |
+| layout/ | Magic Tcl generators, one per cell, and the placer and router they share (lib.tcl and the files it sources) |
 | benches/ | ngspice testbenches |
 | lib/lucidgmc/ | the tool's code |
 | signoff/ | sign-off configurations, locked limits and the pending list |

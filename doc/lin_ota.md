@@ -144,26 +144,6 @@ planted faults in `tests/faults` swap balance bits 0 and 1 or Rc bits 4 and 5 in
 built netlist, and the check must fail on both (codes 2, 6, 10 and 14 lower k2, and Rc code 32
 turns the phase back).
 
-## Layout
-
-Of the four cells, `rc_ladder` is drawn so far (layout/rc_ladder.tcl). It has two rows on one
-routing channel. The lower row holds the four Rc capacitors as one cap_mim_m3_1 array of six
-20 by 22 µm units, with a dummy at each end whose plates are tied together and to VSS, and
-beside it the six switches in bit order inside one p-tap guard ring. The upper row faces down
-onto the channel and holds the whole ladder as one res_high_po_5p73 array: 63 unit segments from
-the MSB at the left to the LSB at the right, with a dummy at each end. The capacitors thus sit
-under the MSB, near the ladder's top node that their bottom plates share, and the switches under
-bits 4 and 3, starting at the tap between bits 5 and 4.
-
-At l = 0.15 µm the kit's generator puts the gate contacts of a multi-finger device on both ends,
-so every switch is drawn as single-finger devices of 2/0.15 µm side by side (one for bit 5, 32 for
-bit 0), which LVS merges into the schematic's device. The metal5 supply band and trunks are cut
-around the MIM array, so that VSS does not load `t` through the top plates.
-
-| cell | size (µm) | area (µm²) |
-|---|---|---|
-| `rc_ladder` | 405.5 by 38.9 | 15775 |
-
 ## Testbench
 
 `benches/lin_ota.sp` is signoff's bench `ota`. signoff runs it through `benches/lin_ota.tcl`, a
@@ -872,14 +852,15 @@ so the trims table must be found again on the extracted netlist once it exists
 
 ## Layout
 
-`bal_ladder` and `lin_net` are drawn by layout/bal_ladder.tcl and layout/lin_net.tcl with the
-same row-and-channel library as `ref_ota`; `rc_ladder` and `lin_ota` are not drawn yet. Every
-resistor row is one generator call of unit segments with one dummy at each end (both heads on
-VSS), and its units are placed in the order the script gives (`lay::units`), so that the units of
-several devices can be interleaved. Unit k of a device runs from its node k to node k + 1 and
-every other unit is turned over, so each inner node sits at one end of the row. The heads of one
-net at one end are joined on a metal2 lane just outside the row, and only the nets that leave the
-group go on to the channel.
+The network and the ladders are cells of their own, drawn by layout/lin_net.tcl,
+layout/rc_ladder.tcl and layout/bal_ladder.tcl with the same row-and-channel library as
+`ref_ota`, and `lin_ota` itself is not drawn yet. Every resistor row is one generator call of unit
+segments with one dummy at each end (both heads on VSS, `dummies 2` in the sizes file). In
+`lin_net` and `bal_ladder` the units are placed in the order the script gives (`lay::units`), so
+that the units of several devices can be interleaved. Unit k of a device runs from its node k to
+node k + 1 and every other unit is turned over, so each inner node sits at one end of the row.
+The heads of one net at one end are joined on a metal2 lane just outside the row, and only the
+nets that leave the group go on to the channel.
 
 In `bal_ladder` the fixed part and the four branches share one row of res_high_po_0p35 units, with
 RB3 in the middle and every other device spread in pairs about it, so that each branch and the
@@ -904,12 +885,27 @@ k2_top string has five units among ten places of its side, so it can only come w
 the centre. In r1 the two parallel strings of a side sit at mirrored places, so only their pair
 is centred.
 
+`rc_ladder` has two rows on one
+routing channel. The lower row holds the four Rc capacitors as one cap_mim_m3_1 array of six
+20 by 22 µm units, with a dummy at each end whose plates are tied together and to VSS, and
+beside it the six switches in bit order inside one p-tap guard ring. The upper row faces down
+onto the channel and holds the whole ladder as one res_high_po_5p73 array: 63 unit segments from
+the MSB at the left to the LSB at the right, with a dummy at each end. The capacitors thus sit
+under the MSB, near the ladder's top node that their bottom plates share, and the switches under
+bits 4 and 3, starting at the tap between bits 5 and 4.
+
+At l = 0.15 µm the kit's generator puts the gate contacts of a multi-finger device on both ends,
+so every switch is drawn as single-finger devices of 2/0.15 µm side by side (one for bit 5, 32 for
+bit 0), which LVS merges into the schematic's device. The metal5 supply band and trunks are cut
+around the MIM array, so that VSS does not load `t` through the top plates.
+
 | cell | size (µm) | area (µm²) |
 |---|---|---|
-| `bal_ladder` | 85.1 by 54.3 | 4622 |
 | `lin_net` | 122.3 by 42.5 | 5199 |
+| `rc_ladder` | 405.5 by 38.9 | 15775 |
+| `bal_ladder` | 85.1 by 54.3 | 4622 |
 
-Both cells pass DRC and LVS (`signoff run signoff/lin_ota.toml --only drc,lvs`). `lin_net` holds
+Every cell passes DRC and LVS (`signoff run signoff/lin_ota.toml --only drc,lvs`). `lin_net` holds
 resistors only, and Magic's R and C extraction still works on it, so it keeps `parasitics = "rc"`.
 
 ## Open items
