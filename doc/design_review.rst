@@ -666,8 +666,12 @@ measurement.
      - moderate
      - A row of our own on the extracted netlist prints the aux gate's ratio at all sixteen codes
        and holds the step and the reach.
-     - Not built yet. It comes with the ladder's layout (``lin_ota_plan:layout``). On the
-       schematic, bench-codes-ac-sense and bench-codes-ac-ladder-report hold the same figures.
+     - The rows ``bal_ends``, ``bal_step_most`` and ``bal_step_least`` of
+       ``signoff/lin_ota.toml`` on the extracted ``bal_ladder``, and ``rc_middle``,
+       ``rc_step_most`` and ``rc_step_least`` on the extracted ``rc_ladder``
+       (``benches/ladder_codes.tcl``, checked against hand sums in ``tests/ladder_codes.test``).
+       On the schematic, bench-codes-ac-sense and bench-codes-ac-ladder-report hold the same
+       figures.
    * - 28
      - At the null the coarse step reads 0.6 dB shallower, so a comparison held there fails.
      - moderate
