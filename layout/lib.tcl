@@ -300,6 +300,26 @@ proc lay::units_of {item inst} {
     expr {[dict exists $size n] ? [dict get $size n] : 1}
 }
 
+# wide NETS LEVELS: the channel tracks of these nets take LEVELS track levels (two or more), with
+# a metal4 strap over the metal2 and columns of via2 and via3 at every stub, for nets that carry
+# a ladder's whole current
+proc lay::wide {nets levels} {
+    variable state
+    variable supplies
+    if {![string is integer -strict $levels] || $levels < 2} { fail "wide tracks need two or more levels, got $levels" }
+    foreach net $nets {
+        if {$net in $supplies} { fail "wide track for the supply $net" }
+        dict set state wide $net $levels
+    }
+}
+
+# track levels of a net in its channels
+proc lay::track_levels {net} {
+    variable state
+    if {[dict exists $state wide $net]} { return [dict get $state wide $net] }
+    return 1
+}
+
 proc lay::block {inst cell connections args} {
     variable cells
     if {![dict exists $cells $cell]} { fail "block $cell is not drawn yet" }

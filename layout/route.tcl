@@ -193,7 +193,10 @@ proc lay::plan_routes {rows} {
         }
         set assignment [assign_tracks $c $intervals $pins $partner]
         dict set tracks $c $assignment
-        set used [expr {[llength $assignment] ? [tcl::mathfunc::max {*}[dict values $assignment]] + 1 : 1}]
+        set used 1
+        dict for {net level} $assignment {
+            set used [expr {max($used, $level + [track_levels $net])}]
+        }
         lappend heights [expr {2 * $channel_margin + $used * $track_pitch}]
     }
     dict create risers $risers tracks $tracks heights $heights pins $pins partner $partner
@@ -352,29 +355,47 @@ proc lay::assign_tracks {c intervals pins partner} {
         expr {[lindex [dict get $units $a spans] 0 0] - [lindex [dict get $units $b spans] 0 0]}
     }} $units] [dict keys $units]]
     set track [dict create]
+    # a wide unit holds its spans on the levels above its own as well
+    set size [dict create]
+    dict for {unit info} $units {
+        set levels 1
+        foreach member [dict get $info members] { set levels [expr {max($levels, [track_levels $member])}] }
+        dict set size $unit $levels
+    }
+    set reserved [dict create]
     set level 0
     while {[dict size $track] < [dict size $units]} {
-        set taken {}
+        set taken [expr {[dict exists $reserved $level] ? [dict get $reserved $level] : {}}]
+        set placed 0
         foreach unit $order {
             if {[dict exists $track $unit]} { continue }
             set ready 1
             foreach low [dict get $units $unit below] {
-                if {![dict exists $track $low] || [dict get $track $low] >= $level} { set ready 0; break }
+                if {![dict exists $track $low] || [dict get $track $low] + [dict get $size $low] > $level} { set ready 0; break }
             }
             if {!$ready} { continue }
             set fits 1
+            set levels [dict get $size $unit]
             foreach span [dict get $units $unit spans] {
-                foreach other $taken {
-                    if {[lindex $span 0] < [lindex $other 1] + 60 && [lindex $other 0] < [lindex $span 1] + 60} {
-                        set fits 0
+                for {set above 0} {$above < $levels} {incr above} {
+                    set others [expr {$above == 0 ? $taken : ([dict exists $reserved [expr {$level + $above}]] ? [dict get $reserved [expr {$level + $above}]] : {})}]
+                    foreach other $others {
+                        if {[lindex $span 0] < [lindex $other 1] + 60 && [lindex $other 0] < [lindex $span 1] + 60} {
+                            set fits 0
+                        }
                     }
                 }
             }
             if {!$fits} { continue }
             dict set track $unit $level
             lappend taken {*}[dict get $units $unit spans]
+            for {set above 1} {$above < $levels} {incr above} {
+                dict lappend reserved [expr {$level + $above}] {*}[dict get $units $unit spans]
+            }
+            set placed 1
         }
-        if {$taken eq {}} {
+        set pending [llength [lmap key [dict keys $reserved] {expr {$key >= $level ? $key : [continue]}}]]
+        if {!$placed && !$pending} {
             set left [lmap unit $order {expr {[dict exists $track $unit] ? [continue] : $unit}}]
             fail "channel $c: stubs of $left cross each other both ways"
         }
@@ -385,6 +406,17 @@ proc lay::assign_tracks {c intervals pins partner} {
         foreach member [dict get $units $unit members] { dict set result $member $level }
     }
     return $result
+}
+
+# Where a stub or riser meets its track: one via2, or on a wide track columns of via2 and via3
+# from its bottom level to its top one
+proc lay::track_joint {x ty top} {
+    variable via2
+    variable via3
+    set v2 [expr {$via2 / 2}]
+    set v3 [expr {$via3 / 2}]
+    rect via2 [expr {$x - $v2}] [expr {$ty - $v2}] [expr {$x + $v2}] [expr {$top + $v2}]
+    if {$top > $ty} { rect via3 [expr {$x - $v3}] [expr {$ty - 20}] [expr {$x + $v3}] [expr {$top + 20}] }
 }
 
 proc lay::draw_routes {rows routing bases channel_bases cell_top} {
@@ -417,10 +449,11 @@ proc lay::draw_routes {rows routing bases channel_bases cell_top} {
         lassign $pin net px py side r channel
         set py [expr {$py + [lindex $bases $r]}]
         set ty [dict get $track_y $channel $net]
+        set top [expr {$ty + ([track_levels $net] - 1) * $track_pitch}]
         set y0 [expr {min($py, $ty)}]
-        set y1 [expr {max($py, $ty)}]
+        set y1 [expr {max($py, $top)}]
         rect metal3 [expr {$px - $w3}] [expr {$y0 - $w3}] [expr {$px + $w3}] [expr {$y1 + $w3}]
-        rect via2 [expr {$px - $v2}] [expr {$ty - $v2}] [expr {$px + $v2}] [expr {$ty + $v2}]
+        track_joint $px $ty $top
         dict lappend xs [list $channel $net] $px
     }
 
@@ -433,8 +466,9 @@ proc lay::draw_routes {rows routing bases channel_bases cell_top} {
             foreach c [dict keys $tracks] {
                 if {[dict exists $track_y $c $net] && $c >= $low && ($high eq "top" || $c <= $high)} {
                     set ty [dict get $track_y $c $net]
-                    lappend ys $ty
-                    rect via2 [expr {$x - $v2}] [expr {$ty - $v2}] [expr {$x + $v2}] [expr {$ty + $v2}]
+                    set top [expr {$ty + ([track_levels $net] - 1) * $track_pitch}]
+                    lappend ys $ty $top
+                    track_joint $x $ty $top
                     dict lappend xs [list $c $net] $x
                 }
             }
@@ -457,9 +491,12 @@ proc lay::draw_routes {rows routing bases channel_bases cell_top} {
     dict for {key list} $xs {
         lassign $key c net
         set ty [dict get $track_y $c $net]
+        set top [expr {$ty + ([track_levels $net] - 1) * $track_pitch}]
         set x0 [expr {[tcl::mathfunc::min {*}$list] - $h2}]
         set x1 [expr {[tcl::mathfunc::max {*}$list] + $h2}]
-        rect metal2 $x0 [expr {$ty - $h2}] $x1 [expr {$ty + $h2}]
+        rect metal2 $x0 [expr {$ty - $h2}] $x1 [expr {$top + $h2}]
+        # the strap keeps metal4 spacing from a wide track on the next level
+        if {$top > $ty} { rect metal4 $x0 [expr {$ty - $h2 + 10}] $x1 [expr {$top + $h2 - 10}] }
         if {[llength $list] < 2 && $net ni $ports} { note "net $net has a single pin" }
     }
 
