@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lib.tcl]
 lay::cell rc_ladder {t VSS rc0 rc1 rc2 rc3 rc4 rc5} {
     lay::sized_by lin_ota
 
-    # the ladder's current runs on wide tracks, because thin ones add whole percent to Rc
+    # wide tracks for the ladder's current, because thin ones add about a percent to Rc
     lay::wide {t top b5 b4 b3 b2 b1} 3
 
     # capacitor array, then the switches in bit order under the small bits

@@ -424,12 +424,10 @@ proc lay::draw_routes {rows routing bases channel_bases cell_top} {
     variable track_pitch
     variable channel_margin
     variable pad2
-    variable via2
     variable via3
     variable wire3
     set ports [dict get $state ports]
     set h2 [expr {$pad2 / 2}]
-    set v2 [expr {$via2 / 2}]
     set v3 [expr {$via3 / 2}]
     set w3 [expr {$wire3 / 2}]
     set tracks [dict get $routing tracks]

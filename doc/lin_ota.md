@@ -160,9 +160,20 @@ so every switch is drawn as single-finger devices of 2/0.15 µm side by side (on
 bit 0), which LVS merges into the schematic's device. The metal5 supply band and trunks are cut
 around the MIM array, so that VSS does not load `t` through the top plates.
 
+The nets that carry the ladder's current (`t`, `top` and the taps `b5` to `b1`) run on wide
+channel tracks (`lay::wide`). Each takes three track levels of metal2 with a metal4 strap over it,
+and every stub meets it through a column of via2 and via3 cuts. A thin track costs about 0.33 Ω
+per µm and the taps of the small bits lie up to 150 µm from their switches, so on thin tracks the
+extracted Rc branch at code 32 was about 1 % higher and the least Rc step 0.6 % lower.
+
+Most of what the extraction still adds at code 32 is in the devices themselves. Magic gives the
+single 2/0.15 µm finger of the bit 5 switch about 90 Ω at its source and again at its drain, from
+the diffusion between gate and contacts, and every joint between two unit resistors 3 to 6 Ω.
+Both stay the same however the cell is wired.
+
 | cell | size (µm) | area (µm²) |
 |---|---|---|
-| `rc_ladder` | 405.5 by 38.9 | 15775 |
+| `rc_ladder` | 405.5 by 45.4 | 18410 |
 
 ## Testbench
 
