@@ -122,8 +122,8 @@ proc lay::mos_geometry {info nf} {
 
 # Transistors: gate bar on m1 across the top pads, source bar low and drain bar high on m2
 # (split left and right for nf = 1 where the columns leave room). A source on the ring's supply
-# gets a comb of m2 fingers over its columns and one short array of via2 and via3 up to the
-# plate instead of a pin. A device of several units is drawn as that many devices side by side.
+# gets a comb of m2 fingers over its columns and a strip of via2 and via3 up to the plate
+# instead of a pin. A device of several units is drawn as that many devices side by side.
 proc lay::plan_mos {item facing} {
     variable alloc_min
     variable device_gap
@@ -132,7 +132,6 @@ proc lay::plan_mos {item facing} {
     variable pad2
     variable wire3
     variable space3
-    variable strap_length
     variable supplies
     set size [dict get $item size]
     set name [dict get $item name]
@@ -273,17 +272,12 @@ proc lay::plan_mos {item facing} {
             if {$split} {
                 lappend rects {*}[stack $sx $sy m2 m4]
             } else {
-                # The bar meets the plate once, through strap_length of vias at its middle, and
-                # not along its whole length. Extraction makes a node of every cut, and a full
-                # strip left a ladder of m2, m3 and m4 that the supply resistors multiplied on.
-                # The array keeps clear of the drain stub.
+                # the strip keeps clear of the drain stub
                 set keep [expr {$w3 + $space3 + 10}]
                 set s0 [expr {$dx < $sx ? $dx + $keep : $a0}]
                 set s1 [expr {$dx < $sx ? $a1 : $dx - $keep}]
                 if {$s1 - $s0 < $pad2 + 24} { fail "$inst: no room for a supply strip" }
-                set middle [expr {($s0 + $s1) / 2}]
-                set half [expr {min($s1 - $s0, $strap_length) / 2}]
-                lappend rects {*}[long_stack [expr {$middle - $half}] [expr {$middle + $half}] $sy m2 m4]
+                lappend rects {*}[long_stack $s0 $s1 $sy m2 m4]
             }
         }
 

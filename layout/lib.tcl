@@ -27,8 +27,7 @@ namespace eval lay {
     variable ring_end    110
     variable well_over    36
     variable channel_margin 100
-    variable tap_pitch  2800
-    variable strap_length 400
+    variable tap_pitch   400
     variable band        600
 
     variable supplies {VDD VSS}

@@ -118,8 +118,7 @@ proc lay::draw_plan {plan x y} {
         } else {
             set params {plus_diff_type psd plus_contact_type psc sub_type psub}
         }
-        # no contact runs along the top and bottom, finish_group places single cuts there
-        set params [dict merge $sky130::ruleset $params {viagl 100 viagr 100 gtc 0 gbc 0}]
+        set params [dict merge $sky130::ruleset $params {viagl 100 viagr 100}]
         set cx [expr {($rx0 + $rx1) / 2}]
         set cy [expr {($ry0 + $ry1) / 2}]
         box values ${cx}i ${cy}i ${cx}i ${cy}i

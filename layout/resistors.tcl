@@ -121,32 +121,31 @@ proc lay::plan_res {item facing usage} {
         dict set stubs [list $best $level] $px
     }
 
-    # a chain of supply heads meets the plate once, at its middle head, clear of a stub that
-    # runs past that head
+    # supply heads strap up to the plate, clear of a stub that runs past them
     foreach chain $chains {
         lassign $chain net level first last
         if {$net ni $supplies} { continue }
         if {$net ne "VSS"} { fail "$name: resistor end on $net" }
-        set k [expr {($first + $last) / 2}]
-        lassign [lindex $columns $k $level] hx0 hy0 hx1 hy1
-        set x0 [expr {$hx0 + 20}]
-        set x1 [expr {$hx1 - 20}]
-        set other [list $k [expr {1 - $level}]]
-        set crosses [expr {($level == 0) == ($facing eq "up")}]
-        if {$crosses && [dict exists $stubs $other]} {
-            set keep [expr {$wire3 / 2 + $space3 + 40}]
-            set sx [dict get $stubs $other]
-            if {$sx > ($hx0 + $hx1) / 2} { set x1 [expr {$sx - $keep}] } else { set x0 [expr {$sx + $keep}] }
+        for {set k $first} {$k <= $last} {incr k} {
+            lassign [lindex $columns $k $level] hx0 hy0 hx1 hy1
+            set x0 [expr {$hx0 + 20}]
+            set x1 [expr {$hx1 - 20}]
+            set other [list $k [expr {1 - $level}]]
+            set crosses [expr {($level == 0) == ($facing eq "up")}]
+            if {$crosses && [dict exists $stubs $other]} {
+                set keep [expr {$wire3 / 2 + $space3 + 40}]
+                set sx [dict get $stubs $other]
+                if {$sx > ($hx0 + $hx1) / 2} { set x1 [expr {$sx - $keep}] } else { set x0 [expr {$sx + $keep}] }
+            }
+            lappend rects {*}[long_stack $x0 $x1 [expr {($hy0 + $hy1) / 2}] m1 m4]
         }
-        if {$x1 - $x0 < 96} { fail "$name: no room for a supply stack on a resistor head" }
-        lappend rects {*}[stack [expr {($x0 + $x1) / 2}] [expr {($hy0 + $hy1) / 2}] m1 m4]
     }
     set content [map_rect $placement [dict get $info bbox]]
     set instances [list [list [dict get $info def] [lindex $devices 0] $placement]]
     return [finish_group $name res $content $rects $pins $instances]
 }
 
-# Guard ring taps, a stack from each side up to the plate, and the slot around it all
+# Guard ring, taps on its sides up to the plate, and the slot around it all
 proc lay::finish_group {name kind content rects pins instances} {
     variable ring_side
     variable ring_end
@@ -164,27 +163,14 @@ proc lay::finish_group {name kind content rects pins instances} {
     if {[expr {$rx0 - $outer}] != 0 || [expr {$ry0 - $outer}] != 0} {
         fail "$name: ring misplaced in its slot"
     }
-
-    # The kit's ring has contacts along its sides only. A ring wider than twice tap_pitch also
-    # gets single cuts along its top and bottom, at most tap_pitch apart, which keeps every
-    # diffusion within the 15 um latch-up reach of a tap. We leave out full runs of cuts there
-    # because extraction makes a node of every cut, and the well resistance ties each of those
-    # nodes to every bulk terminal nearby.
-    set cut [expr {$kind eq "pmos" ? "nsc" : "psc"}]
-    set span [expr {$rx1 - $rx0 - 400}]
-    set count [expr {$rx1 - $rx0 < 2 * $tap_pitch ? 0 : ($span + $tap_pitch - 1) / $tap_pitch + 1}]
-    for {set i 0} {$i < $count} {incr i} {
-        set cx [expr {$count == 1 ? ($rx0 + $rx1) / 2 : $rx0 + 200 + $i * $span / ($count - 1)}]
-        foreach cy [list $ry0 $ry1] {
-            lappend rects [list $cut [expr {$cx - 17}] [expr {$cy - 17}] [expr {$cx + 17}] [expr {$cy + 17}]]
+    set span [expr {$ry1 - $ry0 - 400}]
+    set taps [expr {max(1, $span / $tap_pitch + 1)}]
+    for {set i 0} {$i < $taps} {incr i} {
+        set ty [expr {$taps == 1 ? ($ry0 + $ry1) / 2 : $ry0 + 200 + $i * $span / ($taps - 1)}]
+        foreach tx [list $rx0 $rx1] {
+            lappend rects {*}[stack $tx $ty m1 m4]
         }
     }
-
-    # one stack up to the plate at the middle of each side, since the bulk draws no current
-    foreach tx [list $rx0 $rx1] {
-        lappend rects {*}[stack $tx [expr {($ry0 + $ry1) / 2}] m1 m4]
-    }
-
     if {$kind eq "pmos"} {
         lappend rects [list nwell [expr {$rx0 - $outer}] [expr {$ry0 - $outer}] \
                            [expr {$rx1 + $outer}] [expr {$ry1 + $outer}]]

@@ -919,12 +919,86 @@ Both stay the same however the cell is wired.
 Every cell passes DRC and LVS (`signoff run signoff/lin_ota.toml --only drc,lvs`). `lin_net` holds
 resistors only, and Magic's R and C extraction still works on it, so it keeps `parasitics = "rc"`.
 
+### The ladders after extraction
+
+Rows of our own in signoff/lin_ota.toml hold the drawn ladders at every code (finding 27).
+`benches/ladder_codes.tcl` puts one ladder per code into one deck on its extracted cell and runs
+one AC point at 10 MHz. The balance ladder hangs on the schematic `lin_net`, as in `lin_ota`, and
+its figure is the aux gate's share of the input at each of the 16 codes. The Rc ladder's figure is
+the real part of the impedance at `t` at each of its 64 codes. `tests/ladder_codes.test` runs the
+same decks on ideal two-bit ladders and holds every code within 0.01 % of the hand sum. From
+`signoff sim signoff/lin_ota.toml ladder_balance ladder_rc`:
+
+LADDER_TABLE
+
+The balance ladder meets its rows with room at every corner. The Rc branch at the middle code is
+5 to 6 % over the sizes file's nominal (4454 Ω), against our own ±3 %, which
+`lin_ota:spec:rc_middle` lists. Its steps stay between 2.2 and 3.6 % of the nominal, so no code is
+lost or doubled. The first drawing, with the current on thin channel tracks, gave 6.0 to 7.1 %
+and steps from 1.6 to 4.3 %. Of what is left, about 35 Ω is wiring and about 150 Ω sits in the bit
+5 switch as Magic extracts it (90 Ω at its source and at its drain, from the diffusion between
+gate and contacts of its single 2/0.15 µm finger), with 3 to 6 Ω at each joint of the unit
+resistors. Both are inside the devices, so the row can only be met by the sizing stage, with a
+nominal that counts them or a wider bit 5 switch. The Rc search takes the offset up as it
+stands, about two codes.
+
+### Supplies
+
+The supplies of these cells are drawn as those of `gmc_ota` and `gmc_bias`: a guard ring with
+contact runs on all four sides and a tap stack up to the plate every 2 µm along its sides, and a
+strip of via2 and via3 along every source bar and supply head. `benches/supply_pieces.tcl` counts
+the resistors of an extracted netlist and those on a piece of VDD or VSS. We tried a redraw with
+far fewer of them: the kit's ring with its contact runs on the two sides only and single cuts at
+most 14 µm apart along top and bottom, one stack from the middle of each ring side, one 2 µm via
+array at the middle of each source bar and one stack per chain of VSS resistor heads. The counts,
+from signoff's extracted netlists of `ref_ota` for the OTA cells and `signoff extract
+signoff/lin_ota.toml` for the others:
+
+| cell | resistors, as drawn | on VDD or VSS, as drawn | resistors, redrawn | on VDD or VSS, redrawn |
+|---|---|---|---|---|
+| `gmc_ota` | 3628 | 2770 | 1553 | 695 |
+| `gmc_bias` | 1325 | 969 | 804 | 448 |
+| `ref_ota` | 6767 | 5539 | 2482 | 1249 |
+| `lin_net` | 2369 | 2270 | 538 | 439 |
+| `rc_ladder` (thin tracks) | 5559 | 5026 | 1836 | 1303 |
+| `bal_ladder` | 1388 | 1056 | 486 | 154 |
+
+`ref_ota` stayed SIGNOFF PASS on the redraw (`signoff run signoff/ref_ota.toml`), with IM3 within
+0.07 dB and the supply current within 3.1 µA of the drawing before and the output common mode
+2.1 mV higher, and its spec rows ran in 459 s against 996 s. It
+failed on IM3 instead. The extracted `gmc_ota` and `gmc_bias` were placed into the `lin_ota`
+schematic as the planning notes describe (the bench `ota` in the fixed form at tt, at the
+recorded codes 6 and 32, one run on one core of a shared machine):
+
+| netlist | IM3 lin_ota / ref_ota (dBc) | one deck run |
+|---|---|---|
+| schematic | −89.06 / −50.14 | 9 s |
+| extracted OTAs and bias as drawn | −81.29 / −50.59 | 172 and 197 s |
+| the same and the extracted network and ladders | not finished | over 1800 s, the bench's limit |
+| redrawn OTAs and bias | the lin_ota deck fails its settling check | 350 and 476 s to the failure |
+| only the source bars and heads redrawn | −76.00 / −50.53 | 158 s |
+| only the rings redrawn | the reference deck fails its settling check | 655 s to the failure |
+| redrawn OTAs, bias, network and ladders | not finished | over 1800 s |
+
+With the fewer ring contacts the two-tone record is no longer periodic, and the twotone check
+finds 8.8e-7 V in an empty bin, under 100 dB below the tone. We have not pinned the cause down
+further. The likely one is that the bulk of every device is then tied to its supply through a
+long network of well and substrate pieces, which settles too slowly for the 0.5 µs the bench
+waits, and that would be a loss of the ring itself and not only of the count. The source bars fed
+at their middle alone move IM3 at the recorded codes by 5 dB, most likely through the drop along
+the bars of the NMOS sinks and the tail. The redraw was therefore taken back, and `lin_ota_plan:supply_pieces`
+lists the item. The extracted network and ladders make a deck run take longer than the bench's
+1800 s limit either way, which the CI count of the extracted `lin_ota` will have to meet
+(`lin_ota_plan:ci_time`).
+
 ## Open items
 
-Every row is held on the schematic only until the layout exists (step 7), so each stays in
-signoff/pending. The layout must also bring the LVS fault (the aux output opened), the ladder row
-of finding 27, the trims table found again on the extracted netlist, the crossings on the
-extracted netlist, and the timed extracted CI pass. At the crossings every binding row holds, and
+Every row is held on the schematic only until the layout of `lin_ota` itself exists (step 7), so
+each stays in signoff/pending. The layout must also bring the LVS fault (the aux output opened),
+the trims table found again on the extracted netlist, the crossings on the extracted netlist, and
+the timed extracted CI pass. The ladders are signed as cells, and of their rows the Rc branch at
+the middle code is unmet (`lin_ota:spec:rc_middle`). The supplies are drawn as before, because the
+redraw with fewer extraction nodes failed on IM3 (`lin_ota_plan:supply_pieces`). At the crossings every binding row holds, and
 the stretch row misses at the five process corners at −40 °C with resistors low and at ss with
 −40 °C and 1.62 V (`lin_ota_plan:crossing_stretch`). The noise at 85 °C with resistors high keeps
 1.9 nV/√Hz on the schematic, and extraction added 2 % on `ref_ota`. The reference in the bench is

@@ -110,7 +110,7 @@ every mirror of it moved to L = 2 µm for their matching, and the bias core to K
 The first layout routed the supplies like signals, on minimum-width tracks, and after extraction
 the NMOS current sources saw 24 mV of VSS drop. The tail then carried 272 µA instead of 323 µA and
 the output common mode sat 40 mV high. With the supply plates the worst static drop from a port to
-a source strap was 0.06 mV before the redraw described below, and every current-source group is within 1.3 % of its schematic current
+a source strap is 0.06 mV, and every current-source group is within 1.3 % of its schematic current
 at tt. What is left is inside the devices: Magic puts about 200 Ω on the single source column of
 an nf = 1 device, so the bias reference MB4 sits 2.9 mV below VDD against 1.2 mV for MP1 and MP2,
 MP comes out 1.25 % high, and the CMFB takes that out of MC1 and MC2 (8 % low).
@@ -118,40 +118,9 @@ MP comes out 1.25 % high, and the CMFB takes that out of MC1 and MC2 (8 % low).
 Two rows of our own hold the supply wiring. After each run of the bench, `benches/supply_drop.tcl`
 reads the operating point that the deck wrote and reports the worst piece of VSS above its port
 and the worst piece of VDD below its port. Both must stay under 5 mV, which keeps a mirror within
-about 2 % of its reference at these overdrives. The current layout gives 1.96 to 1.99 mV on VSS
-and 3.39 to 3.49 mV on VDD over the five corners, most of it inside the devices. The first layout
-gives 25.4 and 19.0 mV at tt.
-
-The supplies are drawn so that each group meets its plate in as few places as the rules allow.
-Signoff's R extraction makes a node of every contact and via cut, and the well resistance ties
-each tap cut to every bulk terminal near it, so every extra cut on a supply multiplies into
-resistors between the devices. The kit's guard ring has contact runs along its two sides only,
-and a ring wider than twice `tap_pitch` (2 × 14 µm) gets single tap cuts along its top and bottom,
-at most 14 µm apart, which keeps every diffusion within the 15 µm latch-up reach (LU.2). Each
-ring side has one stack up to the plate at its middle, since the bulk draws no current. The source
-bar of a supply device meets the plate through one 2 µm array of via2 and via3 at its middle
-(`strap_length`), a chain of resistor heads on VSS through one stack, and each plate meets its
-metal5 trunk through one via4 array. `benches/supply_pieces.tcl` counts the resistors of the
-extracted netlists in build/signoff/ref_ota/netlists/:
-
-| cell | resistors, before | on VDD or VSS, before | resistors, now | on VDD or VSS, now |
-|---|---|---|---|---|
-| `gmc_ota` | 3628 | 2770 | 1553 | 695 |
-| `gmc_bias` | 1325 | 969 | 804 | 448 |
-| `ref_ota` | 6767 | 5539 | 2482 | 1249 |
-
-"Before" is the layout with contact runs on all four sides of every ring, a tap stack every 2 µm
-along its sides and via strips along the whole length of every source bar and supply head. What
-is left on the supplies is mostly the well and substrate network between the tap cuts and the
-bulk terminals. The p-substrate is one sheet under every NMOS and resistor group of a cell, so an
-NMOS bulk terminal has resistors to taps of other groups as well.
-
-The redraw raised the worst VSS piece from 1.38 to 1.40 mV to 1.96 to 1.99 mV and moved the output
-common mode by +2.1 mV and the supply current by -3.1 µA at every corner. The source bars are the
-only part of it that carries current, so we take this to be the drop along the bars of the NMOS
-sinks and the tail, which are now fed at their middle only. IM3 moved by +0.06 dB, the noise by
-+0.12 nV/√Hz and the CMFB phase margin by -0.03°. The spec rows of a sign-off run took 459 s
-on two cores against 996 s before.
+about 2 % of its reference at these overdrives. The current layout gives 2.4 to 2.6 mV on VSS and
+3.0 to 3.2 mV on VDD over the five corners, most of it inside the devices. The first layout gives
+25.4 and 19.0 mV at tt.
 
 ## Results
 
@@ -162,18 +131,17 @@ signoff/ref_ota.toml`, SIGNOFF PASS, values from build/signoff/ref_ota/spec/valu
 
 | corner | idd (mA) | output CM error (mV) | PM (°) | IM3 (dBc) | noise (nV/√Hz) | bias after ramp at -40/27/85 °C (µA) |
 |---|---|---|---|---|---|---|
-| tt | 0.559 | -7.3 | 66.9 | -50.7 | 31.6 | 59.4 / 69.0 / 76.2 |
-| ss | 0.562 | -5.4 | 67.0 | -51.0 | 31.8 | 59.7 / 69.4 / 76.7 |
-| ff | 0.555 | -9.1 | 67.0 | -50.4 | 31.4 | 59.1 / 68.5 / 75.6 |
-| sf | 0.560 | -8.1 | 67.5 | -50.6 | 31.5 | 59.2 / 68.8 / 75.9 |
-| fs | 0.557 | -6.2 | 66.6 | -50.8 | 31.8 | 59.6 / 69.2 / 76.4 |
+| tt | 0.562 | -9.4 | 66.9 | -50.7 | 31.5 | 59.4 / 69.0 / 76.2 |
+| ss | 0.565 | -7.5 | 67.1 | -51.0 | 31.7 | 59.7 / 69.5 / 76.8 |
+| ff | 0.558 | -11.2 | 67.0 | -50.5 | 31.3 | 59.1 / 68.6 / 75.7 |
+| sf | 0.564 | -10.2 | 67.5 | -50.7 | 31.4 | 59.2 / 68.8 / 76.0 |
+| fs | 0.560 | -8.2 | 66.6 | -50.8 | 31.7 | 59.6 / 69.3 / 76.5 |
 | limit | ≤ 0.8 | ±50 (own row) | ≥ 50 | ≤ -45 (stretch) | ≤ 40 | 40 to 100 (own row) |
 
 The area is 25412 µm² of the 30000 µm² row (`gmc_ota` 7148 µm², `gmc_bias` 10020 µm²), the worst
-supply drop 1.99 mV on VSS and 3.49 mV on VDD, and the start-up ratio is 1 in all 15 runs. The
-planted fault `no_startup` is still caught. The figures are from the sign-off run after the supply
-redraw (Layout). The run before it, of the sizes after the crossings mend, gave 0.558 to 0.565 mA
-and -7.5 to -11.2 mV of output CM error, and its halved divider took the noise from 34.5 to 34.8 nV/√Hz down to
+supply drop 1.40 mV on VSS and 3.54 mV on VDD, and the start-up ratio is 1 in all 15 runs. The
+planted fault `no_startup` is still caught. The figures are from the sign-off run of the sizes
+after the crossings mend, whose halved divider took the noise from 34.5 to 34.8 nV/√Hz down to
 31.3 to 31.7 nV/√Hz. The supply current rose from 0.552 to 0.558 mA to 0.558 to 0.565 mA
 extracted, while the schematic gives 0.557 mA at tt as before (`signoff sim signoff/ref_ota.toml
 ota --schematic --corner tt`), so the rise comes with the extraction of the new bias cell. Which

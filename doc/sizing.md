@@ -354,24 +354,22 @@ extracted:
 
 | corner | supply (mA) | noise (nV/√Hz) | CMFB PM (°) | IM3 (dBc) | output CM (mV) |
 |---|---|---|---|---|---|
-| tt | 0.557 / 0.559 | 30.58 / 31.63 | 71.6 / 66.9 | −50.14 / −50.68 | +1.7 / −7.4 |
-| ss | 0.563 / 0.562 | 30.72 / 31.84 | 71.7 / 67.0 | −50.47 / −50.97 | +1.5 / −5.4 |
-| ff | 0.550 / 0.555 | 30.47 / 31.44 | 71.6 / 67.0 | −49.83 / −50.42 | +2.1 / −9.1 |
-| sf | 0.553 / 0.561 | 30.57 / 31.51 | 71.8 / 67.5 | −50.03 / −50.63 | +8.0 / −8.1 |
-| fs | 0.560 / 0.557 | 30.63 / 31.79 | 71.5 / 66.6 | −50.29 / −50.77 | −4.1 / −6.2 |
+| tt | 0.557 / 0.562 | 30.58 / 31.51 | 71.6 / 66.9 | −50.14 / −50.75 | +1.7 / −9.4 |
+| ss | 0.563 / 0.565 | 30.72 / 31.72 | 71.7 / 67.1 | −50.47 / −51.03 | +1.5 / −7.5 |
+| ff | 0.550 / 0.558 | 30.47 / 31.32 | 71.6 / 67.0 | −49.83 / −50.48 | +2.1 / −11.2 |
+| sf | 0.553 / 0.564 | 30.57 / 31.39 | 71.8 / 67.5 | −50.03 / −50.69 | +8.0 / −10.2 |
+| fs | 0.560 / 0.560 | 30.63 / 31.67 | 71.5 / 66.6 | −50.29 / −50.83 | −4.1 / −8.2 |
 
-The extracted figures are of the layout with its supplies redrawn for few extraction nodes
-("ref_ota: the reference OTA", Layout). The area is 25412 µm² with the present core (limit 30000),
-and the worst supply drop 1.99 mV on VSS and 3.49 mV on VDD. The supply current moves by 2 % over
-the process corners, against 13 % with the first sizes. On the schematic it is within 3 µA of the
-design before the crossings mend (0.556 mA at tt then). Extracted it was 6 to 11 µA higher than
-then (0.562 against 0.555 mA at tt) with the new bias cell's wiring, and the supply redraw took
-3 µA of that back. The divider is now drawn at 2.85 µm instead of 1.41 µm, at the
+The area is 25412 µm² with the present core (limit 30000), and the worst supply drop 1.40 mV on VSS
+and 3.54 mV on VDD. The supply current moves by 2 % over the process corners, against 13 % with
+the first sizes. On the schematic it is within 3 µA of the design before the crossings mend
+(0.556 mA at tt then), while extracted it is 6 to 11 µA higher (0.555 mA at tt then), which comes
+with the new bias cell's wiring. The divider is now drawn at 2.85 µm instead of 1.41 µm, at the
 same length and so at half the resistance, because at 85 °C with the resistors high, one of the
 crossings of the wider range, the extracted noise with the 1.41 µm divider came to 40.7 to 41.1
 nV/√Hz against the 40 nV/√Hz row (`signoff sim signoff/ref_ota_crossings.toml ota`). The noise at
 tt fell with it from 34.7 to 31.5 nV/√Hz extracted, and extraction adds 3 % to the schematic's.
-The output common mode sits 5 to 9 mV below VCM after extraction, against ±50 mV in our own row.
+The output common mode sits 8 to 11 mV below VCM after extraction, against ±50 mV in our own row.
 
 The 38 crossings of signoff/ref_ota_crossings.toml, the same as lin_ota's, on the extracted
 netlist (`signoff sim signoff/ref_ota_crossings.toml ota startup`):
