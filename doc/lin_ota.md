@@ -929,7 +929,14 @@ the real part of the impedance at `t` at each of its 64 codes. `tests/ladder_cod
 same decks on ideal two-bit ladders and holds every code within 0.01 % of the hand sum. From
 `signoff sim signoff/lin_ota.toml ladder_balance ladder_rc`:
 
-LADDER_TABLE
+| corner | balance ends (%) | balance steps (%) | Rc at code 32 (% over nominal) | Rc steps (% of nominal) |
+|---|---|---|---|---|
+| tt | 0.02 | 0.621 to 0.680 | +5.60 | 2.22 to 3.59 |
+| ss | 0.16 | 0.637 to 0.699 | +6.18 | 2.19 to 3.56 |
+| ff | 0.20 | 0.605 to 0.661 | +5.08 | 2.24 to 3.61 |
+| sf | 0.01 | 0.621 to 0.681 | +5.33 | 2.22 to 3.59 |
+| fs | 0.02 | 0.620 to 0.680 | +5.90 | 2.21 to 3.59 |
+| limit | ≤ 1 | 0 to 1 | −3 to +3 | 1.5 to 4.5 |
 
 The balance ladder meets its rows with room at every corner. The Rc branch at the middle code is
 5 to 6 % over the sizes file's nominal (4454 Ω), against our own ±3 %, which
