@@ -44,6 +44,7 @@ Outside CI:
 | `tclsh benches/model_sensitivity.tcl` | the gm-mismatch and Rc-error study of that note, with doc/model_sensitivity.png |
 | `tclsh benches/fault_study.tcl rc`, `both` or `model` | the three planted `lin_ota` faults at the five corners, with the Rc search, the search over both codes or the model |
 | `tclsh benches/gm_r.tcl` | Gm·R of lin_ota's OTAs at every corner and crossing of signoff/lin_ota_crossings.toml, with the pair's gm, the fold share, the network's unit and the bias resistor's and balance units' ratios to it (design note "lin_ota: the linearized OTA", Crossings) |
+| `tclsh benches/supply_pieces.tcl NETLIST...` | the resistors of extracted netlists, all and those on a piece of VDD or VSS (for example build/signoff/ref_ota/netlists/*.spice; design note "lin_ota: the linearized OTA", Layout) |
 | `make sweep` | `lin_ota` beside `ref_ota` over input amplitude and tone frequency at tt (339 s with `SWEEP_WORKERS=2` while other runs shared the machine), drawing doc/sweep_amplitude.png and doc/sweep_frequency.png |
 
 `make charts` rebuilds every gm/ID, gm2 and gm3 table in charts/ from specs/charts.tcl (three
