@@ -11,8 +11,7 @@ proc lay::plan_cap {item facing} {
     set name [dict get $item name]
     set devices [dict get $item devices]
     if {![dict exists $size n]} { fail "$name has no n" }
-    set dummies [expr {[dict exists $size dummies] ? [dict get $size dummies] : 2}]
-    if {$dummies % 2 != 0} { fail "$name: dummies must come in pairs, one set at each end" }
+    set dummies [end_dummies $name $size 2]
 
     # plate nets of each unit in array order, {} for a dummy
     set units {}

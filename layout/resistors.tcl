@@ -1,5 +1,24 @@
 # Resistor and block plans and the guard ring around each group, sourced by lib.tcl
 
+# End dummies of a group from its size, DEFAULT when the size gives none, half at each end
+proc lay::end_dummies {name size default} {
+    set dummies [expr {[dict exists $size dummies] ? [dict get $size dummies] : $default}]
+    if {$dummies % 2 != 0} { fail "$name: dummies must come in pairs, one set at each end" }
+    return $dummies
+}
+
+# One generator call of COUNT segments of the group's resistor, with its heads as {info heads}
+proc lay::res_array {name size count} {
+    set device sky130_fd_pr__[res_variant [dict get $size w]]
+    set params [dict create w [dict get $size w] l [dict get $size l] nx $count guard 0 snake 0]
+    set info [gencell $device $params]
+    set heads [layer_rects $info xpolycontact]
+    if {[llength $heads] != 2 * $count} {
+        fail "$name: found [llength $heads] resistor heads for $count segments"
+    }
+    return [list $info $heads]
+}
+
 # Resistor group: unit segments side by side in one generator call, dummies at both ends.
 # Each segment is turned so that a node it shares with the segment before sits on the same
 # end, where an m1 link joins the two heads; only the rest of the heads get pins. A series
@@ -13,8 +32,7 @@ proc lay::plan_res {item facing usage} {
     set name [dict get $item name]
     set devices [dict get $item devices]
     if {![dict exists $size n]} { fail "$name has no n" }
-    set dummies [expr {[dict exists $size dummies] ? [dict get $size dummies] : 0}]
-    if {$dummies % 2 != 0} { fail "$name: dummies must come in pairs, one set at each end" }
+    set dummies [end_dummies $name $size 0]
     set flip [dict get $item flip]
 
     # node sequence of each segment, the second device of a pair running backwards
@@ -59,14 +77,7 @@ proc lay::plan_res {item facing usage} {
         set previous $segment
     }
 
-    set device sky130_fd_pr__[res_variant [dict get $size w]]
-    set params [dict create w [dict get $size w] l [dict get $size l] nx [llength $segments] \
-                    guard 0 snake 0]
-    set info [gencell $device $params]
-    set heads [layer_rects $info xpolycontact]
-    if {[llength $heads] != 2 * [llength $segments]} {
-        fail "$name: found [llength $heads] resistor heads for [llength $segments] segments"
-    }
+    lassign [res_array $name $size [llength $segments]] info heads
     lassign [inset] x y
     set placement [list $x $y [dict get $info bbox] 0]
     set metal [lmap head [metal_over $info $heads 1] {map_rect $placement $head}]

@@ -34,8 +34,7 @@ proc lay::plan_units {item facing usage} {
     variable stub_pitch
     set size [dict get $item size]
     set name [dict get $item name]
-    set dummies [expr {[dict exists $size dummies] ? [dict get $size dummies] : 0}]
-    if {$dummies % 2 != 0} { fail "$name: dummies must come in pairs, one set at each end" }
+    set dummies [end_dummies $name $size 0]
 
     set ends [dict create]
     foreach {inst pair} [dict get $item devices] {
@@ -71,14 +70,7 @@ proc lay::plan_units {item facing usage} {
         }
     }
 
-    set device sky130_fd_pr__[res_variant [dict get $size w]]
-    set params [dict create w [dict get $size w] l [dict get $size l] nx [llength $segments] \
-                    guard 0 snake 0]
-    set info [gencell $device $params]
-    set heads [layer_rects $info xpolycontact]
-    if {[llength $heads] != 2 * [llength $segments]} {
-        fail "$name: found [llength $heads] resistor heads for [llength $segments] segments"
-    }
+    lassign [res_array $name $size [llength $segments]] info heads
     set metal [metal_over $info $heads 1]
     set metal [lsort -integer -index 0 [lsort -integer -index 1 $metal]]
     set columns {}
