@@ -889,6 +889,11 @@ These were found by our own runs on the schematic.
      - Superseded by finding 30. The core is the pair's nfet_01v8_lvt again, at L = 4 µm and
        K = 32 for its matching.
      - ``tclsh benches/gm_r.tcl`` ("lin_ota: the linearized OTA", Crossings).
+   * - With the extracted ``lin_net``, ladders and OTAs in the schematic top, wiring adds more to
+       R1 and R2 than to the aux divider: every corner's null lies below balance code 0.
+     - serious
+     - None in the circuit yet.
+     - ``lin_ota:spec:im3_improvement`` and ``lin_ota:spec:noise``.
 
 Findings while sizing for the core's swing
 ------------------------------------------

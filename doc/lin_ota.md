@@ -2,13 +2,14 @@
 
 `lin_ota` is the attenuation-predistortion transconductor of Chapter II of "Linearization and
 Efficiency Enhancement Techniques for RF and Baseband Analog Circuits". A main `gmc_ota` sees the
-input through the attenuation k1, an identical aux `gmc_ota` sees it through k2, and the aux
-output, turned into a voltage by R, is summed into the main OTA's gates so that the main OTA's own
+input through the attenuation k1, an identical aux `gmc_ota` sees it through k2, and the aux output,
+turned into a voltage by R, is summed into the main OTA's gates so that the main OTA's own
 third-order current cancels. Both OTAs are the `gmc_ota` cell of `ref_ota` on one `gmc_bias`, and
 every resistor of the network is a res_high_po unit, so the balance of the two paths holds to first
 order over process. Two trims take up what does not: the Rc phase ladder on the direct path and the
-balance ladder on the aux divider. Every figure below is from the schematic. The layout is step 7
-of the plan, and only `rc_ladder` is drawn so far (Layout).
+balance ladder on the aux divider. Every figure below is from the schematic. The network and both
+ladders are drawn and lin_ota itself is not yet (Layout), and on the drawn network the null lies
+below the balance range (Open items).
 
 ## Circuit
 
@@ -123,9 +124,10 @@ The range is set from the spread of the null over the crossings, not over the fi
 because one code per process corner must hold at every crossing. The mend of the crossings
 (Crossings) moved it from −5.5 to +4.5 % of the units' k2 to −2.9 to +7.0 %, which puts the five
 corners' nulls at codes 5 and 6 and every crossing's null between codes 2 and 11 (Crossings, The
-drift of the null). Before, the cold and low-resistor crossings asked for codes past 15. The
-halved divider halved the pieces too, and their phase spread over the codes fell from 0.082° to
-0.020°. The planted k2 faults move k2 by 11 to 14 %, well past either end.
+drift of the null) on the schematic. The drawn network moves every corner's null below code 0 (Open
+items). Before, the cold and low-resistor crossings asked for codes past 15. The halved divider
+halved the pieces too, and their phase spread over the codes fell from 0.082° to 0.020°. The planted
+k2 faults move k2 by 11 to 14 %, well past either end.
 
 ### What each code does
 
@@ -1001,13 +1003,16 @@ lists the item. The extracted network and ladders make a deck run take longer th
 ## Open items
 
 Every row is held on the schematic only until the layout of `lin_ota` itself exists (step 7), so
-each stays in signoff/pending. The layout must also bring the LVS fault (the aux output opened),
-the trims table found again on the extracted netlist, the crossings on the extracted netlist, and
-the timed extracted CI pass. The ladders are signed as cells, and of their rows the Rc branch at
-the middle code is unmet (`lin_ota:spec:rc_middle`). The supplies are drawn as before, because the
-redraw with fewer extraction nodes failed on IM3 (`lin_ota_plan:supply_pieces`). At the crossings every binding row holds, and
-the stretch row misses at the five process corners at −40 °C with resistors low and at ss with
-−40 °C and 1.62 V (`lin_ota_plan:crossing_stretch`). The noise at 85 °C with resistors high keeps
-1.9 nV/√Hz on the schematic, and extraction added 2 % on `ref_ota`. The reference in the bench is
-the schematic `ref_ota`, because signoff hands a command bench the netlist of its own cell only,
-and it must become the extracted one with the layout (`lin_ota_plan:reference_view`).
+each stays in signoff/pending. The layout must also bring the LVS fault (the aux output opened), the
+trims table found again on the extracted netlist, the crossings on the extracted netlist, and the
+timed extracted CI pass. The ladders are signed as cells, and of their rows the Rc branch at the
+middle code is unmet (`lin_ota:spec:rc_middle`). The supplies are drawn as before, because the
+redraw with fewer extraction nodes failed on IM3 (`lin_ota_plan:supply_pieces`). At the crossings
+every binding row holds, and the stretch row misses at the five process corners at −40 °C with
+resistors low and at ss with −40 °C and 1.62 V (`lin_ota_plan:crossing_stretch`). With the extracted
+network, ladders and OTAs in the schematic top, the wiring of `lin_net` adds more to R1 and R2 than
+to the aux divider. That moves the null below balance code 0 at every corner and costs gain, so the
+recorded codes fail the improvement row, and the noise at 85 °C with resistors high fails its row at
+those codes and has no margin left at balance code 0. The reference in the bench is the schematic
+`ref_ota`, because signoff hands a command bench the netlist of its own cell only, and it must
+become the extracted one with the layout (`lin_ota_plan:reference_view`).
