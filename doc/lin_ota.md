@@ -2,8 +2,8 @@
 
 `lin_ota` is the attenuation-predistortion transconductor of Chapter II of "Linearization and
 Efficiency Enhancement Techniques for RF and Baseband Analog Circuits". A main `gmc_ota` sees the
-input through the attenuation k1, an identical aux `gmc_ota` sees it through k2, and the aux output,
-turned into a voltage by R, is summed into the main OTA's gates so that the main OTA's own
+input through the attenuation k1, an identical aux `gmc_ota` sees it through k2, and the aux
+output, turned into a voltage by R, is summed into the main OTA's gates so that the main OTA's own
 third-order current cancels. Both OTAs are the `gmc_ota` cell of `ref_ota` on one `gmc_bias`, and
 every resistor of the network is a res_high_po unit, so the balance of the two paths holds to first
 order over process. Two trims take up what does not: the Rc phase ladder on the direct path and the
